@@ -1,0 +1,39 @@
+CELLS := cg_stage bias_gen follower mixer_port input_coil
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
+
+.PHONY: all netlists sim test unit signoff sweep clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder, so make one first.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist --tcl 'set top_is_subckt 1; set undo_type memory' $<
+	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+
+sim: netlists
+	signoff sim signoff/plait.toml function --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: netlists unit signoff
+
+sweep: netlists
+	signoff sim signoff/plait.toml twotone --corner tt --at trim_code=0,1,2,3,4,5,6,7 --samples 0
+	$(PYTHON) -m plait.sweep build/signoff/plait.sim.twotone/spec doc/sweet_spot_tt.png
+
+clean:
+	rm -rf build

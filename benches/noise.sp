@@ -1,0 +1,29 @@
+* PLAIT noise: noise figure at 915 MHz against a 290 K port
+
+.include ../spice/plait_lna.spice
+.include harness.inc
+.param vdd=1.8 iref=100u trim_code=4
+.options sparse
+
+vdd vdd 0 {vdd}
+iref vdd iref {iref}
+
+* PORT
+* The port resistor is noiseless, so the input-referred noise is what the macro, coil and load add.
+vsrc src 0 dc 0 ac 1
+rsrc src rfin 50 noisy=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(rfout) vsrc lin 3 905e6 925e6
+setplot noise1
+wrdata noise.dat inoise_spectrum
+
+* CONTRIBUTORS
+* A second run over 1 MHz with a summary lists each device's share of the input-referred noise.
+noise v(rfout) vsrc lin 2 914.5e6 915.5e6 2
+print all
+.endc
+.end

@@ -1,0 +1,26 @@
+* PLAIT twotone: IIP3 from 910 and 915 MHz at -30 dBm per tone
+
+.include ../spice/plait_lna.spice
+.include harness.inc
+.param vdd=1.8 iref=100u trim_code=4
+.options reltol=1e-5 vntol=1e-9 abstol=1e-14 method=gear
+
+vdd vdd 0 {vdd}
+iref vdd iref {iref}
+
+* PORT
+* 20 mV open-circuit per tone is 10 mV available, -30 dBm into 50 ohm.
+vtone1 tone1 0 dc 0 sin(0 20m 910e6)
+vtone2 src tone1 dc 0 sin(0 20m 915e6)
+rsrc src rfin 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* 50 ns settles the coil and the follower coupling; 200 ns holds whole periods of every tone and product.
+tran 10p 250n 50n 10p
+linearize v(src) v(rfout) v(xlna.outs) v(rfin)
+wrdata twotone.dat v(src) v(rfout) v(xlna.outs) v(rfin)
+.endc
+.end

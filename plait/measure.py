@@ -1,0 +1,420 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# CONSTANTS
+SOURCE_RESISTANCE = 50.0
+BOLTZMANN = 1.380649e-23
+REFERENCE_TEMPERATURE = 290.0
+FREQUENCY_TOLERANCE = 1.0
+BAND_LOW = 863e6
+BAND_HIGH = 928e6
+CENTER = 915e6
+TONES = (910e6, 915e6)
+IM3_LOW = 905e6
+IM3_HIGH = 920e6
+TONE_SPACING = 5e6
+STEP_SPREAD_LIMIT = 1e-6
+WINDOW_TOLERANCE = 1e-3
+STABILITY_LOW = 0.1e9
+STABILITY_HIGH = 10e9
+STABILITY_MIN_POINTS = 10
+PORT_DC_LIMIT_UA = 1.0
+SPARAMETERS = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# READER
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path, complex_names=(), min_rows=2):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: file not found") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a text file") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    lines = text.rstrip().splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    header = [name.lower() for name in lines[0].split()]
+    if not header:
+        raise MeasureError(f"{path}: first line is blank, expected vector names")
+    for name in header:
+        if _is_number(name):
+            raise MeasureError(f"{path}: header holds the number {name}; write the file with wr_vecnames set")
+
+    positions = {}
+    for index, name in enumerate(header):
+        positions.setdefault(name, []).append(index)
+    wanted = {name.lower() for name in complex_names}
+    for name in sorted(wanted):
+        found = positions.get(name)
+        if found is None:
+            raise MeasureError(f"{path}: complex vector {name} is missing from the header")
+        if len(found) != 2 or found[1] != found[0] + 1:
+            columns = ", ".join(str(index + 1) for index in found)
+            raise MeasureError(
+                f"{path}: complex vector {name} must fill two adjacent columns, header has it in column {columns}"
+            )
+    for name, found in positions.items():
+        if len(found) > 1 and name not in wanted:
+            raise MeasureError(f"{path}: {name} appears {len(found)} times in the header")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}: line {number} has {len(fields)} entries, the header names {len(header)}")
+        values = []
+        for name, field in zip(header, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise MeasureError(f"{path}: line {number}, column {name}: {field!r} is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}: line {number}, column {name}: {field!r} is not finite")
+            values.append(value)
+        rows.append(values)
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
+
+    table = np.array(rows)
+    data = {}
+    for name, found in positions.items():
+        if name in wanted:
+            data[name] = table[:, found[0]] + 1j * table[:, found[1]]
+        else:
+            data[name] = table[:, found[0]]
+    return data
+
+
+def read_columns(path, names, complex_names=(), min_rows=2):
+    data = read_wrdata(path, complex_names, min_rows)
+    missing = [name for name in names if name.lower() not in data]
+    if missing:
+        raise MeasureError(f"{path}: missing column {', '.join(missing)}; found {', '.join(data)}")
+    return [data[name.lower()] for name in names]
+
+
+# HELPERS
+def _decibels(ratio):
+    return 20 * math.log10(ratio)
+
+
+def _require_positive(value, label):
+    if not value > 0:
+        raise MeasureError(f"{label} is {value:.6g}, expected a positive value")
+    return value
+
+
+def _check_increasing(frequency):
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency does not increase from row to row")
+
+
+def _point_at(frequency, target):
+    index = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[index] - target) > FREQUENCY_TOLERANCE:
+        raise MeasureError(f"no point within {FREQUENCY_TOLERANCE:g} Hz of {target / 1e6:.6g} MHz")
+    return index
+
+
+def _band(frequency, low, high):
+    return (frequency >= low - FREQUENCY_TOLERANCE) & (frequency <= high + FREQUENCY_TOLERANCE)
+
+
+# TIME DOMAIN
+def _whole_periods(span, period, step):
+    periods = round(span / period)
+    return periods >= 1 and abs(span - periods * period) <= WINDOW_TOLERANCE * step
+
+
+def periodic_window(time, period, highest_frequency):
+    time = np.asarray(time, dtype=float)
+    if time.size < 2:
+        raise MeasureError("fewer than 2 time points")
+    steps = np.diff(time)
+    step = float(steps.mean())
+    if not step > 0:
+        raise MeasureError("time does not increase")
+    spread = float(steps.max() - steps.min()) / step
+    if spread >= STEP_SPREAD_LIMIT:
+        raise MeasureError(f"time step is not uniform (relative spread {spread:.3g}); linearize the vectors")
+    if highest_frequency >= 0.5 / step:
+        raise MeasureError(f"time step {step:.6g} s is too coarse for {highest_frequency:.6g} Hz")
+    count = time.size
+    # Drop the closing sample that linearize writes at the window end, else the window is one step too long.
+    if _whole_periods((count - 1) * step, period, step):
+        count -= 1
+    if not _whole_periods(count * step, period, step):
+        raise MeasureError(
+            f"window of {count} steps of {step:.6g} s is not a whole number of {period:.6g} s periods"
+        )
+    return count
+
+
+def tone_amplitude(time, signal, frequency):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    centered = signal - signal.mean()
+    phase = 2 * np.pi * frequency * (time - time[0])
+    return 2 * float(np.abs(np.mean(centered * np.exp(-1j * phase))))
+
+
+def available_power_dbm(open_circuit_amplitude):
+    available = open_circuit_amplitude / 2
+    return 10 * math.log10(available**2 / (2 * SOURCE_RESISTANCE) / 1e-3)
+
+
+def mismatch_pass(gain_db, iip3_dbm, gain_min_db, iip3_min_dbm):
+    return 1 if gain_db >= gain_min_db and iip3_dbm >= iip3_min_dbm else 0
+
+
+def twotone_figures(time, source, output, gain_min_db, iip3_min_dbm):
+    count = periodic_window(time, 1 / TONE_SPACING, IM3_HIGH)
+    time, source, output = (np.asarray(vector, dtype=float)[:count] for vector in (time, source, output))
+    source_tones = [tone_amplitude(time, source, frequency) for frequency in TONES]
+    output_tones = [tone_amplitude(time, output, frequency) for frequency in TONES]
+    for frequency, amplitude in zip(TONES, source_tones):
+        _require_positive(amplitude, f"source tone at {frequency:.6g} Hz")
+    for frequency, amplitude in zip(TONES, output_tones):
+        _require_positive(amplitude, f"output tone at {frequency:.6g} Hz")
+    im3_low = tone_amplitude(time, output, IM3_LOW)
+    im3_high = tone_amplitude(time, output, IM3_HIGH)
+    if im3_low == 0 or im3_high == 0:
+        raise MeasureError("an IM3 product is exactly zero, so IIP3 cannot be measured")
+
+    source_amplitude = float(np.mean(source_tones))
+    fundamental = float(np.mean(output_tones))
+    gain_db = _decibels(fundamental / (source_amplitude / 2))
+    iip3_dbm = available_power_dbm(source_amplitude) + _decibels(fundamental / max(im3_low, im3_high)) / 2
+    return {
+        "gain_db": gain_db,
+        "iip3_dbm": iip3_dbm,
+        "mc_pass": mismatch_pass(gain_db, iip3_dbm, gain_min_db, iip3_min_dbm),
+        "im3_low_dbc": _decibels(im3_low / fundamental),
+        "im3_high_dbc": _decibels(im3_high / fundamental),
+    }
+
+
+def function_figures(time, source, output):
+    count = periodic_window(time, 1 / TONE_SPACING, CENTER)
+    time, source, output = (np.asarray(vector, dtype=float)[:count] for vector in (time, source, output))
+    source_amplitude = _require_positive(tone_amplitude(time, source, CENTER), "source tone")
+    output_amplitude = _require_positive(tone_amplitude(time, output, CENTER), "output tone")
+    return {"gain_db": _decibels(output_amplitude / (source_amplitude / 2))}
+
+
+def idle_figures(current_vdd, current_iref):
+    supply = -(np.asarray(current_vdd, dtype=float) + np.asarray(current_iref, dtype=float))
+    idd_ma = 1e3 * float(np.mean(supply))
+    _require_positive(idd_ma, "supply current in mA")
+    return {"idd_ma": idd_ma}
+
+
+# SMALL SIGNAL
+def reflection_coefficient(source, port):
+    source = np.asarray(source, dtype=complex)
+    port = np.asarray(port, dtype=complex)
+    if np.any(source == 0):
+        raise MeasureError("source voltage is zero at some frequency")
+    # Use 2 v(rfin)/v(src) - 1, equal to (Zin - 50)/(Zin + 50), so an open input does not divide by zero.
+    return 2 * port / source - 1
+
+
+def ac_figures(frequency, source, port, output):
+    frequency = np.asarray(frequency, dtype=float)
+    source = np.asarray(source, dtype=complex)
+    output = np.asarray(output, dtype=complex)
+    _check_increasing(frequency)
+    band = _band(frequency, BAND_LOW, BAND_HIGH)
+    if np.count_nonzero(band) < 2:
+        raise MeasureError(f"{np.count_nonzero(band)} points in {BAND_LOW:.6g} to {BAND_HIGH:.6g} Hz, need 2")
+    _point_at(frequency, BAND_LOW)
+    _point_at(frequency, BAND_HIGH)
+    reflection = np.abs(reflection_coefficient(source[band], np.asarray(port)[band]))
+    worst = _require_positive(float(reflection.max()), "largest reflection in band")
+
+    gain = np.abs(output[band]) / (np.abs(source[band]) / 2)
+    _require_positive(float(gain.min()), "least gain in band")
+    center = _point_at(frequency, CENTER)
+    center_gain = abs(output[center]) / (abs(source[center]) / 2)
+    return {
+        "s11_db": _decibels(worst),
+        "gain_db": _decibels(center_gain),
+        "gain_min_db": _decibels(float(gain.min())),
+    }
+
+
+def noise_figures(frequency, inoise):
+    frequency = np.asarray(frequency, dtype=float)
+    inoise = np.asarray(inoise, dtype=float)
+    _check_increasing(frequency)
+    if np.any(inoise < 0):
+        raise MeasureError("noise spectrum holds a negative density")
+    density = inoise[_point_at(frequency, CENTER)]
+    source_noise = 4 * BOLTZMANN * REFERENCE_TEMPERATURE * SOURCE_RESISTANCE
+    return {"nf_db": 10 * math.log10(1 + density**2 / source_noise)}
+
+
+# STABILITY
+def edwards_sinsky_mu(s11, s21, s12, s22):
+    s11, s21, s12, s22 = (np.asarray(value, dtype=complex) for value in (s11, s21, s12, s22))
+    delta = s11 * s22 - s12 * s21
+    numerator = 1 - np.abs(s11) ** 2
+    denominator = np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21)
+    # zero denominator gives inf
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return numerator / denominator
+
+
+def stability_figures(frequency, s11, s21, s12, s22):
+    frequency = np.asarray(frequency, dtype=float)
+    _check_increasing(frequency)
+    band = _band(frequency, STABILITY_LOW, STABILITY_HIGH)
+    if np.count_nonzero(band) < STABILITY_MIN_POINTS:
+        raise MeasureError(
+            f"{np.count_nonzero(band)} points in {STABILITY_LOW:.6g} to {STABILITY_HIGH:.6g} Hz, "
+            f"need {STABILITY_MIN_POINTS}"
+        )
+    mu = edwards_sinsky_mu(s11, s21, s12, s22)[band]
+    undefined = np.isnan(mu)
+    if np.any(undefined):
+        raise MeasureError(f"mu is undefined at {frequency[band][undefined][0]:.6g} Hz")
+    mu_min = float(mu.min())
+    if not math.isfinite(mu_min):
+        raise MeasureError(f"least mu is {mu_min}, not a finite number")
+    return {"mu_min": mu_min}
+
+
+def port_dc_figures(current_port1, current_port2):
+    figures = {}
+    for name, current in (("port1_dc_ua", current_port1), ("port2_dc_ua", current_port2)):
+        current = np.atleast_1d(np.asarray(current, dtype=float))
+        figures[name] = 1e6 * float(current[np.argmax(np.abs(current))])
+    return figures
+
+
+def check_port_dc(figures):
+    for name, value in figures.items():
+        if abs(value) > PORT_DC_LIMIT_UA:
+            raise MeasureError(
+                f"{name} = {value:.6g} exceeds {PORT_DC_LIMIT_UA:g} uA, "
+                "so the S-parameters describe a different operating point"
+            )
+
+
+# COMMAND LINE
+def environment_bar(name, environment=None):
+    environment = os.environ if environment is None else environment
+    text = environment.get(name, "").strip()
+    if not text:
+        raise MeasureError(f"environment variable {name} is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"environment variable {name}={text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"environment variable {name}={text!r} is not finite")
+    return value
+
+
+def _run_directory():
+    text = os.environ.get("SIGNOFF_DIR", "")
+    if not text:
+        raise MeasureError("environment variable SIGNOFF_DIR is not set")
+    directory = Path(text)
+    if not directory.is_dir():
+        raise MeasureError(f"SIGNOFF_DIR {directory} is not a directory")
+    return directory
+
+
+def _twotone(directory):
+    gain_min_db = environment_bar("SIGNOFF_MC_GAIN_MIN_DB")
+    iip3_min_dbm = environment_bar("SIGNOFF_MC_IIP3_MIN_DBM")
+    data = read_wrdata(directory / "twotone.dat")
+    columns = read_columns(directory / "twotone.dat", ("time", "v(src)", "v(rfout)"))
+    yield from twotone_figures(*columns, gain_min_db, iip3_min_dbm).items()
+
+    # stage alone, for the bias sweep
+    if "v(xlna.outs)" in data:
+        stage = twotone_figures(data["time"], data["v(src)"], data["v(xlna.outs)"], gain_min_db, iip3_min_dbm)
+        yield "stage_gain_db", stage["gain_db"]
+        yield "stage_iip3_dbm", stage["iip3_dbm"]
+
+
+def _function(directory):
+    columns = read_columns(directory / "function.dat", ("time", "v(src)", "v(rfout)"))
+    yield from function_figures(*columns).items()
+
+
+def _ac(directory):
+    names = ("frequency", "v(src)", "v(rfin)", "v(rfout)")
+    columns = read_columns(directory / "ac.dat", names, complex_names=names[1:])
+    yield from ac_figures(*columns).items()
+
+
+def _noise(directory):
+    columns = read_columns(directory / "noise.dat", ("frequency", "inoise_spectrum"))
+    yield from noise_figures(*columns).items()
+
+
+def _stability(directory):
+    currents = read_columns(directory / "stability_dc.dat", ("i_port1", "i_port2"), min_rows=1)
+    ports = port_dc_figures(*currents)
+    yield from ports.items()
+    check_port_dc(ports)
+    columns = read_columns(directory / "stability.dat", ("frequency",) + SPARAMETERS, complex_names=SPARAMETERS)
+    yield from stability_figures(*columns).items()
+
+
+def _idle(directory):
+    columns = read_columns(directory / "idle.dat", ("i_vdd", "i_iref"))
+    yield from idle_figures(*columns).items()
+
+
+BENCHES = {
+    "twotone": _twotone,
+    "function": _function,
+    "ac": _ac,
+    "noise": _noise,
+    "stability": _stability,
+    "idle": _idle,
+}
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m plait.measure {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = arguments[0]
+    try:
+        for name, value in BENCHES[bench](_run_directory()):
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is {value}, not a finite number")
+            print("%s = %.6g" % (name, value), flush=True)
+    except MeasureError as error:
+        print(f"plait.measure {bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,37 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {M1: 48 fingers of 5 um, L=0.15, so the third-order null at 0.9 mA falls with g1 near 18 mS} 40 -140 0 0 0.2 0.2 {}
+T {M2: same fingers as M1, a cascode that shields the drain of M1 from the load swing} 40 -260 0 0 0.2 0.2 {}
+T {RL: two 5.73 um strips in parallel, 550 ohm, wide for 1 mA and low 4 Rs/RL noise} 440 -360 0 0 0.2 0.2 {}
+T {CG1: 10.8 pF, 16 ohm at 915 MHz, holds the gate of M1 at AC ground} 440 -20 0 0 0.2 0.2 {}
+T {CG2: 3.6 pF bypass at the cascode gate} 440 -200 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -300 -370 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -300 -340 0 0 {name=p3 lab=RFIN}
+C {ipin.sym} -300 -310 0 0 {name=p4 lab=VG}
+C {ipin.sym} -300 -280 0 0 {name=p5 lab=VCAS}
+C {iopin.sym} -300 -250 0 0 {name=p6 lab=OUTS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1 L=0.15 W=240 nf=48 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=D1}
+C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=VG}
+C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=RFIN}
+C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -220 0 0 {name=M2 L=0.15 W=240 nf=48 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -250 0 1 {name=l5 lab=OUTS}
+C {lab_pin.sym} -20 -220 0 0 {name=l6 lab=VCAS}
+C {lab_pin.sym} 20 -190 0 1 {name=l7 lab=D1}
+C {lab_pin.sym} 20 -220 0 1 {name=l8 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 -340 0 0 {name=RL W=5.73 L=18.1 model=res_high_po spiceprefix=X mult=2}
+C {lab_pin.sym} 400 -370 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 400 -310 0 1 {name=l10 lab=OUTS}
+C {lab_pin.sym} 380 -340 0 0 {name=l11 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -40 0 0 {name=CG1 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {lab_pin.sym} 400 -70 0 1 {name=l12 lab=VG}
+C {lab_pin.sym} 400 -10 0 1 {name=l13 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -180 0 0 {name=CG2 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {lab_pin.sym} 400 -210 0 1 {name=l14 lab=VCAS}
+C {lab_pin.sym} 400 -150 0 1 {name=l15 lab=VSS}
