@@ -32,7 +32,9 @@ signoff: netlists
 test: netlists unit signoff
 
 sweep: netlists
-	signoff sim signoff/plait.toml twotone --corner tt --at trim_code=0,1,2,3,4,5,6,7 --samples 0
+	@rm -rf build/signoff/plait.sim.twotone
+	# Rows may miss away from code 4, so the run's verdict is not the sweep's; a run that gave no data fails below.
+	-signoff sim signoff/plait.toml twotone --corner tt --at trim_code=0,1,2,3,4,5,6,7 --samples 0
 	$(PYTHON) -m plait.sweep build/signoff/plait.sim.twotone/spec doc/sweet_spot_tt.png
 
 clean:

@@ -22,11 +22,12 @@ def sweep_point(path):
 
 def collect(folder):
     points = []
-    for run in sorted(Path(folder).glob("twotone/tt_trim_code_*")):
+    for run in Path(folder).glob("twotone/tt_trim_code_*"):
         if "sample" in run.name:
             continue
         code = int(float(run.name.rsplit("_", 1)[1]))
         points.append((code,) + sweep_point(run / "twotone.dat"))
+    points.sort()
     if len(points) < 2:
         raise MeasureError(f"{folder}: fewer than 2 trim codes found")
     return points

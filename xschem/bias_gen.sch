@@ -9,12 +9,12 @@ RR: 1.9 kohm at IREF, about 0.2 V, so the cascodes sit just above the saturation
 MN0, MC0: 16 units of 4 fingers of 2 um, L=2 for matching, carry IREF of 100 uA} 0 -1160 0 0 0.2 0.2 {}
 T {TRIMMED LEGS
 Unit of 4 fingers of 2 um at 6.25 uA. The base leg of 8 units gives 0.67 of the mid current,
-legs of 1, 2 and 4 units add 8 % steps, so code 4 gives 75 uA and M1 12 times that.
+legs of 1, 2 and 4 units add 8 % steps, so code 4 gives 75 uA and M1 16 times that.
 Multi-finger devices are used from 4 fingers up, where the models scale with the finger count.
 MS1, MS2, MS4: trim switches in the drains, as wide as their legs} 0 -900 0 0 0.2 0.2 {}
 T {REPLICA
 MP0, MP1: 16 fingers of 4 um, L=1, a 1 to 1 mirror with 0.9 V of headroom at 1.62 V
-M3, M4: 4 fingers of M1 and M2, so M1 carries 12 times the replica current at the same density} 0 -560 0 0 0.2 0.2 {}
+M3, M4: 4 of the 64 fingers of M1 and M2, so M1 carries 16 times the replica current at the same density} 0 -560 0 0 0.2 0.2 {}
 T {FIXED LEG AND GENERATORS
 MNF, MCF: 8 units, 50 uA for VCAS, VFG and VBF
 MCR on RCR: cascode replica over 0.5 V at the drain of M1

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {M1: 48 fingers of 5 um, L=0.15, so the third-order null at 0.9 mA falls with g1 near 18 mS} 40 -140 0 0 0.2 0.2 {}
+T {M1: 64 fingers of 5 um, L=0.15, g1 of 24 mS at 1.2 mA, which keeps the noise figure at the hot corners} 40 -140 0 0 0.2 0.2 {}
 T {M2: same fingers as M1, a cascode that shields the drain of M1 from the load swing} 40 -260 0 0 0.2 0.2 {}
 T {RL: two 5.73 um strips in parallel, 550 ohm, wide for 1 mA and low 4 Rs/RL noise} 440 -360 0 0 0.2 0.2 {}
 T {CG1: 10.8 pF, 16 ohm at 915 MHz, holds the gate of M1 at AC ground} 440 -20 0 0 0.2 0.2 {}
@@ -15,12 +15,12 @@ C {iopin.sym} -300 -340 0 0 {name=p3 lab=RFIN}
 C {ipin.sym} -300 -310 0 0 {name=p4 lab=VG}
 C {ipin.sym} -300 -280 0 0 {name=p5 lab=VCAS}
 C {iopin.sym} -300 -250 0 0 {name=p6 lab=OUTS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1 L=0.15 W=240 nf=48 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1 L=0.15 W=320 nf=64 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=D1}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=VG}
 C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=RFIN}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -220 0 0 {name=M2 L=0.15 W=240 nf=48 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -220 0 0 {name=M2 L=0.15 W=320 nf=64 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -250 0 1 {name=l5 lab=OUTS}
 C {lab_pin.sym} -20 -220 0 0 {name=l6 lab=VCAS}
 C {lab_pin.sym} 20 -190 0 1 {name=l7 lab=D1}
