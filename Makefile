@@ -24,6 +24,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
+	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
