@@ -348,9 +348,12 @@ def _run_directory():
 def _twotone(directory):
     gain_min_db = environment_bar("SIGNOFF_MC_GAIN_MIN_DB")
     iip3_min_dbm = environment_bar("SIGNOFF_MC_IIP3_MIN_DBM")
-    data = read_wrdata(directory / "twotone.dat")
-    columns = read_columns(directory / "twotone.dat", ("time", "v(src)", "v(rfout)"))
-    yield from twotone_figures(*columns, gain_min_db, iip3_min_dbm).items()
+    path = directory / "twotone.dat"
+    data = read_wrdata(path)
+    missing = [name for name in ("time", "v(src)", "v(rfout)") if name not in data]
+    if missing:
+        raise MeasureError(f"{path}: missing column {', '.join(missing)}")
+    yield from twotone_figures(data["time"], data["v(src)"], data["v(rfout)"], gain_min_db, iip3_min_dbm).items()
 
     # stage alone, for the bias sweep
     if "v(xlna.outs)" in data:
