@@ -104,12 +104,15 @@ def read_wrdata(path, complex_names=(), min_rows=2):
     return data
 
 
-def read_columns(path, names, complex_names=(), min_rows=2):
-    data = read_wrdata(path, complex_names, min_rows)
+def require_columns(path, data, names):
     missing = [name for name in names if name.lower() not in data]
     if missing:
         raise MeasureError(f"{path}: missing column {', '.join(missing)}; found {', '.join(data)}")
     return [data[name.lower()] for name in names]
+
+
+def read_columns(path, names, complex_names=(), min_rows=2):
+    return require_columns(path, read_wrdata(path, complex_names, min_rows), names)
 
 
 # HELPERS
@@ -350,10 +353,8 @@ def _twotone(directory):
     iip3_min_dbm = environment_bar("SIGNOFF_MC_IIP3_MIN_DBM")
     path = directory / "twotone.dat"
     data = read_wrdata(path)
-    missing = [name for name in ("time", "v(src)", "v(rfout)") if name not in data]
-    if missing:
-        raise MeasureError(f"{path}: missing column {', '.join(missing)}")
-    yield from twotone_figures(data["time"], data["v(src)"], data["v(rfout)"], gain_min_db, iip3_min_dbm).items()
+    columns = require_columns(path, data, ("time", "v(src)", "v(rfout)"))
+    yield from twotone_figures(*columns, gain_min_db, iip3_min_dbm).items()
 
     # stage alone, for the bias sweep
     if "v(xlna.outs)" in data:

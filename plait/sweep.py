@@ -3,20 +3,19 @@ from pathlib import Path
 
 import numpy as np
 
-from plait.measure import MeasureError, read_wrdata, twotone_figures
+from plait.measure import MeasureError, read_columns, twotone_figures
 
 # The coil's 1 ohm winding carries the drain current of M1, so the DC level of RFIN reads it.
 COIL_RESISTANCE = 1.0
 
 
 def sweep_point(path):
-    data = read_wrdata(path)
-    for name in ("time", "v(src)", "v(rfout)", "v(xlna.outs)", "v(rfin)"):
-        if name not in data:
-            raise MeasureError(f"{path}: missing column {name}")
-    whole = twotone_figures(data["time"], data["v(src)"], data["v(rfout)"], 0, 0)
-    stage = twotone_figures(data["time"], data["v(src)"], data["v(xlna.outs)"], 0, 0)
-    current_ma = 1e3 * float(np.mean(data["v(rfin)"])) / COIL_RESISTANCE
+    time, source, output, stage_output, rfin = read_columns(
+        path, ("time", "v(src)", "v(rfout)", "v(xlna.outs)", "v(rfin)")
+    )
+    whole = twotone_figures(time, source, output, 0, 0)
+    stage = twotone_figures(time, source, stage_output, 0, 0)
+    current_ma = 1e3 * float(np.mean(rfin)) / COIL_RESISTANCE
     return current_ma, whole["iip3_dbm"], stage["iip3_dbm"], whole["gain_db"]
 
 

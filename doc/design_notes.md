@@ -57,7 +57,7 @@ From the noise bench's summary run in the same signoff run, read with `python3 -
 
 The same sweep with M1 and M2 at 48 fingers (240 um, the replica ratio then 12) put the stage's IIP3 peak at code 2, 0.77 mA and 4.61 dBm, with 3.69 dBm at code 4 (0.91 mA). The ac bench printed g1 = gm + gmbs of M1 there as 15.9 mS (`signoff sim signoff/plait.toml ac --corner tt --at trim_code=2` on that width). At 320 um the stage's IIP3 still rises at code 0, where g1 is 17.5 mS. The review expected the null near 0.8 to 1.0 mA, and the sweeps agree. They do not agree with g1 near 22 mS there. g1 is itself part of Y(2w), so a wider device meets the cancellation at a lower density and g1 at the null stays below 18 mS in both sizings. The 240 um sizing gave NF of 5.98 dB at ss_hot and 5.83 dB at ff_hot.
 
-We chose the noise figure, a binding row at every corner, over the position of the null. M1 is 320 um and code 4 runs it at 1.19 mA with g1 of 24.3 mS at tt (21.9 mS at ss_hot, 21.4 mS at ff_hot, 28.8 mS at ss_cold, from the ac bench), where the stage still gives 1.9 dBm at tt. The null lies at or below code 0, the edge of the trim range. Code 4 is therefore not on the null, which the plan asked for, and this stays open in the design review (R4).
+We chose the noise figure, a binding row at every corner, over the position of the null. M1 is 320 um and code 4 runs it at 1.19 mA with g1 of 24.3 mS at tt (21.9 mS at ss_hot, 21.4 mS at ff_hot, 28.8 mS at ss_cold, from `signoff sim signoff/plait.toml ac --corner CORNER`), where the stage still gives 1.9 dBm at tt. The null lies at or below code 0, the edge of the trim range. Code 4 is therefore not on the null, which the plan asked for, and this stays open in the design review (R4).
 
 The macro's IIP3 is set mostly by the follower. The stage alone is 4 to 7 dB more linear than the macro at every code, so moving M1 off its null costs the macro less than 2 dB.
 
@@ -65,8 +65,8 @@ The macro's IIP3 is set mostly by the follower. The stage alone is 4 to 7 dB mor
 
 | What failed | Cause | Fix |
 |---|---|---|
-| NF 5.98 dB at ss_hot and 5.83 dB at ff_hot (first sizing, M1 240 um at 0.91 mA) | M1 at its null has g1 near 17 mS and carries 64 % of the added noise, and all added noise grows by T/290 at 85 C | M1 320 um at 1.19 mA, g1 of 24.3 mS at tt, NF 5.27 dB at ss_hot |
-| NF 5.48 dB at ss_hot and stage IIP3 -8.1 dBm at ss_hot (second sizing, M1 280 um, RL 660 ohm) | the larger RL drops OUTS to 0.86 V at 1.62 V and the stage compresses | RL kept at 550 ohm, third sizing above |
+| NF 5.98 dB at ss_hot and 5.83 dB at ff_hot (first sizing, M1 240 um at 0.91 mA, whole `signoff run signoff/plait.toml` on that sizing) | M1 at its null has g1 near 17 mS and carries 64 % of the added noise, and all added noise grows by T/290 at 85 C | M1 320 um at 1.19 mA, g1 of 24.3 mS at tt, NF 5.27 dB at ss_hot |
+| NF 5.48 dB at ss_hot and stage IIP3 -8.1 dBm at ss_hot (second sizing, M1 280 um, RL 660 ohm, `signoff sim` of noise and twotone at ss_hot on that sizing) | the larger RL drops OUTS to 0.86 V at 1.62 V and the stage compresses | RL kept at 550 ohm, third sizing above |
 | ngspice stops with "Dsub is negative" for an nfet_01v8 of 2 fingers of 2 um at L=1 | a hole in the kit's model bins | mirror units are 4 fingers of 2 um at L=2 |
 | Devices of 1 or 2 fingers carried 10 to 16 % less current per finger than devices of 4 or more at the same finger width | the kit's models bin 1 and 2 fingers apart from wider devices | every matched device has 4 fingers or a multiple of 4 |
 | Replica and mirror currents 10 % low at ss_hot, and the trim cascodes in triode (drain at 0.27 V) | the pfet mirror diodes of 16 um at L=2 needed 1.5 V of gate drive for 75 uA | pfets of 64 um at L=1, diodes now 0.9 V below VDD |
