@@ -16,9 +16,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-print v(rfin) v(xlna.outs) v(rfout) v(xlna.vg) v(xlna.vcas) v(xlna.vfg) v(xlna.vbf) i(vdd)
-let g1_ms = 1e3*(@m.xlna.xstage.xm1.msky130_fd_pr__nfet_01v8[gm] + @m.xlna.xstage.xm1.msky130_fd_pr__nfet_01v8[gmbs])
-print g1_ms
+print v(rfin) v(xlna.outs) v(rfout) v(xlna.irep) v(xlna.vcas) v(xlna.vfg) v(xlna.vbf) i(vdd)
 ac lin 66 863e6 928e6
 wrdata ac.dat v(src) v(rfin) v(rfout)
 .endc

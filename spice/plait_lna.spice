@@ -1,14 +1,14 @@
 * PLAIT common-gate LNA macro
 
 .subckt plait_lna VDD VSS RFIN RFOUT IREF TRIM2 TRIM1 TRIM0
-xstage VDD VSS RFIN VG VCAS OUTS cg_stage
-xbias VDD VSS IREF TRIM2 TRIM1 TRIM0 VG VCAS VFG VBF bias_gen
+xstage VDD VSS RFIN IREP VCAS OUTS cg_stage
+xbias VDD VSS IREF TRIM2 TRIM1 TRIM0 IREP VCAS VFG VBF bias_gen
 xfollower VDD VSS OUTS RFOUT VFG VBF follower
 
 * ESTIMATED WIRE LOADS
 * Each is an estimate of the routing to be drawn and goes when its block is extracted.
 cwire_rfin RFIN VSS 40f
-cwire_vg VG VSS 10f
+cwire_irep IREP VSS 10f
 cwire_vcas VCAS VSS 10f
 cwire_outs OUTS VSS 25f
 cwire_vfg VFG VSS 10f

@@ -12,23 +12,23 @@ Unit of 4 fingers of 2 um at 6.25 uA. The base leg of 8 units gives 0.67 of the 
 legs of 1, 2 and 4 units add 8 % steps, so code 4 gives 75 uA and M1 16 times that.
 Multi-finger devices are used from 4 fingers up, where the models scale with the finger count.
 MS1, MS2, MS4: trim switches in the drains, as wide as their legs} 0 -900 0 0 0.2 0.2 {}
-T {REPLICA
-MP0, MP1: 16 fingers of 4 um, L=1, a 1 to 1 mirror with 0.9 V of headroom at 1.62 V
-M3, M4: 4 of the 64 fingers of M1 and M2, so M1 carries 16 times the replica current at the same density} 0 -560 0 0 0.2 0.2 {}
+T {REPLICA FEED
+MP0, MP1: 16 fingers of 4 um, L=1, a 1 to 1 mirror with 0.9 V of headroom at 1.62 V,
+whose output IREP feeds the replica M3 and M4 drawn beside M1 and M2 in cg_stage} 0 -560 0 0 0.2 0.2 {}
 T {FIXED LEG AND GENERATORS
 MNF, MCF: 8 units, 50 uA for VCAS, VFG and VBF
 MCR on RCR: cascode replica over 0.5 V at the drain of M1
 MFR on RFR: follower replica, RFOUT near 0.47 V
 MBR: 1 finger of the sink, 50 uA for 2.5 mA in M6
 RC FILTERS
-RFG, RFC, RFF, RFB: 5.2 kohm each, with the MIM at each gate the corners are 1 to 10 MHz} 0 -280 0 0 0.2 0.2 {}
+RFC, RFF, RFB: 5.2 kohm each, with the MIM at each gate the corners are 1 to 10 MHz} 0 -280 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -1200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -1170 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -1140 0 0 {name=p3 lab=IREF}
 C {ipin.sym} -400 -1110 0 0 {name=p4 lab=TRIM2}
 C {ipin.sym} -400 -1080 0 0 {name=p5 lab=TRIM1}
 C {ipin.sym} -400 -1050 0 0 {name=p6 lab=TRIM0}
-C {opin.sym} -400 -1020 0 0 {name=p7 lab=VG}
+C {opin.sym} -400 -1020 0 0 {name=p7 lab=IREP}
 C {opin.sym} -400 -990 0 0 {name=p8 lab=VCAS}
 C {opin.sym} -400 -960 0 0 {name=p9 lab=VFG}
 C {opin.sym} -400 -930 0 0 {name=p10 lab=VBF}
@@ -109,18 +109,8 @@ C {lab_pin.sym} 1020 -700 0 1 {name=l59 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1250 -700 0 0 {name=MP1 L=1 W=64 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1270 -730 0 1 {name=l60 lab=VDD}
 C {lab_pin.sym} 1230 -700 0 0 {name=l61 lab=PT}
-C {lab_pin.sym} 1270 -670 0 1 {name=l62 lab=VGR}
+C {lab_pin.sym} 1270 -670 0 1 {name=l62 lab=IREP}
 C {lab_pin.sym} 1270 -700 0 1 {name=l63 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -700 0 0 {name=M4 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -730 0 1 {name=l64 lab=VGR}
-C {lab_pin.sym} 1480 -700 0 0 {name=l65 lab=VCASR}
-C {lab_pin.sym} 1520 -670 0 1 {name=l66 lab=N34}
-C {lab_pin.sym} 1520 -700 0 1 {name=l67 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -580 0 0 {name=M3 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -610 0 1 {name=l68 lab=N34}
-C {lab_pin.sym} 1480 -580 0 0 {name=l69 lab=VGR}
-C {lab_pin.sym} 1520 -550 0 1 {name=l70 lab=VSS}
-C {lab_pin.sym} 1520 -580 0 1 {name=l71 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MNF L=2 W=64 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l72 lab=NCF}
 C {lab_pin.sym} 980 -300 0 0 {name=l73 lab=NB}
@@ -174,10 +164,6 @@ C {lab_pin.sym} 2020 -330 0 1 {name=l110 lab=VBFR}
 C {lab_pin.sym} 1980 -300 0 0 {name=l111 lab=VBFR}
 C {lab_pin.sym} 2020 -270 0 1 {name=l112 lab=VSS}
 C {lab_pin.sym} 2020 -300 0 1 {name=l113 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2300 -700 0 0 {name=RFG W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2300 -730 0 1 {name=l114 lab=VGR}
-C {lab_pin.sym} 2300 -670 0 1 {name=l115 lab=VG}
-C {lab_pin.sym} 2280 -700 0 0 {name=l116 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2500 -700 0 0 {name=RFC W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 -730 0 1 {name=l117 lab=VCASR}
 C {lab_pin.sym} 2500 -670 0 1 {name=l118 lab=VCAS}

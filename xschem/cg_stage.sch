@@ -9,10 +9,12 @@ T {M2: same fingers as M1, a cascode that shields the drain of M1 from the load 
 T {RL: two 5.73 um strips in parallel, 550 ohm, wide for 1 mA and low 4 Rs/RL noise} 440 -360 0 0 0.2 0.2 {}
 T {CG1: 10.8 pF, 16 ohm at 915 MHz, holds the gate of M1 at AC ground} 440 -20 0 0 0.2 0.2 {}
 T {CG2: 3.6 pF bypass at the cascode gate} 440 -200 0 0 0.2 0.2 {}
+T {M3, M4: replica of M1 and M2, 4 fingers of the same 5 um and L, drawn in their rows, so M1 runs at 16 times IREP} 840 -260 0 0 0.2 0.2 {}
+T {RFG: 5.2 kohm, with CG1 a 3 MHz low-pass that keeps the replica's noise off the gate of M1} 840 -20 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -370 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -340 0 0 {name=p3 lab=RFIN}
-C {ipin.sym} -300 -310 0 0 {name=p4 lab=VG}
+C {iopin.sym} -300 -310 0 0 {name=p4 lab=IREP}
 C {ipin.sym} -300 -280 0 0 {name=p5 lab=VCAS}
 C {iopin.sym} -300 -250 0 0 {name=p6 lab=OUTS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1 L=0.15 W=320 nf=64 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -35,3 +37,17 @@ C {lab_pin.sym} 400 -10 0 1 {name=l13 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -180 0 0 {name=CG2 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 400 -210 0 1 {name=l14 lab=VCAS}
 C {lab_pin.sym} 400 -150 0 1 {name=l15 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -220 0 0 {name=M4 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -250 0 1 {name=l16 lab=IREP}
+C {lab_pin.sym} 780 -220 0 0 {name=l17 lab=VCAS}
+C {lab_pin.sym} 820 -190 0 1 {name=l18 lab=N34}
+C {lab_pin.sym} 820 -220 0 1 {name=l19 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M3 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -130 0 1 {name=l20 lab=N34}
+C {lab_pin.sym} 780 -100 0 0 {name=l21 lab=IREP}
+C {lab_pin.sym} 820 -70 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 820 -100 0 1 {name=l23 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 800 -40 0 0 {name=RFG W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 -70 0 1 {name=l24 lab=IREP}
+C {lab_pin.sym} 800 -10 0 1 {name=l25 lab=VG}
+C {lab_pin.sym} 780 -40 0 0 {name=l26 lab=VSS}
