@@ -20,7 +20,7 @@ set wr_singlescale
 set wr_vecnames
 * 50 ns settles the coil and the follower coupling; 200 ns holds whole periods of every tone and product.
 tran 10p 250n 50n 10p
-linearize v(src) v(rfout) v(xlna.outs) v(rfin)
-wrdata twotone.dat v(src) v(rfout) v(xlna.outs) v(rfin)
+linearize v(src) v(rfout) v(xlna.outs) v(xlna.xstage.d1) v(rfin)
+wrdata twotone.dat v(src) v(rfout) v(xlna.outs) v(xlna.xstage.d1) v(rfin)
 .endc
 .end

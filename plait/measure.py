@@ -23,6 +23,8 @@ STABILITY_LOW = 0.1e9
 STABILITY_HIGH = 10e9
 STABILITY_MIN_POINTS = 10
 PORT_DC_LIMIT_UA = 1.0
+COIL_RESISTANCE = 1.0
+COIL_PARALLEL_RESISTANCE = 5174.0
 SPARAMETERS = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
 
 
@@ -216,6 +218,26 @@ def twotone_figures(time, source, output, gain_min_db, iip3_min_dbm):
     }
 
 
+def source_current_ma(rfin):
+    # M1's source current returns through the coil's winding, its parallel loss resistor and the port.
+    level = float(np.mean(np.asarray(rfin, dtype=float)))
+    conductance = 1 / COIL_RESISTANCE + 1 / COIL_PARALLEL_RESISTANCE + 1 / SOURCE_RESISTANCE
+    return 1e3 * level * conductance
+
+
+def headroom_figures(time, outs, drain, rfout, rfin):
+    count = periodic_window(time, 1 / TONE_SPACING, IM3_HIGH)
+    outs, drain, rfout, rfin = (np.asarray(vector, dtype=float)[:count] for vector in (outs, drain, rfout, rfin))
+    current_ma = _require_positive(source_current_ma(rfin), "M1 current in mA from the level of RFIN")
+    return {
+        "m2_vds_min_v": float(np.min(outs - drain)),
+        "m1_vds_mean_v": float(np.mean(drain - rfin)),
+        "rfout_min_v": float(np.min(rfout)),
+        "rfout_mean_v": float(np.mean(rfout)),
+        "i1_ma": current_ma,
+    }
+
+
 def function_figures(time, source, output):
     count = periodic_window(time, 1 / TONE_SPACING, CENTER)
     time, source, output = (np.asarray(vector, dtype=float)[:count] for vector in (time, source, output))
@@ -351,16 +373,16 @@ def _run_directory():
 def _twotone(directory):
     gain_min_db = environment_bar("SIGNOFF_MC_GAIN_MIN_DB")
     iip3_min_dbm = environment_bar("SIGNOFF_MC_IIP3_MIN_DBM")
-    path = directory / "twotone.dat"
-    data = read_wrdata(path)
-    columns = require_columns(path, data, ("time", "v(src)", "v(rfout)"))
-    yield from twotone_figures(*columns, gain_min_db, iip3_min_dbm).items()
+    names = ("time", "v(src)", "v(rfout)", "v(xlna.outs)", "v(xlna.xstage.d1)", "v(rfin)")
+    time, source, rfout, outs, drain, rfin = read_columns(directory / "twotone.dat", names)
+    yield from twotone_figures(time, source, rfout, gain_min_db, iip3_min_dbm).items()
 
-    # stage alone, for the bias sweep
-    if "v(xlna.outs)" in data:
-        stage = twotone_figures(data["time"], data["v(src)"], data["v(xlna.outs)"], gain_min_db, iip3_min_dbm)
-        yield "stage_gain_db", stage["gain_db"]
-        yield "stage_iip3_dbm", stage["iip3_dbm"]
+    # stage alone, at OUTS
+    stage = twotone_figures(time, source, outs, gain_min_db, iip3_min_dbm)
+    yield "stage_gain_db", stage["gain_db"]
+    yield "stage_iip3_dbm", stage["iip3_dbm"]
+
+    yield from headroom_figures(time, outs, drain, rfout, rfin).items()
 
 
 def _function(directory):

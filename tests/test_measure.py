@@ -27,7 +27,7 @@ def write_wrdata(path, columns):
         else:
             names.append(name)
             values.append(vector)
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines = [" " + " ".join(f"{name:<16}" for name in names)]
     lines += ["".join(f"{value: .8e} " for value in row) for row in zip(*values)]
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -210,24 +210,107 @@ def test_mismatch_pass_bars_inclusive():
     assert measure.mismatch_pass(10.0, -12.01, 9.0, -12.0) == 0
 
 
+def stage_nodes(time):
+    outs = 1.2 + 0.2 * np.cos(2 * np.pi * 910e6 * time)
+    drain = 0.35 + 0.01 * np.cos(2 * np.pi * 915e6 * time)
+    rfout = 0.5 + 0.05 * np.cos(2 * np.pi * 915e6 * time)
+    rfin = np.full(time.shape, 1.2e-3) + 0.01 * np.cos(2 * np.pi * 910e6 * time)
+    return outs, drain, rfout, rfin
+
+
+def write_twotone(path, start=50e-9, drop=()):
+    time, source, output = two_tone(start=start)
+    outs, drain, rfout, rfin = stage_nodes(time)
+    columns = [
+        ("time", time),
+        ("v(src)", source),
+        ("v(rfout)", output),
+        ("v(xlna.outs)", outs),
+        ("v(xlna.xstage.d1)", drain),
+        ("v(rfin)", rfin),
+    ]
+    write_wrdata(path / "twotone.dat", [column for column in columns if column[0] not in drop])
+
+
 def test_twotone_command(tmp_path, monkeypatch, capsys):
-    time, source, output = two_tone(start=50e-9)
-    write_wrdata(tmp_path / "twotone.dat", [("time", time), ("v(src)", source), ("v(rfout)", output)])
+    write_twotone(tmp_path)
     monkeypatch.setenv("SIGNOFF_MC_GAIN_MIN_DB", "9")
     monkeypatch.setenv("SIGNOFF_MC_IIP3_MIN_DBM", "-12")
     code, out, err = run("twotone", tmp_path, monkeypatch, capsys)
     assert code == 0, err
     figures = figures_of(out)
-    assert list(figures) == ["gain_db", "iip3_dbm", "mc_pass", "im3_low_dbc", "im3_high_dbc"]
+    assert list(figures) == [
+        "gain_db",
+        "iip3_dbm",
+        "mc_pass",
+        "im3_low_dbc",
+        "im3_high_dbc",
+        "stage_gain_db",
+        "stage_iip3_dbm",
+        "m2_vds_min_v",
+        "m1_vds_mean_v",
+        "rfout_min_v",
+        "rfout_mean_v",
+        "i1_ma",
+    ]
     assert figures["gain_db"] == pytest.approx(GAIN_DB, abs=0.01)
     assert figures["iip3_dbm"] == pytest.approx(0.0, abs=0.01)
     assert figures["mc_pass"] == 1
+    assert figures["m2_vds_min_v"] == pytest.approx(1.2 - 0.2 - 0.35 - 0.01, abs=1e-3)
+
+
+@pytest.mark.parametrize("column", ["v(xlna.outs)", "v(xlna.xstage.d1)", "v(rfin)"])
+def test_twotone_command_missing_node_fails(tmp_path, monkeypatch, capsys, column):
+    write_twotone(tmp_path, drop=(column,))
+    monkeypatch.setenv("SIGNOFF_MC_GAIN_MIN_DB", "9")
+    monkeypatch.setenv("SIGNOFF_MC_IIP3_MIN_DBM", "-12")
+    code, out, err = run("twotone", tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert column in err
+
+
+# HEADROOM
+def test_headroom_known_answer():
+    time = np.arange(20001) * STEP
+    outs, drain, rfout, rfin = stage_nodes(time)
+    figures = measure.headroom_figures(time, outs, drain, rfout, rfin)
+    assert figures["m2_vds_min_v"] == pytest.approx(0.64, abs=1e-3)
+    assert figures["m1_vds_mean_v"] == pytest.approx(0.35 - 1.2e-3, abs=1e-5)
+    assert figures["rfout_min_v"] == pytest.approx(0.45, abs=1e-4)
+    assert figures["rfout_mean_v"] == pytest.approx(0.5, abs=1e-5)
+    # 1.2 mV across 1 ohm, 5174 ohm and the 50 ohm port
+    assert figures["i1_ma"] == pytest.approx(1.2 * (1 + 1 / 5174 + 1 / 50), rel=1e-4)
+
+
+def test_headroom_least_vds_is_at_the_trough():
+    time = np.arange(20001) * STEP
+    outs, drain, rfout, rfin = stage_nodes(time)
+    dip = np.zeros(time.shape)
+    dip[5000] = 0.3
+    deeper = measure.headroom_figures(time, outs - dip, drain, rfout, rfin)
+    swapped = measure.headroom_figures(time, drain, outs, rfout, rfin)
+    # at 50 ns OUTS is at its trough (1.0 V) and the 915 MHz drain term is zero
+    assert deeper["m2_vds_min_v"] == pytest.approx(1.0 - 0.3 - 0.35, abs=1e-6)
+    assert swapped["m2_vds_min_v"] < -0.6
+
+
+def test_headroom_negative_current_fails():
+    time = np.arange(20001) * STEP
+    outs, drain, rfout, rfin = stage_nodes(time)
+    with pytest.raises(MeasureError, match="M1 current"):
+        measure.headroom_figures(time, outs, drain, rfout, -rfin)
+
+
+def test_headroom_partial_window_fails():
+    time = np.arange(15001) * STEP
+    outs, drain, rfout, rfin = stage_nodes(time)
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.headroom_figures(time, outs, drain, rfout, rfin)
 
 
 @pytest.mark.parametrize("value", [None, "", "nine"])
 def test_twotone_bar_missing_or_garbled_fails(tmp_path, monkeypatch, capsys, value):
-    time, source, output = two_tone()
-    write_wrdata(tmp_path / "twotone.dat", [("time", time), ("v(src)", source), ("v(rfout)", output)])
+    write_twotone(tmp_path)
     monkeypatch.setenv("SIGNOFF_MC_GAIN_MIN_DB", "9")
     if value is None:
         monkeypatch.delenv("SIGNOFF_MC_IIP3_MIN_DBM", raising=False)
