@@ -17,9 +17,9 @@ MP0, MP1: 16 fingers of 4 um, L=1, a 1 to 1 mirror with 0.9 V of headroom at 1.6
 whose output IREP feeds the replica M3 and M4 drawn beside M1 and M2 in cg_stage} 0 -560 0 0 0.2 0.2 {}
 T {FIXED LEG AND GENERATORS
 MNF, MCF: 8 units, 50 uA for VCAS, VFG and VBF
-MCR on RCR: cascode replica over 0.5 V at the drain of M1
-MFR on RFR: follower replica, RFOUT near 0.47 V
-MBR: 1 finger of the sink, 50 uA for 2.5 mA in M6
+MCR on RCR: cascode replica, M1 keeps about 0.3 V of VDS and M2 takes the rest of the drop
+MFR on RFR: follower replica, RFOUT near 0.57 V at tt, 0.54 to 0.58 V over the corners, high for the headroom of M6
+MBR: 1 finger of the sink at L=1, 50 uA for 4.9 mA in the 100 fingers of M6
 RC FILTERS
 RFC, RFF, RFB: 5.2 kohm each, with the MIM at each gate the corners are 1 to 10 MHz} 0 -280 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -1200 0 0 {name=p1 lab=VDD}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 1520 -330 0 1 {name=l96 lab=VCASR}
 C {lab_pin.sym} 1480 -300 0 0 {name=l97 lab=VCASR}
 C {lab_pin.sym} 1520 -270 0 1 {name=l98 lab=NCR}
 C {lab_pin.sym} 1520 -300 0 1 {name=l99 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 -180 0 0 {name=RCR W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 -180 0 0 {name=RCR W=0.69 L=24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 -210 0 1 {name=l100 lab=NCR}
 C {lab_pin.sym} 1500 -150 0 1 {name=l101 lab=VSS}
 C {lab_pin.sym} 1480 -180 0 0 {name=l102 lab=VSS}
@@ -155,11 +155,11 @@ C {lab_pin.sym} 1770 -330 0 1 {name=l103 lab=VFGR}
 C {lab_pin.sym} 1730 -300 0 0 {name=l104 lab=VFGR}
 C {lab_pin.sym} 1770 -270 0 1 {name=l105 lab=NFR}
 C {lab_pin.sym} 1770 -300 0 1 {name=l106 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1750 -180 0 0 {name=RFR W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1750 -180 0 0 {name=RFR W=0.69 L=26.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1750 -210 0 1 {name=l107 lab=NFR}
 C {lab_pin.sym} 1750 -150 0 1 {name=l108 lab=VSS}
 C {lab_pin.sym} 1730 -180 0 0 {name=l109 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=MBR L=0.5 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=MBR L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 1 {name=l110 lab=VBFR}
 C {lab_pin.sym} 1980 -300 0 0 {name=l111 lab=VBFR}
 C {lab_pin.sym} 2020 -270 0 1 {name=l112 lab=VSS}

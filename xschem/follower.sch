@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {CC: 3.6 pF, 10 times the gate load of M5, so the follower loses under 1 dB} 40 -380 0 0 0.2 0.2 {}
+T {CC: 3.6 pF, about 10 times the gate load of M5; a larger CC moves the coupling corner and its settling into the benches' windows} 40 -380 0 0 0.2 0.2 {}
 T {RFG: 19 kohm, sets the coupling corner near 2 MHz and keeps its noise off the gate} 440 -380 0 0 0.2 0.2 {}
-T {M5: 24 fingers of 5 um at 2.5 mA, 1/gm near 35 ohm against the mixer port} 40 -140 0 0 0.2 0.2 {}
-T {M6: L=0.5 for output resistance, 50 fingers of 5 um for 2.5 mA at 0.3 V of saturation} 40 -20 0 0 0.2 0.2 {}
+T {M5: 40 fingers of 5 um at 4.9 mA, 1/gm near 17 ohm against the mixer port; wider only loads OUTS and adds noise} 40 -140 0 0 0.2 0.2 {}
+T {M6: 100 fingers of 5 um at L=1 for 4.9 mA, so the mixer port's current is a small share of the bias; L=1 lowers gm and the sink's noise, VDSAT 0.27 V at ss_hot} 40 -20 0 0 0.2 0.2 {}
 T {CB: 3.6 pF at the sink gate, filters the bias noise with the resistor in bias_gen} 440 -20 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -370 0 0 {name=p2 lab=VSS}
@@ -22,12 +22,12 @@ C {sky130_fd_pr/res_high_po.sym} 400 -320 0 0 {name=RFG W=0.69 L=40 model=res_hi
 C {lab_pin.sym} 400 -350 0 1 {name=l3 lab=VFG}
 C {lab_pin.sym} 400 -290 0 1 {name=l4 lab=FG}
 C {lab_pin.sym} 380 -320 0 0 {name=l5 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=M5 L=0.15 W=120 nf=24 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=M5 L=0.15 W=200 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -210 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} -20 -180 0 0 {name=l7 lab=FG}
 C {lab_pin.sym} 20 -150 0 1 {name=l8 lab=RFOUT}
 C {lab_pin.sym} 20 -180 0 1 {name=l9 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=M6 L=0.5 W=250 nf=50 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=M6 L=1 W=500 nf=100 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 1 {name=l10 lab=RFOUT}
 C {lab_pin.sym} -20 -60 0 0 {name=l11 lab=VBF}
 C {lab_pin.sym} 20 -30 0 1 {name=l12 lab=VSS}
