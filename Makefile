@@ -1,11 +1,12 @@
 CELLS := cg_stage bias_gen follower mixer_port input_coil
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlists sim test unit signoff sweep clean
+.PHONY: all netlists layout sim test unit signoff sweep clean
 
 all: netlists
 
@@ -17,13 +18,22 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
 
+layout: build/gds/cg_stage.gds
+
+# Magic exits 0 after a script error, so the old GDS goes first and a missing one fails.
+build/gds/cg_stage.gds: layout/cg_stage.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/gds/cg_stage.log 2>&1
+	@test -s $@ || { cat build/gds/cg_stage.log; echo "no layout from $<"; exit 1; }
+
 sim: netlists
 	signoff sim signoff/plait.toml function --corner tt
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
