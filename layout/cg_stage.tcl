@@ -15,13 +15,15 @@ set cascode_cap_columns 1
 set cap_rows 2
 
 # GENERATOR GEOMETRY
-# The nfet generator alternates the gate contacts below L 0.26 um; min_allc 0 keeps both ends and min_effl 0.25 widens the pitch to 0.54 um so the poly pads clear.
-set pitch 0.54
+# Below L 0.26 um the nfet generator alternates its gate contacts, so min_allc 0 keeps both ends and a longer min_effl widens the pitch for the poly pads.
+set effective_length 0.25
+set pitch [expr {$effective_length + 0.29}]
 set inset 0.145
 set half [expr {$finger_width / 2.0}]
 set load_body [expr {($load_length - 0.16) / 2.0}]
 set filter_body [expr {($filter_length - 0.16) / 2.0}]
 set load_pitch [expr {$load_width + 0.48}]
+set load_pad [expr {$load_width / 2.0 - 0.02}]
 set cap_pitch [expr {$mim_side + 3.06}]
 set cap_width [expr {$mim_side + 1.86}]
 
@@ -49,10 +51,10 @@ proc place {cell x y} {
     getcell $cell child 0 0
 }
 
-proc tag {name layer x1 y1 x2 y2} {
+proc tag {name layer x1 y1 x2 y2 {port 1}} {
     box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
     label $name c $layer
-    port make
+    if {$port} {port make}
 }
 
 proc device_width {fingers} {
@@ -62,11 +64,11 @@ proc device_width {fingers} {
 
 # DEVICE CELLS
 proc nfet_cell {name fingers} {
-    global finger_width finger_length
+    global finger_width finger_length effective_length
     load $name
     box values 0 0 0 0
     sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
-        [list w $finger_width l $finger_length nf $fingers guard 0 topc 1 botc 1 min_allc 0 min_effl 0.25]]
+        [list w $finger_width l $finger_length nf $fingers guard 0 topc 1 botc 1 min_allc 0 min_effl $effective_length]]
 }
 nfet_cell cg_stage_main $main_fingers
 nfet_cell cg_stage_replica $replica_fingers
@@ -186,20 +188,20 @@ for {set k 0} {$k < $load_strips + 2} {incr k} {
     set x [expr {$load_x + ($k - ($load_strips + 1) / 2.0) * $load_pitch}]
     set strip($k) $x
     if {$k == 0 || $k == $load_strips + 1} {
-        rect m1 [expr {$x - 2.845}] [expr {$ring_bottom + 0.05}] [expr {$x + 2.845}] $pad_high
+        rect m1 [expr {$x - $load_pad}] [expr {$ring_bottom + 0.05}] [expr {$x + $load_pad}] $pad_high
     } else {
-        via via1 [expr {$x - 2.7}] [expr {$pad_low + 0.1}] [expr {$x + 2.7}] [expr {$pad_low + 1.945}]
-        via via1 [expr {$x - 2.7}] [expr {$pad_high - 1.945}] [expr {$x + 2.7}] [expr {$pad_high - 0.1}]
+        via via1 [expr {$x - $load_pad + 0.145}] [expr {$pad_low + 0.1}] [expr {$x + $load_pad - 0.145}] [expr {$pad_low + 1.945}]
+        via via1 [expr {$x - $load_pad + 0.145}] [expr {$pad_high - 1.945}] [expr {$x + $load_pad - 0.145}] [expr {$pad_high - 0.1}]
     }
 }
 rect m1 $strip(0) [expr {$ring_bottom + 0.05}] -0.55 [expr {$ring_bottom + 0.55}]
-set vdd_right [expr {$strip($load_strips) + 2.845}]
+set vdd_right [expr {$strip($load_strips) + $load_pad}]
 rect m2 $cell_left [expr {$pad_high - 2.105}] $vdd_right [expr {$pad_high + 0.06}]
 
 # RF PATH
 rect m2 $main_left [expr {$ring_bottom - 1.0}] $main_right [expr {$row_a - 0.19}]
 rect m2 $main_left [expr {$row_a + 0.19}] $main_right [expr {$row_b - 0.19}]
-rect m2 [expr {$strip(1) - 2.845}] [expr {$row_b + 0.19}] $main_right [expr {$row_b + $half - 0.09}]
+rect m2 [expr {$strip(1) - $load_pad}] [expr {$row_b + 0.19}] $main_right [expr {$row_b + $half - 0.09}]
 
 # REPLICA
 set dummy_right_x [expr {$dummy_left + $dummy / 2.0}]
@@ -270,7 +272,7 @@ via via2 $x [expr {$vcas_run + 0.1}] [expr {$x + 0.6}] [expr {$vcas_run + 0.7}]
 via via3 $x [expr {$band - 1.25}] [expr {$x + 0.6}] [expr {$band - 0.65}]
 
 set x $strip([expr {$load_strips + 1}])
-rect m1 [expr {$x - 2.845}] $pad_high [expr {$x + 2.845}] [expr {$stack + 0.7}]
+rect m1 [expr {$x - $load_pad}] $pad_high [expr {$x + $load_pad}] [expr {$stack + 0.7}]
 via via1 [expr {$x - 2.0}] $stack [expr {$x - 0.2}] [expr {$stack + 0.6}]
 rect m2 [expr {$x - 2.05}] [expr {$stack - 0.05}] [expr {$x + 2.05}] [expr {$stack + 1.9}]
 rect m3 [expr {$x + 0.15}] [expr {$stack + 1.15}] [expr {$x + 2.05}] [expr {$band + 1.0}]
@@ -289,7 +291,7 @@ tag RFIN metal2 $mid [expr {$ring_bottom - 1.0}] [expr {$mid + 1.0}] [expr {$rin
 tag IREP metal1 [expr {$filter_x - 1.0}] $irep_run $filter_x [expr {$irep_run + 0.4}]
 tag VCAS metal2 [expr {$vcas_left + 2.0}] $vcas_run [expr {$vcas_left + 3.0}] [expr {$vcas_run + 0.8}]
 tag OUTS metal2 [expr {$strip(1) - 2.5}] [expr {$row_b + 0.5}] [expr {$strip(1) - 1.5}] [expr {$row_b + 2.0}]
-tag D1 metal2 $mid [expr {$row_b - 3.0}] [expr {$mid + 1.0}] [expr {$row_b - 2.0}]
+tag D1 metal2 $mid [expr {$row_b - 3.0}] [expr {$mid + 1.0}] [expr {$row_b - 2.0}] 0
 
 select top cell
 lassign [box values] x1 y1 x2 y2

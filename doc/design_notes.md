@@ -61,6 +61,70 @@ We chose the noise figure, a binding row at every corner, over the position of t
 
 The macro's IIP3 is set mostly by the follower. The stage alone is 4 to 7 dB more linear than the macro at every code, so moving M1 off its null costs the macro less than 2 dB.
 
+## Layout of cg_stage
+
+`make layout` runs layout/cg_stage.tcl in Magic and writes build/gds/cg_stage.gds in a few seconds. The script draws every device with the kit's generators and every wire and via by hand. All sizes stand at its top.
+
+### Floorplan
+
+The cell is 131.04 by 103.42 um (the script's last line in build/gds/cg_stage.log), 13,552 um2 by the lvs figure of `signoff run signoff/cg_stage.toml`.
+
+- Two transistor rows, 46 by 17 um inside one p+ tap ring. Row A holds a dummy of 2 fingers, M1 (64 fingers), M3 (4 fingers) and a second dummy. Row B above it holds a dummy, M2, M4 and a dummy at the same places. Every device has 5 um fingers at L 0.15 on one 0.54 um gate pitch, with the same orientation. The dummies have gate, source and drain on VSS.
+- Each gate finger of all four devices has a poly contact at both ends, tied by 1 um metal-1 bars above and below its row. M1's bars meet at a strap at its left end (VG), M3's at its right end (IREP).
+- The tap ring is the cell's only substrate tie. It carries metal 1 on three sides. Its top side stays on local interconnect so that VG, VCAS and IREP leave on metal 1.
+- RL sits left of the ring as four 5.73 by 18.1 um strips. The inner two are RL, and the outer two are dummies with both heads on VSS.
+- RFG sits right of the ring, from the IREP line to the VG line.
+- CG1 (six 30 by 30 um units, 3 by 2) and CG2 (two units, 1 by 2) fill a band across the top. Their bottom plates share one metal-3 plane at VSS. Only the bias lines and the VSS strap run beneath the band, never the RF path.
+
+| Net | Metal | Drawn |
+|---|---|---|
+| RFIN | metal 2 | 2.2 um bus over M1's sources, then a lead 34.9 um wide out through the bottom of the ring |
+| D1 | metal 2 | one 34.9 by 7.2 um plate over the drains of M1, the gap and the sources of M2 |
+| OUTS | metal 2 | 2.2 um bus over M2's drains, on to the lower heads of RL |
+| VDD | metal 2 | 2.2 um bar on the upper heads of RL |
+| VSS | metal 1 | tap ring, dummies and the strap up to the metal-3 plane |
+
+Every source and drain column has a via 0.26 by 2.1 um to its bus. Every port and D1 carries a label in the top cell (VDD, RFIN, VCAS, OUTS and D1 on metal 2, VSS and IREP on metal 1).
+
+![cg_stage layout](layout_cg_stage.png)
+
+The picture comes from `$PYTHON_EXE layout/plot_cg_stage.py build/gds/cg_stage.gds doc/layout_cg_stage.png`.
+
+### Extracted capacitances
+
+From `signoff extract signoff/cg_stage.toml cg_stage` (build/extracted/cg_stage.spice), wiring capacitance only. Junction areas come with the devices.
+
+| Net | Total (fF) | To D1 | To RFIN | To OUTS | To VG | To VCAS | To VSS |
+|---|---|---|---|---|---|---|---|
+| RFIN | 86.3 | 63.3 | | 0.1 | 14.9 | 0.0 | 8.0 |
+| D1 | 158.9 | | 63.3 | 63.1 | 14.8 | 15.2 | 1.8 |
+| OUTS | 82.4 | 63.1 | 0.1 | | 0.3 | 9.6 | 9.3 |
+
+Most of it lies between the source and drain nets of M1 and of M2 (63 fF each), where the 65 contact columns of each device interleave. The extraction is capacitance only, so the wires add no resistance in any simulation.
+
+### S11 on the extracted cell
+
+`signoff run signoff/cg_stage.toml` (whole, 11 s wall) ended SIGNOFF PASS: no DRC error from KLayout or Magic, LVS matched with 8 devices and 6 ports, the layout fault was caught, and the s11 row was met at every corner. The macro's ac bench ran with cg_stage extracted and bias_gen, the follower, the mixer port and the coil from their schematic netlists. The estimated wire loads of spice/plait_lna.spice are still in that deck, so RFIN and OUTS carry their estimate as well as the extracted wiring.
+
+| Corner | S11, schematic, first cut (dB) | S11, extracted (dB) |
+|---|---|---|
+| tt | -22.6 | -22.97 |
+| ss_cold | -15.8 | -16.22 |
+| ss_hot | -29.7 | -32.65 |
+| ff_hot | -41.9 | -38.89 |
+
+`signoff sim signoff/cg_stage.toml ac --corner ss_cold` alone printed s11_db = -16.223 and gain_db = 16.279 with no ngspice error.
+
+### Layout fault
+
+tests/faults/last_column_unvia.patch stops the script's loop over the contact columns one column short, so the last finger of M1, M2, M3 and M4 loses its outer via. It is listed as a [[fault]] of signoff/cg_stage.toml, and lvs catches it in `signoff run signoff/cg_stage.toml` (8 nfet_01v8 in the layout against 4 in the schematic, parallel ones counted as one, and 13 nets against 9).
+
+### Not run
+
+- No noise, two-tone or function bench runs on the extracted cell here. Those rows belong to signoff/plait.toml once cg_stage gets its layout key there.
+- Antenna and density rules (signoff runs neither on this cell).
+- A second layout at 96 or 128 fingers was drawn once with the sizes at the top of the script (128 and 8 fingers, schematic changed to match and then restored): DRC and LVS passed, and no simulation was run on it.
+
 ## Design failures
 
 | What failed | Cause | Fix |
@@ -73,6 +137,7 @@ The macro's IIP3 is set mostly by the follower. The stage alone is 4 to 7 dB mor
 | Two-tone IM3 moved by 30 % with the start of the window | the closing sample that linearize writes counts the DC level once more and leaks into the 905 MHz bin | the measurement drops that sample and removes the mean |
 | The noise bench wrote one frequency point | a run with a noise summary leaves the summary plot current | the spectrum run comes first and the summary run second |
 | The ac bench found no point at 915 MHz | 14 points from 863 to 928 MHz step 5 MHz from 863 | 66 points, a 1 MHz grid |
+| Gate contacts of M1 at one end only, alternating top and bottom (a test draw with sky130::sky130_fd_pr__nfet_01v8_draw, nf 4, L 0.15, topc 1 botc 1 gave 4 poly contacts, not 8) | below L 0.26 um (its min_allc) the generator alternates the contacts, since two 0.33 um poly pads do not fit the 0.48 um gate pitch | min_allc 0 and min_effl 0.25 in layout/cg_stage.tcl stretch the pitch to 0.54 um, and M1 has 128 poly contacts |
 
 ## Not run yet
 
