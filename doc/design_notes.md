@@ -63,7 +63,7 @@ The macro's IIP3 is set mostly by the follower. The stage alone is 4 to 7 dB mor
 
 ## Layout of cg_stage
 
-`make layout` runs layout/cg_stage.tcl in Magic and writes build/gds/cg_stage.gds in a few seconds. The script draws every device with the kit's generators and every wire and via by hand. All sizes stand at its top.
+`make layout` runs layout/cg_stage.tcl in Magic and writes build/gds/cg_stage.gds in a few seconds. The script draws every device with the kit's generators and every wire and via by hand. All sizes stand at its top. It draws the sizes kept by the width trial (M1 and M2 at 320 um, M3 and M4 at 20 um), and the figures below come from runs made after that choice.
 
 ### Floorplan
 
