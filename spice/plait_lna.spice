@@ -6,8 +6,7 @@ xbias VDD VSS IREF TRIM2 TRIM1 TRIM0 IREP VCAS VFG VBF bias_gen
 xfollower VDD VSS OUTS RFOUT VFG VBF follower
 
 * ESTIMATED WIRE LOADS
-* Each is an estimate of the routing to be drawn and goes when its block is extracted.
-cwire_rfin RFIN VSS 40f
+* Routing between the blocks, to be drawn with the top level. cg_stage draws its own RFIN lead and is extracted.
 cwire_irep IREP VSS 10f
 cwire_vcas VCAS VSS 10f
 cwire_outs OUTS VSS 25f
