@@ -4,6 +4,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+JOBS ?= 4
+SWEEP_CORNERS := tt,ss_cold,ss_hot,ff_hot
+SWEEP_CODES := 0,1,2,3,4,5,6,7
 
 .PHONY: all netlists sim test unit signoff sweep clean
 
@@ -33,10 +36,10 @@ signoff: netlists
 test: netlists unit signoff
 
 sweep: netlists
-	@rm -rf build/signoff/plait.sim.twotone
+	@rm -rf build/sweep
 	# Rows may miss away from code 4, so the run's verdict is not the sweep's; a run that gave no data fails below.
-	-signoff sim signoff/plait.toml twotone --corner tt --at trim_code=0,1,2,3,4,5,6,7 --samples 0
-	$(PYTHON) -m plait.sweep build/signoff/plait.sim.twotone/spec doc/sweet_spot_tt.png
+	-signoff sim signoff/plait.toml twotone noise --corner $(SWEEP_CORNERS) --at trim_code=$(SWEEP_CODES) --samples 0 -j $(JOBS) --out build/sweep
+	$(PYTHON) -m plait.sweep build/sweep/spec doc/sweet_spot.png doc/design_notes.md
 
 clean:
 	rm -rf build

@@ -18,8 +18,9 @@ rsrc src rfin 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* 50 ns settles the coil and the follower coupling; 200 ns holds whole periods of every tone and product.
-tran 10p 250n 50n 10p
+* 300 ns settles the bias filters and the follower coupling, and 200 ns holds whole periods of every tone and product.
+* Steps of at most 5 ps keep the error of linearize, a linear interpolation, below the IM3 near the null.
+tran 10p 500n 300n 5p
 linearize v(src) v(rfout) v(xlna.outs) v(xlna.xstage.d1) v(rfin)
 wrdata twotone.dat v(src) v(rfout) v(xlna.outs) v(xlna.xstage.d1) v(rfin)
 .endc
