@@ -8,12 +8,13 @@ T {REFERENCE
 RR: 1.9 kohm at IREF, about 0.2 V, so the cascodes sit just above the saturation of the mirror
 MN0, MC0: 16 units of 4 fingers of 2 um, L=2 for matching, carry IREF of 100 uA} 0 -1160 0 0 0.2 0.2 {}
 T {TRIMMED LEGS
-Unit of 4 fingers of 2 um at 6.25 uA. The base leg of 8 units gives 0.67 of the mid current,
-legs of 1, 2 and 4 units add 8 % steps, so code 4 gives 75 uA and M1 16 times that.
+Unit of 4 fingers of 2 um at 6.25 uA. The base leg of 10 units and legs of 1, 2 and 4 units give 10 + code units,
+7 % steps about code 4, which sets M1 to 1.31 mA, where NF at ss_hot is 5.0 dB.
+Code 7 (1.57 mA) keeps M2 55 mV above its VDSAT at the two-tone trough at ss_hot.
 Multi-finger devices are used from 4 fingers up, where the models scale with the finger count.
 MS1, MS2, MS4: trim switches in the drains, as wide as their legs} 0 -900 0 0 0.2 0.2 {}
 T {REPLICA FEED
-MP0, MP1: 16 fingers of 4 um, L=1, a 1 to 1 mirror with 0.9 V of headroom at 1.62 V,
+MP0, MP1: 17 and 16 fingers of 4 um, L=1, a 16 to 17 mirror with 0.9 V of headroom at 1.62 V, so a code step is 0.088 mA in M1,
 whose output IREP feeds the replica M3 and M4 drawn beside M1 and M2 in cg_stage} 0 -560 0 0 0.2 0.2 {}
 T {FIXED LEG AND GENERATORS
 MNF, MCF: 8 units, 50 uA for VCAS, VFG and VBF
@@ -46,12 +47,12 @@ C {lab_pin.sym} 1020 -1150 0 1 {name=l8 lab=NB}
 C {lab_pin.sym} 980 -1120 0 0 {name=l9 lab=IREF}
 C {lab_pin.sym} 1020 -1090 0 1 {name=l10 lab=NC}
 C {lab_pin.sym} 1020 -1120 0 1 {name=l11 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 -1000 0 0 {name=MNB L=2 W=64 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 -1000 0 0 {name=MNB L=2 W=80 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1270 -1030 0 1 {name=l12 lab=NCB}
 C {lab_pin.sym} 1230 -1000 0 0 {name=l13 lab=NB}
 C {lab_pin.sym} 1270 -970 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 1270 -1000 0 1 {name=l15 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 -1120 0 0 {name=MCB L=0.5 W=64 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 -1120 0 0 {name=MCB L=0.5 W=80 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1270 -1150 0 1 {name=l16 lab=PT}
 C {lab_pin.sym} 1230 -1120 0 0 {name=l17 lab=IREF}
 C {lab_pin.sym} 1270 -1090 0 1 {name=l18 lab=NCB}
@@ -101,7 +102,7 @@ C {lab_pin.sym} 2020 -1270 0 1 {name=l52 lab=PT}
 C {lab_pin.sym} 1980 -1240 0 0 {name=l53 lab=TRIM2}
 C {lab_pin.sym} 2020 -1210 0 1 {name=l54 lab=ND4}
 C {lab_pin.sym} 2020 -1240 0 1 {name=l55 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -700 0 0 {name=MP0 L=1 W=64 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -700 0 0 {name=MP0 L=1 W=68 nf=17 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -730 0 1 {name=l56 lab=VDD}
 C {lab_pin.sym} 980 -700 0 0 {name=l57 lab=PT}
 C {lab_pin.sym} 1020 -670 0 1 {name=l58 lab=PT}
