@@ -19,9 +19,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * 300 ns settles the bias filters and the follower coupling, and 200 ns holds whole periods of every tone and product.
-* Steps of at most 5 ps keep the error of linearize, a linear interpolation, below the IM3 near the null.
+* Steps of at most 5 ps, written as they fall, since the measurement resamples them more finely than linearize does.
 tran 10p 500n 300n 5p
-linearize v(src) v(rfout) v(xlna.outs) v(xlna.xstage.d1) v(rfin)
 wrdata twotone.dat v(src) v(rfout) v(xlna.outs) v(xlna.xstage.d1) v(rfin)
 .endc
 .end

@@ -17,6 +17,8 @@ TONES = (910e6, 915e6)
 IM3_LOW = 905e6
 IM3_HIGH = 920e6
 TONE_SPACING = 5e6
+TWOTONE_STEP = 10e-12
+TWOTONE_COLUMNS = ("time", "v(src)", "v(rfout)", "v(xlna.outs)", "v(xlna.xstage.d1)", "v(rfin)")
 STEP_SPREAD_LIMIT = 1e-6
 WINDOW_TOLERANCE = 1e-3
 STABILITY_LOW = 0.1e9
@@ -148,6 +150,40 @@ def _band(frequency, low, high):
 def _whole_periods(span, period, step):
     periods = round(span / period)
     return periods >= 1 and abs(span - periods * period) <= WINDOW_TOLERANCE * step
+
+
+def resample(time, signals, step):
+    time = np.asarray(time, dtype=float)
+    signals = [np.asarray(signal, dtype=float) for signal in signals]
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        raise MeasureError(f"time falls at row {int(np.argmax(steps < 0)) + 2}")
+    # A breakpoint can be written twice; keep its last value.
+    keep = np.append(steps > 0, True)
+    time = time[keep]
+    signals = [signal[keep] for signal in signals]
+    if time.size < 4:
+        raise MeasureError(f"{time.size} distinct time points, at least 4 needed")
+    widest = float(np.max(np.diff(time)))
+    if widest > 2 * step:
+        raise MeasureError(f"time points {widest:.3g} s apart, more than twice the step of {step:.3g} s")
+    count = int(math.floor((time[-1] - time[0]) / step + 1e-6)) + 1
+    grid = time[0] + np.arange(count) * step
+    first = np.clip(np.searchsorted(time, grid, side="right") - 2, 0, time.size - 4)
+    weights = []
+    for j in range(4):
+        weight = np.ones(count)
+        for k in range(4):
+            if k != j:
+                weight *= (grid - time[first + k]) / (time[first + j] - time[first + k])
+        weights.append(weight)
+    return [grid] + [sum(weights[j] * signal[first + j] for j in range(4)) for signal in signals]
+
+
+def read_twotone(path):
+    # ngspice's linearize interpolates linearly, which near the null is larger than the IM3, so the deck writes its own time points.
+    time, *signals = read_columns(path, TWOTONE_COLUMNS)
+    return resample(time, signals, TWOTONE_STEP)
 
 
 def periodic_window(time, period, highest_frequency):
@@ -373,8 +409,7 @@ def _run_directory():
 def _twotone(directory):
     gain_min_db = environment_bar("SIGNOFF_MC_GAIN_MIN_DB")
     iip3_min_dbm = environment_bar("SIGNOFF_MC_IIP3_MIN_DBM")
-    names = ("time", "v(src)", "v(rfout)", "v(xlna.outs)", "v(xlna.xstage.d1)", "v(rfin)")
-    time, source, rfout, outs, drain, rfin = read_columns(directory / "twotone.dat", names)
+    time, source, rfout, outs, drain, rfin = read_twotone(directory / "twotone.dat")
     yield from twotone_figures(time, source, rfout, gain_min_db, iip3_min_dbm).items()
 
     # stage alone, at OUTS

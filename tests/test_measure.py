@@ -269,6 +269,95 @@ def test_twotone_command_missing_node_fails(tmp_path, monkeypatch, capsys, colum
     assert column in err
 
 
+# RESAMPLING
+def uneven_two_tone(seed=3, longest=5e-12):
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(0.02 * longest, longest, size=int(400e-9 / longest))
+    time = 300e-9 + np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time <= 500e-9 + 1e-15]
+    time[-1] = 500e-9
+    source = tone(time, 0.02, 910e6) + tone(time, 0.02, 915e6, 0.3)
+    output = (
+        0.3
+        + tone(time, 0.05, 910e6, 1.0)
+        + tone(time, 0.05, 915e6, 2.0)
+        + tone(time, 50e-6, 905e6, 0.5)
+        + tone(time, 25e-6, 920e6, 0.7)
+    )
+    return time, source, output
+
+
+def test_resample_uneven_points_known_answer():
+    time, source, output = uneven_two_tone()
+    grid, source_grid, output_grid = measure.resample(time, (source, output), 10e-12)
+    assert grid.size == 20001
+    assert np.allclose(np.diff(grid), 10e-12, rtol=1e-9, atol=0)
+    exact = 0.3 + tone(grid, 0.05, 910e6, 1.0) + tone(grid, 0.05, 915e6, 2.0)
+    exact += tone(grid, 50e-6, 905e6, 0.5) + tone(grid, 25e-6, 920e6, 0.7)
+    assert np.max(np.abs(output_grid - exact)) < 2e-7
+    figures = measure.twotone_figures(grid, source_grid, output_grid, 9, -12)
+    assert figures["iip3_dbm"] == pytest.approx(0.0, abs=0.01)
+    assert figures["im3_high_dbc"] == pytest.approx(20 * math.log10(25e-6 / 0.05), abs=0.02)
+
+
+def test_resample_beats_linear_interpolation():
+    time, source, output = uneven_two_tone()
+    grid = measure.resample(time, (output,), 10e-12)[0]
+    exact = 0.3 + tone(grid, 0.05, 910e6, 1.0) + tone(grid, 0.05, 915e6, 2.0)
+    exact += tone(grid, 50e-6, 905e6, 0.5) + tone(grid, 25e-6, 920e6, 0.7)
+    cubic_error = np.max(np.abs(measure.resample(time, (output,), 10e-12)[1] - exact))
+    linear_error = np.max(np.abs(np.interp(grid, time, output) - exact))
+    # linear interpolation errs by a tenth of the 920 MHz product
+    assert linear_error > 0.1 * 25e-6 > 10 * cubic_error
+
+
+def test_resample_even_points_unchanged():
+    time, source, output = two_tone()
+    grid, source_grid, output_grid = measure.resample(time, (source, output), STEP)
+    assert np.allclose(grid, time, rtol=0, atol=1e-18)
+    assert np.allclose(output_grid, output, rtol=0, atol=1e-12)
+
+
+def test_resample_repeated_time_point_keeps_last():
+    time = np.array([0.0, 1.0, 2.0, 2.0, 3.0, 4.0]) * 1e-11
+    signal = np.array([0.0, 1.0, 5.0, 2.0, 3.0, 4.0])
+    grid, resampled = measure.resample(time, (signal,), 1e-11)
+    assert np.allclose(resampled, [0.0, 1.0, 2.0, 3.0, 4.0])
+
+
+@pytest.mark.parametrize(
+    "time, message",
+    [
+        (np.array([0.0, 1.0, 3.0, 2.0, 4.0]) * 1e-11, "time falls at row 4"),
+        (np.array([0.0, 1.0, 2.0]) * 1e-11, "3 distinct time points"),
+        (np.array([0.0, 1.0, 1.0, 1.0, 2.0]) * 1e-11, "3 distinct time points"),
+        (np.array([0.0, 1.0, 2.0, 3.0, 5.5]) * 1e-11, "2.5e-11 s apart"),
+    ],
+)
+def test_resample_bad_time_fails(time, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.resample(time, (np.ones(time.size),), 1e-11)
+
+
+def test_twotone_command_uneven_points(tmp_path, monkeypatch, capsys):
+    time, source, output = uneven_two_tone()
+    outs, drain, rfout, rfin = stage_nodes(time)
+    columns = [
+        ("time", time),
+        ("v(src)", source),
+        ("v(rfout)", output),
+        ("v(xlna.outs)", outs),
+        ("v(xlna.xstage.d1)", drain),
+        ("v(rfin)", rfin),
+    ]
+    write_wrdata(tmp_path / "twotone.dat", columns)
+    monkeypatch.setenv("SIGNOFF_MC_GAIN_MIN_DB", "9")
+    monkeypatch.setenv("SIGNOFF_MC_IIP3_MIN_DBM", "-12")
+    code, out, err = run("twotone", tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    assert figures_of(out)["iip3_dbm"] == pytest.approx(0.0, abs=0.01)
+
+
 # HEADROOM
 def test_headroom_known_answer():
     time = np.arange(20001) * STEP
