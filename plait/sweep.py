@@ -2,12 +2,11 @@ import re
 import sys
 from pathlib import Path
 
-from plait.measure import MeasureError, headroom_figures, noise_figures, read_columns, twotone_figures
+from plait.measure import MeasureError, headroom_figures, noise_figures, read_columns, read_twotone, twotone_figures
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 CODES = tuple(range(8))
 RUN_NAME = re.compile(r"^(?P<corner>\w+?)_trim_code_(?P<code>\d+)(\.0+)?$")
-TWOTONE_COLUMNS = ("time", "v(src)", "v(rfout)", "v(xlna.outs)", "v(xlna.xstage.d1)", "v(rfin)")
 NOISE_COLUMNS = ("frequency", "inoise_spectrum")
 TABLE_START = "<!-- sweep table start -->"
 TABLE_END = "<!-- sweep table end -->"
@@ -15,7 +14,7 @@ TABLE_END = "<!-- sweep table end -->"
 
 # ONE POINT
 def twotone_point(path):
-    time, source, rfout, outs, drain, rfin = read_columns(path, TWOTONE_COLUMNS)
+    time, source, rfout, outs, drain, rfin = read_twotone(path)
     whole = twotone_figures(time, source, rfout, 0, 0)
     stage = twotone_figures(time, source, outs, 0, 0)
     headroom = headroom_figures(time, outs, drain, rfout, rfin)
