@@ -19,7 +19,7 @@ PLAIT is a common-gate low-noise amplifier hard macro on SKY130 for an 863 to 92
 | RFIN | input | source of M1, returned to VSS by the input coil |
 | RFOUT | output | follower output, about 0.45 V DC, into the mixer's RF port |
 | IREF | input | bench current, 100 uA into the pin |
-| TRIM2, TRIM1, TRIM0 | input | static trim of the M1 current in 8 % steps, code 4 (100) is the mid code |
+| TRIM2, TRIM1, TRIM0 | input | static trim of the M1 current, 0.97 mA at code 0 plus 0.087 mA a code at tt, code 4 (100) is the mid code |
 
 ## Results
 
@@ -44,7 +44,7 @@ make          # netlists of the xschem leaves into build/netlist
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim` runs the function bench at tt, and `make sweep` records the trim sweep of the two-tone bench at tt into doc/sweet_spot_tt.png. CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone with an empty HOME it took 41 s wall on 8 cores (2026-12-24).
+`make sim` runs the function bench at tt, and `make sweep` records the trim sweep of the two-tone and noise benches at the four corners into doc/sweet_spot.png and a table in doc/design_notes.md. CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone with an empty HOME it took 41 s wall on 8 cores (2026-12-24).
 
 ## Tools
 

@@ -38,28 +38,131 @@ From the noise bench's summary run in the same signoff run, read with `python3 -
 | mixer switch M7 | 0.003 | 0.002 |
 | every bias filter and replica in bias_gen | below 0.001 | below 0.001 |
 
-## Trim sweep and the third-order null
+## Trim, width trial and the four-corner sweep
 
-`make sweep` runs the twotone bench at tt for codes 0 to 7 (`signoff sim signoff/plait.toml twotone --corner tt --at trim_code=0,...,7 --samples 0`) and plots the IIP3 of the stage at OUTS and of the whole macro at RFOUT against the M1 current, which it reads from the DC drop across the coil's 1 ohm. The plot is doc/sweet_spot_tt.png.
+M1 and M2 stay at 320 um (64 fingers of 5 um, L=0.15) with M3 and M4 at 20 um. Code 4 now runs M1 at 1.32 mA at tt, where NF at ss_hot is 4.99 dB, and the trim steps by 0.087 mA a code. Code 7 is bounded by M2's headroom at ss_hot and code 0 falls to 0.97 mA. The stage's IIP3 peak (0.72 to 0.88 mA) lies below code 0 at every corner. Every figure here is on the schematic, at commit 02a4dc3 unless a line says otherwise.
 
-![Trim sweep at tt](sweet_spot_tt.png)
+### Trim law
 
-| Trim code | I1 (mA) | Stage IIP3 (dBm) | Macro IIP3 (dBm) | Gain (dB) |
+bias_gen mirrors IREF into units of 6.25 uA. The base leg has 10 units and the legs 1, 2 and 4 units, and the pfet mirror MP0 to MP1 is 17 to 16 fingers, so IREP is (10 + code) x 5.88 uA and M1 carries about 16 times that. The first cut had a base of 8 units and a 1 to 1 mirror (code 4 at 1.21 mA, 0.094 mA a code).
+
+| Code | I1 at tt (mA) | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| 0 | 0.817 | 5.92 | -1.23 | 14.71 |
-| 1 | 0.912 | 4.67 | -2.23 | 15.12 |
-| 2 | 1.006 | 2.89 | -2.67 | 15.47 |
-| 3 | 1.098 | 2.44 | -2.77 | 15.76 |
-| 4 | 1.190 | 1.90 | -3.00 | 16.01 |
-| 5 | 1.281 | 1.01 | -3.35 | 16.21 |
-| 6 | 1.371 | 0.89 | -3.38 | 16.39 |
-| 7 | 1.461 | 0.27 | -3.73 | 16.55 |
+| 0 | 0.969 | 0.949 | 0.953 | 1.035 |
+| 4 | 1.322 | 1.295 | 1.307 | 1.406 |
+| 7 | 1.579 | 1.547 | 1.564 | 1.671 |
+| I0, dI of a straight fit (mA) | 0.972, 0.0871 | 0.951, 0.0855 | 0.955, 0.0873 | 1.040, 0.0908 |
 
-The same sweep with M1 and M2 at 48 fingers (240 um, the replica ratio then 12) put the stage's IIP3 peak at code 2, 0.77 mA and 4.61 dBm, with 3.69 dBm at code 4 (0.91 mA). The ac bench printed g1 = gm + gmbs of M1 there as 15.9 mS (`signoff sim signoff/plait.toml ac --corner tt --at trim_code=2` on that width). At 320 um the stage's IIP3 still rises at code 0, where g1 is 17.5 mS. The review expected the null near 0.8 to 1.0 mA, and the sweeps agree. They do not agree with g1 near 22 mS there. g1 is itself part of Y(2w), so a wider device meets the cancellation at a lower density and g1 at the null stays below 18 mS in both sizings. The 240 um sizing gave NF of 5.98 dB at ss_hot and 5.83 dB at ff_hot.
+I1 comes from `make sweep` (below), read from the DC level of RFIN with the coil, its loss and the port. The fit misses no point by more than 5 uA. ff_hot runs 6 % above tt, mostly because its replica ratio reads 16.8 against 15.9 at tt at code 4 (operating bench).
 
-We chose the noise figure, a binding row at every corner, over the position of the null. M1 is 320 um and code 4 runs it at 1.19 mA with g1 of 24.3 mS at tt (21.9 mS at ss_hot, 21.4 mS at ff_hot, 28.8 mS at ss_cold, from `signoff sim signoff/plait.toml ac --corner CORNER`), where the stage still gives 1.9 dBm at tt. The null lies at or below code 0, the edge of the trim range. Code 4 is therefore not on the null, which the plan asked for, and this stays open in the design review (R4).
+Three bounds set the law:
 
-The macro's IIP3 is set mostly by the follower. The stage alone is 4 to 7 dB more linear than the macro at every code, so moving M1 off its null costs the macro less than 2 dB.
+| Bound | Where | Figure | Needed |
+|---|---|---|---|
+| NF at code 4 | ss_hot | 4.99 dB | at most 5.0 dB |
+| least VDS of M2 minus its VDSAT, code 7 | ss_hot | 0.148 - 0.092 = 0.056 V | at least 0.05 V |
+| the same | ss_cold | 0.212 - 0.062 = 0.150 V | at least 0.05 V |
+| least VDS of M2 at code 4 | tt, ss_cold, ss_hot, ff_hot | 0.622, 0.355, 0.295, 0.880 V | at least 0.25 V |
+
+The least VDS of M2 is the twotone bench's m2_vds_min_v from `make sweep`. VDSAT is BSIM's, from `signoff sim signoff/plait.toml operating --corner tt,ss_cold,ss_hot,ff_hot --at trim_code=0,4,7 --schematic` (benches/operating.sp, design runs only). NF falls by about 0.15 dB per code at ss_hot, so code 4 cannot come down. M2's margin at ss_hot shrinks by about 30 mV per 0.05 mA, so dI cannot grow, and code 0 of 0.97 mA is as low as both bounds allow. With code 4 left at 1.21 mA, code 0 could reach about 0.73 mA, below the peak at tt, ss_hot and ff_hot, at 5.19 dB of NF at ss_hot.
+
+### Width trial
+
+`signoff sim signoff/plait.toml twotone --corner tt --at trim_code=0,...,7 --samples 0` with the schematic edited for each run and then restored: M1 and M2 at each width, M3 and M4 at 1/16 of it, and for the peak a finer trial trim in bias_gen (MN0 of 32 units, MNF of 16 units to keep its 50 uA, base of 14 and 22 units, 0.047 mA a code from 0.70 to 1.37 mA). g1 (gm + gmbs of M1) from the operating bench with `--schematic` at the peak's code, NF from `signoff sim signoff/plait.toml noise --corner ss_hot` at the peak's code and at code 4 of the trim law above.
+
+| M1 and M2 | Stage IIP3 peak at tt (dBm) | I1 there (mA) | g1 there (mS) | NF at ss_hot there (dB) | NF at ss_hot at code 4 (dB) | Stage, macro IIP3 at code 4, tt (dBm) | Gain at code 4, tt (dB) |
+|---|---|---|---|---|---|---|---|
+| 320 um, 64 fingers (chosen) | 6.67 | 0.879 | 18.4 | 6.03 | 4.99 | 2.05, 0.16 | 16.14 |
+| 480 um, 96 fingers | 2.71 | 0.974 | 21.2 | 5.95 | 5.09 | 1.58, -0.05 | 14.96 |
+| 640 um, 128 fingers | 1.06 | 1.155 | 25.5 | 5.79 | 5.39 | 0.88, -0.31 | 13.74 |
+
+- A wider device moves the peak up in current, as expected, but the peak flattens from 6.7 to 1.1 dBm, and the stage at 640 um never reaches what 320 um gives at code 4.
+- The wider M2 loads D1 and OUTS. At 640 um, 1.22 mA and the first-cut follower, M2's share of the added noise at ss_hot rose from 7 % to 18 % and M5 and M6 from 12 % to 20 %, and the gain fell by 2.4 dB. M1 at 640 um with M2 kept at 320 um gave 5.19 dB against 5.27 dB at that current (before the follower repairs), so M1's width alone buys under 0.1 dB.
+- Only 320 um meets 5.0 dB at ss_hot at code 4. 480 um would need code 4 at about 1.38 mA, 0.40 mA above its peak against 0.44 mA for 320 um. That is nearly a tie in current, but 480 um's code 7 bound then leaves about 0.065 mA a code, so its peak would sit six codes under code 4 against five, and its peak is 4 dB lower with 1.2 dB less gain. We kept 320 um (commit bb30b57) and the layout is drawn from it.
+
+### Four-corner sweep
+
+`make sweep` runs `signoff sim signoff/plait.toml twotone noise --corner tt,ss_cold,ss_hot,ff_hot --at trim_code=0,1,2,3,4,5,6,7 --samples 0 -j 4 --out build/sweep` and `python3 -m plait.sweep build/sweep/spec doc/sweet_spot.png doc/design_notes.md`, which rewrites the table below and the plot. The sweep fails when a corner or code has no data. The run below took 4 min 7 s with `JOBS=3` on 02a4dc3. Its own verdict misses nf at ss_hot codes 0 and 1 and ff_hot code 0, and cascode_headroom at codes 5 to 7, because those rows are meant for code 4.
+
+![Trim sweep at the four corners](sweet_spot.png)
+
+<!-- sweep table start -->
+From `make sweep`, run folder build/sweep/spec.
+
+| Corner | Code | I1 (mA) | Stage IIP3 (dBm) | Macro IIP3 (dBm) | NF (dB) | Least VDS of M2 (V) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0.969 | 5.18 | 1.78 | 4.74 | 0.808 |
+| tt | 1 | 1.059 | 3.74 | 1.07 | 4.54 | 0.761 |
+| tt | 2 | 1.147 | 2.92 | 0.64 | 4.38 | 0.714 |
+| tt | 3 | 1.235 | 2.40 | 0.35 | 4.23 | 0.668 |
+| tt | 4 | 1.322 | 2.05 | 0.16 | 4.10 | 0.622 |
+| tt | 5 | 1.409 | 1.79 | 0.02 | 3.99 | 0.577 |
+| tt | 6 | 1.494 | 1.59 | -0.08 | 3.89 | 0.533 |
+| tt | 7 | 1.579 | 1.42 | -0.16 | 3.80 | 0.490 |
+| ss_cold | 0 | 0.949 | 1.93 | -2.57 | 3.63 | 0.558 |
+| ss_cold | 1 | 1.036 | 1.29 | -2.57 | 3.47 | 0.506 |
+| ss_cold | 2 | 1.123 | 0.85 | -2.54 | 3.34 | 0.455 |
+| ss_cold | 3 | 1.209 | 0.49 | -2.49 | 3.23 | 0.405 |
+| ss_cold | 4 | 1.295 | 0.11 | -2.47 | 3.13 | 0.355 |
+| ss_cold | 5 | 1.380 | -0.35 | -2.52 | 3.04 | 0.306 |
+| ss_cold | 6 | 1.464 | -1.05 | -2.73 | 2.96 | 0.258 |
+| ss_cold | 7 | 1.547 | -2.14 | -3.26 | 2.89 | 0.212 |
+| ss_hot | 0 | 0.953 | 5.15 | -1.62 | 5.76 | 0.513 |
+| ss_hot | 1 | 1.042 | 3.09 | -2.06 | 5.52 | 0.457 |
+| ss_hot | 2 | 1.131 | 1.74 | -2.41 | 5.32 | 0.402 |
+| ss_hot | 3 | 1.218 | 0.65 | -2.75 | 5.15 | 0.348 |
+| ss_hot | 4 | 1.307 | -0.50 | -3.19 | 4.99 | 0.295 |
+| ss_hot | 5 | 1.393 | -1.92 | -3.89 | 4.86 | 0.243 |
+| ss_hot | 6 | 1.479 | -3.94 | -5.15 | 4.73 | 0.193 |
+| ss_hot | 7 | 1.564 | -6.74 | -7.31 | 4.62 | 0.148 |
+| ff_hot | 0 | 1.035 | 4.70 | 1.22 | 5.62 | 1.049 |
+| ff_hot | 1 | 1.130 | 3.69 | 0.66 | 5.41 | 1.005 |
+| ff_hot | 2 | 1.223 | 3.05 | 0.26 | 5.23 | 0.963 |
+| ff_hot | 3 | 1.316 | 2.60 | -0.05 | 5.07 | 0.921 |
+| ff_hot | 4 | 1.406 | 2.27 | -0.28 | 4.94 | 0.880 |
+| ff_hot | 5 | 1.496 | 2.01 | -0.47 | 4.82 | 0.840 |
+| ff_hot | 6 | 1.584 | 1.80 | -0.62 | 4.71 | 0.800 |
+| ff_hot | 7 | 1.671 | 1.63 | -0.75 | 4.62 | 0.762 |
+
+| Corner | Stage IIP3 peak | I1 there (mA) | Stage IIP3 there (dBm) | NF there (dB) |
+|---|---|---|---|---|
+| tt | at or below code 0 | 0.969 | 5.18 | 4.74 |
+| ss_cold | at or below code 0 | 0.949 | 1.93 | 3.63 |
+| ss_hot | at or below code 0 | 0.953 | 5.15 | 5.76 |
+| ff_hot | at or below code 0 | 1.035 | 4.70 | 5.62 |
+<!-- sweep table end -->
+
+- The stage's IIP3 still rises at code 0 at every corner. A finer trial trim (0.05 mA a code, twotone at each corner after the first follower commit and before the trim change) put the peak at 0.88 mA at tt (6.7 dBm), 0.87 mA at ss_hot (7.1 dBm), 0.72 to 0.77 mA at ss_cold (5.3 dBm) and 0.89 mA at ff_hot (7.2 dBm). These trial points used the measurement before its cubic resampling (below), so their peaks are good to about 0.3 dB.
+- At ss_hot the stage falls from 5.2 dBm at code 0 to -0.5 dBm at code 4 and -6.7 dBm at code 7, where M2 nears its VDSAT at the trough. The macro follows from -1.6 to -7.3 dBm, still above the -11 dBm row.
+- Trim extremes that miss a limit meant for code 4: NF 5.76 and 5.52 dB at ss_hot codes 0 and 1 and 5.62 dB at ff_hot code 0 (limit 5.5), and M2's least VDS below 0.25 V at ss_hot codes 5 to 7 and ss_cold code 7 (its VDSAT margin holds, table above).
+
+### Two-tone window
+
+At code 0, the code nearest the null at every corner, we reran copies of the sweep's twotone run folders with plain ngspice (the folder's own start-up file copied beside the deck) and only the `tran` line changed, then measured them with `python3 -m plait.measure twotone`. Stage IIP3 in dBm:
+
+| Corner | 50 to 250 ns, 10 ps steps, linearize (bench before) | 1050 to 1250 ns, same | 50 to 250 ns, 5 ps, resampled | 300 to 500 ns, 5 ps, resampled (bench now) | 1050 to 1250 ns, 5 ps, resampled | Bench now minus late |
+|---|---|---|---|---|---|---|
+| tt | 5.38 | 5.71 | 5.24 | 5.18 | 5.16 | +0.02 |
+| ss_cold | 2.38 | 1.82 | 2.35 | 1.93 | 1.89 | +0.03 |
+| ss_hot | 5.88 | 5.30 | 5.73 | 5.15 | 5.12 | +0.03 |
+| ff_hot | 4.90 | 4.70 | 4.90 | 4.70 | 4.69 | +0.00 |
+
+The macro moves by at most 0.07 dB between the bench's window and the late one. Two effects were mixed in the old window:
+
+- Near the null the IM3 at OUTS is 70 to 76 dB under each tone of about 70 mV, 10 to 25 uV. linearize interpolates linearly between time points up to 10 ps apart, which errs by up to 4e-4 of a 915 MHz tone, about 30 uV. On the first cut at tt, code 0, the stage read 5.1 to 7.6 dBm over 200 ns windows from 50 to 1250 ns. A reltol of 1e-6, 1e-7 and 1e-8 moved it to 6.9, 7.7 and 6.9 dBm without converging. With steps of at most 2 ps it read 6.46 to 6.47 dBm at reltol 1e-5 to 1e-7, and 6.47 dBm with 1 ps. The deck now writes its own time points at steps of at most 5 ps and the measurement resamples them by cubic interpolation. At ss_hot code 0 this reads 5.12 to 5.15 dBm from 300 ns on, against 5.12 to 5.13 dBm from 600 ns on in a 2 ps run at reltol 1e-6.
+- With the error gone, the 50 ns start still read 0.46 dB high at ss_cold and 0.61 dB at ss_hot: the follower's coupling and the bias filters settle over about 300 ns at the high-R corners. The window now starts at 300 ns. A twotone run takes about 18 s instead of 5 s.
+
+### Gate resistance of M1 (R15)
+
+We computed M1's gate resistance from 48 ohm per square poly: a finger of 5 by 0.15 um is 1.6 kohm, so 64 fingers contacted at both ends, as the layout is drawn, give 2.1 ohm and contacted at one end 8.4 ohm. Noise runs at ss_hot, code 4, outside CI, on copies of the sweep's run folder with res_generic_po (W=5, L=0.217 or 0.868) between VG and M1's gate in cells.spice, not committed:
+
+| Gate resistance | At ss_hot, from the kit's model | NF at ss_hot (dB) |
+|---|---|---|
+| none (schematic) | | 4.99 |
+| 2.1 ohm, both ends contacted | 2.59 ohm | 5.05 |
+| 8.4 ohm, one end contacted | 10.3 ohm | 5.23 |
+
+The resistor's thermal noise appears in the contributor list. The drawn gate adds 0.06 dB at ss_hot, which takes NF from 4.99 to 5.05 dB, above the 5.0 dB target and inside the 5.5 dB limit. No bench carries it.
 
 ## Follower, headroom and noise repairs
 
@@ -187,8 +290,16 @@ NF at ss_hot is 5.19 dB and misses the 5.0 dB target. M1 carries two thirds of t
 | M2 kept 0.17 V at ss_hot and 0.23 V at ss_cold at the two-tone trough, under the cascode_headroom row of 0.25 V (twotone at ss_hot and ss_cold on 86eafa3) | VCAS left 0.53 V on M1 | RCR from 40 to 24 um, M1 0.34 V and M2 0.36 V at ss_hot |
 | RFOUT 0.431 V at ff_hot, under 0.45 V (twotone at ff_hot on 86eafa3) | RFR put RFOUT at 0.46 V at tt with no margin for the low-R corner | RFR 26.5 um, RFOUT 0.54 to 0.58 V over the corners |
 | A plain `ngspice -b run.sp` of a signoff run folder gave -2.21 dBm where signoff gave -3.23 dBm (twotone at tt) | signoff's start-up file sets ngbehavior=hsa, which a plain ngspice does not read | set SPICE_USERINIT_DIR to the folder of the .spiceinit that signoff writes (build/signoff/NAME/spice) |
+| Stage IIP3 near the null scattered over 2.5 dB with the window and with reltol (copies of the tt twotone run at code 0 on the first cut, plain ngspice) | linearize interpolates linearly between time points up to 10 ps apart and errs by about 30 uV, more than the IM3 at OUTS near the null | the deck writes its own time points at steps of at most 5 ps and the measurement resamples them by cubic interpolation, within 0.03 dB of 2 ps runs |
+| Stage IIP3 at code 0 read 0.46 dB high at ss_cold and 0.61 dB at ss_hot in the 50 to 250 ns window against 1050 to 1250 ns (copies of the sweep's twotone runs) | the follower's coupling and the bias filters settle over about 300 ns at the high-R corners | window from 300 to 500 ns, within 0.03 dB of the late window at every corner |
+| NF at ss_hot at code 4 of 5.09 and 5.39 dB, and gain 1.2 and 2.4 dB under 320 um, with M1 and M2 at 480 and 640 um (width trial, `signoff sim` of twotone at tt and noise at ss_hot) | the wider M2 loads D1 and OUTS, and the wider M1's peak flattens | M1 and M2 kept at 320 um |
+| NF 5.19 dB at ss_hot at code 4 (1.21 mA) after the follower repairs (row above) | M1 carries two thirds of the added noise | code 4 at 1.32 mA (base leg of 10 units, 16 to 17 pfet mirror), NF 4.99 dB at ss_hot |
+| The stage's IIP3 peak lies below code 0 at every corner (`make sweep`) | code 4 held at 1.32 mA for NF and code 7 held by M2's headroom at ss_hot leave at most 0.088 mA a code, so code 0 is 0.97 mA against a peak at 0.72 to 0.88 mA | not fixed, listed in signoff/pending |
+| The trim sweep's I1 read 2 % low (plait/sweep.py on 86eafa3) | it took v(rfin) over the coil's 1 ohm alone, and the port and the coil's loss carry the rest | the sweep uses the measurement's source current |
+| NF 5.05 dB at ss_hot at code 4 with the drawn gate resistance of M1 (R15 run above) | the kit's models carry no gate resistance, and 2.6 ohm at ss_hot adds 0.06 dB | not fixed. The layout contacts every gate finger at both ends, and NF stays inside the 5.5 dB limit |
 
 ## Not run yet
 
-- The crossings of the plan (slow devices with low R at 85 C, fast devices at 1.62 V and 85 C, fast devices with high R at -40 C, trim extremes at ss_cold) and the operating points at codes 000 and 111.
+- The crossings of the plan (slow devices with low R at 85 C, fast devices at 1.62 V and 85 C, fast devices with high R at -40 C) and ac and function at codes 000 and 111 at ss_cold. Twotone and noise at every code and corner are in the four-corner sweep, and the operating points at codes 0, 4 and 7 in the trim law above.
+- The sweep at IREF of 96 and 104 uA and at -40 dBm per tone (R14).
 - The Volterra calculator's sweet-spot current at each corner, against this bias sweep.
