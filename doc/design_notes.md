@@ -42,6 +42,8 @@ From the noise bench's summary run in the same signoff run, read with `python3 -
 
 M1 and M2 stay at 320 um (64 fingers of 5 um, L=0.15) with M3 and M4 at 20 um. Code 4 now runs M1 at 1.32 mA at tt, where NF at ss_hot is 4.99 dB, and the trim steps by 0.087 mA a code. Code 7 is bounded by M2's headroom at ss_hot and code 0 falls to 0.97 mA. The stage's IIP3 peak (0.72 to 0.88 mA) lies below code 0 at every corner. Every figure here is on the schematic, at commit 02a4dc3 unless a line says otherwise.
 
+A whole `signoff run signoff/plait.toml -j 3` on 147544d ended SIGNOFF OPEN with only model_iip3 open (4 min 19 s on 3 cores). At code 4 it gave NF of at most 4.99 dB (ss_hot), IIP3 of 0.16 dBm at tt and at least -3.19 dBm (ss_hot), S11 of at most -14.1 dB (ss_cold), gain of at least 15.30 dB (ff_hot), mu of at least 1.83, 6.63 mA of supply current and a mismatch yield of 1.0. The stretch row replica_spread read 0.0519 against 0.05.
+
 ### Trim law
 
 bias_gen mirrors IREF into units of 6.25 uA. The base leg has 10 units and the legs 1, 2 and 4 units, and the pfet mirror MP0 to MP1 is 17 to 16 fingers, so IREP is (10 + code) x 5.88 uA and M1 carries about 16 times that. The first cut had a base of 8 units and a 1 to 1 mirror (code 4 at 1.21 mA, 0.094 mA a code).
