@@ -1,4 +1,4 @@
-* PLAIT operating point of M1 to M4, design runs only
+* PLAIT operating point of M1 to M6, design runs only
 
 .include ../spice/plait_lna.spice
 .include harness.inc
@@ -13,7 +13,9 @@ vsrc src 0 dc 0
 
 .control
 set num_threads=1
+* The probes name devices of cg_stage, so run this deck with --schematic only. No row uses it.
 op
+print v(xlna.xstage.d1) v(xlna.outs) v(rfout) v(xlna.vcas) v(xlna.vfg) v(xlna.vbf)
 let g1_ms = 1e3*(@m.xlna.xstage.xm1.msky130_fd_pr__nfet_01v8[gm] + @m.xlna.xstage.xm1.msky130_fd_pr__nfet_01v8[gmbs])
 let m1_id_ma = 1e3*@m.xlna.xstage.xm1.msky130_fd_pr__nfet_01v8[id]
 let m1_vds_v = @m.xlna.xstage.xm1.msky130_fd_pr__nfet_01v8[vds]
@@ -23,6 +25,14 @@ let m2_vds_v = @m.xlna.xstage.xm2.msky130_fd_pr__nfet_01v8[vds]
 let m2_vdsat_v = @m.xlna.xstage.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let m3_id_ua = 1e6*@m.xlna.xstage.xm3.msky130_fd_pr__nfet_01v8[id]
 let replica_ratio = m1_id_ma*1e3/m3_id_ua
+let m5_id_ma = 1e3*@m.xlna.xfollower.xm5.msky130_fd_pr__nfet_01v8[id]
+let m5_gm_ms = 1e3*@m.xlna.xfollower.xm5.msky130_fd_pr__nfet_01v8[gm]
+let m5_vdsat_v = @m.xlna.xfollower.xm5.msky130_fd_pr__nfet_01v8[vdsat]
+let m6_id_ma = 1e3*@m.xlna.xfollower.xm6.msky130_fd_pr__nfet_01v8[id]
+let m6_gm_ms = 1e3*@m.xlna.xfollower.xm6.msky130_fd_pr__nfet_01v8[gm]
+let m6_vds_v = @m.xlna.xfollower.xm6.msky130_fd_pr__nfet_01v8[vds]
+let m6_vdsat_v = @m.xlna.xfollower.xm6.msky130_fd_pr__nfet_01v8[vdsat]
 print g1_ms m1_id_ma m1_vds_v m1_vdsat_v m1_vgs_v m2_vds_v m2_vdsat_v m3_id_ua replica_ratio
+print m5_id_ma m5_gm_ms m5_vdsat_v m6_id_ma m6_gm_ms m6_vds_v m6_vdsat_v
 .endc
 .end

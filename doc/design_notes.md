@@ -168,7 +168,7 @@ The resistor's thermal noise appears in the contributor list. The drawn gate add
 
 ## Follower, headroom and noise repairs
 
-We raised the follower's current, widened M5, lifted RFOUT and lowered VCAS. The figures below are at code 4 on the schematic, from runs of `signoff sim signoff/plait.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --samples 0` (benches ac, noise, twotone, idle and stability, and oppoint with `--schematic`) on the follower commit 262a79c, with the oppoint bench of the commit after it. The first-cut figures are the same commands on 86eafa3.
+We raised the follower's current, widened M5, lifted RFOUT and lowered VCAS. The figures below are at code 4 on the schematic, from runs of `signoff sim signoff/plait.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --samples 0` (benches ac, noise, twotone, idle and stability, and oppoint with `--schematic`) on the follower commit 262a79c, with the oppoint bench of the commit after it (c5c1415, since folded into the operating bench). The first-cut figures are the same commands on 86eafa3.
 
 ### Changes
 
