@@ -1,8 +1,8 @@
 # PLAIT design notes
 
-PLAIT drives the source of a common-gate nfet_01v8 (M1) from the 50 ohm port through an off-chip coil, cascodes it with M2 into a res_high_po load, and buffers the load with a MIM-coupled source follower into the mixer port. A replica of M1 and M2 (4 of their 64 fingers) in bias_gen carries a trimmed copy of the bench current, so the current density of M1 follows the bench current and the trim code.
+PLAIT drives the source of a common-gate nfet_01v8 (M1) from the 50 ohm port through an off-chip coil, cascodes it with M2 into a res_high_po load, and buffers the load with a MIM-coupled source follower into the mixer port. A replica of M1 and M2 (4 fingers each against their 64) sits in cg_stage beside them and carries the trimmed current that bias_gen delivers on IREP, so the current density of M1 follows the bench current and the trim code.
 
-Unless a note says otherwise, every figure here comes from the schematic netlists of the leaf cells with the estimated wire loads of plait_lna, at code 4 and a bench current of 100 uA.
+The sections up to the layout come from the schematic netlists of the leaf cells with the estimated wire loads of plait_lna. From the section on crossings on, cg_stage is drawn and every figure comes from its extraction, with bias_gen, the follower and the bench loads from their schematics. Every figure is at code 4 and a bench current of 100 uA unless a note says otherwise.
 
 ## Results of the first cut
 
@@ -339,6 +339,38 @@ tests/faults/last_column_unvia.patch stops the script's loop over the contact co
 - Antenna and density rules (signoff runs neither on this cell).
 - A second layout at 96 or 128 fingers was drawn once with the sizes at the top of the script (128 and 8 fingers, schematic changed to match and then restored): DRC and LVS passed, and no simulation was run on it.
 
+## Crossings and trim extremes
+
+Run once, outside CI's whole run, on bf92dae with cg_stage extracted. The crossings are corners of signoff/crossings.toml, whose rows of s11, gain, nf and function at the specification's limits also run in CI.
+
+- `signoff sim signoff/crossings.toml ac noise function --samples 0 --out build/crossings`
+- `signoff sim signoff/crossings.toml operating --schematic --samples 0 --out build/crossings_op` for the operating points
+
+| Crossing | S11 (dB) | Gain, ac (dB) | NF (dB) | Gain, function (dB) | M1 VDS, VDSAT (V) | M2 VDS, VDSAT (V) | M6 VDS, VDSAT (V) |
+|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 85 C, low R and C | -23.7 | 14.49 | 5.28 | 14.48 | 0.262, 0.086 | 0.728, 0.080 | 0.472, 0.274 |
+| ff, 1.62 V, 85 C, low R and C | -34.0 | 14.18 | 5.14 | 14.17 | 0.269, 0.084 | 0.701, 0.070 | 0.507, 0.268 |
+| ff, 1.98 V, -40 C, high R and C | -14.7 | 17.26 | 2.69 | 17.28 | 0.337, 0.048 | 0.823, 0.042 | 0.682, 0.185 |
+| Limit | at most -9 | at least 10 | at most 5.5 | at least 10 | | | |
+
+Every crossing meets its rows, and every device named keeps at least 0.17 V above its VDSAT at the operating point. The slow crossing with low R is the noisiest case of the macro, 0.21 dB above ss_hot, since the lower RL drops the stage's gain and the follower's noise counts more.
+
+The trim extremes at ss_cold and ss_hot:
+
+- `signoff sim signoff/plait.toml ac noise function twotone --corner ss_cold,ss_hot --at trim_code=0,7 --samples 0 --out build/extremes`
+- `signoff sim signoff/plait.toml operating --corner ss_cold,ss_hot --at trim_code=0,7 --schematic --samples 0 --out build/extremes_op` for VDSAT
+
+| Corner, code | I1 (mA) | S11 (dB) | Gain, ac (dB) | NF (dB) | Gain, function (dB) | Macro IIP3 (dBm) | Stage IIP3 (dBm) | M2 least VDS, VDSAT (V) | RFOUT least, M6 VDSAT (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold, 0 | 0.938 | -23.6 | 15.49 | 3.69 | 15.36 | -3.10 | 0.69 | 0.575, 0.050 | 0.419, 0.188 |
+| ss_cold, 7 | 1.531 | -11.8 | 16.69 | 2.91 | 16.83 | -3.31 | -2.01 | 0.232, 0.062 | 0.406, 0.188 |
+| ss_hot, 0 | 0.945 | -22.7 | 14.28 | 5.88 | 14.13 | -1.85 | 3.27 | 0.529, 0.075 | 0.450, 0.274 |
+| ss_hot, 7 | 1.551 | -17.0 | 15.78 | 4.68 | 15.83 | -6.53 | -5.79 | 0.164, 0.092 | 0.437, 0.274 |
+
+- M2 keeps 72 mV above its VDSAT at the trough at ss_hot and code 7, and 170 mV at ss_cold, against the 50 mV that bounds the trim step. M6 keeps at least 0.16 V.
+- NF at ss_hot and code 0 is 5.88 dB, over the 5.5 dB limit that the specification sets at code 4. The lowest codes buy linearity with noise at the hot corner. This stays in signoff/pending with its figure.
+- S11 at ss_cold and code 7 is -11.8 dB, the closest to its limit, since g1 of 36 mS there overshoots the 20 mS match.
+
 ## Design failures
 
 | What failed | Cause | Fix |
@@ -367,6 +399,5 @@ tests/faults/last_column_unvia.patch stops the script's loop over the contact co
 
 ## Not run yet
 
-- The crossings of the plan (slow devices with low R at 85 C, fast devices at 1.62 V and 85 C, fast devices with high R at -40 C) and ac and function at codes 000 and 111 at ss_cold. Twotone and noise at every code and corner are in the four-corner sweep, and the operating points at codes 0, 4 and 7 in the trim law above.
 - The sweep at IREF of 96 and 104 uA and at -40 dBm per tone (R14).
 - The Volterra calculator's sweet-spot current at each corner, against this bias sweep.
