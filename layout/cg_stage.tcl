@@ -13,6 +13,11 @@ set mim_side 30.0
 set gate_cap_columns 3
 set cascode_cap_columns 1
 set cap_rows 2
+set contact_cover 45
+set via_reach 1.0
+set rfin_lead 4.0
+set outs_lead 1.0
+set d1_bar 0.5
 
 # GENERATOR GEOMETRY
 # Below L 0.26 um the nfet generator alternates its gate contacts, so min_allc 0 keeps both ends and a longer min_effl widens the pitch for the poly pads.
@@ -63,16 +68,20 @@ proc device_width {fingers} {
 }
 
 # DEVICE CELLS
-proc nfet_cell {name fingers} {
+# The generator's metal 1 covers only the half of each contact column that takes its via, so the source and drain columns never face each other on metal 1.
+# Coverage "+45 -45" puts the even columns (the outer ones) in the upper half, "-45 +45" in the lower.
+proc nfet_cell {name fingers source drain} {
     global finger_width finger_length effective_length
     load $name
     box values 0 0 0 0
     sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
-        [list w $finger_width l $finger_length nf $fingers guard 0 topc 1 botc 1 min_allc 0 min_effl $effective_length]]
+        [list w $finger_width l $finger_length nf $fingers guard 0 topc 1 botc 1 min_allc 0 min_effl $effective_length \
+        viasrc $source viadrn $drain]]
 }
-nfet_cell cg_stage_main $main_fingers
-nfet_cell cg_stage_replica $replica_fingers
-nfet_cell cg_stage_dummy $dummy_fingers
+nfet_cell cg_stage_input $main_fingers +$contact_cover -$contact_cover
+nfet_cell cg_stage_cascode $main_fingers -$contact_cover +$contact_cover
+nfet_cell cg_stage_replica $replica_fingers -$contact_cover +$contact_cover
+nfet_cell cg_stage_dummy $dummy_fingers 100 100
 
 load cg_stage_load
 box values 0 0 0 0
@@ -116,9 +125,9 @@ proc island {cell left fingers y lower} {
         set x [expr {$left + $inset + $k * $pitch}]
         if {$k % 2 == $lower} {
             set y1 [expr {$y - $half + 0.15}]
-            set y2 [expr {$y - 0.25}]
+            set y2 [expr {$y1 + $::via_reach}]
         } else {
-            set y1 [expr {$y + 0.25}]
+            set y1 [expr {$y + $half - 0.15 - $::via_reach}]
             set y2 [expr {$y + $half - 0.15}]
         }
         via via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
@@ -142,9 +151,9 @@ foreach y [list $row_a $row_b] {
     dummy_cover -0.55 $dummy $y
     dummy_cover $dummy_left [expr {$dummy_right + 0.55}] $y
 }
-island cg_stage_main $main_left $main_fingers $row_a 1
+island cg_stage_input $main_left $main_fingers $row_a 1
 island cg_stage_replica $replica_left $replica_fingers $row_a 0
-island cg_stage_main $main_left $main_fingers $row_b 0
+island cg_stage_cascode $main_left $main_fingers $row_b 0
 island cg_stage_replica $replica_left $replica_fingers $row_b 0
 
 set gate_last [expr {$main_right - 0.27}]
@@ -199,9 +208,21 @@ set vdd_right [expr {$strip($load_strips) + $load_pad}]
 rect m2 $cell_left [expr {$pad_high - 2.105}] $vdd_right [expr {$pad_high + 0.06}]
 
 # RF PATH
-rect m2 $main_left [expr {$ring_bottom - 1.0}] $main_right [expr {$row_a - 0.19}]
-rect m2 $main_left [expr {$row_a + 0.19}] $main_right [expr {$row_b - 0.19}]
-rect m2 [expr {$strip(1) - $load_pad}] [expr {$row_b + 0.19}] $main_right [expr {$row_b + $half - 0.09}]
+# RFIN and OUTS cover only the halves of their own rows that hold their vias. D1 runs as one metal-2 strap a column straight up from M1's drain to M2's source, tied by one thin bar between the gate bars.
+set mid [expr {($main_left + $main_right) / 2.0}]
+set reach [expr {$via_reach + 0.21}]
+rect m2 $main_left [expr {$row_a - $half + 0.09}] $main_right [expr {$row_a - $half + $reach}]
+rect m2 [expr {$mid - $rfin_lead / 2.0}] [expr {$ring_bottom - 1.0}] [expr {$mid + $rfin_lead / 2.0}] [expr {$row_a - $half + 0.09}]
+for {set k 0} {$k <= $main_fingers} {incr k 2} {
+    set x [expr {$main_left + $inset + $k * $pitch}]
+    rect m2 [expr {$x - 0.19}] [expr {$row_a + $half - $reach}] [expr {$x + 0.19}] [expr {$row_b - $half + $reach}]
+}
+set d1_y [expr {($row_a + $row_b) / 2.0}]
+rect m2 $main_left [expr {$d1_y - $d1_bar / 2.0}] $main_right [expr {$d1_y + $d1_bar / 2.0}]
+set outs_x [expr {$strip($load_strips) + $load_pad}]
+rect m2 $main_left [expr {$row_b + $half - $reach}] $main_right [expr {$row_b + $half - 0.09}]
+rect m2 [expr {$strip(1) - $load_pad}] [expr {$row_b + 0.19}] $outs_x [expr {$row_b + $half - 0.09}]
+rect m2 $outs_x [expr {$row_b + $half - 0.09 - $outs_lead}] $main_left [expr {$row_b + $half - 0.09}]
 
 # REPLICA
 set dummy_right_x [expr {$dummy_left + $dummy / 2.0}]
@@ -284,14 +305,13 @@ foreach one $vias {
 }
 
 # PORTS
-set mid [expr {($main_left + $main_right) / 2.0}]
 tag VDD metal2 $cell_left [expr {$pad_high - 2.0}] [expr {$cell_left + 1.0}] $pad_high
 tag VSS metal1 $mid [expr {$ring_bottom + 0.1}] [expr {$mid + 1.0}] [expr {$ring_bottom + 0.5}]
-tag RFIN metal2 $mid [expr {$ring_bottom - 1.0}] [expr {$mid + 1.0}] [expr {$ring_bottom - 0.5}]
+tag RFIN metal2 [expr {$mid - 0.5}] [expr {$ring_bottom - 1.0}] [expr {$mid + 0.5}] [expr {$ring_bottom - 0.5}]
 tag IREP metal1 [expr {$filter_x - 1.0}] $irep_run $filter_x [expr {$irep_run + 0.4}]
 tag VCAS metal2 [expr {$vcas_left + 2.0}] $vcas_run [expr {$vcas_left + 3.0}] [expr {$vcas_run + 0.8}]
 tag OUTS metal2 [expr {$strip(1) - 2.5}] [expr {$row_b + 0.5}] [expr {$strip(1) - 1.5}] [expr {$row_b + 2.0}]
-tag D1 metal2 $mid [expr {$row_b - 3.0}] [expr {$mid + 1.0}] [expr {$row_b - 2.0}] 0
+tag D1 metal2 $mid [expr {$d1_y - $d1_bar / 2.0}] [expr {$mid + 1.0}] [expr {$d1_y + $d1_bar / 2.0}] 0
 
 select top cell
 lassign [box values] x1 y1 x2 y2
