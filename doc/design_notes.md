@@ -277,14 +277,15 @@ NF at ss_hot is 5.19 dB and misses the 5.0 dB target. M1 carries two thirds of t
 
 ## Layout of cg_stage
 
-`make layout` runs layout/cg_stage.tcl in Magic and writes build/gds/cg_stage.gds in a few seconds. The script draws every device with the kit's generators and every wire and via by hand. All sizes stand at its top. It draws the sizes kept by the width trial (M1 and M2 at 320 um, M3 and M4 at 20 um), and the figures below come from runs made after that choice.
+`make layout` runs layout/cg_stage.tcl in Magic and writes build/gds/cg_stage.gds in a few seconds. The script draws every device with the kit's generators and every wire and via by hand. All sizes stand at its top. It draws the sizes kept by the width trial (M1 and M2 at 320 um, M3 and M4 at 20 um). The figures below come from the second pass, which redrew the RF wiring to cut the capacitance of D1, RFIN and OUTS. The devices, rows and floorplan did not move.
 
 ### Floorplan
 
 The cell is 131.04 by 103.42 um (the script's last line in build/gds/cg_stage.log), 13,552 um2 by the lvs figure of `signoff run signoff/cg_stage.toml`.
 
-- Two transistor rows, 46 by 17 um inside one p+ tap ring. Row A holds a dummy of 2 fingers, M1 (64 fingers), M3 (4 fingers) and a second dummy. Row B above it holds a dummy, M2, M4 and a dummy at the same places. Every device has 5 um fingers at L 0.15 on one 0.54 um gate pitch, with the same orientation. The dummies have gate, source and drain on VSS.
-- Each gate finger of all four devices has a poly contact at both ends, tied by 1 um metal-1 bars above and below its row. M1's bars meet at a strap at its left end (VG), M3's at its right end (IREP).
+- Two transistor rows, 46 by 17 um inside one p+ tap ring. Row A holds a dummy of 2 fingers, M1 (64 fingers), M3 (4 fingers) and a second dummy. Row B directly above it holds a dummy, M2, M4 and a dummy at the same places, so M2's source columns stand straight above M1's drain columns. Every device has 5 um fingers at L 0.15 on one 0.54 um gate pitch, with the same orientation. The dummies have gate, source and drain on VSS.
+- Each gate finger of all four devices has a poly contact at both ends (`topc 1 botc 1`, min_allc 0), tied by 1 um metal-1 bars above and below its row. M1's bars meet at a strap at its left end (VG), M3's at its right end (IREP).
+- The generator's metal 1 covers only the half of each source and drain column that takes its via (viasrc and viadrn of 45 %, staggered), so no two neighbouring columns face each other on metal 1. Local interconnect still runs the full column.
 - The tap ring is the cell's only substrate tie. It carries metal 1 on three sides. Its top side stays on local interconnect so that VG, VCAS and IREP leave on metal 1.
 - RL sits left of the ring as four 5.73 by 18.1 um strips. The inner two are RL, and the outer two are dummies with both heads on VSS.
 - RFG sits right of the ring, from the IREP line to the VG line.
@@ -292,13 +293,13 @@ The cell is 131.04 by 103.42 um (the script's last line in build/gds/cg_stage.lo
 
 | Net | Metal | Drawn |
 |---|---|---|
-| RFIN | metal 2 | 2.2 um bus over M1's sources, then a lead 34.9 um wide out through the bottom of the ring |
-| D1 | metal 2 | one 34.9 by 7.2 um plate over the drains of M1, the gap and the sources of M2 |
-| OUTS | metal 2 | 2.2 um bus over M2's drains, on to the lower heads of RL |
+| RFIN | metal 2 | 1.1 um bus along the bottom edge of row A over M1's source vias, then a 4 um lead down through the bottom of the ring |
+| D1 | metal 2 | 33 straps 0.38 um wide, each from an M1 drain column straight up to the M2 source column above it, tied by one 0.5 um bar between the two gate bars |
+| OUTS | metal 2 | 1.1 um bus along the top edge of row B over M2's drain vias, then a 1 um lead sideways to the lower heads of RL |
 | VDD | metal 2 | 2.2 um bar on the upper heads of RL |
 | VSS | metal 1 | tap ring, dummies and the strap up to the metal-3 plane |
 
-Every source and drain column has a via 0.26 by 2.1 um to its bus. Every port and D1 carries a label in the top cell (VDD, RFIN, VCAS, OUTS and D1 on metal 2, VSS and IREP on metal 1).
+No bus of one RF net lies over the columns or vias of another. RFIN and OUTS keep to the outer edges of their rows and D1 to the gap between them. Each column's via is 0.26 by 1.0 um at the end of the column nearest its bus (via_reach). Every port and D1 carries a label in the top cell (VDD, RFIN, VCAS, OUTS and D1 on metal 2, VSS and IREP on metal 1).
 
 ![cg_stage layout](layout_cg_stage.png)
 
@@ -306,38 +307,64 @@ The picture comes from `$PYTHON_EXE layout/plot_cg_stage.py build/gds/cg_stage.g
 
 ### Extracted capacitances
 
-From `signoff extract signoff/cg_stage.toml cg_stage` (build/extracted/cg_stage.spice), wiring capacitance only. Junction areas come with the devices.
+From `signoff extract signoff/cg_stage.toml cg_stage` (build/extracted/cg_stage.spice), wiring capacitance only. Junction areas come with the devices. The first pass stands in brackets.
 
 | Net | Total (fF) | To D1 | To RFIN | To OUTS | To VG | To VCAS | To VSS |
 |---|---|---|---|---|---|---|---|
-| RFIN | 86.3 | 63.3 | | 0.1 | 14.9 | 0.0 | 8.0 |
-| D1 | 158.9 | | 63.3 | 63.1 | 14.8 | 15.2 | 1.8 |
-| OUTS | 82.4 | 63.1 | 0.1 | | 0.3 | 9.6 | 9.3 |
+| RFIN | 35.9 (86.3) | 24.4 (63.3) | | 0.05 (0.1) | 9.3 (14.9) | 0.0 (0.0) | 2.1 (8.0) |
+| D1 | 78.4 (158.9) | | 24.4 (63.3) | 24.4 (63.1) | 13.7 (14.8) | 14.0 (15.2) | 1.2 (1.8) |
+| OUTS | 41.3 (82.4) | 24.4 (63.1) | 0.05 (0.1) | | 0.2 (0.3) | 8.8 (9.6) | 7.7 (9.3) |
 
-Most of it lies between the source and drain nets of M1 and of M2 (63 fF each), where the 65 contact columns of each device interleave. The extraction is capacitance only, so the wires add no resistance in any simulation.
+What is left is mostly inside the generator's cells.
+
+- A test draw of the nfet generator alone (8 fingers, same parameters, Magic's ext2spice with cthresh 0) gave 0.70 fF between neighbouring source and drain columns with full metal 1, 0.34 fF with the staggered 45 % cover and 0.28 fF with no metal 1 at all. With 64 fingers that is 45, 22 and 18 fF. The 24.4 fF of RFIN to D1 and of D1 to OUTS is within 3 fF of the staggered figure.
+- D1 to VG and to VCAS is about 4 fF each from the gates next to the D1 columns (0.06 to 0.07 fF a finger in the test draw). We take the rest to be the straps and the bar over the gate bars. Both are AC grounds.
+- Of OUTS to VSS, 6.7 fF sits at the load (the same extraction with RL cut off gave 1.05 fF). Narrowing the dummy strips' metal 1 to 0.8 um took off only 0.15 fF, so we kept it. Shortening the vias to 0.6 um took off 0.6 fF from D1's couplings, and we kept 1.0 um.
+- Local interconnect now carries each column's current over about half its length. By hand, at 12.8 ohm per square, this adds about 0.6 ohm in series with each of RFIN, D1 and OUTS per device. The extraction is capacitance only, so no simulation sees it.
 
 ### S11 on the extracted cell
 
-`signoff run signoff/cg_stage.toml` (whole, 11 s wall) ended SIGNOFF PASS: no DRC error from KLayout or Magic, LVS matched with 8 devices and 6 ports, the layout fault was caught, and the s11 row was met at every corner. The macro's ac bench ran with cg_stage extracted and bias_gen, the follower, the mixer port and the coil from their schematic netlists. The estimated wire loads of spice/plait_lna.spice are still in that deck, so RFIN and OUTS carry their estimate as well as the extracted wiring.
+`signoff run signoff/cg_stage.toml` (whole, 14 s wall) ended SIGNOFF PASS: no DRC error from KLayout or Magic, LVS matched, the layout fault was caught, and the s11 row was met at every corner. The macro's ac bench ran with cg_stage extracted and bias_gen, the follower, the mixer port and the coil from their schematic netlists. The first-pass column comes from the first-pass GDS under today's main, `signoff sim signoff/cg_stage.toml ac --corner tt,ss_cold,ss_hot,ff_hot --samples 0`.
 
-| Corner | S11, schematic, first cut (dB) | S11, extracted (dB) |
-|---|---|---|
-| tt | -22.6 | -22.97 |
-| ss_cold | -15.8 | -16.22 |
-| ss_hot | -29.7 | -32.65 |
-| ff_hot | -41.9 | -38.89 |
+| Corner | S11, first pass (dB) | S11, second pass (dB) | Gain, first pass (dB) | Gain, second pass (dB) |
+|---|---|---|---|---|
+| tt | -19.16 | -18.83 | 15.69 | 15.72 |
+| ss_cold | -14.35 | -14.19 | 16.35 | 16.38 |
+| ss_hot | -23.58 | -23.06 | 15.39 | 15.43 |
+| ff_hot | -29.80 | -28.56 | 14.95 | 14.99 |
 
-`signoff sim signoff/cg_stage.toml ac --corner ss_cold` alone printed s11_db = -16.223 and gain_db = 16.279 with no ngspice error.
+With less capacitance on RFIN the match moved slightly off its centre, by at most 1.2 dB, and every corner keeps at least 5 dB of margin on the -9 dB row.
+
+### Macro figures on the extracted cell
+
+`signoff sim signoff/plait.toml twotone noise --corner tt --samples 0` and then `signoff sim signoff/plait.toml noise twotone --corner ss_hot --samples 0`, at code 4 with cg_stage extracted (1 min 45 s and 1 min 39 s). The first pass comes from main's whole `signoff run signoff/plait.toml`.
+
+| Figure | Corner | First pass | Second pass | Target |
+|---|---|---|---|---|
+| Macro IIP3 (dBm) | tt | -0.18 | 0.04 | at least 0 |
+| Macro IIP3 (dBm) | ss_hot | | -3.13 | |
+| Stage IIP3 at OUTS (dBm) | tt | 1.44 | 1.81 | |
+| Stage IIP3 at OUTS (dBm) | ss_hot | -0.71 | -0.39 | |
+| Gain (dB), two-tone | tt | 15.69 | 15.71 | 16.1 on the schematic |
+| NF (dB) | ss_hot | 5.07 | 5.05 | 5.3 extracted |
+| NF (dB) | tt | | 4.12 | |
+
+The same runs gave I1 1.323 mA at tt and 1.295 mA at ss_hot, and the least VDS of M2 0.63 V at tt and 0.31 V at ss_hot.
+
+The gain is still 0.42 dB under the schematic's 16.14 dB (`signoff sim signoff/plait.toml ac --corner tt --samples 0 --schematic`). Copies of the tt ac run folder of `signoff run signoff/cg_stage.toml`, run with plain ngspice and capacitors taken out of the extracted netlist, split it.
+
+- All wiring capacitors out gave 15.97 dB, so the wiring costs 0.25 dB and the extracted devices 0.17 dB. The devices are 64 single fingers with 0.39 um diffusion columns from the 0.54 um pitch, where the schematic has one device with nf 64 and 0.29 um. We did not split the device part further.
+- OUTS is the sensitive node, at about 0.013 dB a fF. Taking out OUTS to VCAS (8.8 fF) gave 15.84 dB and OUTS to VSS (7.7 fF) 15.82 dB. Taking out RFIN to D1 or D1 to OUTS alone moved the gain by less than 0.02 dB.
 
 ### Layout fault
 
-tests/faults/last_column_unvia.patch stops the script's loop over the contact columns one column short, so the last finger of M1, M2, M3 and M4 loses its outer via. It is listed as a [[fault]] of signoff/cg_stage.toml, and lvs catches it in `signoff run signoff/cg_stage.toml` (8 nfet_01v8 in the layout against 4 in the schematic, parallel ones counted as one, and 13 nets against 9).
+tests/faults/last_column_unvia.patch stops the script's loop over the contact columns one column short, so the last finger of M1, M2, M3 and M4 loses its outer via. It is listed as a [[fault]] of signoff/cg_stage.toml, and lvs catches it in `signoff run signoff/cg_stage.toml`.
 
 ### Not run
 
-- No noise, two-tone or function bench runs on the extracted cell here. Those rows belong to signoff/plait.toml once cg_stage gets its layout key there.
+- The other corners (ss_cold, ff_hot) of twotone and noise on the second pass, and the whole `signoff run signoff/plait.toml`.
 - Antenna and density rules (signoff runs neither on this cell).
-- A second layout at 96 or 128 fingers was drawn once with the sizes at the top of the script (128 and 8 fingers, schematic changed to match and then restored): DRC and LVS passed, and no simulation was run on it.
+- A second layout at 96 or 128 fingers was drawn once in the first pass with the sizes at the top of the script (128 and 8 fingers, schematic changed to match and then restored): DRC and LVS passed, and no simulation was run on it.
 
 ## Design failures
 
@@ -364,6 +391,7 @@ tests/faults/last_column_unvia.patch stops the script's loop over the contact co
 | The stage's IIP3 peak lies below code 0 at every corner (`make sweep`) | code 4 held at 1.32 mA for NF and code 7 held by M2's headroom at ss_hot leave at most 0.088 mA a code, so code 0 is 0.97 mA against a peak at 0.72 to 0.88 mA | not fixed, listed in signoff/pending |
 | The trim sweep's I1 read 2 % low (plait/sweep.py on 86eafa3) | it took v(rfin) over the coil's 1 ohm alone, and the port and the coil's loss carry the rest | the sweep uses the measurement's source current |
 | NF 5.05 dB at ss_hot at code 4 with the drawn gate resistance of M1 (R15 run above) | the kit's models carry no gate resistance, and 2.6 ohm at ss_hot adds 0.06 dB | not fixed. The layout contacts every gate finger at both ends, and NF stays inside the 5.5 dB limit |
+| NF 5.07 dB at ss_hot, macro IIP3 -0.18 dBm at tt and gain 15.69 dB at tt with the first-pass layout (main's whole `signoff run signoff/plait.toml`), and 63 fF from D1 to each of RFIN and OUTS (`signoff extract signoff/cg_stage.toml cg_stage`) | the D1 plate lay over the upper halves of M1's source columns and the lower halves of M2's drain columns, RFIN's 34.9 um lead crossed M1's gate bar, and the generator's metal 1 ran the full length of every column next to the other net's | second pass: metal 1 on the via half of each column, D1 as straps between the rows, RFIN and OUTS buses on the outer row edges with narrow leads. 24 fF each, NF 5.05 dB, macro IIP3 0.04 dBm |
 
 ## Not run yet
 
