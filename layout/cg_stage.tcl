@@ -208,7 +208,7 @@ set vdd_right [expr {$strip($load_strips) + $load_pad}]
 rect m2 $cell_left [expr {$pad_high - 2.105}] $vdd_right [expr {$pad_high + 0.06}]
 
 # RF PATH
-# RFIN and OUTS cover only the halves of their own rows that hold their vias. D1 runs as one metal-2 strap a column straight up from M1's drain to M2's source, tied by one thin bar between the gate bars.
+# RFIN and OUTS run along the outer edges of their rows over their own vias only. D1 runs as one metal-2 strap a column straight up from M1's drain to M2's source, tied by one thin bar between the gate bars.
 set mid [expr {($main_left + $main_right) / 2.0}]
 set reach [expr {$via_reach + 0.21}]
 rect m2 $main_left [expr {$row_a - $half + 0.09}] $main_right [expr {$row_a - $half + $reach}]
