@@ -109,7 +109,7 @@ Findings
        trough), code 0 as low as that allows, the null below code 0 stated per corner.
      - ac and twotone at ss_hot and ss_cold with codes 0 and 7, run once on the extracted core, with
        VDSAT from a design run with `--schematic` (design notes, trim extremes). M2 keeps 72 mV at
-       ss_hot and code 7. NF at ss_hot and code 0 is 5.88 dB, listed in signoff/pending.
+       ss_hot and code 7. NF at ss_hot and code 0 is 5.85 dB, listed in signoff/pending.
    * - R13
      - benches/ac.sp probed M1 with @m, which is an ngspice error once cg_stage is extracted.
      - serious

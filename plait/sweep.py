@@ -146,7 +146,7 @@ def plot(points, picture, corners=CORNERS, codes=CODES):
     for axis in axes[1]:
         axis.set_xlabel("trim code", fontsize=8)
     axes[0][0].legend(fontsize=7)
-    figure.suptitle("Trim sweep of the two-tone and noise benches, schematic", fontsize=9)
+    figure.suptitle("Trim sweep of the two-tone and noise benches, cg_stage extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(picture)
     plt.close(figure)

@@ -84,7 +84,7 @@ The least VDS of M2 is the twotone bench's m2_vds_min_v from `make sweep`. VDSAT
 
 ### Four-corner sweep
 
-`make sweep` runs `signoff sim signoff/plait.toml twotone noise --corner tt,ss_cold,ss_hot,ff_hot --at trim_code=0,1,2,3,4,5,6,7 --samples 0 -j 4 --out build/sweep` and `python3 -m plait.sweep build/sweep/spec doc/sweet_spot.png doc/design_notes.md`, which rewrites the table below and the plot. The sweep fails when a corner or code has no data. The run below took 4 min 7 s with `JOBS=3` on 02a4dc3. Its own verdict misses nf at ss_hot codes 0 and 1 and ff_hot code 0, and cascode_headroom at codes 5 to 7, because those rows are meant for code 4.
+`make sweep` runs `signoff sim signoff/plait.toml twotone noise --corner tt,ss_cold,ss_hot,ff_hot --at trim_code=0,1,2,3,4,5,6,7 --samples 0 -j 4 --out build/sweep` and `python3 -m plait.sweep build/sweep/spec doc/sweet_spot.png doc/design_notes.md`, which rewrites the table below and the plot. The sweep fails when a corner or code has no data. The run below took 8 min 35 s with `JOBS=8` on 22fbed5, with cg_stage extracted (the second pass of its layout). Its own verdict misses nf at ss_hot codes 0 and 1 and ff_hot code 0, and cascode_headroom at ss_hot codes 6 and 7 and ss_cold code 7, because those rows are meant for code 4.
 
 ![Trim sweep at the four corners](sweet_spot.png)
 
@@ -93,50 +93,50 @@ From `make sweep`, run folder build/sweep/spec.
 
 | Corner | Code | I1 (mA) | Stage IIP3 (dBm) | Macro IIP3 (dBm) | NF (dB) | Least VDS of M2 (V) |
 |---|---|---|---|---|---|---|
-| tt | 0 | 0.969 | 5.18 | 1.78 | 4.74 | 0.808 |
-| tt | 1 | 1.059 | 3.74 | 1.07 | 4.54 | 0.761 |
-| tt | 2 | 1.147 | 2.92 | 0.64 | 4.38 | 0.714 |
-| tt | 3 | 1.235 | 2.40 | 0.35 | 4.23 | 0.668 |
-| tt | 4 | 1.322 | 2.05 | 0.16 | 4.10 | 0.622 |
-| tt | 5 | 1.409 | 1.79 | 0.02 | 3.99 | 0.577 |
-| tt | 6 | 1.494 | 1.59 | -0.08 | 3.89 | 0.533 |
-| tt | 7 | 1.579 | 1.42 | -0.16 | 3.80 | 0.490 |
-| ss_cold | 0 | 0.949 | 1.93 | -2.57 | 3.63 | 0.558 |
-| ss_cold | 1 | 1.036 | 1.29 | -2.57 | 3.47 | 0.506 |
-| ss_cold | 2 | 1.123 | 0.85 | -2.54 | 3.34 | 0.455 |
-| ss_cold | 3 | 1.209 | 0.49 | -2.49 | 3.23 | 0.405 |
-| ss_cold | 4 | 1.295 | 0.11 | -2.47 | 3.13 | 0.355 |
-| ss_cold | 5 | 1.380 | -0.35 | -2.52 | 3.04 | 0.306 |
-| ss_cold | 6 | 1.464 | -1.05 | -2.73 | 2.96 | 0.258 |
-| ss_cold | 7 | 1.547 | -2.14 | -3.26 | 2.89 | 0.212 |
-| ss_hot | 0 | 0.953 | 5.15 | -1.62 | 5.76 | 0.513 |
-| ss_hot | 1 | 1.042 | 3.09 | -2.06 | 5.52 | 0.457 |
-| ss_hot | 2 | 1.131 | 1.74 | -2.41 | 5.32 | 0.402 |
-| ss_hot | 3 | 1.218 | 0.65 | -2.75 | 5.15 | 0.348 |
-| ss_hot | 4 | 1.307 | -0.50 | -3.19 | 4.99 | 0.295 |
-| ss_hot | 5 | 1.393 | -1.92 | -3.89 | 4.86 | 0.243 |
-| ss_hot | 6 | 1.479 | -3.94 | -5.15 | 4.73 | 0.193 |
-| ss_hot | 7 | 1.564 | -6.74 | -7.31 | 4.62 | 0.148 |
-| ff_hot | 0 | 1.035 | 4.70 | 1.22 | 5.62 | 1.049 |
-| ff_hot | 1 | 1.130 | 3.69 | 0.66 | 5.41 | 1.005 |
-| ff_hot | 2 | 1.223 | 3.05 | 0.26 | 5.23 | 0.963 |
-| ff_hot | 3 | 1.316 | 2.60 | -0.05 | 5.07 | 0.921 |
-| ff_hot | 4 | 1.406 | 2.27 | -0.28 | 4.94 | 0.880 |
-| ff_hot | 5 | 1.496 | 2.01 | -0.47 | 4.82 | 0.840 |
-| ff_hot | 6 | 1.584 | 1.80 | -0.62 | 4.71 | 0.800 |
-| ff_hot | 7 | 1.671 | 1.63 | -0.75 | 4.62 | 0.762 |
+| tt | 0 | 0.970 | 4.38 | 1.51 | 4.77 | 0.814 |
+| tt | 1 | 1.059 | 3.37 | 0.88 | 4.57 | 0.767 |
+| tt | 2 | 1.148 | 2.61 | 0.48 | 4.40 | 0.720 |
+| tt | 3 | 1.236 | 2.13 | 0.22 | 4.25 | 0.674 |
+| tt | 4 | 1.323 | 1.81 | 0.04 | 4.12 | 0.629 |
+| tt | 5 | 1.409 | 1.58 | -0.07 | 4.00 | 0.584 |
+| tt | 6 | 1.494 | 1.40 | -0.16 | 3.90 | 0.540 |
+| tt | 7 | 1.579 | 1.25 | -0.23 | 3.81 | 0.497 |
+| ss_cold | 0 | 0.938 | 1.53 | -2.76 | 3.67 | 0.574 |
+| ss_cold | 1 | 1.024 | 0.91 | -2.79 | 3.51 | 0.523 |
+| ss_cold | 2 | 1.110 | 0.50 | -2.76 | 3.37 | 0.472 |
+| ss_cold | 3 | 1.195 | 0.19 | -2.72 | 3.25 | 0.423 |
+| ss_cold | 4 | 1.281 | -0.11 | -2.69 | 3.15 | 0.373 |
+| ss_cold | 5 | 1.364 | -0.47 | -2.70 | 3.06 | 0.325 |
+| ss_cold | 6 | 1.448 | -1.00 | -2.81 | 2.98 | 0.278 |
+| ss_cold | 7 | 1.531 | -1.83 | -3.15 | 2.90 | 0.231 |
+| ss_hot | 0 | 0.945 | 4.31 | -1.54 | 5.85 | 0.528 |
+| ss_hot | 1 | 1.033 | 2.85 | -2.04 | 5.60 | 0.473 |
+| ss_hot | 2 | 1.121 | 1.64 | -2.41 | 5.39 | 0.418 |
+| ss_hot | 3 | 1.208 | 0.63 | -2.74 | 5.21 | 0.365 |
+| ss_hot | 4 | 1.295 | -0.39 | -3.13 | 5.05 | 0.312 |
+| ss_hot | 5 | 1.381 | -1.60 | -3.69 | 4.90 | 0.261 |
+| ss_hot | 6 | 1.467 | -3.29 | -4.68 | 4.78 | 0.211 |
+| ss_hot | 7 | 1.551 | -5.71 | -6.46 | 4.66 | 0.164 |
+| ff_hot | 0 | 1.045 | 4.32 | 1.11 | 5.63 | 1.047 |
+| ff_hot | 1 | 1.140 | 3.39 | 0.60 | 5.42 | 1.003 |
+| ff_hot | 2 | 1.234 | 2.80 | 0.23 | 5.23 | 0.960 |
+| ff_hot | 3 | 1.327 | 2.39 | -0.05 | 5.07 | 0.918 |
+| ff_hot | 4 | 1.417 | 2.09 | -0.26 | 4.94 | 0.877 |
+| ff_hot | 5 | 1.508 | 1.85 | -0.44 | 4.82 | 0.837 |
+| ff_hot | 6 | 1.597 | 1.66 | -0.58 | 4.71 | 0.797 |
+| ff_hot | 7 | 1.684 | 1.50 | -0.70 | 4.61 | 0.759 |
 
 | Corner | Stage IIP3 peak | I1 there (mA) | Stage IIP3 there (dBm) | NF there (dB) |
 |---|---|---|---|---|
-| tt | at or below code 0 | 0.969 | 5.18 | 4.74 |
-| ss_cold | at or below code 0 | 0.949 | 1.93 | 3.63 |
-| ss_hot | at or below code 0 | 0.953 | 5.15 | 5.76 |
-| ff_hot | at or below code 0 | 1.035 | 4.70 | 5.62 |
+| tt | at or below code 0 | 0.970 | 4.38 | 4.77 |
+| ss_cold | at or below code 0 | 0.938 | 1.53 | 3.67 |
+| ss_hot | at or below code 0 | 0.945 | 4.31 | 5.85 |
+| ff_hot | at or below code 0 | 1.045 | 4.32 | 5.63 |
 <!-- sweep table end -->
 
 - The stage's IIP3 still rises at code 0 at every corner. A finer trial trim (0.05 mA a code, twotone at each corner after the first follower commit and before the trim change) put the peak at 0.88 mA at tt (6.7 dBm), 0.87 mA at ss_hot (7.1 dBm), 0.72 to 0.77 mA at ss_cold (5.3 dBm) and 0.89 mA at ff_hot (7.2 dBm). These trial points used the measurement before its cubic resampling (below), so their peaks are good to about 0.3 dB.
-- At ss_hot the stage falls from 5.2 dBm at code 0 to -0.5 dBm at code 4 and -6.7 dBm at code 7, where M2 nears its VDSAT at the trough. The macro follows from -1.6 to -7.3 dBm, still above the -11 dBm row.
-- Trim extremes that miss a limit meant for code 4: NF 5.76 and 5.52 dB at ss_hot codes 0 and 1 and 5.62 dB at ff_hot code 0 (limit 5.5), and M2's least VDS below 0.25 V at ss_hot codes 5 to 7 and ss_cold code 7 (its VDSAT margin holds, table above).
+- At ss_hot the stage falls from 4.3 dBm at code 0 to -0.4 dBm at code 4 and -5.7 dBm at code 7, where M2 nears its VDSAT at the trough. The macro follows from -1.5 to -6.5 dBm, still above the -11 dBm row.
+- Trim extremes that miss a limit meant for code 4: NF 5.85 and 5.60 dB at ss_hot codes 0 and 1 and 5.63 dB at ff_hot code 0 (limit 5.5), and M2's least VDS below 0.25 V at ss_hot codes 6 and 7 and ss_cold code 7 (its VDSAT margin holds, see the trim extremes below).
 
 ### Two-tone window
 
@@ -368,19 +368,19 @@ tests/faults/last_column_unvia.patch stops the script's loop over the contact co
 
 ## Crossings and trim extremes
 
-Run once, outside CI's whole run, on bf92dae with cg_stage extracted. The crossings are corners of signoff/crossings.toml, whose rows of s11, gain, nf and function at the specification's limits also run in CI.
+Run once, outside CI's whole run, on 22fbed5 with the second pass of cg_stage extracted. The crossings are corners of signoff/crossings.toml, whose rows of s11, gain, nf and function at the specification's limits also run in CI.
 
 - `signoff sim signoff/crossings.toml ac noise function --samples 0 --out build/crossings`
 - `signoff sim signoff/crossings.toml operating --schematic --samples 0 --out build/crossings_op` for the operating points
 
 | Crossing | S11 (dB) | Gain, ac (dB) | NF (dB) | Gain, function (dB) | M1 VDS, VDSAT (V) | M2 VDS, VDSAT (V) | M6 VDS, VDSAT (V) |
 |---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 85 C, low R and C | -23.7 | 14.49 | 5.28 | 14.48 | 0.262, 0.086 | 0.728, 0.080 | 0.472, 0.274 |
-| ff, 1.62 V, 85 C, low R and C | -34.0 | 14.18 | 5.14 | 14.17 | 0.269, 0.084 | 0.701, 0.070 | 0.507, 0.268 |
-| ff, 1.98 V, -40 C, high R and C | -14.7 | 17.26 | 2.69 | 17.28 | 0.337, 0.048 | 0.823, 0.042 | 0.682, 0.185 |
+| ss, 1.62 V, 85 C, low R and C | -23.3 | 14.51 | 5.26 | 14.51 | 0.262, 0.086 | 0.728, 0.080 | 0.472, 0.274 |
+| ff, 1.62 V, 85 C, low R and C | -32.7 | 14.22 | 5.12 | 14.21 | 0.269, 0.084 | 0.701, 0.070 | 0.507, 0.268 |
+| ff, 1.98 V, -40 C, high R and C | -14.5 | 17.31 | 2.69 | 17.33 | 0.337, 0.048 | 0.823, 0.042 | 0.682, 0.185 |
 | Limit | at most -9 | at least 10 | at most 5.5 | at least 10 | | | |
 
-Every crossing meets its rows, and every device named keeps at least 0.17 V above its VDSAT at the operating point. The slow crossing with low R is the noisiest case of the macro, 0.21 dB above ss_hot, since the lower RL drops the stage's gain and the follower's noise counts more.
+Every crossing meets its rows, and every device named keeps at least 0.17 V above its VDSAT at the operating point. The slow crossing with low R is the noisiest case of the macro, 0.21 dB above ss_hot (5.05 dB), since the lower RL drops the stage's gain and the follower's noise counts more.
 
 The trim extremes at ss_cold and ss_hot:
 
@@ -389,14 +389,14 @@ The trim extremes at ss_cold and ss_hot:
 
 | Corner, code | I1 (mA) | S11 (dB) | Gain, ac (dB) | NF (dB) | Gain, function (dB) | Macro IIP3 (dBm) | Stage IIP3 (dBm) | M2 least VDS, VDSAT (V) | RFOUT least, M6 VDSAT (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold, 0 | 0.938 | -23.6 | 15.49 | 3.69 | 15.36 | -3.10 | 0.69 | 0.575, 0.050 | 0.419, 0.188 |
-| ss_cold, 7 | 1.531 | -11.8 | 16.69 | 2.91 | 16.83 | -3.31 | -2.01 | 0.232, 0.062 | 0.406, 0.188 |
-| ss_hot, 0 | 0.945 | -22.7 | 14.28 | 5.88 | 14.13 | -1.85 | 3.27 | 0.529, 0.075 | 0.450, 0.274 |
-| ss_hot, 7 | 1.551 | -17.0 | 15.78 | 4.68 | 15.83 | -6.53 | -5.79 | 0.164, 0.092 | 0.437, 0.274 |
+| ss_cold, 0 | 0.938 | -23.1 | 15.52 | 3.67 | 15.40 | -2.76 | 1.53 | 0.574, 0.050 | 0.418, 0.188 |
+| ss_cold, 7 | 1.531 | -11.7 | 16.72 | 2.90 | 16.87 | -3.15 | -1.83 | 0.231, 0.062 | 0.405, 0.188 |
+| ss_hot, 0 | 0.945 | -23.2 | 14.34 | 5.85 | 14.19 | -1.54 | 4.31 | 0.528, 0.075 | 0.449, 0.274 |
+| ss_hot, 7 | 1.551 | -16.8 | 15.82 | 4.66 | 15.87 | -6.46 | -5.71 | 0.164, 0.092 | 0.436, 0.274 |
 
 - M2 keeps 72 mV above its VDSAT at the trough at ss_hot and code 7, and 170 mV at ss_cold, against the 50 mV that bounds the trim step. M6 keeps at least 0.16 V.
-- NF at ss_hot and code 0 is 5.88 dB, over the 5.5 dB limit that the specification sets at code 4. The lowest codes buy linearity with noise at the hot corner. This stays in signoff/pending with its figure.
-- S11 at ss_cold and code 7 is -11.8 dB, the closest to its limit, since g1 of 36 mS there overshoots the 20 mS match.
+- NF at ss_hot and code 0 is 5.85 dB, over the 5.5 dB limit that the specification sets at code 4. The lowest codes buy linearity with noise at the hot corner. This stays in signoff/pending with its figure.
+- S11 at ss_cold and code 7 is -11.7 dB, the closest to its limit, since g1 of 36 mS there overshoots the 20 mS match.
 
 ## Design failures
 
