@@ -218,10 +218,9 @@ def stage_nodes(time):
     return outs, drain, rfout, rfin
 
 
-def write_twotone(path, start=50e-9, drop=()):
-    time, source, output = two_tone(start=start)
+def twotone_columns(time, source, output):
     outs, drain, rfout, rfin = stage_nodes(time)
-    columns = [
+    return [
         ("time", time),
         ("v(src)", source),
         ("v(rfout)", output),
@@ -229,6 +228,10 @@ def write_twotone(path, start=50e-9, drop=()):
         ("v(xlna.xstage.d1)", drain),
         ("v(rfin)", rfin),
     ]
+
+
+def write_twotone(path, start=50e-9, drop=()):
+    columns = twotone_columns(*two_tone(start=start))
     write_wrdata(path / "twotone.dat", [column for column in columns if column[0] not in drop])
 
 
@@ -340,17 +343,7 @@ def test_resample_bad_time_fails(time, message):
 
 
 def test_twotone_command_uneven_points(tmp_path, monkeypatch, capsys):
-    time, source, output = uneven_two_tone()
-    outs, drain, rfout, rfin = stage_nodes(time)
-    columns = [
-        ("time", time),
-        ("v(src)", source),
-        ("v(rfout)", output),
-        ("v(xlna.outs)", outs),
-        ("v(xlna.xstage.d1)", drain),
-        ("v(rfin)", rfin),
-    ]
-    write_wrdata(tmp_path / "twotone.dat", columns)
+    write_wrdata(tmp_path / "twotone.dat", twotone_columns(*uneven_two_tone()))
     monkeypatch.setenv("SIGNOFF_MC_GAIN_MIN_DB", "9")
     monkeypatch.setenv("SIGNOFF_MC_IIP3_MIN_DBM", "-12")
     code, out, err = run("twotone", tmp_path, monkeypatch, capsys)
