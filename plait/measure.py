@@ -43,6 +43,16 @@ def _is_number(text):
     return True
 
 
+def finite_number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{where}: {text!r} is not finite")
+    return value
+
+
 def read_wrdata(path, complex_names=(), min_rows=2):
     path = Path(path)
     try:
@@ -87,13 +97,7 @@ def read_wrdata(path, complex_names=(), min_rows=2):
             raise MeasureError(f"{path}: line {number} has {len(fields)} entries, the header names {len(header)}")
         values = []
         for name, field in zip(header, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise MeasureError(f"{path}: line {number}, column {name}: {field!r} is not a number") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}: line {number}, column {name}: {field!r} is not finite")
-            values.append(value)
+            values.append(finite_number(field, f"{path}: line {number}, column {name}"))
         rows.append(values)
     if len(rows) < min_rows:
         raise MeasureError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
@@ -387,13 +391,7 @@ def environment_bar(name, environment=None):
     text = environment.get(name, "").strip()
     if not text:
         raise MeasureError(f"environment variable {name} is not set")
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"environment variable {name}={text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"environment variable {name}={text!r} is not finite")
-    return value
+    return finite_number(text, f"environment variable {name}")
 
 
 def _run_directory():
