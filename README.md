@@ -17,25 +17,33 @@ PLAIT is a common-gate low-noise amplifier hard macro on SKY130 for an 863 to 92
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground |
 | RFIN | input | source of M1, returned to VSS by the input coil |
-| RFOUT | output | follower output, about 0.45 V DC, into the mixer's RF port |
+| RFOUT | output | follower output, 0.54 to 0.58 V DC over the corners, into the mixer's RF port |
 | IREF | input | bench current, 100 uA into the pin |
 | TRIM2, TRIM1, TRIM0 | input | static trim of the M1 current, 0.97 mA at code 0 plus 0.087 mA a code at tt, code 4 (100) is the mid code |
 
 ## Results
 
-Figures at code 4 and 100 uA from `signoff run signoff/plait.toml` (whole, 2026-12-24, 43 s wall on 8 cores), on the schematic netlists with estimated wire loads. No layout is drawn yet.
+Figures at code 4 and 100 uA from `signoff run signoff/plait.toml -j 8` on 350ba4a (whole, 2026-12-25, 9 min 46 s wall on 8 cores). cg_stage (M1 to M4, RL and the bias filter) is drawn and every row runs on its extraction (capacitance only). bias_gen, the follower and the bench loads are simulated from their schematic netlists with the estimated wire loads between blocks. The command's table words every row "met on the schematic" even so, while the netlists of its run folder are the extraction of cg_stage and the schematics of the other blocks.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| Gain, available port voltage to RFOUT, 915 MHz (dB) | at least 10 | 16.04 | 16.83 | 15.77 | 15.31 |
-| S11, worst over 863 to 928 MHz (dB) | at most -9 | -22.6 | -15.8 | -29.7 | -41.9 |
-| NF at 915 MHz (dB) | at most 5.5 | 4.30 | 3.30 | 5.27 | 5.08 |
-| IIP3, 910 and 915 MHz at -30 dBm (dBm) | at least -8 (tt), -11 | -3.00 | -3.43 | -6.01 | -5.38 |
-| Supply current with IREF (mA) | at most 8 | 4.01 | | | |
-| Stability factor mu, 0.1 to 10 GHz | at least 1 | 2.49 | 2.50 | 2.63 | 2.49 |
-| Gain from power-up, transient (dB) | at least 10 | 16.02 | 16.74 | 15.61 | 15.26 |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst-corner margin |
+|---|---|---|---|---|---|---|
+| Gain, available port voltage to RFOUT, 915 MHz (dB) | at least 10 | 15.72 | 16.38 | 15.43 | 14.99 | 4.99 (ff_hot) |
+| S11, worst over 863 to 928 MHz (dB) | at most -9 | -18.8 | -14.2 | -23.1 | -28.6 | 5.19 (ss_cold) |
+| NF at 915 MHz (dB) | at most 5.5 | 4.12 | 3.15 | 5.05 | 4.94 | 0.45 (ss_hot) |
+| IIP3, 910 and 915 MHz at -30 dBm (dBm) | at least -8 (tt), -11 | 0.04 | -2.69 | -3.13 | -0.26 | 8.04 (tt), 7.87 (ss_hot) |
+| IIP3 stretch, tt (dBm) | at least -3 | 0.04 | | | | 3.04 |
+| Supply current with IREF (mA) | at most 8 | 6.63 | | | | 1.37 |
+| Stability factor mu, 0.1 to 10 GHz | at least 1 | 1.82 | 1.79 | 1.86 | 1.81 | 0.79 (ss_cold) |
+| Gain from power-up, transient (dB) | at least 10 | 15.73 | 16.46 | 15.49 | 14.98 | 4.98 (ff_hot) |
+| Mismatch yield, 30 samples (schematic rows, extracted core) | at least 0.9 | | 1.0 | | | 0.1 (30 of 30) |
+| Least VDS of M2 under two tones (V), project row | at least 0.25 | 0.63 | 0.37 | 0.31 | 0.88 | 0.06 (ss_hot) |
+| Model IIP3 error, P1dB from the model | | | | | | not built |
 
-The mismatch row (30 samples at ss_cold) passed every sample in the same run. The model rows are not built yet and stand in signoff/pending with every other part not yet built. Code 4 sits above the third-order null of the input stage, not on it, for the noise figure at the hot corners (see doc/design_notes.md).
+- The stage alone (IIP3 at OUTS) gives 1.81, -0.11, -0.39 and 2.09 dBm at tt, ss_cold, ss_hot and ff_hot in the same run. The follower takes 1.8 to 2.7 dB off it, which misses our target of 1.5 dB (see doc/design_notes.md).
+- The spread of M1's current over the 30 mismatch samples (sigma over mean, from the coil's DC drop at ss_cold) is 0.056, which misses its stretch row of 0.05. It gates nothing.
+- Code 4 sits above the third-order null of the input stage, not on it, for the noise figure at the hot corners. The null lies below code 0 at every corner (see doc/design_notes.md and signoff/pending).
+- signoff/crossings.toml holds the crossings of the specification's ranges (slow and fast devices against low and high R and C, low supply) with the rows of S11, gain, NF and the transient gain. It ends SIGNOFF PASS in CI, worst NF 5.26 dB at ss, 1.62 V, 85 C, low R and C.
+- signoff/cg_stage.toml judges the drawn core alone: zero DRC errors, an LVS match and the S11 row on the extracted cell at every corner. It ends SIGNOFF PASS.
 
 ## Use
 
@@ -44,12 +52,13 @@ make          # netlists of the xschem leaves into build/netlist
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim` runs the function bench at tt, and `make sweep` records the trim sweep of the two-tone and noise benches at the four corners into doc/sweet_spot.png and a table in doc/design_notes.md. CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone with an empty HOME it took 41 s wall on 8 cores (2026-12-24).
+`make layout` draws cg_stage with Magic into build/gds/cg_stage.gds, and `make test` builds it too. `make sim` runs the function bench at tt, and `make sweep` records the trim sweep of the two-tone and noise benches at the four corners, on the extracted core, into doc/sweet_spot.png and a table in doc/design_notes.md (8 min 35 s with JOBS=8). CI runs `.ci/run`, which installs what it needs and calls `make test`. CI_TIME_LINE
 
 ## Tools
 
 - `signoff`, the sign-off command of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
-- ngspice, xschem, and the sky130A kit under PDK_ROOT.
+- ngspice, xschem, Magic (layout, DRC and extraction, run by signoff and by `make layout`), Netgen (LVS, run by signoff), and the sky130A kit under PDK_ROOT.
+- KLayout's Python module in $PYTHON_EXE, for the layout picture doc/layout_cg_stage.png (layout/plot_cg_stage.py).
 - Python 3 with NumPy and pytest, and Matplotlib for the sweep plot (requirements.txt).
 
 ## Files
@@ -58,7 +67,9 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 |---|---|
 | xschem | leaf cells: cg_stage, bias_gen, follower, mixer_port (bench load), input_coil (bench model) |
 | spice | plait_lna, the hand-written top level with the estimated wire loads |
-| benches | ngspice decks: function, ac, noise, twotone, stability, idle |
+| layout | cg_stage.tcl, the Magic script of the drawn core, and the script of its picture |
+| benches | ngspice decks: function, ac, noise, twotone, stability, idle, and operating for design runs |
 | plait | the measurements that turn the decks' data into figures, the noise contributor table and the trim sweep |
-| signoff | the configuration, the locked limits and the pending list |
-| doc | design review, design notes, trim sweep plot |
+| signoff | the configurations (plait, cg_stage, crossings), the locked limits and the pending list |
+| tests | unit tests of the measurements, and the planted faults (tests/faults) |
+| doc | design review, design notes, trim sweep plot, layout picture |

@@ -362,7 +362,7 @@ tests/faults/last_column_unvia.patch stops the script's loop over the contact co
 
 ### Not run
 
-- The other corners (ss_cold, ff_hot) of twotone and noise on the second pass, and the whole `signoff run signoff/plait.toml`.
+- The other corners (ss_cold, ff_hot) of twotone and noise on the second pass, here. The whole run below covers them.
 - Antenna and density rules (signoff runs neither on this cell).
 - A second layout at 96 or 128 fingers was drawn once in the first pass with the sizes at the top of the script (128 and 8 fingers, schematic changed to match and then restored): DRC and LVS passed, and no simulation was run on it.
 
@@ -397,6 +397,29 @@ The trim extremes at ss_cold and ss_hot:
 - M2 keeps 72 mV above its VDSAT at the trough at ss_hot and code 7, and 170 mV at ss_cold, against the 50 mV that bounds the trim step. M6 keeps at least 0.16 V.
 - NF at ss_hot and code 0 is 5.85 dB, over the 5.5 dB limit that the specification sets at code 4. The lowest codes buy linearity with noise at the hot corner. This stays in signoff/pending with its figure.
 - S11 at ss_cold and code 7 is -11.7 dB, the closest to its limit, since g1 of 36 mS there overshoots the 20 mS match.
+
+## Whole run on the extracted core
+
+`signoff run signoff/plait.toml -j 8` on 350ba4a (2026-12-25, 9 min 46 s wall on 8 cores), with the second pass of cg_stage extracted, at code 4.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Macro IIP3 (dBm) | 0.04 | -2.69 | -3.13 | -0.26 |
+| Stage IIP3 at OUTS (dBm) | 1.81 | -0.11 | -0.39 | 2.09 |
+| Follower's share, stage minus macro (dB) | 1.77 | 2.58 | 2.74 | 2.35 |
+| NF (dB) | 4.12 | 3.15 | 5.05 | 4.94 |
+| Gain, ac (dB) | 15.72 | 16.38 | 15.43 | 14.99 |
+| S11 (dB) | -18.8 | -14.2 | -23.1 | -28.6 |
+| mu | 1.82 | 1.79 | 1.86 | 1.81 |
+| I1 (mA) | 1.323 | 1.281 | 1.295 | 1.417 |
+| Least VDS of M2 (V) | 0.63 | 0.37 | 0.31 | 0.88 |
+| Mean VDS of M1 (V) | 0.30 | 0.31 | 0.33 | 0.29 |
+| RFOUT mean, least (V) | 0.58, 0.45 | 0.55, 0.41 | 0.56, 0.44 | 0.54, 0.43 |
+
+- Every row of the specification that is built is met. NF at ss_hot (5.05 dB) is the closest, 0.45 dB inside its limit, and it meets our extracted target of 5.3 dB. The macro's IIP3 meets our target of 0 dBm at tt by 0.04 dB.
+- The supply current is 6.63 mA at tt.
+- Mismatch: 30 of 30 samples at ss_cold pass. The spread of I1 over those samples, sigma over mean from the coil's DC drop, is 0.056, over the stretch row of 0.05. Both the replica (4 fingers against 64) and the mirror legs of bias_gen add to it, and we did not split the spread between them. A larger replica costs current in bias_gen, and we left it as it is.
+- The follower's share misses our target of 1.5 dB at every corner (see the design failures below).
 
 ## Design failures
 
