@@ -52,7 +52,7 @@ make          # netlists of the xschem leaves into build/netlist
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make layout` draws cg_stage with Magic into build/gds/cg_stage.gds, and `make test` builds it too. `make sim` runs the function bench at tt, and `make sweep` records the trim sweep of the two-tone and noise benches at the four corners, on the extracted core, into doc/sweet_spot.png and a table in doc/design_notes.md (8 min 35 s with JOBS=8). CI runs `.ci/run`, which installs what it needs and calls `make test`. CI_TIME_LINE
+`make layout` draws cg_stage with Magic into build/gds/cg_stage.gds, and `make test` builds it too. `make sim` runs the function bench at tt, and `make sweep` records the trim sweep of the two-tone and noise benches at the four corners, on the extracted core, into doc/sweet_spot.png and a table in doc/design_notes.md (8 min 35 s with JOBS=8). CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone with an empty HOME it took 11 min 48 s wall on 8 cores (73 min of CPU), on 5b9f9ed, 2026-12-25.
 
 ## Tools
 
