@@ -1,0 +1,5 @@
+* TRIM PINS
+* The pins follow VDD, so a supply ramp carries them too.
+etrim2 trim2 0 vdd 0 {floor(trim_code/4)}
+etrim1 trim1 0 vdd 0 {floor(trim_code/2)-2*floor(trim_code/4)}
+etrim0 trim0 0 vdd 0 {trim_code-2*floor(trim_code/2)}
