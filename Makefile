@@ -8,8 +8,9 @@ PYTHON ?= python3
 JOBS ?= 4
 SWEEP_CORNERS := tt,ss_cold,ss_hot,ff_hot
 SWEEP_CODES := 0,1,2,3,4,5,6,7
+DATASHEET ?= doc/datasheet.md
 
-.PHONY: all netlists layout sim test unit signoff sweep clean
+.PHONY: all netlists layout sim test unit signoff sweep sweetspot clean
 
 all: netlists
 
@@ -49,7 +50,12 @@ sweep: netlists
 	@rm -rf build/sweep
 	# Rows may miss away from code 4, so the run's verdict is not the sweep's; a run that gave no data fails below.
 	-signoff sim signoff/plait.toml twotone noise --corner $(SWEEP_CORNERS) --at trim_code=$(SWEEP_CODES) --samples 0 -j $(JOBS) --out build/sweep
-	$(PYTHON) -m plait.sweep build/sweep/spec doc/sweet_spot.png doc/design_notes.md
+	$(PYTHON) -m plait.sweep build/sweep/spec doc/trim_sweep.png doc/design_notes.md
+
+sweetspot: netlists layout
+	@rm -rf build/sweetspot
+	$(PYTHON) -m plait.sweetspot run --jobs $(JOBS) --out build/sweetspot
+	$(PYTHON) -m plait.sweetspot report build/sweetspot doc/sweet_spot.png $(DATASHEET)
 
 clean:
 	rm -rf build

@@ -19,6 +19,10 @@ xport rfout vdd 0 mixer_port
 vsweep sweep 0 dc 0
 rsweep sweep rfin 0.98
 
+* NODE ADMITTANCE
+* A unit AC current into RFIN gives the admittance of the node and M1 once the 0.98 ohm is taken off.
+iprobe 0 rfin dc 0 ac 1
+
 * DRAIN HOLD
 * Open while the operating point is found, then a short at that OUTS voltage for the sweep.
 vhold hold 0 dc 0
@@ -26,18 +30,21 @@ rhold hold outs 1e12
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let outs_op = v(outs)
 let rfin_op = v(rfin)
 let i1_op_ma = 1e3*i(vsweep)
 print outs_op rfin_op i1_op_ma
+ac lin 367 5e6 1835e6
+wrdata sweep_m1_ac.dat v(rfin)
+setplot op1
 alter vhold dc = $&outs_op
 alter rhold resistance = 1e-3
 dc vsweep -0.1 0.3 0.5m
 let i1 = i(vsweep)
 let v1 = -v(rfin)
-set wr_singlescale
-set wr_vecnames
 wrdata sweep_m1.dat v1 i1 v(xstage.d1) v(outs)
 .endc
 .end

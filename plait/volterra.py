@@ -31,6 +31,7 @@ SETTINGS = {
     "coil_series_resistance": "resistance",
     "coil_parallel_resistance": "resistance",
     "node_capacitance": "capacitance",
+    "node_capacitance_2w": "capacitance",
     "control_conductance": "conductance",
     "tone": "frequency",
     "spacing": "frequency",
@@ -170,10 +171,13 @@ def source_admittances(
     parallel_resistance=COIL_PARALLEL_RESISTANCE,
     tone=TONE,
     spacing=SPACING,
+    node_capacitance_2w=None,
 ):
+    """Ys at w, 2w and w1 - w2; the node capacitance at 2w may differ, and at w1 - w2 it is that at w."""
     frequency = np.array([tone, 2 * tone, spacing])
     coil = coil_admittance(frequency, inductance, series_resistance, parallel_resistance)
-    return 1 / port_resistance + coil + 2j * np.pi * frequency * node_capacitance
+    capacitance = np.array([node_capacitance, node_capacitance if node_capacitance_2w is None else node_capacitance_2w, node_capacitance])
+    return 1 / port_resistance + coil + 2j * np.pi * frequency * capacitance
 
 
 # INPUT FILE
@@ -240,7 +244,7 @@ def read_case(path):
     for name in RESISTANCES:
         if name in settings and not settings[name][0] > 0:
             raise VolterraError(f"{settings[name][1]}: {name} is {settings[name][0]:g} ohm, it must be positive")
-    for name in ("coil_inductance", "node_capacitance", "tone", "spacing"):
+    for name in ("coil_inductance", "node_capacitance", "node_capacitance_2w", "tone", "spacing"):
         if name in settings and settings[name][0] < 0:
             raise VolterraError(f"{settings[name][1]}: {name} is negative")
     if "node_capacitance" not in settings:
@@ -274,6 +278,7 @@ def predict(path):
         settings.get("coil_parallel_resistance", COIL_PARALLEL_RESISTANCE),
         settings.get("tone", TONE),
         settings.get("spacing", SPACING),
+        settings.get("node_capacitance_2w"),
     )
     gc = settings.get("control_conductance", 0.0)
     arguments = (table["g1"], table["g2"], table["g3"], ys, rs, gc)

@@ -84,9 +84,9 @@ The least VDS of M2 is the twotone bench's m2_vds_min_v from `make sweep`. VDSAT
 
 ### Four-corner sweep
 
-`make sweep` runs `signoff sim signoff/plait.toml twotone noise --corner tt,ss_cold,ss_hot,ff_hot --at trim_code=0,1,2,3,4,5,6,7 --samples 0 -j 4 --out build/sweep` and `python3 -m plait.sweep build/sweep/spec doc/sweet_spot.png doc/design_notes.md`, which rewrites the table below and the plot. The sweep fails when a corner or code has no data. The run below took 8 min 35 s with `JOBS=8` on 22fbed5, with cg_stage extracted (the second pass of its layout). Its own verdict misses nf at ss_hot codes 0 and 1 and ff_hot code 0, and cascode_headroom at ss_hot codes 6 and 7 and ss_cold code 7, because those rows are meant for code 4.
+`make sweep` runs `signoff sim signoff/plait.toml twotone noise --corner tt,ss_cold,ss_hot,ff_hot --at trim_code=0,1,2,3,4,5,6,7 --samples 0 -j 4 --out build/sweep` and `python3 -m plait.sweep build/sweep/spec doc/trim_sweep.png doc/design_notes.md`, which rewrites the table below and the plot. The sweep fails when a corner or code has no data. The run below took 8 min 35 s with `JOBS=8` on 22fbed5, with cg_stage extracted (the second pass of its layout). Its own verdict misses nf at ss_hot codes 0 and 1 and ff_hot code 0, and cascode_headroom at ss_hot codes 6 and 7 and ss_cold code 7, because those rows are meant for code 4.
 
-![Trim sweep at the four corners](sweet_spot.png)
+![Trim sweep at the four corners](trim_sweep.png)
 
 <!-- sweep table start -->
 From `make sweep`, run folder build/sweep/spec.
