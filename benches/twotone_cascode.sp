@@ -1,13 +1,14 @@
 * PLAIT twotone_cascode: M1 and M2 alone between the port and a held OUTS, for design runs
 
-.param vg=0.62 vcas=0.95 vouts=1.08 vd1=0.31 d1_hold=1e12
+.param vg=0.733 vcas=1.052 vouts=1.08 load=1e-3 vd1=0.31 d1_hold=1e12
 .param tone_amplitude=6.3246m window_start=300n window_length=200n
 .csparam window_start={window_start}
 .csparam window_stop={window_start+window_length}
 .options reltol=1e-5 vntol=1e-9 abstol=1e-14 method=gear
 
 * TWO-TONE PATH
-* M1 and M2 as drawn in cg_stage, with ideal gate biases, OUTS held and D1 held only when d1_hold is small.
+* M1 and M2 as drawn in cg_stage, with ideal gate biases, D1 held only when d1_hold is small.
+* OUTS is held at vouts through load, so a load of 549 ohm from 1.8 V stands in for RL.
 xcoil rfin 0 input_coil
 xm1 d1m vg rfin 0 sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=64 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -16,7 +17,8 @@ xm2 outs vcas d1 0 sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=64 ad='int((nf+1)/2) 
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 vgate vg 0 {vg}
 vcascode vcas 0 {vcas}
-vouts outs 0 {vouts}
+vouts supply 0 {vouts}
+rload supply outs {load}
 rd1 d1 d1hold {d1_hold}
 vd1 d1hold 0 {vd1}
 
@@ -31,9 +33,10 @@ iprobe 0 rfin dc 0 ac 1
 xm1s d1sm vg sweep 0 sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=64 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 vm1s d1s d1sm 0
-xm2s outs vcas d1s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=64 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xm2s outss vcas d1s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=64 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 rd1s d1s d1hold {d1_hold}
+rload_sweep supply outss {load}
 vsweep sweep 0 dc 0
 
 .control
@@ -51,6 +54,6 @@ let v1 = -v(sweep)
 let i1 = i(vm1s)
 wrdata source_sweep.dat v1 i1
 tran 10p $&window_stop $&window_start 5p
-wrdata twotone_cascode.dat v(src) i(vm1) i(vouts) v(d1) v(rfin)
+wrdata twotone_cascode.dat v(src) i(vm1) i(vouts) v(d1) v(rfin) v(outs)
 .endc
 .end

@@ -13,7 +13,7 @@ TONE = 915e6
 SPACING = 5e6
 MILLIWATT = 1e-3
 
-# input file
+# INPUT UNITS
 UNITS = {
     "ohm": ("resistance", 1.0), "kohm": ("resistance", 1e3),
     "nh": ("inductance", 1e-9), "uh": ("inductance", 1e-6),
@@ -75,29 +75,7 @@ def kernels(g1, g2, g3, ys, rs, gc=0.0):
     return h1, h2_sum, h2_difference, h3
 
 
-def iip3_watts(g1, g2, g3, ys, rs, gc=0.0):
-    h1, _, _, upper = kernels(g1, g2, g3, ys, rs, gc)
-    ys_w, ys_2w, ys_difference = _split(ys)
-    # The lower product 2w1 - w2 sees Y at w2 - w1, the conjugate, and the bench reads the larger product.
-    lower_ys = np.stack([ys_w, ys_2w, np.conj(ys_difference)], axis=-1)
-    _, _, _, lower = kernels(g1, g2, g3, lower_ys, rs, gc)
-    h3 = np.maximum(np.abs(upper), np.abs(lower))
-    with np.errstate(divide="ignore"):
-        return np.abs(h1) / h3 / (6 * rs)
-
-
-def iip3_dbm(g1, g2, g3, ys, rs, gc=0.0):
-    with np.errstate(divide="ignore"):
-        return 10 * np.log10(iip3_watts(g1, g2, g3, ys, rs, gc) / MILLIWATT)
-
-
-def null_ratio(g1, ys, gc=0.0):
-    """g1 g3 / g2^2 at the null of the upper product, complex."""
-    _, ys_2w, ys_difference = _split(ys)
-    return (2 / 3) * g1 * (2 / (ys_difference + g1 + gc) + 1 / (ys_2w + g1 + gc))
-
-
-# SWEET SPOT
+# INTERCEPT
 def _products(g1, g2, g3, ys, rs, gc):
     ys_w, ys_2w, ys_difference = _split(ys)
     h1, _, _, upper = kernels(g1, g2, g3, ys, rs, gc)
@@ -124,6 +102,7 @@ def null_ratio(g1, ys, gc=0.0):
     return (2 / 3) * g1 * (2 / (ys_difference + g1 + gc) + 1 / (ys_2w + g1 + gc))
 
 
+# SWEET SPOT
 def _quadratic(x, y, grid):
     return sum(
         y[j] * np.prod([(grid - x[k]) / (x[j] - x[k]) for k in range(3) if k != j], axis=0) for j in range(3)
