@@ -2,6 +2,8 @@ CELLS := cg_stage bias_gen follower mixer_port input_coil
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MODELS := plait_cg plait_follower
+OSDI := $(MODELS:%=build/osdi/%.osdi)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
@@ -9,9 +11,9 @@ JOBS ?= 4
 SWEEP_CORNERS := tt,ss_cold,ss_hot,ff_hot
 SWEEP_CODES := 0,1,2,3,4,5,6,7
 
-.PHONY: all netlists layout sim test unit signoff sweep clean
+.PHONY: all netlists layout osdi sim test unit signoff sweep compression spectrum clean
 
-all: netlists
+all: netlists osdi
 
 netlists: $(NETLISTS)
 
@@ -22,6 +24,14 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
 
 layout: build/gds/cg_stage.gds
+
+osdi: $(OSDI)
+
+build/osdi/%.osdi: model/%.va
+	@mkdir -p build/osdi
+	@rm -f $@
+	openvaf $< -o $@
+	@test -s $@ || { echo "no OSDI from $<"; exit 1; }
 
 # Magic exits 0 after a script error, so the old GDS goes first and a missing one fails.
 build/gds/cg_stage.gds: layout/cg_stage.tcl
@@ -36,7 +46,7 @@ sim: netlists
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout osdi
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
