@@ -1,7 +1,7 @@
 * PLAIT model_compression: gain of one 915 MHz tone on the Verilog-A model
 
 .include ../model/plait_model.spice
-.include harness.inc
+.include model_harness.inc
 .param vdd=1.8 iref=100u trim_code=4
 .param tone_amplitude=200m window_start=300n window_length=200n
 .csparam window_start={window_start}

@@ -1,7 +1,7 @@
 * PLAIT model_noise: noise figure of the Verilog-A model at 915 MHz
 
 .include ../model/plait_model.spice
-.include harness.inc
+.include model_harness.inc
 .param vdd=1.8 iref=100u trim_code=4
 .options sparse
 

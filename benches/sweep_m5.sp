@@ -33,10 +33,10 @@ let gate_op = v(gate)
 let rfout_op = v(rfout)
 let i5_op_ma = -1e3*i(vfollower)
 print gate_op rfout_op i5_op_ma
-let gate_start = gate_op - 0.25
-let gate_stop = gate_op + 0.25
-let rfout_start = rfout_op - 0.25
-let rfout_stop = rfout_op + 0.25
+let gate_start = gate_op - 0.15
+let gate_stop = gate_op + 0.15
+let rfout_start = rfout_op - 0.15
+let rfout_stop = rfout_op + 0.15
 * Control variables outlive the operating point's plot, vectors do not.
 set gate_start = $&gate_start
 set gate_stop = $&gate_stop
@@ -51,7 +51,7 @@ set wr_singlescale
 set wr_vecnames
 
 * GATE SWEEP
-dc vgate $gate_start $gate_stop 1m
+dc vgate $gate_start $gate_stop 2m
 let vgs = v(gate) - v(rfout)
 let i5 = -i(vfollower)
 let ihold = i(vhold)
@@ -59,7 +59,7 @@ wrdata sweep_m5_gate.dat vgs i5 ihold v(rfout)
 
 * RFOUT SWEEP
 * Gate held, so the follower's gate-source voltage falls as RFOUT rises.
-dc vhold $rfout_start $rfout_stop 1m
+dc vhold $rfout_start $rfout_stop 2m
 let vgs = v(gate) - v(rfout)
 let i5 = -i(vfollower)
 let ihold = i(vhold)

@@ -255,9 +255,8 @@ def read_twotone_model(path):
     return resample(columns[0], columns[1:], 10e-12)
 
 
-def run(bench, out=print):
+def transistor_runs(bench):
     directory = bench.directory
-    # TRANSISTORS
     log = bench.transistors("sweep_m1")
     rfin_level = printed(log, "rfin_op")
     sweep = read_columns(directory / "sweep_m1" / "sweep_m1.dat", ("v1", "i1", "v(xstage.d1)"))
@@ -289,12 +288,27 @@ def run(bench, out=print):
     level = [("tone_amplitude", f"{tone_amplitude_for(COMPRESSION_LEVEL_DBM):.9g}")]
     bench.transistors("compression", parameters=level)
     transistor_compression = transistor["gain_db"] - compression_gain(directory / "compression")
-
-    # MODEL
     parameters = dict(stage, **follower, **parts)
     parameters.update(
         g5=0.0, drain_noise=0.0, coupling_capacitance=COUPLING_CAPACITANCE, bias_resistance=BIAS_RESISTANCE
     )
+    measured = {
+        "transistor": transistor,
+        "transistor_stage": transistor_stage,
+        "transistor_noise": transistor_noise,
+        "transistor_nf": transistor_nf,
+        "transistor_compression": transistor_compression,
+        "residues": residues,
+    }
+    return parameters, measured
+
+
+def model_runs(bench, parameters, measured):
+    directory = bench.directory
+    transistor = measured["transistor"]
+    transistor_noise = measured["transistor_noise"]
+    transistor_compression = measured["transistor_compression"]
+    level = [("tone_amplitude", f"{tone_amplitude_for(COMPRESSION_LEVEL_DBM):.9g}")]
     cards = directory / "model_parameters.spice"
 
     def write():
@@ -329,7 +343,7 @@ def run(bench, out=print):
 
     # FIFTH ORDER
     # The compression is near linear in g5, so a secant from g5 = 0 settles in a few rounds.
-    low, high = 0.0, -0.1 * stage["g1"] / 0.1**4
+    low, high = 0.0, -0.1 * parameters["g1"] / 0.1**4
     low_value = model_compression(low, "fifth_0")
     high_value = model_compression(high, "fifth_1")
     for round_number in range(FIFTH_ORDER_ROUNDS):
@@ -371,18 +385,22 @@ def run(bench, out=print):
         "transistor_iip3_dbm": transistor["iip3_dbm"],
         "model_iip3_dbm": model["iip3_dbm"],
         "iip3_error_db": abs(model["iip3_dbm"] - transistor["iip3_dbm"]),
-        "transistor_stage_iip3_dbm": transistor_stage["iip3_dbm"],
+        "transistor_stage_iip3_dbm": measured["transistor_stage"]["iip3_dbm"],
         "model_stage_iip3_dbm": model_stage["iip3_dbm"],
         "transistor_gain_db": transistor["gain_db"],
         "model_gain_db": model["gain_db"],
-        "transistor_nf_db": transistor_nf,
+        "transistor_nf_db": measured["transistor_nf"],
         "model_nf_db": model_nf,
         "transistor_compression_db": transistor_compression,
         "g5": parameters["g5"],
         "p1db_dbm": p1db,
     }
-    figures.update(residues)
+    figures.update(measured["residues"])
     return figures
+
+
+def run(bench):
+    return model_runs(bench, *transistor_runs(bench))
 
 
 def main():
