@@ -8,8 +8,11 @@ PYTHON ?= python3
 JOBS ?= 4
 SWEEP_CORNERS := tt,ss_cold,ss_hot,ff_hot
 SWEEP_CODES := 0,1,2,3,4,5,6,7
+SLOPE_LEVELS := 20m,6.3246m,2m
+SLOPE_STARTS := 300n,700n,1100n
+COMMIT := $(shell git describe --always --dirty --abbrev=7)
 
-.PHONY: all netlists layout sim test unit signoff sweep clean
+.PHONY: all netlists layout sim test unit signoff sweep curves slope clean
 
 all: netlists
 
@@ -50,6 +53,17 @@ sweep: netlists
 	# Rows may miss away from code 4, so the run's verdict is not the sweep's; a run that gave no data fails below.
 	-signoff sim signoff/plait.toml twotone noise --corner $(SWEEP_CORNERS) --at trim_code=$(SWEEP_CODES) --samples 0 -j $(JOBS) --out build/sweep
 	$(PYTHON) -m plait.sweep build/sweep/spec doc/sweet_spot.png doc/design_notes.md
+
+curves: netlists layout
+	@rm -rf build/curves
+	signoff sim signoff/plait.toml ac noise --corner $(SWEEP_CORNERS) --samples 0 -j $(JOBS) --out build/curves
+	$(PYTHON) -m plait.curves build/curves/spec doc/frequency_response.png doc/datasheet.md "make curves" $(COMMIT)
+
+# The tone levels are -30, -40 and -50 dBm per tone, each with three window starts.
+slope: netlists layout
+	@rm -rf build/slope
+	signoff sim signoff/plait.toml twotone --corner tt --samples 0 --at tone_amplitude=$(SLOPE_LEVELS) --at window_start=$(SLOPE_STARTS) -j $(JOBS) --out build/slope
+	$(PYTHON) -m plait.slope build/slope/spec doc/datasheet.md "make slope" $(COMMIT)
 
 clean:
 	rm -rf build

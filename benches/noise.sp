@@ -1,4 +1,4 @@
-* PLAIT noise: noise figure at 915 MHz against a 290 K port
+* PLAIT noise: noise figure over 863 to 928 MHz against a 290 K port
 
 .include ../spice/plait_lna.spice
 .include harness.inc
@@ -17,7 +17,8 @@ rsrc src rfin 50 noisy=0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-noise v(rfout) vsrc lin 3 905e6 925e6
+* A 1 MHz grid from 863 MHz holds 915 MHz exactly, where the row reads NF.
+noise v(rfout) vsrc lin 66 863e6 928e6
 setplot noise1
 wrdata noise.dat inoise_spectrum
 

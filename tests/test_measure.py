@@ -496,6 +496,13 @@ def test_noise_doubled_density():
     assert measure.noise_figures(FREQUENCY_NOISE, inoise)["nf_db"] == pytest.approx(10 * math.log10(3), abs=1e-4)
 
 
+def test_noise_band_grid_reads_915_mhz():
+    frequency = np.linspace(863e6, 928e6, 66)
+    factor = 1 + (frequency - 863e6) / 65e6
+    inoise = np.sqrt((factor - 1) * SOURCE_NOISE)
+    assert measure.noise_figures(frequency, inoise)["nf_db"] == pytest.approx(10 * math.log10(1 + 52 / 65), abs=1e-6)
+
+
 def test_noise_without_center_fails():
     with pytest.raises(MeasureError, match="915"):
         measure.noise_figures([900e6, 914.99e6, 930e6], [1e-9, 1e-9, 1e-9])

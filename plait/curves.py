@@ -1,0 +1,174 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from plait.datasheet import replace_section
+from plait.measure import (
+    BAND_HIGH,
+    BAND_LOW,
+    BOLTZMANN,
+    CENTER,
+    FREQUENCY_TOLERANCE,
+    REFERENCE_TEMPERATURE,
+    SOURCE_RESISTANCE,
+    MeasureError,
+    read_columns,
+    reflection_coefficient,
+)
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+TABLE_FREQUENCIES = (BAND_LOW, CENTER, BAND_HIGH)
+MIN_BAND_POINTS = 10
+AC_COLUMNS = ("frequency", "v(src)", "v(rfin)", "v(rfout)")
+NOISE_COLUMNS = ("frequency", "inoise_spectrum")
+S11_MAX_DB = -9.0
+GAIN_MIN_DB = 10.0
+NF_MAX_DB = 5.5
+SECTION = "curves"
+
+
+# ONE CORNER
+def in_band(frequency, values, bench):
+    frequency = np.asarray(frequency, dtype=float)
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{bench}: frequency does not increase from row to row")
+    band = (frequency >= BAND_LOW - FREQUENCY_TOLERANCE) & (frequency <= BAND_HIGH + FREQUENCY_TOLERANCE)
+    if np.count_nonzero(band) < MIN_BAND_POINTS:
+        raise MeasureError(
+            f"{bench}: {np.count_nonzero(band)} points in {BAND_LOW / 1e6:g} to {BAND_HIGH / 1e6:g} MHz, "
+            f"need {MIN_BAND_POINTS}"
+        )
+    for target in TABLE_FREQUENCIES:
+        if np.min(np.abs(frequency - target)) > FREQUENCY_TOLERANCE:
+            raise MeasureError(f"{bench}: no point at {target / 1e6:g} MHz")
+    return frequency[band], [np.asarray(value)[band] for value in values]
+
+
+def ac_curves(frequency, source, port, output):
+    frequency, (source, port, output) = in_band(frequency, (source, port, output), "ac")
+    reflection = np.abs(reflection_coefficient(source, port))
+    gain = np.abs(output) / (np.abs(source) / 2)
+    if np.any(reflection <= 0) or np.any(gain <= 0):
+        raise MeasureError("ac: zero reflection or gain in band")
+    return frequency, 20 * np.log10(reflection), 20 * np.log10(gain)
+
+
+def noise_curve(frequency, inoise):
+    frequency, (inoise,) = in_band(frequency, (inoise,), "noise")
+    if np.any(inoise < 0):
+        raise MeasureError("noise: spectrum holds a negative density")
+    source_noise = 4 * BOLTZMANN * REFERENCE_TEMPERATURE * SOURCE_RESISTANCE
+    return frequency, 10 * np.log10(1 + inoise**2 / source_noise)
+
+
+def read_corner(folder, corner):
+    folder = Path(folder)
+    ac = read_columns(folder / "ac" / corner / "ac.dat", AC_COLUMNS, complex_names=AC_COLUMNS[1:])
+    noise = read_columns(folder / "noise" / corner / "noise.dat", NOISE_COLUMNS)
+    frequency, s11, gain = ac_curves(*ac)
+    noise_frequency, nf = noise_curve(*noise)
+    return {"ac": (frequency, s11, gain), "noise": (noise_frequency, nf)}
+
+
+def collect(folder, corners=CORNERS):
+    missing = [
+        f"{bench} {corner}"
+        for corner in corners
+        for bench in ("ac", "noise")
+        if not Path(folder, bench, corner).is_dir()
+    ]
+    if missing:
+        raise MeasureError(f"{folder}: no run folder for {', '.join(missing)}")
+    return {corner: read_corner(folder, corner) for corner in corners}
+
+
+# TABLE
+def value_at(frequency, values, target):
+    index = int(np.argmin(np.abs(frequency - target)))
+    return float(values[index])
+
+
+def table(curves, corners=CORNERS):
+    heads = [f"{name} {target / 1e6:g}" for name in ("S11", "Gain", "NF") for target in TABLE_FREQUENCIES]
+    lines = [
+        "| Corner | " + " | ".join(heads) + " |",
+        "|---" * (len(heads) + 1) + "|",
+    ]
+    for corner in corners:
+        frequency, s11, gain = curves[corner]["ac"]
+        noise_frequency, nf = curves[corner]["noise"]
+        cells = [f"{value_at(frequency, s11, target):.1f}" for target in TABLE_FREQUENCIES]
+        cells += [f"{value_at(frequency, gain, target):.2f}" for target in TABLE_FREQUENCIES]
+        cells += [f"{value_at(noise_frequency, nf, target):.2f}" for target in TABLE_FREQUENCIES]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def section(curves, command, commit, picture, corners=CORNERS):
+    lines = [
+        f"From `{command}` on {commit}, cg_stage extracted, code 4, IREF 100 uA.",
+        "S11 and gain in dB from the ac bench, NF in dB from the noise bench, at 863, 915 and 928 MHz.",
+        "",
+    ]
+    lines += table(curves, corners)
+    lines += ["", f"![S11, gain and NF over the band at the four corners]({picture})"]
+    return lines
+
+
+# PLOT
+def plot(curves, picture, corners=CORNERS):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 3, figsize=(10, 3.2), dpi=90, sharex=True)
+    panels = (
+        (axes[0], "S11 (dB)", S11_MAX_DB, "limit"),
+        (axes[1], "gain (dB)", GAIN_MIN_DB, "limit"),
+        (axes[2], "NF (dB)", NF_MAX_DB, "limit at 915 MHz"),
+    )
+    for corner in corners:
+        frequency, s11, gain = curves[corner]["ac"]
+        noise_frequency, nf = curves[corner]["noise"]
+        line = axes[0].plot(frequency / 1e6, s11, label=corner)
+        axes[1].plot(frequency / 1e6, gain, color=line[0].get_color())
+        axes[2].plot(noise_frequency / 1e6, nf, color=line[0].get_color())
+    for axis, label, limit, limit_label in panels:
+        axis.axhline(limit, color="red", linestyle="--", linewidth=1, label=limit_label)
+        axis.set_ylabel(label, fontsize=8)
+        axis.set_xlabel("frequency (MHz)", fontsize=8)
+        axis.grid(True, alpha=0.3)
+        axis.tick_params(labelsize=7)
+    axes[2].axvline(CENTER / 1e6, color="grey", linestyle=":", linewidth=1)
+    axes[0].legend(fontsize=7)
+    axes[2].legend(fontsize=7)
+    figure.suptitle("Frequency response at code 4, cg_stage extracted", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(picture)
+    plt.close(figure)
+
+
+# COMMAND LINE
+def main(arguments, corners=CORNERS):
+    if len(arguments) != 5:
+        print("usage: python3 -m plait.curves RUN_FOLDER PICTURE DATASHEET COMMAND COMMIT", file=sys.stderr)
+        return 2
+    folder, picture, datasheet, command, commit = arguments
+    try:
+        curves = collect(folder, corners)
+        path = Path(datasheet)
+        lines = section(curves, command, commit, os.path.relpath(picture, path.parent), corners)
+        path.write_text(replace_section(path.read_text(), SECTION, lines))
+    except (MeasureError, OSError) as error:
+        print(f"plait.curves: {error}", file=sys.stderr)
+        return 1
+    plot(curves, picture, corners)
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,118 @@
+# PLAIT datasheet
+
+PLAIT is a common-gate low-noise amplifier hard macro on SKY130 for an 863 to 928 MHz receiver. The 50 ohm port drives the source of an nfet_01v8 input device (M1) through an off-chip coil. A cascode (M2) and a res_high_po load set the gain, and a MIM-coupled source follower (M5, with the sink M6) drives the RF port of a passive mixer. A replica bias generator copies the bench current on IREF, with a 3-bit static trim, into the current density of M1. The technique comes from the common-base SiGe HBT biased at its linearity sweet spot, where the third-order nonlinear current cancels, carried over to MOS devices.
+
+The core (M1 to M4, the load and the bias filter of M1's gate) is drawn, and every figure below comes from its extraction (capacitance only). bias_gen and the follower are simulated from their schematics with the estimated wire loads between blocks.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | supply of every block |
+| VSS | supply | 0 V | ground and substrate |
+| RFIN | input | DC near VSS (TRIM_RFIN_TT mV at tt) | source of M1, returned to VSS by the input coil, which carries M1's DC current |
+| RFOUT | output | DC 0.54 to 0.58 V over the corners | follower output, DC coupled into the mixer's RF port |
+| IREF | input | TRIM_IREF V at tt with 100 uA | bench current, 100 uA into the pin |
+| TRIM2, TRIM1, TRIM0 | input | static CMOS, VSS or VDD | trim code of M1's current, TRIM2 the most significant bit |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply VDD | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Bench current into IREF | 100 uA |
+| Trim code | 4 (TRIM2 high, TRIM1 and TRIM0 low) |
+| Source | 50 ohm port at RFIN |
+| Input coil, RFIN to VSS | 60 nH with 1 ohm in series and a Q of 15 at 915 MHz (5174 ohm in parallel) |
+| Load at RFOUT | the mixer's RF port, an nfet_01v8 switch of about 100 ohm into 1 pF, with no DC path |
+
+- The coil resonates the capacitance at RFIN in the band and carries M1's DC current of about 1.3 mA to VSS. Its series resistance sets the DC level of RFIN.
+- The follower's bias was simulated only with the mixer port as its load, which draws no DC current from RFOUT.
+- The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+
+## Results
+
+Figures at code 4 and 100 uA from `signoff run signoff/plait.toml -j 8` on 350ba4a, with cg_stage extracted. Gain runs from the available port voltage to RFOUT. The two tones are 910 and 915 MHz at -30 dBm each.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Gain at 915 MHz (dB) | at least 10 | 15.72 | 16.38 | 15.43 | 14.99 |
+| S11, worst over 863 to 928 MHz (dB) | at most -9 | -18.8 | -14.2 | -23.1 | -28.6 |
+| NF at 915 MHz (dB) | at most 5.5 | 4.12 | 3.15 | 5.05 | 4.94 |
+| IIP3, macro at RFOUT (dBm) | at least -8 (tt), -11 | 0.04 | -2.69 | -3.13 | -0.26 |
+| IIP3, stage at OUTS (dBm) | | 1.81 | -0.11 | -0.39 | 2.09 |
+| Supply current, VDD and IREF (mA) | at most 8 | 6.63 | | | |
+| Stability factor mu, least over 0.1 to 10 GHz | at least 1 | 1.82 | 1.79 | 1.86 | 1.81 |
+| Mismatch yield, 30 samples | at least 0.9 | | 1.0 | | |
+| Model IIP3, its error against the transistors, P1dB | at most 1.5 dB error | from the model bench, not yet run | | | |
+
+- The supply current is specified at tt only, and the mismatch yield at ss_cold only.
+- The stretch row of IIP3 at tt (at least -3 dBm) is met with 0.04 dBm.
+- NF at ss_hot is the closest figure to its limit, 0.45 dB inside.
+
+## Frequency response
+
+<!-- curves:begin -->
+Written by `make curves`.
+<!-- curves:end -->
+
+## Trim
+
+The trim pins are static CMOS inputs with no logic behind them. Each pin switches one mirror leg of bias_gen, so the code is 4 TRIM2 + 2 TRIM1 + TRIM0 and M1's current is linear in the code. Tie each pin to VSS or VDD, or drive it from a static register on the same supply.
+
+TRIM_THRESHOLDS
+
+Code 4 is the noise setting, and every figure of the results above is at code 4. It runs M1 well above its third-order null, so NF at ss_hot stays near 5.0 dB.
+
+M1's current against the code, from `make sweep` on 22fbed5 with cg_stage extracted (read from the DC level of RFIN):
+
+| Code | tt (mA) | ss_cold (mA) | ss_hot (mA) | ff_hot (mA) |
+|---|---|---|---|---|
+| 0 | 0.970 | 0.938 | 0.945 | 1.045 |
+| 1 | 1.059 | 1.024 | 1.033 | 1.140 |
+| 2 | 1.148 | 1.110 | 1.121 | 1.234 |
+| 3 | 1.236 | 1.195 | 1.208 | 1.327 |
+| 4 | 1.323 | 1.281 | 1.295 | 1.417 |
+| 5 | 1.409 | 1.364 | 1.381 | 1.508 |
+| 6 | 1.494 | 1.448 | 1.467 | 1.597 |
+| 7 | 1.579 | 1.531 | 1.551 | 1.684 |
+
+For linearity, step the code down. The null of the stage lies below code 0 at every corner, so the stage's IIP3 rises with every step down (from 1.81 to 4.38 dBm at tt between codes 4 and 0), and the macro's IIP3 rises at tt, ss_hot and ff_hot and stays within 0.1 dB at ss_cold. Each step down costs 0.1 to 0.25 dB of NF.
+
+- Codes 0 and 1 at ss_hot and code 0 at ff_hot give NF of 5.63 to 5.85 dB, over the 5.5 dB that holds at code 4.
+- Codes 6 and 7 at ss_hot and code 7 at ss_cold leave M2 less than 0.25 V of VDS at the two-tone trough. At code 7 and ss_hot M2 still keeps 72 mV above its VDSAT.
+
+## IM3 slope at tt
+
+<!-- slope:begin -->
+Written by `make slope`.
+<!-- slope:end -->
+
+## Sweet spot against the Volterra calculator
+
+<!-- sweetspot:begin -->
+Written by `make sweetspot`.
+<!-- sweetspot:end -->
+
+## Trim against the sweet spot
+
+<!-- trim:begin -->
+Written by `make sweetspot`.
+<!-- trim:end -->
+
+## Compression, from the model
+
+<!-- compression:begin -->
+Written by `make compression`.
+<!-- compression:end -->
+
+## Output spectrum, from the model
+
+<!-- spectrum:begin -->
+Written by `make spectrum`.
+<!-- spectrum:end -->
+
+## From the SiGe sweet spot to the MOS device
+
+This section is not written yet.
