@@ -34,6 +34,7 @@ let step = (v(rfin) - v(rfin)[0]) / (v(rfin)[length(v(rfin)) - 1] - v(rfin)[0])
 meas dc trim2_low_v when step=0.01
 meas dc trim2_half_v when step=0.5
 meas dc trim2_high_v when step=0.99
+print trim2_low_v trim2_half_v trim2_high_v
 
 * TRIM0, CODE 0 TO 1
 alter vtrim2 dc = 0
@@ -42,6 +43,6 @@ let step = (v(rfin) - v(rfin)[0]) / (v(rfin)[length(v(rfin)) - 1] - v(rfin)[0])
 meas dc trim0_low_v when step=0.01
 meas dc trim0_half_v when step=0.5
 meas dc trim0_high_v when step=0.99
-print trim2_low_v trim2_half_v trim2_high_v trim0_low_v trim0_half_v trim0_high_v
+print trim0_low_v trim0_half_v trim0_high_v
 .endc
 .end

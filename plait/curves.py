@@ -143,7 +143,7 @@ def plot(curves, picture, corners=CORNERS):
         axis.grid(True, alpha=0.3)
         axis.tick_params(labelsize=7)
     axes[2].axvline(CENTER / 1e6, color="grey", linestyle=":", linewidth=1)
-    axes[0].legend(fontsize=7)
+    axes[0].legend(fontsize=7, loc="center right")
     axes[2].legend(fontsize=7)
     figure.suptitle("Frequency response at code 4, cg_stage extracted", fontsize=9)
     figure.tight_layout()

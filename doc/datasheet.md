@@ -54,7 +54,17 @@ Figures at code 4 and 100 uA from `signoff run signoff/plait.toml -j 8` on 350ba
 ## Frequency response
 
 <!-- curves:begin -->
-Written by `make curves`.
+From `make curves` on 7baa85d, cg_stage extracted, code 4, IREF 100 uA.
+S11 and gain in dB from the ac bench, NF in dB from the noise bench, at 863, 915 and 928 MHz.
+
+| Corner | S11 863 | S11 915 | S11 928 | Gain 863 | Gain 915 | Gain 928 | NF 863 | NF 915 | NF 928 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -18.9 | -18.9 | -18.8 | 16.04 | 15.72 | 15.64 | 4.09 | 4.12 | 4.13 |
+| ss_cold | -14.2 | -14.2 | -14.2 | 16.72 | 16.38 | 16.30 | 3.12 | 3.15 | 3.16 |
+| ss_hot | -23.1 | -23.1 | -23.1 | 15.79 | 15.43 | 15.34 | 5.00 | 5.05 | 5.06 |
+| ff_hot | -29.6 | -28.8 | -28.6 | 15.25 | 14.99 | 14.92 | 4.91 | 4.94 | 4.94 |
+
+![S11, gain and NF over the band at the four corners](frequency_response.png)
 <!-- curves:end -->
 
 ## Trim
