@@ -11,8 +11,11 @@ JOBS ?= 4
 SWEEP_CORNERS := tt,ss_cold,ss_hot,ff_hot
 SWEEP_CODES := 0,1,2,3,4,5,6,7
 DATASHEET ?= doc/datasheet.md
+SLOPE_LEVELS := 20m,6.3246m,2m
+SLOPE_STARTS := 300n,700n,1100n
+COMMIT := $(shell git describe --always --dirty --abbrev=7)
 
-.PHONY: all netlists layout osdi sim test unit signoff sweep sweetspot compression spectrum clean
+.PHONY: all netlists layout osdi sim test unit signoff sweep sweetspot curves slope compression spectrum clean
 
 all: netlists osdi
 
@@ -66,6 +69,17 @@ sweetspot: netlists layout
 	@rm -rf build/sweetspot
 	$(PYTHON) -m plait.sweetspot run --jobs $(JOBS) --out build/sweetspot
 	$(PYTHON) -m plait.sweetspot report build/sweetspot doc/sweet_spot.png $(DATASHEET)
+
+curves: netlists layout
+	@rm -rf build/curves
+	signoff sim signoff/plait.toml ac noise --corner $(SWEEP_CORNERS) --samples 0 -j $(JOBS) --out build/curves
+	$(PYTHON) -m plait.curves build/curves/spec doc/frequency_response.png doc/datasheet.md "make curves" $(COMMIT)
+
+# The tone levels are -30, -40 and -50 dBm per tone, each with three window starts.
+slope: netlists layout
+	@rm -rf build/slope
+	signoff sim signoff/plait.toml twotone --corner tt --samples 0 --at tone_amplitude=$(SLOPE_LEVELS) --at window_start=$(SLOPE_STARTS) -j $(JOBS) --out build/slope
+	$(PYTHON) -m plait.slope build/slope/spec doc/datasheet.md "make slope" $(COMMIT)
 
 clean:
 	rm -rf build
