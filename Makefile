@@ -13,9 +13,11 @@ SWEEP_CODES := 0,1,2,3,4,5,6,7
 DATASHEET ?= doc/datasheet.md
 SLOPE_LEVELS := 20m,6.3246m,2m
 SLOPE_STARTS := 300n,700n,1100n
+SLOPE_FLOOR_LEVELS := 632.46u,200u
+SLOPE_FLOOR_START := 700n
 COMMIT := $(shell git describe --always --dirty --abbrev=7)
 
-.PHONY: all netlists layout osdi sim test unit signoff sweep sweetspot curves slope compression spectrum clean
+.PHONY: all netlists layout osdi sim test unit signoff sweep sweetspot curves slope mos compression spectrum clean
 
 all: netlists osdi
 
@@ -75,11 +77,18 @@ curves: netlists layout
 	signoff sim signoff/plait.toml ac noise --corner $(SWEEP_CORNERS) --samples 0 -j $(JOBS) --out build/curves
 	$(PYTHON) -m plait.curves build/curves/spec doc/frequency_response.png doc/datasheet.md "make curves" $(COMMIT)
 
-# The tone levels are -30, -40 and -50 dBm per tone, each with three window starts.
+# The tone levels are -30, -40 and -50 dBm per tone, each with three window starts, and the floor levels -60 and -70 dBm.
 slope: netlists layout
-	@rm -rf build/slope
+	@rm -rf build/slope build/slope_floor
 	signoff sim signoff/plait.toml twotone --corner tt --samples 0 --at tone_amplitude=$(SLOPE_LEVELS) --at window_start=$(SLOPE_STARTS) -j $(JOBS) --out build/slope
-	$(PYTHON) -m plait.slope build/slope/spec doc/datasheet.md "make slope" $(COMMIT)
+	# The floor levels miss the IIP3 rows by design, so their verdict is ignored and a run that gave no data fails in plait.slope.
+	-signoff sim signoff/plait.toml twotone --corner tt --samples 0 --at tone_amplitude=$(SLOPE_FLOOR_LEVELS) --at window_start=$(SLOPE_FLOOR_START) -j $(JOBS) --out build/slope_floor
+	$(PYTHON) -m plait.slope build/slope/spec build/slope_floor/spec $(DATASHEET) "make slope" $(COMMIT)
+
+mos: netlists layout
+	@rm -rf build/mos
+	signoff sim signoff/plait.toml sweep_m1 ac --corner tt --samples 0 -j $(JOBS) --out build/mos
+	$(PYTHON) -m plait.mos_points build/mos/spec xschem/cg_stage.sch doc/mos_points.png $(DATASHEET) "make mos" $(COMMIT)
 
 clean:
 	rm -rf build

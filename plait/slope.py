@@ -8,8 +8,11 @@ from plait.measure import MeasureError, available_power_dbm, read_twotone, twoto
 RUN_NAME = re.compile(r"^(?P<corner>\w+?)_tone_amplitude_(?P<amplitude>[^_]+)_window_start_(?P<start>[^_]+)$")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 SETTLED_DB = 0.2
+THIRD_ORDER_TOLERANCE = 0.1
+FLOOR_CLEARANCE_DB = 6.0
 WINDOW_LENGTH = 200e-9
 SECTION = "slope"
+OUTPUTS = ("stage", "macro")
 
 
 # RUN NAMES
@@ -36,20 +39,16 @@ def run_folders(folder, corner):
 # ONE RUN
 def run_point(path):
     time, source, rfout, outs, _, _ = read_twotone(path)
-    macro = twotone_figures(time, source, rfout, 0, 0)
-    stage = twotone_figures(time, source, outs, 0, 0)
-    # The source holds no distortion, so what the same measurement reads on it is the floor of the resampling and window.
-    floor = twotone_figures(time, source, source, 0, 0)
-    return {
-        "macro_iip3_dbm": macro["iip3_dbm"],
-        "macro_gain_db": macro["gain_db"],
-        "macro_im3_dbc": max(macro["im3_low_dbc"], macro["im3_high_dbc"]),
-        "stage_iip3_dbm": stage["iip3_dbm"],
-        "stage_gain_db": stage["gain_db"],
-        "stage_im3_dbc": max(stage["im3_low_dbc"], stage["im3_high_dbc"]),
-        "floor_im3_dbc": max(floor["im3_low_dbc"], floor["im3_high_dbc"]),
-        "floor_iip3_dbm": floor["iip3_dbm"],
-    }
+    point = {}
+    for name, output in (("macro", rfout), ("stage", outs)):
+        figures = twotone_figures(time, source, output, 0, 0)
+        point[f"{name}_iip3_dbm"] = figures["iip3_dbm"]
+        point[f"{name}_gain_db"] = figures["gain_db"]
+        point[f"{name}_im3_dbc"] = max(figures["im3_low_dbc"], figures["im3_high_dbc"])
+    # The source holds no distortion, so what the measurement reads on it is the floor of the resampling and window alone.
+    resampling = twotone_figures(time, source, source, 0, 0)
+    point["resampling_im3_dbc"] = max(resampling["im3_low_dbc"], resampling["im3_high_dbc"])
+    return point
 
 
 def collect(folder, corner="tt"):
@@ -67,6 +66,18 @@ def collect(folder, corner="tt"):
     return amplitudes, starts, points
 
 
+def collect_floor(folder, corner="tt"):
+    runs = run_folders(folder, corner)
+    amplitudes = sorted({amplitude for amplitude, _ in runs}, reverse=True)
+    if len(amplitudes) < 2:
+        raise MeasureError(f"{folder}: {len(amplitudes)} floor level, the floor's slope needs 2")
+    floor = {}
+    for amplitude in amplitudes:
+        start = max(start for level, start in runs if level == amplitude)
+        floor[amplitude] = dict(run_point(runs[(amplitude, start)] / "twotone.dat"), start=start)
+    return floor
+
+
 # SETTLED WINDOW
 def settled_start(points, amplitude, starts):
     for early, late in zip(starts, starts[1:]):
@@ -81,14 +92,61 @@ def settled_start(points, amplitude, starts):
     )
 
 
-def im3_slope(points, high, low, gain, iip3):
-    # IM3 at the output in dB is gain + 3 Pin - 2 IIP3 plus a constant, so the slope follows from the figures.
-    delta_power = available_power_dbm(high[0]) - available_power_dbm(low[0])
+# SLOPES AND FLOOR
+def im3_slope(high, low, output):
+    # IM3 at the output in dB is its level in dBc plus the fundamental's, so the slope follows from dBc and gain.
+    delta_power = high["level_dbm"] - low["level_dbm"]
     if delta_power <= 0:
         raise MeasureError("the tone levels of a slope must differ")
-    upper, lower = points[high], points[low]
-    delta_im3 = (upper[gain] - lower[gain]) + 3 * delta_power - 2 * (upper[iip3] - lower[iip3])
-    return delta_im3 / delta_power
+    delta_im3 = (high[f"{output}_im3_dbc"] - low[f"{output}_im3_dbc"]) + (high[f"{output}_gain_db"] - low[f"{output}_gain_db"])
+    return 1 + delta_im3 / delta_power
+
+
+def third_order_dbc(reference, level_dbm, output):
+    return reference[f"{output}_im3_dbc"] - 2 * (reference["level_dbm"] - level_dbm)
+
+
+def floor_line(floor, output, level_dbm):
+    high, low = sorted(floor.values(), key=lambda point: point["level_dbm"], reverse=True)[:2]
+    per_db = (high[f"{output}_im3_dbc"] - low[f"{output}_im3_dbc"]) / (high["level_dbm"] - low["level_dbm"])
+    return high[f"{output}_im3_dbc"] + per_db * (level_dbm - high["level_dbm"]), 1 + per_db
+
+
+def analyse(amplitudes, starts, points, floor):
+    chosen = {amplitude: settled_start(points, amplitude, starts) for amplitude in amplitudes}
+    used = [dict(points[(amplitude, chosen[amplitude][0])], level_dbm=available_power_dbm(amplitude)) for amplitude in amplitudes]
+    slopes = [{output: im3_slope(high, low, output) for output in OUTPUTS} for high, low in zip(used, used[1:])]
+    third_order = 1
+    for slope in slopes:
+        if max(abs(value - 3) for value in slope.values()) > THIRD_ORDER_TOLERANCE:
+            break
+        third_order += 1
+    if third_order < 2:
+        raise MeasureError(
+            f"the IM3 slope from {used[0]['level_dbm']:.1f} to {used[1]['level_dbm']:.1f} dBm is not 3 within "
+            f"{THIRD_ORDER_TOLERANCE}, so no level reads the small-signal IIP3"
+        )
+    small_signal = used[third_order - 1]
+    floor_points = {}
+    for amplitude, point in floor.items():
+        point = dict(point, level_dbm=available_power_dbm(amplitude))
+        for output in OUTPUTS:
+            point[f"{output}_third_order_dbc"] = third_order_dbc(small_signal, point["level_dbm"], output)
+            clearance = point[f"{output}_im3_dbc"] - point[f"{output}_third_order_dbc"]
+            if clearance < FLOOR_CLEARANCE_DB:
+                raise MeasureError(
+                    f"the {output} IM3 at {point['level_dbm']:.1f} dBm lies only {clearance:.1f} dB over the third order "
+                    f"from {small_signal['level_dbm']:.1f} dBm, so that level does not show the floor"
+                )
+        floor_points[amplitude] = point
+    return {
+        "chosen": chosen,
+        "used": used,
+        "slopes": slopes,
+        "third_order": third_order,
+        "small_signal": small_signal,
+        "floor": floor_points,
+    }
 
 
 # TABLES
@@ -96,12 +154,10 @@ def window_text(start):
     return f"{start * 1e9:.0f} to {(start + WINDOW_LENGTH) * 1e9:.0f} ns"
 
 
-def tables(amplitudes, starts, points):
-    chosen = {amplitude: settled_start(points, amplitude, starts) for amplitude in amplitudes}
+def level_table(amplitudes, starts, points, chosen):
     lines = [
-        "| Level per tone (dBm) | Window | Stage IIP3 (dBm) | Macro IIP3 (dBm) | Stage IM3 (dBc) "
-        "| Macro IM3 (dBc) | Floor IM3 on v(src) (dBc) | Used |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Level per tone (dBm) | Window | Stage IIP3 (dBm) | Macro IIP3 (dBm) | Stage IM3 (dBc) | Macro IM3 (dBc) | Used |",
+        "|---|---|---|---|---|---|---|",
     ]
     for amplitude in amplitudes:
         for start in starts:
@@ -109,47 +165,125 @@ def tables(amplitudes, starts, points):
             used = "yes" if start == chosen[amplitude][0] else ""
             lines.append(
                 f"| {available_power_dbm(amplitude):.1f} | {window_text(start)} | {point['stage_iip3_dbm']:.2f} "
-                f"| {point['macro_iip3_dbm']:.2f} | {point['stage_im3_dbc']:.1f} | {point['macro_im3_dbc']:.1f} "
-                f"| {point['floor_im3_dbc']:.1f} | {used} |"
+                f"| {point['macro_iip3_dbm']:.2f} | {point['stage_im3_dbc']:.1f} | {point['macro_im3_dbc']:.1f} | {used} |"
             )
-    lines += [
-        "",
-        "| Between (dBm per tone) | Stage slope (dB/dB) | Macro slope (dB/dB) |",
-        "|---|---|---|",
+    return lines
+
+
+def slope_table(analysis):
+    lines = [
+        "| Between (dBm per tone) | Stage slope (dB/dB) | Macro slope (dB/dB) | Lower level reads |",
+        "|---|---|---|---|",
     ]
-    for high, low in zip(amplitudes, amplitudes[1:]):
-        upper = (high, chosen[high][0])
-        lower = (low, chosen[low][0])
-        stage = im3_slope(points, upper, lower, "stage_gain_db", "stage_iip3_dbm")
-        macro = im3_slope(points, upper, lower, "macro_gain_db", "macro_iip3_dbm")
+    for index, (high, low, slope) in enumerate(zip(analysis["used"], analysis["used"][1:], analysis["slopes"])):
+        reads = "third order" if index + 1 < analysis["third_order"] else "the floor"
         lines.append(
-            f"| {available_power_dbm(low):.1f} to {available_power_dbm(high):.1f} | {stage:.2f} | {macro:.2f} |"
+            f"| {low['level_dbm']:.1f} to {high['level_dbm']:.1f} | {slope['stage']:.2f} | {slope['macro']:.2f} | {reads} |"
         )
-    return lines, chosen
+    return lines
 
 
-def section(amplitudes, starts, points, command, commit):
-    lines, _ = tables(amplitudes, starts, points)
+def floor_table(analysis):
+    reference = analysis["small_signal"]["level_dbm"]
+    lines = [
+        f"| Level per tone (dBm) | Window | Stage IM3 (dBc) | Macro IM3 (dBc) | Third order from {reference:.1f} dBm, stage and macro (dBc) "
+        "| Stage IIP3 read (dBm) | Macro IIP3 read (dBm) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for point in sorted(analysis["floor"].values(), key=lambda point: point["level_dbm"], reverse=True):
+        lines.append(
+            f"| {point['level_dbm']:.1f} | {window_text(point['start'])} | {point['stage_im3_dbc']:.1f} | {point['macro_im3_dbc']:.1f} "
+            f"| {point['stage_third_order_dbc']:.1f} and {point['macro_third_order_dbc']:.1f} "
+            f"| {point['stage_iip3_dbm']:.2f} | {point['macro_iip3_dbm']:.2f} |"
+        )
+    return lines
+
+
+def offset_text(difference):
+    return f"{abs(difference):.2f} dB {'above' if difference >= 0 else 'below'}"
+
+
+def remarks(starts, points, analysis, specification):
+    chosen, floor = analysis["chosen"], analysis["floor"]
+    small = analysis["small_signal"]
+    top = analysis["used"][0]
+    levels = sorted(floor.values(), key=lambda point: point["level_dbm"], reverse=True)
+    line_slopes = {output: floor_line(floor, output, 0.0)[1] for output in OUTPUTS}
+    lines = []
+    settled = ", ".join(
+        f"{available_power_dbm(amplitude):.0f} dBm from {chosen[amplitude][1] * 1e9:.0f} ns" for amplitude in chosen
+    )
+    lines.append(
+        f"- Every level is settled from the start given here, since its stage and macro IIP3 move by less than "
+        f"{SETTLED_DB} dB to the next start ({settled})."
+    )
+    floor_levels = " and ".join(f"{point['level_dbm']:.0f}" for point in levels)
+    lines.append(
+        f"- The bench's floor is what it reads at {floor_levels} dBm per tone, "
+        f"where the third-order IM3 lies at least {FLOOR_CLEARANCE_DB:g} dB lower. It falls with a slope of "
+        f"{line_slopes['stage']:.2f} at OUTS and {line_slopes['macro']:.2f} at RFOUT, where a third-order product falls with 3, "
+        "so it is the simulator's and not the device's."
+    )
+    for index, point in enumerate(analysis["used"][analysis["third_order"] :], start=analysis["third_order"]):
+        slope = analysis["slopes"][index - 1]
+        line = {output: floor_line(floor, output, point["level_dbm"])[0] for output in OUTPUTS}
+        lines.append(
+            f"- {point['level_dbm']:.0f} dBm reads the floor. Its IM3 slope to the level above is {slope['stage']:.2f} at OUTS "
+            f"and {slope['macro']:.2f} at RFOUT, and the floor's line gives {line['stage']:.1f} and {line['macro']:.1f} dBc there "
+            f"against readings of {point['stage_im3_dbc']:.1f} and {point['macro_im3_dbc']:.1f} dBc. "
+            f"Its IIP3 readings ({point['stage_iip3_dbm']:.2f} and {point['macro_iip3_dbm']:.2f} dBm) are not the device's."
+        )
+    lines.append(
+        f"- {small['level_dbm']:.0f} dBm keeps a slope of 3 within {THIRD_ORDER_TOLERANCE} to {top['level_dbm']:.0f} dBm, "
+        f"so its IIP3 is the small-signal figure, {small['stage_iip3_dbm']:.2f} dBm at OUTS and {small['macro_iip3_dbm']:.2f} dBm at RFOUT. "
+        f"The {specification:.0f} dBm figure ({top['stage_iip3_dbm']:.2f} and {top['macro_iip3_dbm']:.2f} dBm) lies "
+        f"{offset_text(top['stage_iip3_dbm'] - small['stage_iip3_dbm'])} it at OUTS and "
+        f"{offset_text(top['macro_iip3_dbm'] - small['macro_iip3_dbm'])} it at RFOUT."
+    )
+    resampling = max(point["resampling_im3_dbc"] for point in list(points.values()) + list(floor.values()))
+    lines.append(
+        f"- The same measurement on the source voltage reads at most {resampling:.0f} dBc, "
+        "so the resampling and the window add nothing at these levels."
+    )
+    return lines
+
+
+def section(amplitudes, starts, points, floor, command, commit):
+    analysis = analyse(amplitudes, starts, points, floor)
     head = [
         f"From `{command}` on {commit}, tt, code 4, cg_stage extracted, 910 and 915 MHz.",
         f"Each level ran with the window starting at {', '.join(f'{s * 1e9:.0f}' for s in starts)} ns. "
         f"We use the later of the first two starts whose stage and macro IIP3 agree within {SETTLED_DB} dB.",
-        "The floor is what the same measurement reads on the source voltage, so it holds the resampling "
-        "and the window but not the simulator's own error.",
         "",
     ]
-    return head + lines
+    floor_head = [
+        "",
+        "The floor levels ran once each, at the window below.",
+        "",
+    ]
+    specification = analysis["used"][0]["level_dbm"]
+    return (
+        head
+        + level_table(amplitudes, starts, points, analysis["chosen"])
+        + [""]
+        + slope_table(analysis)
+        + floor_head
+        + floor_table(analysis)
+        + [""]
+        + remarks(starts, points, analysis, specification)
+    )
 
 
 # COMMAND LINE
 def main(arguments):
-    if len(arguments) != 4:
-        print("usage: python3 -m plait.slope RUN_FOLDER DATASHEET COMMAND COMMIT", file=sys.stderr)
+    if len(arguments) != 5:
+        print("usage: python3 -m plait.slope RUN_FOLDER FLOOR_FOLDER DATASHEET COMMAND COMMIT", file=sys.stderr)
         return 2
-    folder, datasheet, command, commit = arguments
+    folder, floor_folder, datasheet, command, commit = arguments
     try:
         amplitudes, starts, points = collect(folder)
-        lines = section(amplitudes, starts, points, command, commit)
+        floor = collect_floor(floor_folder)
+        lines = section(amplitudes, starts, points, floor, command, commit)
         path = Path(datasheet)
         path.write_text(replace_section(path.read_text(), SECTION, lines))
     except (MeasureError, OSError) as error:

@@ -52,7 +52,7 @@ make          # netlists of the xschem leaves into build/netlist
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make layout` draws cg_stage with Magic into build/gds/cg_stage.gds, and `make test` builds it too. `make sim` runs the function bench at tt, and `make sweep` records the trim sweep of the two-tone and noise benches at the four corners, on the extracted core, into doc/trim_sweep.png and a table in doc/design_notes.md (8 min 35 s with JOBS=8). `make sweetspot` compares the Volterra calculator's null current with a bias sweep of the two-tone bench at -30 and -40 dBm per tone at the four corners, and writes doc/sweet_spot.png and the sweet-spot and trim tables of doc/datasheet.md (`DATASHEET=` names another copy). CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone with an empty HOME it took 11 min 48 s wall on 8 cores (73 min of CPU), on 5b9f9ed, 2026-12-25.
+`make layout` draws cg_stage with Magic into build/gds/cg_stage.gds, and `make test` builds it too. `make sim` runs the function bench at tt, and `make sweep` records the trim sweep of the two-tone and noise benches at the four corners, on the extracted core, into doc/trim_sweep.png and a table in doc/design_notes.md (8 min 35 s with JOBS=8). `make sweetspot` compares the Volterra calculator's null current with a bias sweep of the two-tone bench at -30 and -40 dBm per tone at the four corners, and writes doc/sweet_spot.png and the sweet-spot and trim tables of doc/datasheet.md (`DATASHEET=` names another copy). `make slope` runs the two-tone bench at tt from -30 to -70 dBm per tone and writes the IM3 slope block of the datasheet, and `make mos` runs the source sweep of M1 and the ac bench at tt and writes the section on the MOS sweet spot with doc/mos_points.png. CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone with an empty HOME it took 11 min 48 s wall on 8 cores (73 min of CPU), on 5b9f9ed, 2026-12-25.
 
 ## Tools
 
@@ -69,7 +69,7 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 | spice | plait_lna, the hand-written top level with the estimated wire loads |
 | layout | cg_stage.tcl, the Magic script of the drawn core, and the script of its picture |
 | benches | ngspice decks: function, ac, noise, twotone, stability, idle, and for design runs operating, sweep_m1 (source sweep of M1) and twotone_cascode (M1 and M2 alone) |
-| plait | the measurements that turn the decks' data into figures, the noise contributor table, the trim sweep, the Volterra calculator (volterra.py) and the sweet-spot comparison (sweetspot.py) |
+| plait | the measurements that turn the decks' data into figures, the noise contributor table, the trim sweep, the Volterra calculator (volterra.py), the sweet-spot comparison (sweetspot.py) and the datasheet's blocks (curves.py, slope.py, mos_points.py) |
 | signoff | the configurations (plait, cg_stage, crossings), the locked limits and the pending list |
 | tests | unit tests of the measurements and the calculator, their input cases (tests/cases), and the planted faults (tests/faults) |
 | doc | design review, design notes, trim sweep and sweet-spot plots, layout picture |

@@ -4,16 +4,18 @@ PLAIT is a common-gate low-noise amplifier hard macro on SKY130 for an 863 to 92
 
 The core (M1 to M4, the load and the bias filter of M1's gate) is drawn, and every figure below comes from its extraction (capacitance only). bias_gen and the follower are simulated from their schematics with the estimated wire loads between blocks.
 
+The DC levels of RFIN, RFOUT and IREF at tt and the trim pin thresholds come from `signoff sim signoff/plait.toml trim_pins --corner tt --samples 0` on ea134b4, which prints the operating point at code 4 and then sweeps one trim pin at a time.
+
 ## Pins
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VDD | supply | 1.62 to 1.98 V | supply of every block |
 | VSS | supply | 0 V | ground and substrate |
-| RFIN | input | DC near VSS (TRIM_RFIN_TT mV at tt) | source of M1, returned to VSS by the input coil, which carries M1's DC current |
+| RFIN | input | DC near VSS (1.28 mV at tt) | source of M1, returned to VSS by the input coil, which carries M1's DC current |
 | RFOUT | output | DC 0.54 to 0.58 V over the corners | follower output, DC coupled into the mixer's RF port |
-| IREF | input | TRIM_IREF V at tt with 100 uA | bench current, 100 uA into the pin |
-| TRIM2, TRIM1, TRIM0 | input | static CMOS, VSS or VDD | trim code of M1's current, TRIM2 the most significant bit |
+| IREF | input | 0.87 V at tt with 100 uA | bench current, 100 uA into the pin |
+| TRIM2, TRIM1, TRIM0 | input | static CMOS, VSS or VDD (low below 0.43 V, high above 0.89 V at tt) | trim code of M1's current, TRIM2 the most significant bit |
 
 ## Operating conditions
 
@@ -24,7 +26,7 @@ The core (M1 to M4, the load and the bias filter of M1's gate) is drawn, and eve
 | Bench current into IREF | 100 uA |
 | Trim code | 4 (TRIM2 high, TRIM1 and TRIM0 low) |
 | Source | 50 ohm port at RFIN |
-| Input coil, RFIN to VSS | 60 nH with 1 ohm in series and a Q of 15 at 915 MHz (5174 ohm in parallel) |
+| Input coil, RFIN to VSS | 60 nH with 5174 ohm in parallel (a Q of 15 at 915 MHz) and 1 ohm of winding in series |
 | Load at RFOUT | the mixer's RF port, an nfet_01v8 switch of about 100 ohm into 1 pF, with no DC path |
 
 - The coil resonates the capacitance at RFIN in the band and carries M1's DC current of about 1.3 mA to VSS. Its series resistance sets the DC level of RFIN.
@@ -69,9 +71,18 @@ S11 and gain in dB from the ac bench, NF in dB from the noise bench, at 863, 915
 
 ## Trim
 
-The trim pins are static CMOS inputs with no logic behind them. Each pin switches one mirror leg of bias_gen, so the code is 4 TRIM2 + 2 TRIM1 + TRIM0 and M1's current is linear in the code. Tie each pin to VSS or VDD, or drive it from a static register on the same supply.
+The trim pins are static CMOS inputs with no logic behind them. Each pin is the gate of an nfet_01v8 switch in one mirror leg of bias_gen (1, 2 and 4 units for TRIM0, TRIM1 and TRIM2) and draws no DC current. The code is 4 TRIM2 + 2 TRIM1 + TRIM0, and M1's current is linear in the code. Tie each pin to VSS or VDD, or drive it from a static register on the same supply.
 
-TRIM_THRESHOLDS
+The trim_pins bench sweeps TRIM2 (code 0 to 4) and then TRIM0 (code 0 to 1) from 0 V to VDD with the other two pins low, and reads the step of M1's current from the DC level of RFIN. At tt it gives:
+
+| Pin | 1 % of the step (V) | 50 % (V) | 99 % (V) |
+|---|---|---|---|
+| TRIM2 | 0.431 | 0.649 | 0.886 |
+| TRIM0 | 0.431 | 0.649 | 0.885 |
+
+- A pin reads as low below 0.43 V and as high above 0.89 V at tt.
+- TRIM1 was not swept. Its switch has the same length and finger width as the other two.
+- The thresholds were not run at the other corners.
 
 Code 4 is the noise setting, and every figure of the results above is at code 4. It runs M1 well above its third-order null, so NF at ss_hot stays near 5.0 dB.
 
@@ -94,6 +105,8 @@ For linearity, step the code down. The null of the stage lies below code 0 at ev
 - Codes 6 and 7 at ss_hot and code 7 at ss_cold leave M2 less than 0.25 V of VDS at the two-tone trough. At code 7 and ss_hot M2 still keeps 72 mV above its VDSAT.
 
 ## IM3 slope at tt
+
+We read IIP3 at -30, -40 and -50 dBm per tone to set the specification's -30 dBm figure against the small-signal one. Two more levels, -60 and -70 dBm, show the bench's own floor, since the device's IM3 lies far under what the bench reads there.
 
 <!-- slope:begin -->
 Written by `make slope`.
@@ -125,4 +138,11 @@ Written by `make spectrum`.
 
 ## From the SiGe sweet spot to the MOS device
 
-This section is not written yet.
+The common-base SiGe HBT has a bias at which the third-order nonlinear current of the device cancels against the second-order current that returns through the source. PLAIT keeps that cancellation with a common-gate nfet_01v8, and four things change on the way. Each is given below with the figure that shows it, from the Volterra calculator or from a run.
+
+<!-- mos:begin -->
+Written by `make mos`.
+<!-- mos:end -->
+
+- The calculator holds only M1's DC law, the source admittance and the node capacitance. The stage's own IIP3 peak in the two-tone bench lies below code 0 (section Trim), and the section Sweet spot against the Volterra calculator compares the two.
+- Above code 4 M1's ratio from the sweep ripples about the need up to about 1.8 mA (right of the plot), so the calculator's IIP3 has a broad top there rather than one sharp null.

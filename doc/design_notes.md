@@ -447,6 +447,8 @@ The trim extremes at ss_cold and ss_hot:
 | The trim sweep's I1 read 2 % low (plait/sweep.py on 86eafa3) | it took v(rfin) over the coil's 1 ohm alone, and the port and the coil's loss carry the rest | the sweep uses the measurement's source current |
 | NF 5.05 dB at ss_hot at code 4 with the drawn gate resistance of M1 (R15 run above) | the kit's models carry no gate resistance, and 2.6 ohm at ss_hot adds 0.06 dB | not fixed. The layout contacts every gate finger at both ends, and NF stays inside the 5.5 dB limit |
 | NF 5.07 dB at ss_hot, macro IIP3 -0.18 dBm at tt and gain 15.69 dB at tt with the first-pass layout (main's whole `signoff run signoff/plait.toml`), and 63 fF from D1 to each of RFIN and OUTS (`signoff extract signoff/cg_stage.toml cg_stage`) | the D1 plate lay over the upper halves of M1's source columns and the lower halves of M2's drain columns, RFIN's 34.9 um lead crossed M1's gate bar, and the generator's metal 1 ran the full length of every column next to the other net's | second pass: metal 1 on the via half of each column, D1 as straps between the rows, RFIN and OUTS buses on the outer row edges with narrow leads. 24 fF each, NF 5.05 dB, macro IIP3 0.04 dBm |
+| The slope block gave the bench's floor as -177 to -188 dBc while the -50 dBm level read -92 dBc at RFOUT against about -100 dBc from the slope of 3 (`make slope` on ea134b4) | plait/slope.py took the floor from v(src), which holds only the resampling and the window | `make slope` adds -60 and -70 dBm per tone, and the block shows the floor there, marks a level whose IM3 slope to the level above is not 3 within 0.1 as reading the floor, and takes the small-signal IIP3 from the lowest level that keeps slope 3 |
+| Macro IIP3 at -50 dBm per tone read -3.96 dBm at tt against -0.18 dBm at -40 dBm (`make slope` on ea134b4) | the simulator's floor. Copies of the 700 ns run folders, run with plain ngspice at reltol 1e-6 and steps of at most 2.5 ps, moved IM3 at RFOUT by under 0.01 dB at -40 dBm, 1.1 dB at -50 dBm and 5.3 dB at -70 dBm | not fixed. The slope block takes -40 dBm as the small-signal figure and shows -50 dBm as reading the floor |
 
 ## Not run yet
 
