@@ -4,7 +4,7 @@ PLAIT is a common-gate low-noise amplifier hard macro on SKY130 for an 863 to 92
 
 The core (M1 to M4, the load and the bias filter of M1's gate) is drawn, and every figure below comes from its extraction (capacitance only). bias_gen and the follower are simulated from their schematics with the estimated wire loads between blocks.
 
-The DC levels of RFIN, RFOUT and IREF at tt and the trim pin thresholds come from `signoff sim signoff/plait.toml trim_pins --corner tt --samples 0` on ea134b4, which prints the operating point at code 4 and then sweeps one trim pin at a time.
+The DC levels of RFIN and IREF at tt and the trim pin thresholds come from `signoff sim signoff/plait.toml trim_pins --corner tt --samples 0` on ea134b4, which prints the operating point at code 4 (RFOUT at 0.580 V) and then sweeps one trim pin at a time. The RFOUT range over the corners comes from the whole run of the results below.
 
 ## Pins
 
@@ -109,7 +109,38 @@ For linearity, step the code down. The null of the stage lies below code 0 at ev
 We read IIP3 at -30, -40 and -50 dBm per tone to set the specification's -30 dBm figure against the small-signal one. Two more levels, -60 and -70 dBm, show the bench's own floor, since the device's IM3 lies far under what the bench reads there.
 
 <!-- slope:begin -->
-Written by `make slope`.
+From `make slope` on d9968d3, tt, code 4, cg_stage extracted, 910 and 915 MHz.
+Each level ran with the window starting at 300, 700, 1100 ns. We use the later of the first two starts whose stage and macro IIP3 agree within 0.2 dB.
+
+| Level per tone (dBm) | Window | Stage IIP3 (dBm) | Macro IIP3 (dBm) | Stage IM3 (dBc) | Macro IM3 (dBc) | Used |
+|---|---|---|---|---|---|---|
+| -30.0 | 300 to 500 ns | 1.81 | 0.04 | -63.6 | -60.1 |  |
+| -30.0 | 700 to 900 ns | 1.80 | 0.02 | -63.6 | -60.0 | yes |
+| -30.0 | 1100 to 1300 ns | 1.80 | 0.01 | -63.6 | -60.0 |  |
+| -40.0 | 300 to 500 ns | 1.61 | -0.14 | -83.2 | -79.7 |  |
+| -40.0 | 700 to 900 ns | 1.62 | -0.18 | -83.2 | -79.6 | yes |
+| -40.0 | 1100 to 1300 ns | 1.62 | -0.18 | -83.2 | -79.6 |  |
+| -50.0 | 300 to 500 ns | -0.19 | -4.14 | -99.6 | -91.7 |  |
+| -50.0 | 700 to 900 ns | -0.18 | -3.96 | -99.6 | -92.1 | yes |
+| -50.0 | 1100 to 1300 ns | -0.18 | -3.95 | -99.6 | -92.1 |  |
+
+| Between (dBm per tone) | Stage slope (dB/dB) | Macro slope (dB/dB) | Lower level reads |
+|---|---|---|---|
+| -40.0 to -30.0 | 2.96 | 2.96 | third order |
+| -50.0 to -40.0 | 2.64 | 2.24 | the floor |
+
+The floor levels ran once each, at the window below.
+
+| Level per tone (dBm) | Window | Stage IM3 (dBc) | Macro IM3 (dBc) | Third order from -40.0 dBm, stage and macro (dBc) | Stage IIP3 read (dBm) | Macro IIP3 read (dBm) |
+|---|---|---|---|---|---|---|
+| -60.0 | 700 to 900 ns | -114.1 | -102.7 | -123.2 and -119.6 | -2.96 | -8.66 |
+| -70.0 | 700 to 900 ns | -126.7 | -112.9 | -143.2 and -139.6 | -6.63 | -13.56 |
+
+- Every level is settled from the start given here, since its stage and macro IIP3 move by less than 0.2 dB to the next start (-30 dBm from 300 ns, -40 dBm from 300 ns, -50 dBm from 300 ns).
+- The bench's floor is what it reads at -60 and -70 dBm per tone, where the third-order IM3 lies at least 6 dB lower. It falls with a slope of 2.27 at OUTS and 2.02 at RFOUT, where a third-order product falls with 3, so it is the simulator's and not the device's.
+- -50 dBm reads the floor. Its IM3 slope to the level above is 2.64 at OUTS and 2.24 at RFOUT, and the floor's line gives -101.4 and -92.5 dBc there against readings of -99.6 and -92.1 dBc. Its IIP3 readings (-0.18 and -3.96 dBm) are not the device's.
+- -40 dBm keeps a slope of 3 within 0.1 to -30 dBm, so its IIP3 is the small-signal figure, 1.62 dBm at OUTS and -0.18 dBm at RFOUT. The -30 dBm figure (1.80 and 0.02 dBm) lies 0.18 dB above it at OUTS and 0.19 dB above it at RFOUT.
+- The same measurement on the source voltage reads at most -177 dBc, so the resampling and the window add nothing at these levels.
 <!-- slope:end -->
 
 ## Sweet spot against the Volterra calculator
