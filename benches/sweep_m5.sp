@@ -1,4 +1,4 @@
-* PLAIT sweep_m5: current of the follower M5 against its gate-source voltage, RFOUT held
+* PLAIT sweep_m5: current of the follower M5 against its gate and RFOUT, each held
 
 .include trim.inc
 .param vdd=1.8 iref=100u trim_code=4
@@ -50,19 +50,11 @@ alter rhold resistance = 1e-3
 set wr_singlescale
 set wr_vecnames
 
-* GATE SWEEP
-dc vgate $gate_start $gate_stop 2m
-let vgs = v(gate) - v(rfout)
+* PLANE SWEEP
+* Gate and RFOUT both move, so the polynomial of M5 holds its body effect and gds.
+dc vgate $gate_start $gate_stop 10m vhold $rfout_start $rfout_stop 10m
 let i5 = -i(vfollower)
 let ihold = i(vhold)
-wrdata sweep_m5_gate.dat vgs i5 ihold v(rfout)
-
-* RFOUT SWEEP
-* Gate held, so the follower's gate-source voltage falls as RFOUT rises.
-dc vhold $rfout_start $rfout_stop 2m
-let vgs = v(gate) - v(rfout)
-let i5 = -i(vfollower)
-let ihold = i(vhold)
-wrdata sweep_m5_rfout.dat vgs i5 ihold v(rfout)
+wrdata sweep_m5_plane.dat v(gate) v(rfout) i5 ihold
 .endc
 .end

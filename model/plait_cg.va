@@ -9,18 +9,31 @@ module plait_cg(rfin, outs, vdd);
     // OPERATING POINT
     parameter real bias_current = 1.3e-3 from (0:inf);
     parameter real control_voltage = 0.0;
-    parameter real cascode_voltage = 0.3;
+    parameter real drain_voltage = 0.3;
+    parameter real outs_voltage = 1.08;
 
-    // DC SWEEP OF M1
+    // M1, FROM THE DC SWEEP OF ITS SOURCE AND OUTS
     parameter real g1 = 26e-3 from (0:inf);
     parameter real g2 = 0.0;
     parameter real g3 = 0.0;
+    parameter real a01 = 0.0;
+    parameter real a11 = 0.0;
+    parameter real a02 = 0.0;
+    parameter real a21 = 0.0;
+    parameter real a12 = 0.0;
+    parameter real a03 = 0.0;
     parameter real g5 = 0.0;
 
-    // DC SWEEP OF M2
+    // M2, FROM THE SAME SWEEP
     parameter real h1 = 27e-3 from (0:inf);
     parameter real h2 = 0.0;
     parameter real h3 = 0.0;
+    parameter real b01 = 0.0;
+    parameter real b11 = 0.0;
+    parameter real b02 = 0.0;
+    parameter real b21 = 0.0;
+    parameter real b12 = 0.0;
+    parameter real b03 = 0.0;
 
     // AC RUN
     parameter real input_capacitance = 0.0 from [0:inf);
@@ -31,13 +44,32 @@ module plait_cg(rfin, outs, vdd);
     // NOISE RUN
     parameter real drain_noise = 0.0 from [0:inf);
 
-    real v, u, i1, i2;
+    // SOFT LIMITS
+    parameter real limit = 0.25 from (0:inf);
+    parameter real fifth_order_limit = 0.1 from (0:inf);
+
+    real v, d, u, e, vl, dl, ul, el, v5, i1, i2;
 
     analog begin
+        // v = -v(RFIN) and d the drain of M1, u = -d the gate-source and e the drain-source of M2, all from the operating point
         v = -V(rfin) - control_voltage;
-        i1 = bias_current + g1*v + g2*v*v + g3*v*v*v + g5*pow(v, 5);
-        u = cascode_voltage - V(drain);
-        i2 = bias_current + h1*u + h2*u*u + h3*u*u*u;
+        d = V(drain) - drain_voltage;
+        u = -d;
+        e = V(outs, drain) - (outs_voltage - drain_voltage);
+        // The nonlinear terms see limited voltages, so far from the operating point the linear terms win and the DC solution is unique.
+        vl = limit*tanh(v/limit);
+        dl = limit*tanh(d/limit);
+        ul = -dl;
+        el = limit*tanh(e/limit);
+        // The fifth order only sets P1dB, and its own tighter limit keeps it within the bias current.
+        v5 = fifth_order_limit*tanh(v/fifth_order_limit);
+        i1 = bias_current + g1*v + a01*d
+            + g2*vl*vl + a11*vl*dl + a02*dl*dl
+            + g3*vl*vl*vl + a21*vl*vl*dl + a12*vl*dl*dl + a03*dl*dl*dl
+            + g5*pow(v5, 5);
+        i2 = bias_current + h1*u + b01*e
+            + h2*ul*ul + b11*ul*el + b02*el*el
+            + h3*ul*ul*ul + b21*ul*ul*el + b12*ul*el*el + b03*el*el*el;
         I(drain, rfin) <+ i1;
         I(drain, rfin) <+ white_noise(drain_noise, "drain");
         I(outs, drain) <+ i2;

@@ -20,18 +20,20 @@ from plait.measure import (
 
 # CONSTANTS
 CENTER = 915e6
-M1_FIT_SPAN = 0.02
-FOLLOWER_FIT_SPAN = 0.06
+M1_FIT_SPAN = 0.04
+FOLLOWER_GATE_SPAN = 0.10
+FOLLOWER_OUTPUT_SPAN = 0.15
 FIT_DEGREE = 3
-# Nominal MIM value of the follower's Cc. Only the divider it forms with the gate's load matters at RF.
-COUPLING_CAPACITANCE = 3.6e-12
-BIAS_RESISTANCE = 50e3
-COMPRESSION_LEVEL_DBM = -10.0
+DIFFERENCE = 5e6
+# The transistors compress 0.4 dB here at tt, enough to read and still short of the clipping that no fifth order holds.
+COMPRESSION_LEVEL_DBM = -13.0
 P1DB_START_DBM = -30.0
 P1DB_STOP_DBM = 10.0
 P1DB_STEP_DB = 1.0
 NOISE_PROBE = 1e-22
-FIFTH_ORDER_ROUNDS = 6
+FIFTH_ORDER_DOUBLINGS = 12
+FIFTH_ORDER_HALVINGS = 10
+FIFTH_ORDER_TOLERANCE_DB = 0.02
 MODELS = ("plait_cg", "plait_follower")
 SIMULATION_ERROR = re.compile(r"^\s*error\b|simulation interrupted|no such vector|cannot open", re.IGNORECASE | re.MULTILINE)
 
@@ -97,101 +99,124 @@ def local_polynomial(x, y, center, span, degree=FIT_DEGREE):
     return np.polynomial.polynomial.polyfit(x[window] - center, y[window], degree)
 
 
-def input_stage(sweep, control_voltage):
-    # v1 = -v(rfin) with the gate at VG, so g1 is gm + gmb of M1 and D1 moves as M2 lets it.
-    v1, i1, drain = (np.asarray(column, dtype=float) for column in sweep)
-    g = local_polynomial(v1, i1, control_voltage, M1_FIT_SPAN)
-    inside = np.abs(v1 - control_voltage) <= M1_FIT_SPAN
-    order = np.argsort(v1)
-    cascode_voltage = float(np.interp(control_voltage, v1[order], drain[order]))
-    h = local_polynomial(cascode_voltage - drain[inside], i1[inside], 0.0, np.inf)
-    if not g[1] > 0 or not h[1] > 0:
-        raise MeasureError(f"g1 {g[1]:.4g} or h1 {h[1]:.4g} A/V is not positive")
-    return {
-        "bias_current": g[0],
+def plane_polynomial(x, y, z, degree=FIT_DEGREE):
+    """Least-squares z = sum c[m, n] x^m y^n over m + n <= degree."""
+    terms = [(m, n) for m in range(degree + 1) for n in range(degree + 1 - m)]
+    if x.size < 2 * len(terms):
+        raise MeasureError(f"{x.size} sweep points for {len(terms)} terms")
+    matrix = np.stack([x**m * y**n for m, n in terms], axis=1)
+    solution, *_ = np.linalg.lstsq(matrix, z, rcond=None)
+    return dict(zip(terms, solution))
+
+
+def input_stage(plane, control_voltage, drain_voltage, outs_voltage):
+    # v = -v(RFIN) with the gate at VG, d the drain of M1 and e the drain-source of M2, all from the operating point.
+    v1, i1, drain, outs = (np.asarray(column, dtype=float) for column in plane)
+    v = v1 - control_voltage
+    d = drain - drain_voltage
+    e = outs - drain - (outs_voltage - drain_voltage)
+    inside = np.abs(v) <= M1_FIT_SPAN
+    a = plane_polynomial(v[inside], d[inside], i1[inside])
+    # VCAS holds at DC, so M2's gate-source voltage is -d and its body term folds into h.
+    b = plane_polynomial(-d[inside], e[inside], i1[inside])
+    if not a[(1, 0)] > 0 or not b[(1, 0)] > 0:
+        raise MeasureError(f"g1 {a[(1, 0)]:.4g} or h1 {b[(1, 0)]:.4g} A/V is not positive")
+    stage = {
+        "bias_current": a[(0, 0)],
         "control_voltage": control_voltage,
-        "cascode_voltage": cascode_voltage,
-        "g1": g[1],
-        "g2": g[2],
-        "g3": g[3],
-        "h1": h[1],
-        "h2": h[2],
-        "h3": h[3],
+        "drain_voltage": drain_voltage,
+        "outs_voltage": outs_voltage,
+        "g1": a[(1, 0)], "g2": a[(2, 0)], "g3": a[(3, 0)],
+        "h1": b[(1, 0)], "h2": b[(2, 0)], "h3": b[(3, 0)],
     }
+    stage.update({f"a{m}{n}": value for (m, n), value in a.items() if n})
+    stage.update({f"b{m}{n}": value for (m, n), value in b.items() if n})
+    return stage
 
 
-def follower_stage(gate_sweep, output_sweep, gate_voltage, output_voltage):
-    vgs, i5 = gate_sweep
-    k = local_polynomial(vgs, i5, gate_voltage - output_voltage, FOLLOWER_FIT_SPAN)
-    rfout, i5_out, hold = output_sweep
-    sink = i5_out - hold
-    m = local_polynomial(rfout, sink, output_voltage, FOLLOWER_FIT_SPAN)
-    slope = local_polynomial(rfout, i5_out, output_voltage, FOLLOWER_FIT_SPAN)[1]
-    if not k[1] > 0:
-        raise MeasureError(f"k1 {k[1]:.4g} A/V of M5 is not positive")
-    return {
-        "gate_voltage": gate_voltage,
-        "output_voltage": output_voltage,
-        "follower_current": k[0],
-        "sink_current": m[0],
-        "k1": k[1],
-        "k2": k[2],
-        "k3": k[3],
-        # Holding the gate, a rise of RFOUT takes k1 off through vgs and adds the body and drain terms.
-        "kb": slope + k[1],
-        "m1": m[1],
-        "m2": m[2],
-        "m3": m[3],
-    }
+def follower_stage(plane, gate_voltage, output_voltage):
+    # u is the gate-source voltage of M5 and w the level of RFOUT, both from the operating point.
+    gate, rfout, i5, hold = (np.asarray(column, dtype=float) for column in plane)
+    u = gate - rfout - (gate_voltage - output_voltage)
+    w = rfout - output_voltage
+    inside = (np.abs(u) <= FOLLOWER_GATE_SPAN) & (np.abs(w) <= FOLLOWER_OUTPUT_SPAN)
+    k = plane_polynomial(u[inside], w[inside], i5[inside])
+    # RFOUT is held, so what M5 gives and the hold does not take is the sink's current.
+    m = np.polynomial.polynomial.polyfit(w[inside], (i5 - hold)[inside], FIT_DEGREE)
+    if not k[(1, 0)] > 0:
+        raise MeasureError(f"k10 {k[(1, 0)]:.4g} A/V of M5 is not positive")
+    follower = {"gate_voltage": gate_voltage, "output_voltage": output_voltage}
+    follower["follower_current"] = k[(0, 0)]
+    follower["sink_current"] = m[0]
+    follower.update({f"k{a}{b}": value for (a, b), value in k.items() if a + b})
+    follower.update({f"m{n}": m[n] for n in range(1, FIT_DEGREE + 1)})
+    return follower
 
 
-def linear_parts(stage, follower, ac, port_admittance, frequency=CENTER):
+def gate_network(coupling, difference, center):
+    """Gate-source capacitance, gate capacitance and bias conductance of M5 from the gate's KCL at two frequencies."""
+    rows, right = [], []
+    for frequency, (outs, gate, rfout) in ((DIFFERENCE, difference), (CENTER, center)):
+        omega = 2 * math.pi * frequency
+        columns = [1j * omega * (rfout - gate), -1j * omega * gate, -gate]
+        target = -1j * omega * coupling * (outs - gate)
+        for part in (np.real, np.imag):
+            rows.append([part(value) for value in columns])
+            right.append(part(target))
+    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(right), rcond=None)
+    return dict(zip(("gate_source_capacitance", "gate_capacitance", "bias_conductance"), solution))
+
+
+def linear_parts(stage, follower, ac, port_admittance, difference, coupling, frequency=CENTER):
     rfin, source_current, coil_current, drain, outs, gate, rfout = ac
     omega = 2 * math.pi * frequency
-    g1, h1 = stage["g1"], stage["h1"]
-    # The element draws g1 (-v(rfin)), so whatever else the node takes is capacitance.
-    node = (source_current - coil_current) / rfin
-    input_capacitance = node.imag / omega
-    # D1 seen through M2: h1 + jwC = g1 v(rfin)/v(d1).
-    drain_admittance = g1 * rfin / drain
+    g1, h1, a01, b01 = stage["g1"], stage["h1"], stage["a01"], stage["b01"]
+    # KCL at D1 with M1 and M2 linearised: (g1 v(rfin) + b01 v(outs)) = (h1 + b01 + a01 + jwC) v(d1).
+    drain_admittance = (g1 * rfin + b01 * outs) / drain - (h1 + b01 + a01)
     drain_capacitance = drain_admittance.imag / omega
-    load = outs / rfin * (h1 + 1j * omega * drain_capacitance) / (h1 * g1)
-    load_admittance = 1 / load
-    divider = (gate / outs).real
-    gate_capacitance = COUPLING_CAPACITANCE * (1 - divider) / divider
-    series = COUPLING_CAPACITANCE * gate_capacitance / (COUPLING_CAPACITANCE + gate_capacitance)
-    load_capacitance = load_admittance.imag / omega - series
-    ratio = rfout / gate
-    output_admittance = (
-        follower["k1"] * (1 / ratio - 1) + follower["kb"] - follower["m1"] - port_admittance
+    model_drain = (g1 * rfin + b01 * outs) / (h1 + b01 + a01 + 1j * omega * drain_capacitance)
+    # The element takes g1 v(rfin) - a01 v(d1) from RFIN, so whatever else the node takes is capacitance.
+    node = (source_current - coil_current - g1 * rfin + a01 * drain) / rfin
+    input_capacitance = node.imag / omega
+    network = gate_network(coupling, difference, (outs, gate, rfout))
+    # What M2 delivers into OUTS, with D1 as the model's own node, less what Cc takes to the follower's gate, goes into RL and the pole.
+    delivered_stage = (h1 + b01) * model_drain - b01 * outs
+    load_admittance = delivered_stage / outs - 1j * omega * coupling * (1 - gate / outs)
+    delivered = (
+        follower["k10"] * (gate - rfout) + follower["k01"] * rfout - follower["m1"] * rfout
+        - port_admittance * rfout + 1j * omega * network["gate_source_capacitance"] * (gate - rfout)
     )
-    output_capacitance = output_admittance.imag / omega
+    output_admittance = delivered / rfout
     parts = {
         "input_capacitance": input_capacitance,
         "drain_capacitance": drain_capacitance,
         "load_resistance": 1 / load_admittance.real,
-        "load_capacitance": load_capacitance,
-        "gate_capacitance": gate_capacitance,
-        "output_capacitance": output_capacitance,
+        "load_capacitance": load_admittance.imag / omega,
+        "coupling_capacitance": coupling,
+        "output_capacitance": output_admittance.imag / omega,
+        **network,
     }
     for name, value in parts.items():
         if not value > 0:
             raise MeasureError(f"{name} is {value:.4g}, the AC run gives no positive value")
     return parts, {
-        "input_conductance_ms": 1e3 * (node.real + 0),
-        "drain_conductance_ms": 1e3 * (drain_admittance.real - h1),
+        "input_conductance_ms": 1e3 * node.real,
+        "drain_conductance_ms": 1e3 * drain_admittance.real,
         "output_conductance_ms": 1e3 * output_admittance.real,
     }
 
 
 # MODEL CARDS
 CG_PARAMETERS = (
-    "bias_current", "control_voltage", "cascode_voltage", "g1", "g2", "g3", "g5", "h1", "h2", "h3",
+    "bias_current", "control_voltage", "drain_voltage", "outs_voltage",
+    "g1", "g2", "g3", "a01", "a11", "a02", "a21", "a12", "a03", "g5",
+    "h1", "h2", "h3", "b01", "b11", "b02", "b21", "b12", "b03",
     "input_capacitance", "drain_capacitance", "load_resistance", "load_capacitance", "drain_noise",
 )
 FOLLOWER_PARAMETERS = (
-    "gate_voltage", "output_voltage", "follower_current", "sink_current", "k1", "k2", "k3", "kb",
-    "m1", "m2", "m3", "coupling_capacitance", "gate_capacitance", "bias_resistance", "output_capacitance",
+    "gate_voltage", "output_voltage", "follower_current", "sink_current",
+    "k10", "k01", "k20", "k11", "k02", "k30", "k21", "k12", "k03", "m1", "m2", "m3",
+    "coupling_capacitance", "gate_source_capacitance", "gate_capacitance", "bias_conductance", "output_capacitance",
 )
 
 
@@ -257,24 +282,25 @@ def read_twotone_model(path):
 
 def transistor_runs(bench):
     directory = bench.directory
-    log = bench.transistors("sweep_m1")
-    rfin_level = printed(log, "rfin_op")
-    sweep = read_columns(directory / "sweep_m1" / "sweep_m1.dat", ("v1", "i1", "v(xstage.d1)"))
-    stage = input_stage(sweep, -rfin_level)
+    log = bench.transistors("sweep_stage")
+    plane = read_columns(directory / "sweep_stage" / "sweep_stage.dat", ("v1", "i1", "v(xstage.d1)", "v(outs)"))
+    stage = input_stage(plane, -printed(log, "rfin_op"), printed(log, "d1_op"), printed(log, "outs_op"))
 
     log = bench.transistors("sweep_m5")
     gate_voltage = printed(log, "gate_op")
     output_voltage = printed(log, "rfout_op")
-    gate_sweep = read_columns(directory / "sweep_m5" / "sweep_m5_gate.dat", ("vgs", "i5"))
-    output_sweep = read_columns(directory / "sweep_m5" / "sweep_m5_rfout.dat", ("v(rfout)", "i5", "ihold"))
-    follower = follower_stage(gate_sweep, output_sweep, gate_voltage, output_voltage)
+    plane = read_columns(directory / "sweep_m5" / "sweep_m5_plane.dat", ("v(gate)", "v(rfout)", "i5", "ihold"))
+    follower = follower_stage(plane, gate_voltage, output_voltage)
 
     bench.transistors("model_ac")
-    names = ("v(rfin)", "isource", "i(vcoil)", "v(xlna.xstage.d1)", "v(xlna.outs)", "v(xlna.xfollower.fg)", "v(rfout)")
-    ac = [column[0] for column in read_columns(directory / "model_ac" / "model_ac.dat", names, names, min_rows=1)]
+    names = ("v(rfin)", "isource", "i(vcoil)", "v(xlna.xstage.d1)", "v(xlna.outs)", "v(xlna.xfollower.fg)", "v(rfout)", "iunit")
+    *ac, unit = [column[0] for column in read_columns(directory / "model_ac" / "model_ac.dat", names, names, min_rows=1)]
+    coupling = unit.imag / (2 * math.pi * CENTER)
+    names = ("v(xlna.outs)", "v(xlna.xfollower.fg)", "v(rfout)")
+    difference = [column[0] for column in read_columns(directory / "model_ac" / "model_ac_difference.dat", names, names, min_rows=1)]
     bench.transistors("port_ac", parameters=[("rfout_level", f"{output_voltage:.9g}")])
     (port,) = read_columns(directory / "port_ac" / "port_ac.dat", ("iport",), ("iport",), min_rows=1)
-    parts, residues = linear_parts(stage, follower, ac, port[0])
+    parts, residues = linear_parts(stage, follower, ac, port[0], difference, coupling)
 
     bench.transistors("noise")
     transistor_noise = read_columns(directory / "noise" / "noise.dat", ("frequency", "inoise_spectrum"))
@@ -288,10 +314,11 @@ def transistor_runs(bench):
     level = [("tone_amplitude", f"{tone_amplitude_for(COMPRESSION_LEVEL_DBM):.9g}")]
     bench.transistors("compression", parameters=level)
     transistor_compression = transistor["gain_db"] - compression_gain(directory / "compression")
+    shared = set(stage) & set(follower) | (set(stage) | set(follower)) & set(parts)
+    if shared:
+        raise MeasureError(f"parameters named twice: {', '.join(sorted(shared))}")
     parameters = dict(stage, **follower, **parts)
-    parameters.update(
-        g5=0.0, drain_noise=0.0, coupling_capacitance=COUPLING_CAPACITANCE, bias_resistance=BIAS_RESISTANCE
-    )
+    parameters.update(g5=0.0, drain_noise=0.0)
     measured = {
         "transistor": transistor,
         "transistor_stage": transistor_stage,
@@ -342,20 +369,31 @@ def model_runs(bench, parameters, measured):
         return model["gain_db"] - compression_gain(directory / name)
 
     # FIFTH ORDER
-    # The compression is near linear in g5, so a secant from g5 = 0 settles in a few rounds.
-    low, high = 0.0, -0.1 * parameters["g1"] / 0.1**4
-    low_value = model_compression(low, "fifth_0")
-    high_value = model_compression(high, "fifth_1")
-    for round_number in range(FIFTH_ORDER_ROUNDS):
-        if high_value == low_value:
+    # The compression grows as g5 goes negative, so bracket the transistors' figure by doubling, then halve the bracket.
+    if not transistor_compression > 0:
+        raise MeasureError(f"the transistors compress {transistor_compression:.3g} dB at {COMPRESSION_LEVEL_DBM} dBm")
+    runs = iter(range(1000))
+    low, low_value = 0.0, model_compression(0.0, f"fifth_{next(runs)}")
+    if low_value >= transistor_compression:
+        raise MeasureError(f"the model compresses {low_value:.3g} dB with no fifth order, the transistors {transistor_compression:.3g} dB")
+    high = -0.1 * parameters["g1"] / 0.1**4
+    for _ in range(FIFTH_ORDER_DOUBLINGS):
+        high_value = model_compression(high, f"fifth_{next(runs)}")
+        if high_value >= transistor_compression:
             break
-        guess = high + (transistor_compression - high_value) * (high - low) / (high_value - low_value)
-        low, low_value = high, high_value
-        high, high_value = guess, model_compression(guess, f"fifth_{round_number + 2}")
-        if abs(high_value - transistor_compression) < 0.02:
-            break
+        low, low_value, high = high, high_value, 2 * high
     else:
-        raise MeasureError(f"g5 gives {high_value:.3g} dB of compression, the transistors {transistor_compression:.3g} dB")
+        raise MeasureError(f"g5 of {high:.3g} gives {high_value:.3g} dB of compression, the transistors {transistor_compression:.3g} dB")
+    for _ in range(FIFTH_ORDER_HALVINGS):
+        middle = (low + high) / 2
+        value = model_compression(middle, f"fifth_{next(runs)}")
+        if value < transistor_compression:
+            low, low_value = middle, value
+        else:
+            high, high_value = middle, value
+        if high_value - low_value < FIFTH_ORDER_TOLERANCE_DB:
+            break
+    high = low + (transistor_compression - low_value) * (high - low) / (high_value - low_value)
     parameters["g5"] = high
     write()
 

@@ -10,67 +10,123 @@ OMEGA = 2 * math.pi * model.CENTER
 
 
 # HELPERS
-def m1_sweep(g=(1.3e-3, 26e-3, 0.22, 0.8), h=(27e-3, 0.23, 0.87)):
-    v1 = np.arange(0.1, -0.3, -0.5e-3)
-    current = sum(c * (v1 - 0.0013) ** n for n, c in enumerate(g))
-    # D1 falls as M2 needs more gate-source voltage, so invert h by Newton steps.
-    rise = np.zeros_like(current)
-    for _ in range(50):
-        rise -= (sum(c * rise ** (n + 1) for n, c in enumerate(h)) - (current - g[0])) / sum(
-            (n + 1) * c * rise**n for n, c in enumerate(h)
-        )
-    return v1, current, 0.3 - rise
+M1 = {(0, 0): 1.3e-3, (1, 0): 26e-3, (0, 1): 1.7e-3, (2, 0): 0.22, (1, 1): 0.026, (3, 0): 0.8, (2, 1): 0.12}
+M2 = {(0, 0): 1.3e-3, (1, 0): 27e-3, (0, 1): 1.2e-3, (2, 0): 0.23, (1, 1): 0.017, (3, 0): 0.87, (2, 1): 0.09}
 
 
-def follower_sweeps():
-    vgs = np.arange(0.63, 1.13, 1e-3)
-    gate_current = 5e-3 + 40e-3 * (vgs - 0.88) + 0.05 * (vgs - 0.88) ** 2 - 0.1 * (vgs - 0.88) ** 3
-    rfout = np.arange(0.34, 0.84, 1e-3)
-    follower = 5e-3 - 40e-3 * (rfout - 0.59) + 8e-3 * (rfout - 0.59)
-    sink = 5e-3 + 2e-3 * (rfout - 0.59) - 0.01 * (rfout - 0.59) ** 2
-    return (vgs, gate_current), (rfout, follower, follower - sink)
+def polynomial(terms, x, y):
+    return sum(value * x**m * y**n for (m, n), value in terms.items())
+
+
+def stage_plane(control=-0.0013, drain=0.3, outs=1.08):
+    v1, level = np.meshgrid(np.arange(-0.04, 0.0401, 0.004) + control, np.arange(-0.2, 0.2001, 0.02) + outs)
+    v, o = v1.ravel() - control, level.ravel() - outs
+    # Both devices carry one current, so solve M1 and M2 for D1 by Newton steps.
+    d = np.zeros_like(v)
+    for _ in range(60):
+        miss = polynomial(M1, v, d) - polynomial(M2, -d, o - d)
+        slope = (polynomial(M1, v, d + 1e-7) - polynomial(M2, -d - 1e-7, o - d - 1e-7) - miss) / 1e-7
+        d -= miss / slope
+    return v1.ravel(), polynomial(M1, v, d), drain + d, level.ravel()
+
+
+def follower_plane(k=(5e-3, 40e-3, -8e-3, 0.05, 0.02, 0.01, -0.1), m=(5e-3, 2e-3, -0.01)):
+    gate, rfout = np.meshgrid(np.arange(1.32, 1.62, 0.01), np.arange(0.44, 0.74, 0.01))
+    gate, rfout = gate.ravel(), rfout.ravel()
+    u, w = gate - rfout - 0.88, rfout - 0.59
+    i5 = k[0] + k[1] * u + k[2] * w + k[3] * u * u + k[4] * u * w + k[5] * w * w + k[6] * u**3
+    sink = m[0] + m[1] * w + m[2] * w * w
+    return gate, rfout, i5, i5 - sink
 
 
 # KNOWN ANSWERS
 def test_input_stage_recovers_both_polynomials():
-    stage = model.input_stage(m1_sweep(), 0.0013)
-    assert stage["control_voltage"] == pytest.approx(0.0013, abs=1e-9)
+    stage = model.input_stage(stage_plane(), -0.0013, 0.3, 1.08)
+    assert stage["control_voltage"] == pytest.approx(-0.0013, abs=1e-12)
     assert stage["bias_current"] == pytest.approx(1.3e-3, rel=1e-6)
-    assert stage["g1"] == pytest.approx(26e-3, rel=1e-4)
-    assert stage["g2"] == pytest.approx(0.22, rel=1e-3)
-    assert stage["g3"] == pytest.approx(0.8, rel=0.02)
-    assert stage["h1"] == pytest.approx(27e-3, rel=1e-3)
-    assert stage["h2"] == pytest.approx(0.23, rel=0.02)
+    for name, key in (("g1", (1, 0)), ("a01", (0, 1)), ("g2", (2, 0)), ("a11", (1, 1)), ("g3", (3, 0)), ("a21", (2, 1))):
+        assert stage[name] == pytest.approx(M1[key], rel=1e-4)
+    for name, key in (("h1", (1, 0)), ("b01", (0, 1)), ("h2", (2, 0)), ("b11", (1, 1)), ("h3", (3, 0)), ("b21", (2, 1))):
+        assert stage[name] == pytest.approx(M2[key], rel=1e-4)
+    assert stage["a03"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_follower_stage_separates_body_term_and_sink():
-    follower = model.follower_stage(*follower_sweeps(), 1.47, 0.59)
-    assert follower["k1"] == pytest.approx(40e-3, rel=1e-3)
-    assert follower["k2"] == pytest.approx(0.05, rel=0.01)
-    assert follower["kb"] == pytest.approx(8e-3, rel=1e-3)
-    assert follower["sink_current"] == pytest.approx(5e-3, rel=1e-6)
-    assert follower["m1"] == pytest.approx(2e-3, rel=1e-3)
-    assert follower["m2"] == pytest.approx(-0.01, rel=1e-3)
+    follower = model.follower_stage(follower_plane(), 1.47, 0.59)
+    assert follower["k10"] == pytest.approx(40e-3, rel=1e-6)
+    assert follower["k01"] == pytest.approx(-8e-3, rel=1e-6)
+    assert follower["k11"] == pytest.approx(0.02, rel=1e-6)
+    assert follower["k30"] == pytest.approx(-0.1, rel=1e-6)
+    assert follower["k03"] == pytest.approx(0.0, abs=1e-9)
+    assert follower["follower_current"] == pytest.approx(5e-3, rel=1e-9)
+    assert follower["sink_current"] == pytest.approx(5e-3, rel=1e-9)
+    assert follower["m1"] == pytest.approx(2e-3, rel=1e-6)
+    assert follower["m2"] == pytest.approx(-0.01, rel=1e-6)
+
+
+def gate_nodes(frequency, outs, rfout, coupling=3.6e-12, source=100e-15, ground=120e-15, conductance=30e-6):
+    omega = 2 * math.pi * frequency
+    gate = (1j * omega * (coupling * outs + source * rfout)) / (1j * omega * (coupling + source + ground) + conductance)
+    return outs, gate, rfout
+
+
+def test_gate_network_recovers_the_bias_conductance():
+    network = model.gate_network(3.6e-12, gate_nodes(5e6, 1.0, 0.8), gate_nodes(model.CENTER, 2.0 - 3.0j, 1.6 - 2.5j))
+    assert network["gate_source_capacitance"] == pytest.approx(100e-15, rel=1e-6)
+    assert network["gate_capacitance"] == pytest.approx(120e-15, rel=1e-6)
+    assert network["bias_conductance"] == pytest.approx(30e-6, rel=1e-6)
+
+
+def follower_nodes(delivered, coupling=3.6e-12, source=100e-15, ground=120e-15, conductance=30e-6, output=300e-15):
+    """OUTS, the follower's gate and RFOUT for a current delivered into OUTS, with RL and the pole of 600 ohm and 400 fF."""
+    port = 4e-3 + 5e-3j
+    load = 1 / 600 + 1j * OMEGA * 400e-15
+    matrix = np.array(
+        [
+            [load + 1j * OMEGA * coupling, -1j * OMEGA * coupling, 0],
+            [-1j * OMEGA * coupling, 1j * OMEGA * (coupling + source + ground) + conductance, -1j * OMEGA * source],
+            [0, -40e-3 - 1j * OMEGA * source, 40e-3 + 8e-3 + 2e-3 + port + 1j * OMEGA * (output + source)],
+        ]
+    )
+    outs, gate, rfout = np.linalg.solve(matrix, [delivered, 0, 0])
+    return outs, gate, rfout, port
 
 
 def test_linear_parts_recover_the_capacitances():
-    stage = {"g1": 26e-3, "h1": 27e-3}
-    follower = {"k1": 40e-3, "kb": 8e-3, "m1": 2e-3}
+    stage = {"g1": 26e-3, "h1": 27e-3, "a01": 0.0, "b01": 0.0}
+    follower = {"k10": 40e-3, "k01": -8e-3, "m1": 2e-3}
     rfin = 0.44 + 0.0j
     drain = 26e-3 * rfin / (27e-3 + 1j * OMEGA * 1e-12)
-    load = 1 / (1 / 600 + 1j * OMEGA * 400e-15)
-    outs = load * 27e-3 * drain
-    gate = 0.95 * outs
-    port = 4e-3 + 5e-3j
-    rfout = gate * 40e-3 / (40e-3 - 8e-3 + 2e-3 + port + 1j * OMEGA * 300e-15)
+    outs, gate, rfout, port = follower_nodes(27e-3 * drain)
     source_current = 26e-3 * rfin + 1j * OMEGA * 500e-15 * rfin + 0.002
-    parts, _ = model.linear_parts(stage, follower, (rfin, source_current, 0.002, drain, outs, gate, rfout), port)
+    parts, _ = model.linear_parts(
+        stage, follower, (rfin, source_current, 0.002, drain, outs, gate, rfout), port, gate_nodes(5e6, 1.0, 0.8), 3.6e-12
+    )
     assert parts["input_capacitance"] == pytest.approx(500e-15, rel=1e-6)
     assert parts["drain_capacitance"] == pytest.approx(1e-12, rel=1e-6)
     assert parts["load_resistance"] == pytest.approx(600, rel=1e-6)
-    series = parts["gate_capacitance"] * 3.6e-12 / (parts["gate_capacitance"] + 3.6e-12)
-    assert parts["load_capacitance"] + series == pytest.approx(400e-15, rel=1e-6)
-    assert parts["output_capacitance"] == pytest.approx(300e-15, rel=1e-6)
+    assert parts["load_capacitance"] == pytest.approx(400e-15, rel=1e-6)
+    assert parts["gate_source_capacitance"] == pytest.approx(100e-15, rel=1e-4)
+    assert parts["output_capacitance"] == pytest.approx(300e-15, rel=1e-4)
+
+
+def test_drain_feedback_enters_the_load():
+    stage = {"g1": 26e-3, "h1": 27e-3, "a01": 1.7e-3, "b01": 1.2e-3}
+    follower = {"k10": 40e-3, "k01": -8e-3, "m1": 2e-3}
+    rfin = 0.44 + 0.0j
+    # D1 and OUTS depend on each other through b01, so iterate the pair to a fixed point.
+    outs = 3.0 - 2.0j
+    for _ in range(200):
+        drain = (26e-3 * rfin + 1.2e-3 * outs) / (27e-3 + 1.2e-3 + 1.7e-3 + 1j * OMEGA * 1e-12)
+        outs, gate, rfout, port = follower_nodes((27e-3 + 1.2e-3) * drain - 1.2e-3 * outs)
+    source_current = 26e-3 * rfin - 1.7e-3 * drain + 1j * OMEGA * 400e-15 * rfin
+    parts, _ = model.linear_parts(
+        stage, follower, (rfin, source_current, 0.0, drain, outs, gate, rfout), port, gate_nodes(5e6, 1.0, 0.8), 3.6e-12
+    )
+    assert parts["drain_capacitance"] == pytest.approx(1e-12, rel=1e-6)
+    assert parts["input_capacitance"] == pytest.approx(400e-15, rel=1e-6)
+    assert parts["load_resistance"] == pytest.approx(600, rel=1e-4)
+    assert parts["load_capacitance"] == pytest.approx(400e-15, rel=1e-3)
 
 
 def test_tone_amplitude_for_minus_30_dbm_is_20_mv():
@@ -90,23 +146,23 @@ def test_deck_puts_corner_after_deck_defaults(tmp_path):
 
 # GARBLED INPUTS
 def test_sweep_too_short_fails():
-    v1, current, drain = m1_sweep()
+    v1, current, drain, outs = stage_plane()
     with pytest.raises(MeasureError):
-        model.input_stage((v1[:5], current[:5], drain[:5]), 0.5)
+        model.input_stage((v1[:5], current[:5], drain[:5], outs[:5]), -0.0013, 0.3, 1.08)
 
 
 def test_falling_current_fails():
-    v1, current, drain = m1_sweep()
+    v1, current, drain, outs = stage_plane()
     with pytest.raises(MeasureError):
-        model.input_stage((v1, -current, drain), 0.0013)
+        model.input_stage((v1, -current, drain, outs), -0.0013, 0.3, 1.08)
 
 
 def test_negative_capacitance_fails():
-    stage = {"g1": 26e-3, "h1": 27e-3}
-    follower = {"k1": 40e-3, "kb": 8e-3, "m1": 2e-3}
+    stage = {"g1": 26e-3, "h1": 27e-3, "a01": 0.0, "b01": 0.0}
+    follower = {"k10": 40e-3, "k01": -8e-3, "m1": 2e-3}
     ac = (0.44, 0.0114, 0.0, 0.44, 2.0 + 3.0j, 1.9 + 2.8j, 1.5 + 2.0j)
     with pytest.raises(MeasureError):
-        model.linear_parts(stage, follower, ac, 0.0)
+        model.linear_parts(stage, follower, ac, 0.0, gate_nodes(5e6, 1.0, 0.8), 3.6e-12)
 
 
 def test_deck_without_control_fails(tmp_path):
