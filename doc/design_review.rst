@@ -40,7 +40,11 @@ Findings
      - serious
      - The model is a CG element drawing its polynomial current from its own input node, with
        coefficients from the DC sweep of M1. Compression sets P1dB only.
-     - not built yet. The model bench and the model_iip3 row are on the pending list.
+     - the model bench in CI at every corner (model_iip3 and p1db rows). The stage's polynomials
+       come from a DC sweep of RFIN and OUTS (benches/sweep_stage.sp), never from compression, and a
+       fifth order fitted at -13 dBm sets P1dB only. The model reads 1.23 to 2.60 dB above the
+       transistors' IIP3 (model bench on ab327b3), so model_iip3 stays on the pending list with
+       four recorded attempts in the design notes.
    * - R4
      - At 1.2 to 1.6 mA M1 sits far above the density of the third-order null, which would fall
        below the lowest trim code.
@@ -68,7 +72,11 @@ Findings
        finite-beta closed form by 16 %.
      - moderate
      - Expand in vgs = -v(RFIN) and add a linear control-terminal conductance.
-     - not built yet. The calculator and its tests are on the pending list.
+     - tests/test_volterra.py: an exponential device from a 50 ohm source returns
+       VT / (Rs (2 - 1/beta)) within 0.5 % at beta 5, 100 and infinity, the kernels agree with a
+       harmonic-balance solution of the same polynomial circuit within 0.2 dB, and each bad input
+       in tests/cases/ gives its error. The fault volterra_third_order_sign is caught in
+       `signoff run signoff/plait.toml`.
    * - R8
      - The locked corners pair slow devices with high R only. Slow devices at 85 C with low R gave
        10.4 dB of gain and 6.1 dB NF with the first budget.
@@ -93,7 +101,10 @@ Findings
      - serious
      - M5 is modelled as a polynomial current in its gate-source voltage, from a DC sweep of M5,
        driving the real mixer port.
-     - not built yet. The rule is in the pending row for the model.
+     - model/plait_follower.va draws M5's current as a cubic in its gate-source voltage and the
+       level of RFOUT, from a DC sweep of M5 at the corner, into the real mixer_port. Driven alone
+       from OUTS at tt, it reads -71.6 dBc of IM3 against the transistors' -72.5 dBc (design run,
+       design notes). A follower with only a linear RFOUT term read -66.1 dBc.
    * - R11
      - The cascode repair gave the drop freed from M1 to RL. At ss_hot and code 4, M2 would keep about
        0.07 V at the two-tone trough, below its VDSAT.
@@ -109,7 +120,8 @@ Findings
        trough), code 0 as low as that allows, the null below code 0 stated per corner.
      - ac and twotone at ss_hot and ss_cold with codes 0 and 7, run once on the extracted core, with
        VDSAT from a design run with `--schematic` (design notes, trim extremes). M2 keeps 72 mV at
-       ss_hot and code 7. NF at ss_hot and code 0 is 5.85 dB, listed in signoff/pending.
+       ss_hot and code 7. NF at ss_hot and code 0 is 5.85 dB, stated in the datasheet's trim
+       section, since the specification holds NF at the mid code only.
    * - R13
      - benches/ac.sp probed M1 with @m, which is an ngspice error once cg_stage is extracted.
      - serious
