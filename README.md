@@ -37,18 +37,32 @@ Figures at code 4 and 100 uA from `signoff run signoff/plait.toml -j 8` on 350ba
 | Gain from power-up, transient (dB) | at least 10 | 15.73 | 16.46 | 15.49 | 14.98 | 4.98 (ff_hot) |
 | Mismatch yield, 30 samples (schematic rows, extracted core) | at least 0.9 | | 1.0 | | | 0.1 (30 of 30) |
 | Least VDS of M2 under two tones (V), project row | at least 0.25 | 0.63 | 0.37 | 0.31 | 0.88 | 0.06 (ss_hot) |
-| Model IIP3 error, P1dB from the model | | | | | | not built |
+| Model IIP3 against the transistors' (dB) | at most 1.5 | 1.83 | 1.88 | 2.60 | 1.23 | missed by 1.10 (ss_hot), pending |
+| P1dB from the model, stretch (dBm) | at least -18 | -10.9 | -14.8 | -13.8 | -11.4 | 3.2 (ss_cold) |
 
+- The model's rows come from `signoff sim signoff/plait.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 3` on ab327b3. The model reads 1.2 to 2.6 dB more linear than the transistors, and four recorded attempts are in doc/design_notes.md.
 - The stage alone (IIP3 at OUTS) gives 1.81, -0.11, -0.39 and 2.09 dBm at tt, ss_cold, ss_hot and ff_hot in the same run. The follower takes 1.8 to 2.7 dB off it, which misses our target of 1.5 dB (see doc/design_notes.md).
 - The spread of M1's current over the 30 mismatch samples (sigma over mean, from the coil's DC drop at ss_cold) is 0.056, which misses its stretch row of 0.05. It gates nothing.
 - Code 4 sits above the third-order null of the input stage, not on it, for the noise figure at the hot corners. The null lies below code 0 at every corner (see doc/design_notes.md and signoff/pending).
 - signoff/crossings.toml holds the crossings of the specification's ranges (slow and fast devices against low and high R and C, low supply) with the rows of S11, gain, NF and the transient gain. It ends SIGNOFF PASS in CI, worst NF 5.26 dB at ss, 1.62 V, 85 C, low R and C.
 - signoff/cg_stage.toml judges the drawn core alone: zero DRC errors, an LVS match and the S11 row on the extracted cell at every corner. It ends SIGNOFF PASS.
 
+## Open items
+
+signoff/pending holds what is not met, and CI prints it before every run. As it stands:
+
+| Key | Why it is open |
+|---|---|
+| plait:spec:model_iip3 | the model reads 1.23 to 2.60 dB above the transistors' IIP3, met at ff_hot only, after four recorded attempts |
+| fault_circuit_model | the planted circuit fault of the model needs a passing model_iip3 row to be caught by |
+| sweet_spot_at_mid_code | code 4 sits above the stage's third-order null for the noise figure at ss_hot, and the null lies below code 0 at every corner |
+
+The datasheet (doc/datasheet.md) holds the pins, the operating conditions, the trim, the results per corner, the curves and the comparison with the Volterra calculator.
+
 ## Use
 
 ```
-make          # netlists of the xschem leaves into build/netlist
+make          # netlists of the xschem leaves into build/netlist and the Verilog-A model into build/osdi
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
@@ -59,7 +73,8 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 - `signoff`, the sign-off command of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
 - ngspice, xschem, Magic (layout, DRC and extraction, run by signoff and by `make layout`), Netgen (LVS, run by signoff), and the sky130A kit under PDK_ROOT.
 - KLayout's Python module in $PYTHON_EXE, for the layout picture doc/layout_cg_stage.png (layout/plot_cg_stage.py).
-- Python 3 with NumPy and pytest, and Matplotlib for the sweep plot (requirements.txt).
+- OpenVAF, which compiles the Verilog-A model (model/) for ngspice.
+- Python 3 with NumPy and pytest, and Matplotlib for the plots (requirements.txt).
 
 ## Files
 
@@ -68,8 +83,9 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 | xschem | leaf cells: cg_stage, bias_gen, follower, mixer_port (bench load), input_coil (bench model) |
 | spice | plait_lna, the hand-written top level with the estimated wire loads |
 | layout | cg_stage.tcl, the Magic script of the drawn core, and the script of its picture |
-| benches | ngspice decks: function, ac, noise, twotone, stability, idle, and for design runs operating, sweep_m1 (source sweep of M1) and twotone_cascode (M1 and M2 alone) |
-| plait | the measurements that turn the decks' data into figures, the noise contributor table, the trim sweep, the Volterra calculator (volterra.py), the sweet-spot comparison (sweetspot.py) and the datasheet's blocks (curves.py, slope.py, mos_points.py) |
+| model | the Verilog-A model: plait_cg (input stage and cascode), plait_follower (M5 and its sink), and the macro that joins them |
+| benches | ngspice decks: function, ac, noise, twotone, stability, idle, the model bench's decks (sweep_stage, sweep_m5, model_ac, port_ac, compression and the model_ decks), and for design runs operating, sweep_m1 (source sweep of M1), trim_pins and twotone_cascode (M1 and M2 alone) |
+| plait | the measurements that turn the decks' data into figures, the noise contributor table, the trim sweep, the Volterra calculator (volterra.py), the model bench (model.py), the sweet-spot comparison (sweetspot.py) and the datasheet's blocks (curves.py, slope.py, mos_points.py) |
 | signoff | the configurations (plait, cg_stage, crossings), the locked limits and the pending list |
 | tests | unit tests of the measurements and the calculator, their input cases (tests/cases), and the planted faults (tests/faults) |
 | doc | design review, design notes, trim sweep and sweet-spot plots, layout picture |
