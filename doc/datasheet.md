@@ -47,11 +47,18 @@ Figures at code 4 and 100 uA from `signoff run signoff/plait.toml -j 8` on 350ba
 | Supply current, VDD and IREF (mA) | at most 8 | 6.63 | | | |
 | Stability factor mu, least over 0.1 to 10 GHz | at least 1 | 1.82 | 1.79 | 1.86 | 1.81 |
 | Mismatch yield, 30 samples | at least 0.9 | | 1.0 | | |
-| Model IIP3, its error against the transistors, P1dB | at most 1.5 dB error | from the model bench, not yet run | | | |
+| Model IIP3, macro (dBm) | | 1.87 | -0.80 | -0.53 | 0.96 |
+| Model IIP3 error against the transistors (dB) | at most 1.5 | 1.83 | 1.88 | 2.60 | 1.23 |
+| P1dB from the model, input-referred (dBm) | at least -18, stretch | -10.9 | -14.8 | -13.8 | -11.4 |
 
 - The supply current is specified at tt only, and the mismatch yield at ss_cold only.
 - The stretch row of IIP3 at tt (at least -3 dBm) is met with 0.04 dBm.
 - NF at ss_hot is the closest figure to its limit, 0.45 dB inside.
+- The model's rows come from `signoff sim signoff/plait.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 3` on ab327b3, on the same extracted core. The model's IIP3 misses its 1.5 dB bar at tt, ss_cold and ss_hot. Its stage reads 0.9 to 3.7 dB more linear than the transistors' at every corner, so the model is optimistic on IIP3. Gain and NF agree within 0.1 dB. The design notes (section Verilog-A model) record four attempts and the runs that isolate what the model leaves out.
+
+The drawn core, cg_stage (M1 to M4, RL and the bias filter of VG), from layout/cg_stage.tcl:
+
+![Layout of cg_stage](layout_cg_stage.png)
 
 ## Frequency response
 
