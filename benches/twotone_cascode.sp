@@ -1,6 +1,6 @@
 * PLAIT twotone_cascode: M1 and M2 alone between the port and a held OUTS, for design runs
 
-.param vg=0.733 vcas=1.052 vouts=1.08 load=1e-3 vd1=0.31 d1_hold=1e12
+.param vg=0.733 vcas=1.052 vouts=1.08 load=1e-3 vd1=0.31 d1_hold=1e12 d1_extra=0
 .param tone_amplitude=6.3246m window_start=300n window_length=200n
 .csparam window_start={window_start}
 .csparam window_stop={window_start+window_length}
@@ -8,6 +8,7 @@
 
 * TWO-TONE PATH
 * M1 and M2 as drawn in cg_stage, with ideal gate biases, D1 held only when d1_hold is small.
+* d1_extra adds capacitance at D1 in the two-tone path only, to show what D1's own capacitance does.
 * OUTS is held at vouts through load, so a load of 549 ohm from 1.8 V stands in for RL.
 xcoil rfin 0 input_coil
 xm1 d1m vg rfin 0 sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=64 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
@@ -20,6 +21,7 @@ vcascode vcas 0 {vcas}
 vouts supply 0 {vouts}
 rload supply outs {load}
 rd1 d1 d1hold {d1_hold}
+cd1 d1 0 {d1_extra}
 vd1 d1hold 0 {vd1}
 
 * PORT

@@ -25,6 +25,7 @@ MID_IREF = "100u"
 # tone amplitude and window start; -40 dBm settles later, so its window starts at 600 ns (see doc/design_notes.md)
 LEVELS = {"30dbm": ("20m", "300n"), "40dbm": ("6.3246m", "600n")}
 SPECIFICATION_LEVEL = "30dbm"
+TWOTONE_PARAMETERS = ("iref", "tone_amplitude", "trim_code", "window_start")
 COMPARED_LEVEL = "40dbm"
 
 SWEEP_RESISTANCE = 0.98
@@ -136,13 +137,15 @@ def run_name(name, parameters):
     return match.group("corner"), {parameter: spice_number(match.group(parameter)) for parameter in parameters}
 
 
-def run_folders(folder, bench, parameters):
+def run_folders(folder, bench, parameters, keys=None):
+    """Run folders by corner and the values of keys; the folder names carry every parameter of the run."""
+    keys = parameters if keys is None else keys
     runs = {}
     for run in sorted(Path(folder, "spec", bench).glob("*")):
         parsed = run_name(run.name, parameters)
         if parsed is not None:
             corner, values = parsed
-            runs[(corner,) + tuple(values[parameter] for parameter in parameters)] = run
+            runs[(corner,) + tuple(values[key] for key in keys)] = run
     return runs
 
 
@@ -164,7 +167,7 @@ def collect(folder, corners=CORNERS, codes=CODES, irefs=IREFS):
     points = {}
     missing = []
     for level in LEVELS:
-        runs = run_folders(folder / f"twotone_{level}", "twotone", ("iref", "trim_code"))
+        runs = run_folders(folder / f"twotone_{level}", "twotone", TWOTONE_PARAMETERS, ("iref", "trim_code"))
         for corner in corners:
             for code in codes:
                 for iref in irefs:
@@ -226,7 +229,10 @@ def nearest_code(code_currents, current):
 
 def slope(point):
     high, low = point[SPECIFICATION_LEVEL], point[COMPARED_LEVEL]
-    return (high["stage_im3_db"] - low["stage_im3_db"]) / (high["stage_input_dbm"] - low["stage_input_dbm"])
+    step = high["stage_input_dbm"] - low["stage_input_dbm"]
+    if abs(step) < 1.0:
+        raise MeasureError(f"the two tone levels lie {step:.2f} dB apart, too close for an IM3 slope")
+    return (high["stage_im3_db"] - low["stage_im3_db"]) / step
 
 
 def corner_summary(points, sweeps, corner, case_folder, codes=CODES, irefs=IREFS):
@@ -289,9 +295,20 @@ def summary_table(summaries):
         low, high = summary[COMPARED_LEVEL], summary[SPECIFICATION_LEVEL]
         lines.append(
             f"| {summary['corner']} | {summary['null_current'] * 1e3:.3f} | {summary['null_code']} "
-            f"| {_where(low)} | {low['code']} | {100 * summary['difference']:+.1f} % | {_where(high)} | {summary['slope']:.2f} |"
+            f"| {_where(low)} | {low['code']} | {_difference(summary)} | {_where(high)} | {summary['slope']:.2f} |"
         )
     return lines
+
+
+def _difference(summary):
+    text = f"{100 * summary['difference']:+.1f} %"
+    peak = summary[COMPARED_LEVEL]
+    # A peak at the end of the sweep bounds the difference from one side only.
+    if peak["where"] == "at or below" and summary["difference"] > 0:
+        return "at least " + text
+    if peak["where"] == "at or above" and summary["difference"] < 0:
+        return "at most " + text
+    return text
 
 
 def _where(peak):
@@ -393,6 +410,7 @@ def run_command(arguments, log):
 def run_sweeps(folder, jobs, corners=CORNERS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "commit").write_text(commit() + "\n")
     base = ["signoff", "sim", "signoff/plait.toml"]
     common = ["--corner", ",".join(corners), "--samples", "0", "-j", str(jobs)]
     codes = "trim_code=" + ",".join(str(code) for code in CODES)
@@ -418,10 +436,17 @@ def commit():
     return text + (" with local changes" if dirty.stdout.strip() else "")
 
 
+def run_commit(folder):
+    path = Path(folder) / "commit"
+    if not path.is_file() or not path.read_text().strip():
+        raise MeasureError(f"{path}: no record of the commit that ran the sweep")
+    return path.read_text().strip()
+
+
 def report(folder, picture, datasheet, corners=CORNERS):
     points, sweeps = collect(folder, corners)
     summaries = [corner_summary(points, sweeps, corner, folder) for corner in corners]
-    source = f"From `make sweetspot` on {commit()}, run folder {folder}, cg_stage extracted."
+    source = f"From `make sweetspot` on {run_commit(folder)}, run folder {folder}, cg_stage extracted."
     sweetspot_lines = [source, "", *summary_table(summaries), ""]
     notes = remarks(summaries)
     sweetspot_lines += notes if notes else ["- Every point keeps M1's VDS and RFOUT within 30 mV of code 4, and the IM3 slope at every peak is 3 within 10 %."]
@@ -431,8 +456,9 @@ def report(folder, picture, datasheet, corners=CORNERS):
     text = replace_block(text, "trim", trim_lines)
     Path(datasheet).write_text(text)
     plot(points, summaries, picture)
-    for corner in corners:
-        print("\n".join(sweep_table(points, corner)) + "\n")
+    tables = "\n".join("\n".join(sweep_table(points, corner)) + "\n" for corner in corners)
+    Path(folder, "points.md").write_text(tables)
+    print(tables)
     print("\n".join(sweetspot_lines + [""] + trim_lines))
     failed = [summary["corner"] for summary in summaries if summary["moved"]]
     if failed:

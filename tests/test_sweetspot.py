@@ -49,6 +49,25 @@ def test_run_name():
     assert values["trim_code"] == 3.0
 
 
+def test_run_folders_by_code_and_iref(tmp_path):
+    for name in ("tt_iref_96u_tone_amplitude_20m_trim_code_3.0_window_start_300n", "ss_hot_iref_104u_tone_amplitude_20m_trim_code_0.0_window_start_300n", "tt_trim_code_3.0"):
+        (tmp_path / "spec" / "twotone" / name).mkdir(parents=True)
+    runs = sweetspot.run_folders(tmp_path, "twotone", sweetspot.TWOTONE_PARAMETERS, ("iref", "trim_code"))
+    assert sorted(runs) == [("ss_hot", pytest.approx(104e-6), 0.0), ("tt", pytest.approx(96e-6), 3.0)]
+    assert runs[("tt", 96e-6, 3.0)].name.startswith("tt_iref_96u")
+
+
+def test_slope_of_close_levels_fails():
+    point = {level: {"stage_im3_db": -80.0, "stage_input_dbm": -40.0} for level in sweetspot.LEVELS}
+    with pytest.raises(MeasureError, match="too close"):
+        sweetspot.slope(point)
+
+
+def test_slope_known_answer():
+    point = {sweetspot.SPECIFICATION_LEVEL: {"stage_im3_db": -60.0, "stage_input_dbm": -30.0}, sweetspot.COMPARED_LEVEL: {"stage_im3_db": -90.0, "stage_input_dbm": -40.0}}
+    assert sweetspot.slope(point) == pytest.approx(3.0)
+
+
 # SOURCE SWEEP
 def test_fit_known_answer(tmp_path):
     v1, i1, _ = sweetspot.read_sweep(write_sweep(tmp_path / "sweep_m1.dat"))
