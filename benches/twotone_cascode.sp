@@ -41,6 +41,24 @@ rd1s d1s d1hold {d1_hold}
 rload_sweep supply outss {load}
 vsweep sweep 0 dc 0
 
+* SURFACE COPIES
+* M1 and M2 once more with every terminal on a source, swept over their two node voltages around the operating point.
+xm1c d1cm vg s1c 0 sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=64 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+vm1c d1c d1cm 0
+vs1c s1c 0 0
+vd1c d1c 0 0
+xm2c o2cm vcas s2c 0 sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=64 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+vm2c o2c o2cm 0
+vs2c s2c 0 0
+vo2c o2c 0 0
+
+* NODE PROBES
+* A unit AC current into RFIN, D1 and OUTS in turn gives the pair's impedance matrix.
+iprobe_d1 0 d1 dc 0 ac 0
+iprobe_outs 0 outs dc 0 ac 0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -48,9 +66,31 @@ set wr_vecnames
 op
 let i1_op_ma = 1e3*i(vm1)
 let d1_op = v(d1)
-print i1_op_ma d1_op
+let outs_op = v(outs)
+let s1_low = v(rfin) - 20m
+let s1_high = v(rfin) + 20m
+let d1_low = v(d1) - 20m
+let d1_high = v(d1) + 20m
+let outs_low = v(outs) - 20m
+let outs_high = v(outs) + 20m
+print i1_op_ma d1_op outs_op
+dc vs1c $&s1_low $&s1_high 1m vd1c $&d1_low $&d1_high 1m
+wrdata m1_surface.dat v(s1c) v(d1c) i(vm1c)
+setplot op1
+dc vs2c $&d1_low $&d1_high 1m vo2c $&outs_low $&outs_high 1m
+wrdata m2_surface.dat v(s2c) v(o2c) i(vm2c)
 ac lin 367 5e6 1835e6
 wrdata node_ac.dat v(rfin)
+wrdata impedance_rfin.dat v(rfin) v(d1) v(outs)
+alter @iprobe[acmag] = 0
+alter @iprobe_d1[acmag] = 1
+ac lin 367 5e6 1835e6
+wrdata impedance_d1.dat v(rfin) v(d1) v(outs)
+alter @iprobe_d1[acmag] = 0
+alter @iprobe_outs[acmag] = 1
+ac lin 367 5e6 1835e6
+wrdata impedance_outs.dat v(rfin) v(d1) v(outs)
+alter @iprobe_outs[acmag] = 0
 dc vsweep -0.05 0.05 0.5m
 let v1 = -v(sweep)
 let i1 = i(vm1s)

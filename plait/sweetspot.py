@@ -10,6 +10,7 @@ import numpy as np
 from plait import volterra
 from plait.measure import (
     MeasureError,
+    finite_number,
     headroom_figures,
     noise_figures,
     read_columns,
@@ -520,6 +521,113 @@ def cascode_post():
     print(f"m1_iip3_dbm = {twotone_figures(time, source, m1, 0, 0)['iip3_dbm']:.6g}")
     print(f"m2_iip3_dbm = {twotone_figures(time, source, m2, 0, 0)['iip3_dbm']:.6g}")
 
+    impedances = impedance_matrices(directory)
+    currents = []
+    for name, controls, leaves, enters in CASCODE_DEVICES:
+        coefficients = fit_surface(*read_columns(directory / f"{name}_surface.dat", SURFACE_COLUMNS[name]))
+        for exponents in ((2, 0), (1, 1), (0, 2), (3, 0), (2, 1), (1, 2), (0, 3)):
+            print(f"{name}_c{exponents[0]}{exponents[1]} = {coefficients[exponents]:.6g}")
+        currents.append(volterra.NonlinearCurrent(controls, leaves, enters, {key: value for key, value in coefficients.items() if sum(key) > 1}))
+    cascode = volterra.network_iip3_dbm(impedances, currents, CASCODE_NODES.index("rfin"), CASCODE_NODES.index("outs"), volterra.PORT_RESISTANCE)
+    print(f"cascode_calculator_iip3_dbm = {cascode:.6g}")
+
+
+# CASCODE TERM
+CASCODE_NODES = ("rfin", "d1", "outs")
+# M1's current leaves D1 for RFIN and M2's leaves OUTS for D1, each a polynomial in its source and drain voltages.
+CASCODE_DEVICES = (("m1", (0, 1), 1, 0), ("m2", (1, 2), 2, 1))
+SURFACE_COLUMNS = {"m1": ("v(s1c)", "v(d1c)", "i(vm1c)"), "m2": ("v(s2c)", "v(o2c)", "i(vm2c)")}
+SURFACE_DEGREE = 5
+
+
+def fit_surface(x, y, current, degree=SURFACE_DEGREE):
+    """Taylor coefficients up to third order of the current about the centre of a square grid of x and y."""
+    x, y, current = (np.asarray(vector, dtype=float) for vector in (x, y, current))
+    if x.size < (degree + 1) * (degree + 2):
+        raise MeasureError(f"{x.size} surface points, a fit of degree {degree} needs {(degree + 1) * (degree + 2)}")
+    centre_x, centre_y = (float(np.min(v) + np.max(v)) / 2 for v in (x, y))
+    scale = float(max(np.ptp(x), np.ptp(y))) / 2
+    if not scale > 0:
+        raise MeasureError("the surface spans no voltage")
+    u, v = (x - centre_x) / scale, (y - centre_y) / scale
+    exponents = [(j, k) for j in range(degree + 1) for k in range(degree + 1 - j)]
+    matrix = np.stack([u**j * v**k for j, k in exponents], axis=1)
+    solution, *_ = np.linalg.lstsq(matrix, current, rcond=None)
+    return {(j, k): value / scale ** (j + k) for (j, k), value in zip(exponents, solution) if j + k <= 3}
+
+
+def impedance_matrices(directory):
+    """Node impedance matrices at w, 2w and w1 - w2, column k from the unit current into node k."""
+    columns = []
+    for node in CASCODE_NODES:
+        names = tuple(f"v({name})" for name in CASCODE_NODES)
+        frequency, *voltages = read_columns(Path(directory) / f"impedance_{node}.dat", ("frequency",) + names, complex_names=names)
+        columns.append(np.stack(voltages, axis=-1))
+    matrices = np.stack(columns, axis=-1)
+    found = {}
+    for name, target in (("w", volterra.TONE), ("2w", 2 * volterra.TONE), ("difference", volterra.SPACING)):
+        index = int(np.argmin(np.abs(frequency - target)))
+        if abs(frequency[index] - target) > 1.0:
+            raise MeasureError(f"{directory}: no ac point at {target / 1e6:g} MHz")
+        found[name] = matrices[index]
+    return found
+
+
+def read_figures(path):
+    figures = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if line.strip():
+            name, separator, value = line.partition("=")
+            if not separator:
+                raise MeasureError(f"{path}: line {number}: expected 'name = value', got {line!r}")
+            figures[name.strip()] = finite_number(value.strip(), f"{path}: line {number}")
+    return figures
+
+
+def run_settings(name):
+    """Corner and parameters of a run folder named CORNER_NAME_VALUE_NAME_VALUE..., whose names may hold underscores."""
+    corner = next((corner for corner in CORNERS if name.startswith(corner + "_")), None)
+    if corner is None:
+        return None
+    settings, words = {}, []
+    for token in name[len(corner) + 1 :].split("_"):
+        if re.fullmatch(r"[-+]?[0-9.]+(?:e[-+]?\d+)?(?:meg|[fpnumkg])?", token) and words:
+            settings["_".join(words)] = token
+            words = []
+        else:
+            words.append(token)
+    return (corner, settings) if not words else None
+
+
+def pair_peaks(folder):
+    """Peak of each IIP3 figure of the isolated pair against I1, for each setting of the runs swept over vg."""
+    groups = {}
+    for run in sorted(Path(folder, "spec", "twotone_cascode").glob("*")):
+        parsed = run_settings(run.name)
+        if parsed is None or "vg" not in parsed[1]:
+            continue
+        corner, settings = parsed
+        key = (corner,) + tuple(sorted((name, value) for name, value in settings.items() if name != "vg"))
+        groups.setdefault(key, []).append(read_figures(run / "post.log"))
+    if not groups:
+        raise MeasureError(f"{folder}: no runs of twotone_cascode swept over vg")
+    lines = []
+    for key, runs in sorted(groups.items()):
+        if len(runs) < 3:
+            raise MeasureError(f"{folder}: {' '.join(map(str, key))} holds {len(runs)} runs, a peak needs 3")
+        currents = [run["i1_ma"] for run in runs]
+        found = []
+        for name in PAIR_FIGURES:
+            if name in runs[0]:
+                current, where = swept_peak(currents, [run[name] for run in runs])
+                found.append(f"{name} peak {where} {current:.3f} mA, {max(run[name] for run in runs):.2f} dBm")
+        settings = ", ".join(f"{name} {value}" for name, value in key[1:])
+        lines.append(f"{key[0]} {settings}: " + "; ".join(found))
+    return lines
+
+
+PAIR_FIGURES = ("calculator_iip3_dbm", "cascode_calculator_iip3_dbm", "m1_iip3_dbm", "m2_iip3_dbm")
+
 
 # COMMAND LINE
 def main(arguments):
@@ -536,6 +644,8 @@ def main(arguments):
     tables.add_argument("--corners", default=",".join(CORNERS))
     commands.add_parser("post")
     commands.add_parser("cascode")
+    pair = commands.add_parser("pair")
+    pair.add_argument("folder")
     options = parser.parse_args(arguments)
     try:
         if options.command == "run":
@@ -546,6 +656,9 @@ def main(arguments):
             return 0
         if options.command == "cascode":
             cascode_post()
+            return 0
+        if options.command == "pair":
+            print("\n".join(pair_peaks(options.folder)))
             return 0
         return report(options.folder, options.picture, options.datasheet, tuple(options.corners.split(",")))
     except (MeasureError, OSError) as error:

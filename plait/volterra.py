@@ -1,3 +1,4 @@
+import itertools
 import math
 import sys
 from pathlib import Path
@@ -134,6 +135,85 @@ def sweet_spot(current, g1, g2, g3, ys, rs, gc=0.0):
         np.abs(_quadratic(current[near], (lower / h1)[near], grid)),
     )
     return float(grid[np.argmin(fine)])
+
+
+# NETWORK OF SEVERAL NODES
+class NonlinearCurrent:
+    """Device current from node leaves to node enters, a polynomial of orders 2 and 3 in the voltages of controls.
+
+    The linear part belongs to the network's impedance matrix. None stands for ground.
+    """
+
+    def __init__(self, controls, leaves, enters, coefficients):
+        self.controls = tuple(controls)
+        self.leaves = leaves
+        self.enters = enters
+        self.terms = []
+        for exponents, value in coefficients.items():
+            if len(exponents) != len(self.controls):
+                raise ValueError(f"exponents {exponents} do not match {len(self.controls)} controls")
+            order = sum(exponents)
+            if order not in (2, 3):
+                raise ValueError(f"exponents {exponents} are of order {order}; only orders 2 and 3 are read")
+            factors = tuple(index for index, power in enumerate(exponents) for _ in range(power))
+            self.terms.append((factors, complex(value)))
+
+    def second(self, a, b):
+        a, b = a[list(self.controls)], b[list(self.controls)]
+        return sum(value * (a[p] * b[q] + a[q] * b[p]) / 2 for (p, q), value in self._order(2))
+
+    def _order(self, order):
+        return [(factors, value) for factors, value in self.terms if len(factors) == order]
+
+    def third(self, first, second):
+        """Current at (fa, fb, fc) from the first-order voltages at each and the second-order ones at fb+fc, fa+fc, fa+fb."""
+        firsts = [vector[list(self.controls)] for vector in first]
+        seconds = [vector[list(self.controls)] for vector in second]
+        total = 0j
+        for factors, value in self.terms:
+            if len(factors) == 3:
+                total += value * np.mean([np.prod([firsts[order[k]][factors[k]] for k in range(3)]) for order in itertools.permutations(range(3))])
+            else:
+                p, q = factors
+                total += value * np.mean([firsts[i][p] * seconds[i][q] + firsts[i][q] * seconds[i][p] for i in range(3)])
+        return total
+
+    def inject(self, current, size):
+        vector = np.zeros(size, dtype=complex)
+        if self.enters is not None:
+            vector[self.enters] += current
+        if self.leaves is not None:
+            vector[self.leaves] -= current
+        return vector
+
+
+def network_kernels(impedances, currents, input_node, output_node, rs, lower=False):
+    """First-, second- and third-order voltages at the output node against the open-circuit port voltage.
+
+    impedances holds the node impedance matrices at w, 2w and w1 - w2, with every device's linear part in them.
+    The port drives input_node through rs. lower takes the product 2w2 - w1, whose difference frequency is negative.
+    """
+    z_w, z_2w, z_difference = (np.asarray(impedances[name], dtype=complex) for name in ("w", "2w", "difference"))
+    if lower:
+        z_difference = np.conj(z_difference)
+    size = z_w.shape[0]
+    drive = np.zeros(size, dtype=complex)
+    drive[input_node] = 1 / rs
+    v1 = z_w @ drive
+    v1_conjugate = np.conj(v1)
+    v2_sum = z_2w @ sum(current.inject(current.second(v1, v1), size) for current in currents)
+    v2_difference = z_difference @ sum(current.inject(current.second(v1, v1_conjugate), size) for current in currents)
+    first = (v1, v1, v1_conjugate)
+    second = (v2_difference, v2_difference, v2_sum)
+    v3 = z_w @ sum(current.inject(current.third(first, second), size) for current in currents)
+    return v1[output_node], v2_sum[output_node], v2_difference[output_node], v3[output_node]
+
+
+def network_iip3_dbm(impedances, currents, input_node, output_node, rs):
+    h1, _, _, upper = network_kernels(impedances, currents, input_node, output_node, rs)
+    _, _, _, lower = network_kernels(impedances, currents, input_node, output_node, rs, lower=True)
+    with np.errstate(divide="ignore"):
+        return float(10 * np.log10(abs(h1) / max(abs(upper), abs(lower)) / (6 * rs) / MILLIWATT))
 
 
 # SOURCE ADMITTANCE

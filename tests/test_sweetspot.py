@@ -157,3 +157,68 @@ def test_report_without_data_fails(tmp_path, capsys):
     assert sweetspot.main(["report", str(tmp_path / "none"), str(tmp_path / "plot.png"), str(datasheet)]) == 1
     assert "runs missing" in capsys.readouterr().err
     assert not (tmp_path / "plot.png").exists()
+
+
+# CASCODE TERM
+def test_fit_surface_known_answer():
+    x, y = np.meshgrid(0.3 + np.arange(-20e-3, 20.5e-3, 1e-3), 1.1 + np.arange(-20e-3, 20.5e-3, 1e-3))
+    u, v = x - 0.3, y - 1.1
+    current = 1.3e-3 - 28e-3 * u + 2.5e-3 * v + 0.21 * u**2 - 0.06 * u * v + 0.4 * u**2 * v - 0.75 * u**3 + 0.01 * v**3 + 3.0 * u**4
+    found = sweetspot.fit_surface(x.ravel(), y.ravel(), current.ravel())
+    assert found[(1, 0)] == pytest.approx(-28e-3, rel=1e-6)
+    assert found[(2, 0)] == pytest.approx(0.21, rel=1e-6)
+    assert found[(1, 1)] == pytest.approx(-0.06, rel=1e-6)
+    assert found[(2, 1)] == pytest.approx(0.4, rel=1e-6)
+    assert found[(3, 0)] == pytest.approx(-0.75, rel=1e-6)
+    assert found[(0, 3)] == pytest.approx(0.01, rel=1e-4)
+    assert abs(found[(1, 2)]) < 1e-6
+    assert (4, 0) not in found
+
+
+def test_fit_surface_too_few_points_fails():
+    with pytest.raises(MeasureError, match="surface points"):
+        sweetspot.fit_surface(np.arange(5.0), np.arange(5.0), np.arange(5.0))
+
+
+# ISOLATED PAIR
+@pytest.mark.parametrize(
+    "name, corner, settings",
+    [
+        ("tt_d1_hold_0.001_load_549.0_vg_0.685_vouts_1.8", "tt", {"d1_hold": "0.001", "load": "549.0", "vg": "0.685", "vouts": "1.8"}),
+        ("ss_hot_d1_extra_0.5p_vg_0.7", "ss_hot", {"d1_extra": "0.5p", "vg": "0.7"}),
+    ],
+)
+def test_run_settings(name, corner, settings):
+    assert sweetspot.run_settings(name) == (corner, settings)
+
+
+def test_run_settings_unknown_corner():
+    assert sweetspot.run_settings("xx_vg_0.7") is None
+
+
+def write_pair_run(folder, vg, current, figures):
+    run = folder / "spec" / "twotone_cascode" / f"tt_load_549.0_vg_{vg}"
+    run.mkdir(parents=True)
+    run.joinpath("post.log").write_text(f"i1_ma = {current}\n" + "".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def test_pair_peaks_known_answer(tmp_path):
+    for vg, current, calculator, m2 in ((0.70, 0.8, 3.0, 6.0), (0.71, 0.9, 4.0, 5.0), (0.72, 1.0, 5.0, 4.0), (0.73, 1.1, 4.0, 3.0)):
+        write_pair_run(tmp_path, vg, current, {"calculator_iip3_dbm": calculator, "m2_iip3_dbm": m2})
+    (line,) = sweetspot.pair_peaks(tmp_path)
+    assert line.startswith("tt load 549.0: calculator_iip3_dbm peak at 1.000 mA, 5.00 dBm")
+    assert "m2_iip3_dbm peak at or below 0.800 mA, 6.00 dBm" in line
+
+
+def test_pair_peaks_garbled_fails(tmp_path):
+    for vg, current in ((0.70, 0.8), (0.71, 0.9), (0.72, 1.0)):
+        write_pair_run(tmp_path, vg, current, {"m2_iip3_dbm": 1.0})
+    run = tmp_path / "spec" / "twotone_cascode" / "tt_load_549.0_vg_0.71" / "post.log"
+    run.write_text(run.read_text().replace("1.0", "nan"))
+    with pytest.raises(MeasureError, match="not finite"):
+        sweetspot.pair_peaks(tmp_path)
+
+
+def test_pair_peaks_without_runs_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no runs"):
+        sweetspot.pair_peaks(tmp_path)

@@ -141,3 +141,92 @@ def test_missing_case_file_fails(tmp_path):
 def test_command_line_reports_error(capsys):
     assert volterra.main([str(CASES / "volterra_current_falls.txt")]) == 1
     assert "current does not rise" in capsys.readouterr().err
+
+
+# NETWORK OF SEVERAL NODES
+# M1 from D1 to RFIN, controlled by RFIN and D1, and M2 from OUTS to D1, controlled by D1 and OUTS.
+CASCODE = {
+    "m1": {(1, 0): -28e-3, (0, 1): 2.5e-3, (2, 0): 0.21, (1, 1): -0.06, (0, 2): -0.012, (3, 0): -0.75, (2, 1): 0.4, (1, 2): 0.05, (0, 3): 0.01},
+    "m2": {(1, 0): -31e-3, (0, 1): 3e-3, (2, 0): 0.24, (1, 1): -0.08, (0, 2): -0.02, (3, 0): -0.8, (2, 1): 0.5, (1, 2): 0.08, (0, 3): 0.02},
+}
+CASCODE_NODES = {"m1": ((0, 1), 1, 0), "m2": ((1, 2), 2, 1)}
+
+
+def cascode_admittance(frequency, polynomials, node_capacitance=0.5e-12, d1_capacitance=1.4e-12, load=549.0, outs_capacitance=0.2e-12):
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    ys = 1 / RS + 1 / volterra.COIL_PARALLEL_RESISTANCE + 1 / (volterra.COIL_SERIES_RESISTANCE + 1j * omega * volterra.COIL_INDUCTANCE)
+    y = np.zeros(omega.shape + (3, 3), dtype=complex)
+    y[..., 0, 0] = ys + 1j * omega * node_capacitance
+    y[..., 1, 1] = 1j * omega * d1_capacitance
+    y[..., 2, 2] = 1 / load + 1j * omega * outs_capacitance
+    for name, (controls, leaves, enters) in CASCODE_NODES.items():
+        for index, node in enumerate(controls):
+            exponents = tuple(1 if k == index else 0 for k in range(2))
+            slope = polynomials[name].get(exponents, 0.0)
+            y[..., leaves, node] += slope
+            y[..., enters, node] -= slope
+    return y
+
+
+def cascode_currents(polynomials):
+    return [
+        volterra.NonlinearCurrent(controls, leaves, enters, {key: value for key, value in polynomials[name].items() if sum(key) > 1})
+        for name, (controls, leaves, enters) in CASCODE_NODES.items()
+    ]
+
+
+def cascode_impedances(polynomials, **options):
+    frequency = np.array([volterra.TONE, 2 * volterra.TONE, volterra.SPACING])
+    z = np.linalg.inv(cascode_admittance(frequency, polynomials, **options))
+    return {"w": z[0], "2w": z[1], "difference": z[2]}
+
+
+def cascode_harmonic_balance(polynomials, amplitude, samples=2048, iterations=80, **options):
+    """Two tones of 910 and 915 MHz at the port, node voltages of the cascode by fixed point."""
+    bins = np.arange(samples // 2 + 1)
+    impedance = np.linalg.inv(cascode_admittance(5e6 * bins, polynomials, **options))
+    drive = np.zeros((bins.size, 3), dtype=complex)
+    drive[[182, 183], 0] = amplitude * samples / 2 / RS
+    voltage = np.zeros((3, samples))
+    for _ in range(iterations):
+        injected = np.zeros((3, samples))
+        for name, (controls, leaves, enters) in CASCODE_NODES.items():
+            x, y = voltage[controls[0]], voltage[controls[1]]
+            current = sum(value * x ** j * y ** k for (j, k), value in polynomials[name].items() if j + k > 1)
+            injected[enters] += current
+            injected[leaves] -= current
+        total = drive + np.fft.rfft(injected, axis=1).T
+        voltage = np.fft.irfft(np.einsum("fij,fj->fi", impedance, total).T, samples, axis=1)
+    return np.abs(np.fft.rfft(voltage[2]) * 2 / samples)
+
+
+def test_network_matches_cascode_harmonic_balance():
+    amplitude = 2e-3
+    outs = cascode_harmonic_balance(CASCODE, amplitude)
+    expected = harmonic_balance_iip3(outs, amplitude)
+    found = volterra.network_iip3_dbm(cascode_impedances(CASCODE), cascode_currents(CASCODE), 0, 2, RS)
+    assert found == pytest.approx(expected, abs=0.2)
+
+
+def test_network_cascode_terms_move_iip3():
+    # drop M1's drain terms and M2's nonlinearity, and the intercept moves by decibels, so the test sees those terms
+    plain = {"m1": {key: value for key, value in CASCODE["m1"].items() if key[1] == 0}, "m2": {(1, 0): CASCODE["m2"][(1, 0)], (0, 1): CASCODE["m2"][(0, 1)]}}
+    full = volterra.network_iip3_dbm(cascode_impedances(CASCODE), cascode_currents(CASCODE), 0, 2, RS)
+    reduced = volterra.network_iip3_dbm(cascode_impedances(plain), cascode_currents(plain), 0, 2, RS)
+    assert abs(full - reduced) > 1.0
+
+
+def test_network_of_one_device_matches_kernels():
+    # M1 controlled by RFIN alone into a linear M2 with no D1 capacitance carries the one-node calculator's drain current to OUTS
+    g1, g2, g3 = TYPICAL
+    alone = {"m1": {(1, 0): -g1, (2, 0): g2, (3, 0): -g3}, "m2": {(1, 0): -30e-3}}
+    impedances = cascode_impedances(alone, d1_capacitance=0.0, outs_capacitance=0.0)
+    ys = volterra.source_admittances(0.5e-12)
+    assert volterra.network_iip3_dbm(impedances, cascode_currents(alone), 0, 2, RS) == pytest.approx(float(volterra.iip3_dbm(g1, g2, g3, ys, RS)), abs=1e-6)
+
+
+def test_network_rejects_linear_terms():
+    with pytest.raises(ValueError, match="only orders 2 and 3"):
+        volterra.NonlinearCurrent((0, 1), 1, 0, {(1, 0): 1e-3})
+    with pytest.raises(ValueError, match="do not match"):
+        volterra.NonlinearCurrent((0, 1), 1, 0, {(2,): 0.1})
