@@ -10,6 +10,7 @@ import numpy as np
 from plait import volterra
 from plait.measure import (
     MeasureError,
+    finite_number,
     headroom_figures,
     noise_figures,
     read_columns,
@@ -25,6 +26,7 @@ MID_IREF = "100u"
 # tone amplitude and window start; -40 dBm settles later, so its window starts at 600 ns (see doc/design_notes.md)
 LEVELS = {"30dbm": ("20m", "300n"), "40dbm": ("6.3246m", "600n")}
 SPECIFICATION_LEVEL = "30dbm"
+TWOTONE_PARAMETERS = ("iref", "tone_amplitude", "trim_code", "window_start")
 COMPARED_LEVEL = "40dbm"
 
 SWEEP_RESISTANCE = 0.98
@@ -136,13 +138,15 @@ def run_name(name, parameters):
     return match.group("corner"), {parameter: spice_number(match.group(parameter)) for parameter in parameters}
 
 
-def run_folders(folder, bench, parameters):
+def run_folders(folder, bench, parameters, keys=None):
+    """Run folders by corner and the values of keys; the folder names carry every parameter of the run."""
+    keys = parameters if keys is None else keys
     runs = {}
     for run in sorted(Path(folder, "spec", bench).glob("*")):
         parsed = run_name(run.name, parameters)
         if parsed is not None:
             corner, values = parsed
-            runs[(corner,) + tuple(values[parameter] for parameter in parameters)] = run
+            runs[(corner,) + tuple(values[key] for key in keys)] = run
     return runs
 
 
@@ -164,7 +168,7 @@ def collect(folder, corners=CORNERS, codes=CODES, irefs=IREFS):
     points = {}
     missing = []
     for level in LEVELS:
-        runs = run_folders(folder / f"twotone_{level}", "twotone", ("iref", "trim_code"))
+        runs = run_folders(folder / f"twotone_{level}", "twotone", TWOTONE_PARAMETERS, ("iref", "trim_code"))
         for corner in corners:
             for code in codes:
                 for iref in irefs:
@@ -226,7 +230,10 @@ def nearest_code(code_currents, current):
 
 def slope(point):
     high, low = point[SPECIFICATION_LEVEL], point[COMPARED_LEVEL]
-    return (high["stage_im3_db"] - low["stage_im3_db"]) / (high["stage_input_dbm"] - low["stage_input_dbm"])
+    step = high["stage_input_dbm"] - low["stage_input_dbm"]
+    if abs(step) < 1.0:
+        raise MeasureError(f"the two tone levels lie {step:.2f} dB apart, too close for an IM3 slope")
+    return (high["stage_im3_db"] - low["stage_im3_db"]) / step
 
 
 def corner_summary(points, sweeps, corner, case_folder, codes=CODES, irefs=IREFS):
@@ -289,9 +296,20 @@ def summary_table(summaries):
         low, high = summary[COMPARED_LEVEL], summary[SPECIFICATION_LEVEL]
         lines.append(
             f"| {summary['corner']} | {summary['null_current'] * 1e3:.3f} | {summary['null_code']} "
-            f"| {_where(low)} | {low['code']} | {100 * summary['difference']:+.1f} % | {_where(high)} | {summary['slope']:.2f} |"
+            f"| {_where(low)} | {low['code']} | {_difference(summary)} | {_where(high)} | {summary['slope']:.2f} |"
         )
     return lines
+
+
+def _difference(summary):
+    text = f"{100 * summary['difference']:+.1f} %"
+    peak = summary[COMPARED_LEVEL]
+    # A peak at the end of the sweep bounds the difference from one side only.
+    if peak["where"] == "at or below" and summary["difference"] > 0:
+        return "at least " + text
+    if peak["where"] == "at or above" and summary["difference"] < 0:
+        return "at most " + text
+    return text
 
 
 def _where(peak):
@@ -393,6 +411,7 @@ def run_command(arguments, log):
 def run_sweeps(folder, jobs, corners=CORNERS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "commit").write_text(commit() + "\n")
     base = ["signoff", "sim", "signoff/plait.toml"]
     common = ["--corner", ",".join(corners), "--samples", "0", "-j", str(jobs)]
     codes = "trim_code=" + ",".join(str(code) for code in CODES)
@@ -418,10 +437,17 @@ def commit():
     return text + (" with local changes" if dirty.stdout.strip() else "")
 
 
+def run_commit(folder):
+    path = Path(folder) / "commit"
+    if not path.is_file() or not path.read_text().strip():
+        raise MeasureError(f"{path}: no record of the commit that ran the sweep")
+    return path.read_text().strip()
+
+
 def report(folder, picture, datasheet, corners=CORNERS):
     points, sweeps = collect(folder, corners)
     summaries = [corner_summary(points, sweeps, corner, folder) for corner in corners]
-    source = f"From `make sweetspot` on {commit()}, run folder {folder}, cg_stage extracted."
+    source = f"From `make sweetspot` on {run_commit(folder)}, run folder {folder}, cg_stage extracted."
     sweetspot_lines = [source, "", *summary_table(summaries), ""]
     notes = remarks(summaries)
     sweetspot_lines += notes if notes else ["- Every point keeps M1's VDS and RFOUT within 30 mV of code 4, and the IM3 slope at every peak is 3 within 10 %."]
@@ -431,8 +457,9 @@ def report(folder, picture, datasheet, corners=CORNERS):
     text = replace_block(text, "trim", trim_lines)
     Path(datasheet).write_text(text)
     plot(points, summaries, picture)
-    for corner in corners:
-        print("\n".join(sweep_table(points, corner)) + "\n")
+    tables = "\n".join("\n".join(sweep_table(points, corner)) + "\n" for corner in corners)
+    Path(folder, "points.md").write_text(tables)
+    print(tables)
     print("\n".join(sweetspot_lines + [""] + trim_lines))
     failed = [summary["corner"] for summary in summaries if summary["moved"]]
     if failed:
@@ -494,6 +521,113 @@ def cascode_post():
     print(f"m1_iip3_dbm = {twotone_figures(time, source, m1, 0, 0)['iip3_dbm']:.6g}")
     print(f"m2_iip3_dbm = {twotone_figures(time, source, m2, 0, 0)['iip3_dbm']:.6g}")
 
+    impedances = impedance_matrices(directory)
+    currents = []
+    for name, controls, leaves, enters in CASCODE_DEVICES:
+        coefficients = fit_surface(*read_columns(directory / f"{name}_surface.dat", SURFACE_COLUMNS[name]))
+        for exponents in ((2, 0), (1, 1), (0, 2), (3, 0), (2, 1), (1, 2), (0, 3)):
+            print(f"{name}_c{exponents[0]}{exponents[1]} = {coefficients[exponents]:.6g}")
+        currents.append(volterra.NonlinearCurrent(controls, leaves, enters, {key: value for key, value in coefficients.items() if sum(key) > 1}))
+    cascode = volterra.network_iip3_dbm(impedances, currents, CASCODE_NODES.index("rfin"), CASCODE_NODES.index("outs"), volterra.PORT_RESISTANCE)
+    print(f"cascode_calculator_iip3_dbm = {cascode:.6g}")
+
+
+# CASCODE TERM
+CASCODE_NODES = ("rfin", "d1", "outs")
+# M1's current leaves D1 for RFIN and M2's leaves OUTS for D1, each a polynomial in its source and drain voltages.
+CASCODE_DEVICES = (("m1", (0, 1), 1, 0), ("m2", (1, 2), 2, 1))
+SURFACE_COLUMNS = {"m1": ("v(s1c)", "v(d1c)", "i(vm1c)"), "m2": ("v(s2c)", "v(o2c)", "i(vm2c)")}
+SURFACE_DEGREE = 5
+
+
+def fit_surface(x, y, current, degree=SURFACE_DEGREE):
+    """Taylor coefficients up to third order of the current about the centre of a square grid of x and y."""
+    x, y, current = (np.asarray(vector, dtype=float) for vector in (x, y, current))
+    if x.size < (degree + 1) * (degree + 2):
+        raise MeasureError(f"{x.size} surface points, a fit of degree {degree} needs {(degree + 1) * (degree + 2)}")
+    centre_x, centre_y = (float(np.min(v) + np.max(v)) / 2 for v in (x, y))
+    scale = float(max(np.ptp(x), np.ptp(y))) / 2
+    if not scale > 0:
+        raise MeasureError("the surface spans no voltage")
+    u, v = (x - centre_x) / scale, (y - centre_y) / scale
+    exponents = [(j, k) for j in range(degree + 1) for k in range(degree + 1 - j)]
+    matrix = np.stack([u**j * v**k for j, k in exponents], axis=1)
+    solution, *_ = np.linalg.lstsq(matrix, current, rcond=None)
+    return {(j, k): value / scale ** (j + k) for (j, k), value in zip(exponents, solution) if j + k <= 3}
+
+
+def impedance_matrices(directory):
+    """Node impedance matrices at w, 2w and w1 - w2, column k from the unit current into node k."""
+    columns = []
+    for node in CASCODE_NODES:
+        names = tuple(f"v({name})" for name in CASCODE_NODES)
+        frequency, *voltages = read_columns(Path(directory) / f"impedance_{node}.dat", ("frequency",) + names, complex_names=names)
+        columns.append(np.stack(voltages, axis=-1))
+    matrices = np.stack(columns, axis=-1)
+    found = {}
+    for name, target in (("w", volterra.TONE), ("2w", 2 * volterra.TONE), ("difference", volterra.SPACING)):
+        index = int(np.argmin(np.abs(frequency - target)))
+        if abs(frequency[index] - target) > 1.0:
+            raise MeasureError(f"{directory}: no ac point at {target / 1e6:g} MHz")
+        found[name] = matrices[index]
+    return found
+
+
+def read_figures(path):
+    figures = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if line.strip():
+            name, separator, value = line.partition("=")
+            if not separator:
+                raise MeasureError(f"{path}: line {number}: expected 'name = value', got {line!r}")
+            figures[name.strip()] = finite_number(value.strip(), f"{path}: line {number}")
+    return figures
+
+
+def run_settings(name):
+    """Corner and parameters of a run folder named CORNER_NAME_VALUE_NAME_VALUE..., whose names may hold underscores."""
+    corner = next((corner for corner in CORNERS if name.startswith(corner + "_")), None)
+    if corner is None:
+        return None
+    settings, words = {}, []
+    for token in name[len(corner) + 1 :].split("_"):
+        if re.fullmatch(r"[-+]?[0-9.]+(?:e[-+]?\d+)?(?:meg|[fpnumkg])?", token) and words:
+            settings["_".join(words)] = token
+            words = []
+        else:
+            words.append(token)
+    return (corner, settings) if not words else None
+
+
+def pair_peaks(folder):
+    """Peak of each IIP3 figure of the isolated pair against I1, for each setting of the runs swept over vg."""
+    groups = {}
+    for run in sorted(Path(folder, "spec", "twotone_cascode").glob("*")):
+        parsed = run_settings(run.name)
+        if parsed is None or "vg" not in parsed[1]:
+            continue
+        corner, settings = parsed
+        key = (corner,) + tuple(sorted((name, value) for name, value in settings.items() if name != "vg"))
+        groups.setdefault(key, []).append(read_figures(run / "post.log"))
+    if not groups:
+        raise MeasureError(f"{folder}: no runs of twotone_cascode swept over vg")
+    lines = []
+    for key, runs in sorted(groups.items()):
+        if len(runs) < 3:
+            raise MeasureError(f"{folder}: {' '.join(map(str, key))} holds {len(runs)} runs, a peak needs 3")
+        currents = [run["i1_ma"] for run in runs]
+        found = []
+        for name in PAIR_FIGURES:
+            if name in runs[0]:
+                current, where = swept_peak(currents, [run[name] for run in runs])
+                found.append(f"{name} peak {where} {current:.3f} mA, {max(run[name] for run in runs):.2f} dBm")
+        settings = ", ".join(f"{name} {value}" for name, value in key[1:])
+        lines.append(f"{key[0]} {settings}: " + "; ".join(found))
+    return lines
+
+
+PAIR_FIGURES = ("calculator_iip3_dbm", "cascode_calculator_iip3_dbm", "m1_iip3_dbm", "m2_iip3_dbm")
+
 
 # COMMAND LINE
 def main(arguments):
@@ -510,6 +644,8 @@ def main(arguments):
     tables.add_argument("--corners", default=",".join(CORNERS))
     commands.add_parser("post")
     commands.add_parser("cascode")
+    pair = commands.add_parser("pair")
+    pair.add_argument("folder")
     options = parser.parse_args(arguments)
     try:
         if options.command == "run":
@@ -520,6 +656,9 @@ def main(arguments):
             return 0
         if options.command == "cascode":
             cascode_post()
+            return 0
+        if options.command == "pair":
+            print("\n".join(pair_peaks(options.folder)))
             return 0
         return report(options.folder, options.picture, options.datasheet, tuple(options.corners.split(",")))
     except (MeasureError, OSError) as error:
