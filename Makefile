@@ -13,6 +13,7 @@ SWEEP_CODES := 0,1,2,3,4,5,6,7
 DATASHEET ?= doc/datasheet.md
 SLOPE_LEVELS := 20m,6.3246m,2m
 SLOPE_STARTS := 300n,700n,1100n
+SPECTRUM_CORNERS ?= tt
 COMMIT := $(shell git describe --always --dirty --abbrev=7)
 
 .PHONY: all netlists layout osdi sim test unit signoff sweep sweetspot curves slope compression spectrum clean
@@ -80,6 +81,17 @@ slope: netlists layout
 	@rm -rf build/slope
 	signoff sim signoff/plait.toml twotone --corner tt --samples 0 --at tone_amplitude=$(SLOPE_LEVELS) --at window_start=$(SLOPE_STARTS) -j $(JOBS) --out build/slope
 	$(PYTHON) -m plait.slope build/slope/spec doc/datasheet.md "make slope" $(COMMIT)
+
+# A corner that fails is still written into the datasheet, so the report gives the verdict.
+compression: netlists layout osdi
+	@rm -rf build/compression
+	-signoff sim signoff/plait.toml compression --corner $(SWEEP_CORNERS) --samples 0 -j $(JOBS) --out build/compression
+	$(PYTHON) -m plait.longruns report compression build/compression/spec doc/compression.png $(DATASHEET) "make compression" $(COMMIT) $(SWEEP_CORNERS)
+
+spectrum: netlists layout osdi
+	@rm -rf build/spectrum
+	-signoff sim signoff/plait.toml spectrum --corner $(SPECTRUM_CORNERS) --samples 0 -j $(JOBS) --out build/spectrum
+	$(PYTHON) -m plait.longruns report spectrum build/spectrum/spec $(DATASHEET) "make spectrum" $(COMMIT) $(SPECTRUM_CORNERS)
 
 clean:
 	rm -rf build

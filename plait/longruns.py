@@ -1,0 +1,503 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from plait.datasheet import replace_section
+from plait.measure import (
+    MeasureError,
+    TONE_SPACING,
+    TONES,
+    available_power_dbm,
+    periodic_window,
+    read_twotone,
+    tone_amplitude,
+)
+from plait.model import Bench, compression_gain, model_runs, read_twotone_model, tone_amplitude_for, transistor_runs
+
+# CONSTANTS
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+START_DBM = -45.0
+STOP_DBM = 10.0
+STEP_DB = 1.0
+COMPRESSION_DB = 1.0
+PAST_STEPS = 3
+SPECTRUM_LEVEL_DBM = -30.0
+# The long window starts at 1000 ns because the model's IM5 at tt still moved 0.8 dB between 200 ns windows from 500 and 900 ns.
+SPECTRUM_START = "1000n"
+SPECTRUM_LENGTH = "2000n"
+TRANSISTOR_WINDOW = ("300n", "200n")
+PRODUCTS = (
+    ("tone", 910e6),
+    ("tone", 915e6),
+    ("IM3", 905e6),
+    ("IM3", 920e6),
+    ("IM5", 900e6),
+    ("IM5", 925e6),
+    ("difference", 5e6),
+    ("second harmonic", 1820e6),
+    ("sum", 1825e6),
+    ("second harmonic", 1830e6),
+)
+COMPRESSION_TABLE = "compression.txt"
+SPECTRUM_TABLE = "spectrum.txt"
+SPECTRUM_COLUMNS = (
+    "product", "frequency_mhz", "model_v", "transistor_v", "model_dbc", "transistor_dbc",
+    "model_floor_dbc", "transistor_floor_dbc", "model_settling_db",
+)
+SETTLING_WINDOW = 200e-9
+LEVEL_TOLERANCE_DB = 0.01
+SHOWN_LEVELS_DBM = (-45.0, -30.0, -20.0, -10.0)
+
+
+# COMPRESSION
+def compression_sweep(gain_at, start=START_DBM, stop=STOP_DBM, step=STEP_DB, past=PAST_STEPS):
+    """Gain at each level until it has fallen more than 1 dB under the first, then past more levels."""
+    levels, gains = [], []
+    crossed = None
+    count = 0
+    while True:
+        level = start + count * step
+        if crossed is None and level > stop + 1e-9:
+            break
+        if crossed is not None and count > crossed + past:
+            break
+        levels.append(level)
+        gains.append(gain_at(level))
+        if crossed is None and gains[0] - gains[-1] > COMPRESSION_DB:
+            crossed = count
+        count += 1
+    return levels, gains
+
+
+def p1db(levels, gains, stop=STOP_DBM):
+    levels = np.asarray(levels, dtype=float)
+    drops = gains[0] - np.asarray(gains, dtype=float)
+    if levels.size < 2 or np.any(np.diff(levels) <= 0):
+        raise MeasureError("the compression needs at least two levels that rise")
+    over = np.flatnonzero(drops > COMPRESSION_DB)
+    if over.size == 0 or levels[over[0]] > stop + 1e-9:
+        reached = levels[levels <= stop + 1e-9][-1]
+        drop = drops[levels <= stop + 1e-9][-1]
+        raise MeasureError(f"no 1 dB compression by {stop:+.0f} dBm, the gain fell {drop:.2f} dB at {reached:+.0f} dBm")
+    high = over[0]
+    low = high - 1
+    share = (COMPRESSION_DB - drops[low]) / (drops[high] - drops[low])
+    return float(levels[low] + share * (levels[high] - levels[low]))
+
+
+def compression_text(corner, levels, gains, figures, failure=None):
+    lines = [f"corner {corner}", f"reference_dbm {START_DBM:g}", "level_dbm gain_db drop_db"]
+    lines += [f"{level:g} {gain:.4f} {gains[0] - gain:.4f}" for level, gain in zip(levels, gains)]
+    lines += [f"{name} {value:.4f}" for name, value in figures.items()]
+    if failure:
+        lines.append(f"failed {failure}")
+    return "\n".join(lines) + "\n"
+
+
+def read_compression(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no table") from None
+    table = {"levels": [], "gains": [], "figures": {}, "failed": None, "corner": None}
+    rows = False
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        where = f"{path}:{number}"
+        if not words:
+            continue
+        if words[0] == "failed":
+            table["failed"] = line.split(None, 1)[1] if len(words) > 1 else "no reason given"
+        elif words[0] == "corner" and len(words) == 2:
+            table["corner"] = words[1]
+        elif words == ["level_dbm", "gain_db", "drop_db"]:
+            rows = True
+        elif rows and len(words) == 3 and all(is_number(word) for word in words):
+            table["levels"].append(float(words[0]))
+            table["gains"].append(float(words[1]))
+        elif len(words) == 2 and is_number(words[1]):
+            table["figures"][words[0]] = float(words[1])
+        else:
+            raise MeasureError(f"{where}: unread line {line!r}")
+    if table["corner"] is None:
+        raise MeasureError(f"{path}: no corner line")
+    if table["failed"] is None:
+        if "p1db_dbm" not in table["figures"]:
+            raise MeasureError(f"{path}: no p1db_dbm and no failed line")
+        if len(table["levels"]) < 2:
+            raise MeasureError(f"{path}: {len(table['levels'])} levels")
+        found = p1db(table["levels"], table["gains"])
+        if abs(found - table["figures"]["p1db_dbm"]) > 1e-3:
+            raise MeasureError(f"{path}: p1db_dbm {table['figures']['p1db_dbm']} against {found:.4f} from its rows")
+    return table
+
+
+def is_number(text):
+    try:
+        return math.isfinite(float(text))
+    except ValueError:
+        return False
+
+
+# SPECTRUM
+def spectrum(time, source, output):
+    highest = max(frequency for _, frequency in PRODUCTS)
+    count = periodic_window(time, 1 / TONE_SPACING, highest)
+    time, source, output = (np.asarray(vector, dtype=float)[:count] for vector in (time, source, output))
+    tones = [tone_amplitude(time, output, frequency) for frequency in TONES]
+    source_tones = [tone_amplitude(time, source, frequency) for frequency in TONES]
+    if not min(tones) > 0 or not min(source_tones) > 0:
+        raise MeasureError("a tone is missing from the source or the output")
+    fundamental = float(np.mean(tones))
+    source_fundamental = float(np.mean(source_tones))
+    rows = []
+    for _, frequency in PRODUCTS:
+        amplitude = tone_amplitude(time, output, frequency)
+        floor = tone_amplitude(time, source, frequency)
+        if not amplitude > 0:
+            raise MeasureError(f"the product at {frequency / 1e6:g} MHz is exactly zero")
+        rows.append((amplitude, decibels(amplitude / fundamental), decibels(floor / source_fundamental)))
+    window = {
+        "start": float(time[0]),
+        "length": count * float(time[1] - time[0]),
+        "level_dbm": available_power_dbm(source_fundamental),
+    }
+    return rows, window
+
+
+def settling(time, source, output, length=SETTLING_WINDOW):
+    """Each product in the first 200 ns of the window less the same in the last 200 ns, in dB."""
+    time = np.asarray(time, dtype=float)
+    count = int(round(length / (time[1] - time[0])))
+    if 2 * count > time.size:
+        raise MeasureError(f"{time.size} samples hold no two windows of {length * 1e9:.0f} ns")
+    first, _ = spectrum(time[:count], source[:count], output[:count])
+    last, _ = spectrum(time[-count:], source[-count:], output[-count:])
+    return [early[1] - late[1] for early, late in zip(first, last)]
+
+
+def decibels(ratio):
+    return 20 * math.log10(ratio) if ratio > 0 else -math.inf
+
+
+def spectrum_text(corner, model, transistor, moved=None, failure=None):
+    lines = [
+        f"corner {corner}",
+        f"model_window {SPECTRUM_START} {SPECTRUM_LENGTH}",
+        f"transistor_window {TRANSISTOR_WINDOW[0]} {TRANSISTOR_WINDOW[1]}",
+        f"level_dbm {SPECTRUM_LEVEL_DBM:g}",
+    ]
+    if model and transistor:
+        lines.append(" ".join(SPECTRUM_COLUMNS))
+        for (name, frequency), ours, theirs, move in zip(PRODUCTS, model, transistor, moved):
+            lines.append(
+                f"{name.replace(' ', '_')} {frequency / 1e6:g} {ours[0]:.6e} {theirs[0]:.6e} {ours[1]:.2f} {theirs[1]:.2f} "
+                f"{ours[2]:.2f} {theirs[2]:.2f} {move:.2f}"
+            )
+    if failure:
+        lines.append(f"failed {failure}")
+    return "\n".join(lines) + "\n"
+
+
+def read_spectrum(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no table") from None
+    table = {"rows": [], "failed": None, "corner": None, "windows": {}}
+    rows = False
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "failed":
+            table["failed"] = line.split(None, 1)[1] if len(words) > 1 else "no reason given"
+        elif words[0] == "corner" and len(words) == 2:
+            table["corner"] = words[1]
+        elif words[0] in ("model_window", "transistor_window") and len(words) == 3:
+            table["windows"][words[0]] = tuple(words[1:])
+        elif words[0] == "level_dbm" and len(words) == 2 and is_number(words[1]):
+            table["level_dbm"] = float(words[1])
+        elif tuple(words) == SPECTRUM_COLUMNS:
+            rows = True
+        elif rows and len(words) == len(SPECTRUM_COLUMNS) and all(is_number(word) for word in words[1:]):
+            table["rows"].append((words[0].replace("_", " "), *(float(word) for word in words[1:])))
+        else:
+            raise MeasureError(f"{path}:{number}: unread line {line!r}")
+    if table["corner"] is None:
+        raise MeasureError(f"{path}: no corner line")
+    if table["failed"] is None:
+        expected = [(name, frequency / 1e6) for name, frequency in PRODUCTS]
+        found = [(row[0], row[1]) for row in table["rows"]]
+        if found != expected:
+            raise MeasureError(f"{path}: the products are {found}, expected {expected}")
+    return table
+
+
+# COMMANDS
+def environment_bench():
+    directory = os.environ.get("SIGNOFF_DIR", "")
+    header = os.environ.get("SIGNOFF_HEADER", "")
+    netlist = os.environ.get("SIGNOFF_NETLIST", "")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if not directory or not header or not netlist or not corner or not Path(directory).is_dir():
+        raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER must be set")
+    return Bench(Path.cwd(), Path(directory), header, netlist), corner
+
+
+def fitted_model(bench):
+    return model_runs(bench, *transistor_runs(bench))
+
+
+def run_compression():
+    bench, corner = environment_bench()
+    table = bench.directory / COMPRESSION_TABLE
+    levels, gains, figures = [], [], {}
+    try:
+        fit = fitted_model(bench)
+        figures = {name: fit[name] for name in ("iip3_error_db", "transistor_compression_db", "p1db_dbm")}
+        figures = {f"model_bench_{name}": value for name, value in figures.items()}
+
+        def gain_at(level):
+            name = f"level_{level:+03.0f}"
+            bench.model("model_compression", name, [("tone_amplitude", f"{tone_amplitude_for(level):.9g}")])
+            gain = compression_gain(bench.directory / name)
+            levels.append(level)
+            gains.append(gain)
+            print(f"{level:+5.0f} dBm  {gain:8.4f} dB  drop {gains[0] - gain:7.4f} dB", flush=True)
+            return gain
+
+        compression_sweep(gain_at)
+        figures["p1db_dbm"] = p1db(levels, gains)
+    except MeasureError as error:
+        table.write_text(compression_text(corner, levels, gains, figures, str(error)))
+        raise
+    table.write_text(compression_text(corner, levels, gains, figures))
+    print(f"reference_gain_db = {gains[0]:.6g}")
+    print(f"p1db_dbm = {figures['p1db_dbm']:.6g}")
+
+
+def run_spectrum():
+    bench, corner = environment_bench()
+    table = bench.directory / SPECTRUM_TABLE
+    try:
+        fitted_model(bench)
+        level = f"{tone_amplitude_for(SPECTRUM_LEVEL_DBM):.9g}"
+        window = [("tone_amplitude", level), ("window_start", SPECTRUM_START), ("window_length", SPECTRUM_LENGTH)]
+        bench.model("model_twotone", "spectrum_twotone", window)
+        time, source, rfout, _ = read_twotone_model(bench.directory / "spectrum_twotone" / "twotone.dat")
+        model, window = spectrum(time, source, rfout)
+        check_window(window, (SPECTRUM_START, SPECTRUM_LENGTH), "model")
+        moved = settling(time, source, rfout)
+        # The transistor twotone of transistor_runs keeps its deck's own level and window, so check them.
+        time, source, rfout, *_ = read_twotone(bench.directory / "twotone" / "twotone.dat")
+        transistor, window = spectrum(time, source, rfout)
+        check_window(window, TRANSISTOR_WINDOW, "transistor")
+    except MeasureError as error:
+        table.write_text(spectrum_text(corner, None, None, failure=str(error)))
+        raise
+    table.write_text(spectrum_text(corner, model, transistor, moved))
+    print(table.read_text(), end="")
+    for (name, frequency), row in zip(PRODUCTS, model):
+        print(f"model_{frequency / 1e6:g}_mhz_dbc = {row[1]:.6g}")
+
+
+def check_window(window, wanted, which):
+    start, length = (nanoseconds(text) * 1e-9 for text in wanted)
+    if abs(window["length"] - length) > 1e-3 * length:
+        raise MeasureError(f"the {which} window is {window['length'] * 1e9:.1f} ns, expected {length * 1e9:.0f} ns")
+    if abs(window["start"] - start) > 1e-3 * length:
+        raise MeasureError(f"the {which} window starts at {window['start'] * 1e9:.1f} ns, expected {start * 1e9:.0f} ns")
+    if abs(window["level_dbm"] - SPECTRUM_LEVEL_DBM) > LEVEL_TOLERANCE_DB:
+        raise MeasureError(f"the {which} tones are {window['level_dbm']:.3f} dBm, expected {SPECTRUM_LEVEL_DBM:g} dBm")
+
+
+def nanoseconds(text):
+    if not text.endswith("n") or not is_number(text[:-1]):
+        raise MeasureError(f"{text!r} is not a time in ns")
+    return float(text[:-1])
+
+
+# REPORT
+def corner_tables(folder, bench, name, reader, corners):
+    tables = {}
+    for corner in corners:
+        path = Path(folder) / bench / corner / name
+        try:
+            tables[corner] = reader(path)
+        except MeasureError as error:
+            tables[corner] = {"failed": str(error), "corner": corner}
+        if tables[corner].get("corner") != corner:
+            tables[corner] = {"failed": f"{path} holds corner {tables[corner].get('corner')}", "corner": corner}
+    return tables
+
+
+def gain_at_level(table, level):
+    for found, gain in zip(table["levels"], table["gains"]):
+        if abs(found - level) < 1e-6:
+            return f"{gain:.2f}"
+    return ""
+
+
+def rise_after_least(gains):
+    least = int(np.argmin(gains))
+    return float(gains[-1] - gains[least])
+
+
+def compression_section(tables, command, commit, picture):
+    lines = [
+        f"From `{command}` on {commit}, code 4, IREF 100 uA. Each corner fits the Verilog-A model to its transistors "
+        "(cg_stage extracted) as the model bench does, then runs one 915 MHz tone on the model from -45 dBm "
+        "in 1 dB steps until the gain has fallen more than 1 dB, and three steps past.",
+        "Gain in dB from the available port voltage to RFOUT over 300 to 500 ns. P1dB is the input level, "
+        "interpolated, where the gain is 1 dB under its value at -45 dBm. The rise is the gain at the last level "
+        "less the least gain of the run. The model bench's own P1dB, against its gain at -30 dBm, and its IIP3 error "
+        "against the transistors are beside it.",
+        "",
+        "| Corner | " + " | ".join(f"Gain at {level:g} dBm" for level in SHOWN_LEVELS_DBM)
+        + " | P1dB (dBm) | Rise after the least gain (dB) | Model bench P1dB (dBm) | Model IIP3 error (dB) | Result |",
+        "|---" * (len(SHOWN_LEVELS_DBM) + 6) + "|",
+    ]
+    for corner, table in tables.items():
+        if table.get("levels"):
+            cells = [gain_at_level(table, level) for level in SHOWN_LEVELS_DBM]
+        else:
+            cells = [""] * len(SHOWN_LEVELS_DBM)
+        figures = table.get("figures", {})
+        cells += [
+            f"{figures['p1db_dbm']:.2f}" if "p1db_dbm" in figures and not table["failed"] else "",
+            f"{rise_after_least(table['gains']):.2f}" if table.get("gains") else "",
+            f"{figures['model_bench_p1db_dbm']:.2f}" if "model_bench_p1db_dbm" in figures else "",
+            f"{figures['model_bench_iip3_error_db']:.2f}" if "model_bench_iip3_error_db" in figures else "",
+            f"failed: {table['failed']}" if table["failed"] else "done",
+        ]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    lines += ["", f"![Gain against input level on the model, P1dB marked]({picture})"]
+    return lines
+
+
+def spectrum_section(tables, command, commit):
+    lines = [
+        f"From `{command}` on {commit}, code 4, IREF 100 uA, 910 and 915 MHz at {SPECTRUM_LEVEL_DBM:g} dBm per tone. "
+        "Each corner fits the Verilog-A model to its transistors (cg_stage extracted) as the model bench does.",
+        f"The model runs a window of {nanoseconds(SPECTRUM_LENGTH):.0f} ns from {nanoseconds(SPECTRUM_START):.0f} ns "
+        "(500 kHz resolution), the transistors' own twotone deck a window of "
+        f"{nanoseconds(TRANSISTOR_WINDOW[1]):.0f} ns from {nanoseconds(TRANSISTOR_WINDOW[0]):.0f} ns "
+        "(5 MHz resolution), both at RFOUT. Products are in dBc against the mean of the two tones. "
+        "The floor is what the same measurement reads on the source voltage, which holds no distortion. "
+        "The settling column is the model's product in the first 200 ns of its window less the same in the last 200 ns.",
+    ]
+    for corner, table in tables.items():
+        lines += ["", f"{corner}:", ""]
+        if table["failed"]:
+            lines.append(f"failed: {table['failed']}")
+            continue
+        lines += [
+            "| Product | Frequency (MHz) | Model, 2 us (dBc) | Transistors, 200 ns (dBc) "
+            "| Floor, 2 us (dBc) | Floor, 200 ns (dBc) | Model settling (dB) |",
+            "|---|---|---|---|---|---|---|",
+        ]
+        for name, frequency, model_v, transistor_v, model_dbc, transistor_dbc, model_floor, transistor_floor, move in table["rows"]:
+            if name == "tone":
+                cells = [f"{1e3 * model_v:.2f} mV", f"{1e3 * transistor_v:.2f} mV", "", "", f"{move:.2f}"]
+            else:
+                cells = [
+                    f"{model_dbc:.1f}", f"{transistor_dbc:.1f}", f"{model_floor:.1f}", f"{transistor_floor:.1f}", f"{move:.2f}"
+                ]
+            lines.append(f"| {name} | {frequency:g} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def plot_compression(tables, picture, caption):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=90)
+    for corner, table in tables.items():
+        if not table.get("levels"):
+            continue
+        label = corner if not table["failed"] else f"{corner} (failed)"
+        line = axis.plot(table["levels"], table["gains"], marker=".", markersize=3, label=label)
+        if not table["failed"]:
+            at = table["figures"]["p1db_dbm"]
+            axis.plot([at], [table["gains"][0] - COMPRESSION_DB], marker="o", color=line[0].get_color(), fillstyle="none")
+    axis.set_xlabel("input level, available (dBm)", fontsize=8)
+    axis.set_ylabel("gain to RFOUT (dB)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(True, alpha=0.3)
+    if axis.lines:
+        axis.legend(fontsize=7)
+    axis.set_title(f"Model gain at 915 MHz, P1dB circled ({caption})", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(picture)
+    plt.close(figure)
+
+
+def failed_corners(tables):
+    return [corner for corner, table in tables.items() if table["failed"]]
+
+
+USAGE = """usage: python3 -m plait.longruns compression
+       python3 -m plait.longruns spectrum
+       python3 -m plait.longruns report compression RUN_FOLDER PICTURE DATASHEET COMMAND COMMIT [CORNERS]
+       python3 -m plait.longruns report spectrum RUN_FOLDER DATASHEET COMMAND COMMIT [CORNERS]"""
+
+
+def report(kind, folder, datasheet, command, commit, corners=CORNERS, picture=None):
+    path = Path(datasheet)
+    if kind == "compression":
+        tables = corner_tables(folder, "compression", COMPRESSION_TABLE, read_compression, corners)
+        lines = compression_section(tables, command, commit, os.path.relpath(picture, path.parent))
+    else:
+        tables = corner_tables(folder, "spectrum", SPECTRUM_TABLE, read_spectrum, corners)
+        lines = spectrum_section(tables, command, commit)
+    path.write_text(replace_section(path.read_text(), kind, lines))
+    if picture:
+        plot_compression(tables, picture, f"{command}, {commit}")
+    print("\n".join(lines))
+    failed = failed_corners(tables)
+    if failed:
+        raise MeasureError(f"{kind} failed at {', '.join(failed)}")
+
+
+def report_arguments(arguments):
+    counts = {"compression": 6, "spectrum": 5}
+    if not arguments or arguments[0] not in counts or len(arguments) not in (counts[arguments[0]], counts[arguments[0]] + 1):
+        return None
+    kind = arguments[0]
+    corners = tuple(arguments[counts[kind]].split(",")) if len(arguments) > counts[kind] else CORNERS
+    if kind == "compression":
+        _, folder, picture, datasheet, command, commit = arguments[: counts[kind]]
+    else:
+        _, folder, datasheet, command, commit = arguments[: counts[kind]]
+        picture = None
+    return dict(kind=kind, folder=folder, datasheet=datasheet, command=command, commit=commit, corners=corners, picture=picture)
+
+
+# COMMAND LINE
+def main(arguments):
+    try:
+        if arguments == ["compression"]:
+            run_compression()
+        elif arguments == ["spectrum"]:
+            run_spectrum()
+        elif arguments[:1] == ["report"] and report_arguments(arguments[1:]):
+            report(**report_arguments(arguments[1:]))
+        else:
+            print(USAGE, file=sys.stderr)
+            return 2
+    except (MeasureError, OSError) as error:
+        print(f"plait.longruns: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
