@@ -7,12 +7,15 @@ import numpy as np
 
 from plait.datasheet import replace_section
 from plait.measure import (
+    CENTER,
     MeasureError,
     TONE_SPACING,
     TONES,
     available_power_dbm,
     periodic_window,
+    read_columns,
     read_twotone,
+    resample,
     tone_amplitude,
 )
 from plait.model import Bench, compression_gain, model_runs, read_twotone_model, tone_amplitude_for, transistor_runs
@@ -24,6 +27,9 @@ STOP_DBM = 10.0
 STEP_DB = 1.0
 COMPRESSION_DB = 1.0
 PAST_STEPS = 3
+# Periodic runs of the model held at most 0.013 of the tone off its harmonics, and the least subharmonic seen 0.31.
+OFF_HARMONIC_LIMIT = 0.1
+COMPRESSION_STEP = 10e-12
 SPECTRUM_LEVEL_DBM = -30.0
 # The long window starts at 1000 ns because the model's IM5 at tt still moved 0.8 dB between 200 ns windows from 500 and 900 ns.
 SPECTRUM_START = "1000n"
@@ -88,9 +94,36 @@ def p1db(levels, gains, stop=STOP_DBM):
     return float(levels[low] + share * (levels[high] - levels[low]))
 
 
-def compression_text(corner, levels, gains, figures, failure=None):
-    lines = [f"corner {corner}", f"reference_dbm {START_DBM:g}", "level_dbm gain_db drop_db"]
-    lines += [f"{level:g} {gain:.4f} {gains[0] - gain:.4f}" for level, gain in zip(levels, gains)]
+def off_harmonics(time, output, frequency=CENTER):
+    """RMS of the output off the harmonics of the tone, less its mean and linear drift, over the tone's amplitude."""
+    count = periodic_window(time, 1 / TONE_SPACING, frequency)
+    time = np.asarray(time, dtype=float)[:count] - time[0]
+    output = np.asarray(output, dtype=float)[:count]
+    output = output - np.polyval(np.polyfit(time, output, 1), time)
+    spectrum = np.fft.rfft(output)
+    periods = frequency * count * (time[1] - time[0])
+    tone = int(round(periods))
+    if tone < 1 or abs(periods - tone) > 1e-6:
+        raise MeasureError(f"the window holds {periods:.6g} periods of {frequency / 1e6:g} MHz, not a whole number")
+    harmonic = np.zeros(spectrum.size, dtype=bool)
+    harmonic[::tone] = True
+    return float(np.sqrt(np.sum(np.abs(spectrum[~harmonic]) ** 2)) / np.abs(spectrum[tone]))
+
+
+def periodic_check(levels, residues):
+    bad = [level for level, residue in zip(levels, residues) if not residue <= OFF_HARMONIC_LIMIT]
+    if bad:
+        raise MeasureError(
+            f"RFOUT is not periodic with the tone at {', '.join(f'{level:g}' for level in bad)} dBm, "
+            f"up to {max(residues):.2f} of the tone off its harmonics"
+        )
+
+
+def compression_text(corner, levels, gains, residues, figures, failure=None):
+    lines = [f"corner {corner}", f"reference_dbm {START_DBM:g}", "level_dbm gain_db drop_db off_harmonics"]
+    lines += [
+        f"{level:g} {gain:.4f} {gains[0] - gain:.4f} {residue:.4f}" for level, gain, residue in zip(levels, gains, residues)
+    ]
     lines += [f"{name} {value:.4f}" for name, value in figures.items()]
     if failure:
         lines.append(f"failed {failure}")
@@ -103,7 +136,7 @@ def read_compression(path):
         text = path.read_text()
     except FileNotFoundError:
         raise MeasureError(f"{path}: no table") from None
-    table = {"levels": [], "gains": [], "figures": {}, "failed": None, "corner": None}
+    table = {"levels": [], "gains": [], "residues": [], "figures": {}, "failed": None, "corner": None}
     rows = False
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -114,11 +147,12 @@ def read_compression(path):
             table["failed"] = line.split(None, 1)[1] if len(words) > 1 else "no reason given"
         elif words[0] == "corner" and len(words) == 2:
             table["corner"] = words[1]
-        elif words == ["level_dbm", "gain_db", "drop_db"]:
+        elif words == ["level_dbm", "gain_db", "drop_db", "off_harmonics"]:
             rows = True
-        elif rows and len(words) == 3 and all(is_number(word) for word in words):
+        elif rows and len(words) == 4 and all(is_number(word) for word in words):
             table["levels"].append(float(words[0]))
             table["gains"].append(float(words[1]))
+            table["residues"].append(float(words[3]))
         elif len(words) == 2 and is_number(words[1]):
             table["figures"][words[0]] = float(words[1])
         else:
@@ -130,6 +164,7 @@ def read_compression(path):
             raise MeasureError(f"{path}: no p1db_dbm and no failed line")
         if len(table["levels"]) < 2:
             raise MeasureError(f"{path}: {len(table['levels'])} levels")
+        periodic_check(table["levels"], table["residues"])
         found = p1db(table["levels"], table["gains"])
         if abs(found - table["figures"]["p1db_dbm"]) > 1e-3:
             raise MeasureError(f"{path}: p1db_dbm {table['figures']['p1db_dbm']} against {found:.4f} from its rows")
@@ -165,8 +200,17 @@ def spectrum(time, source, output):
         "start": float(time[0]),
         "length": count * float(time[1] - time[0]),
         "level_dbm": available_power_dbm(source_fundamental),
+        "off_grid_dbc": off_grid(output, count * float(time[1] - time[0])) - decibels(fundamental),
     }
     return rows, window
+
+
+def off_grid(output, length):
+    """Largest bin off the 5 MHz grid of the tones and products, in dBV, or minus infinity where every bin is on it."""
+    bins = int(round(TONE_SPACING * length))
+    magnitude = np.abs(np.fft.rfft(output - np.mean(output))) * 2 / len(output)
+    off = np.arange(magnitude.size) % bins != 0
+    return decibels(float(np.max(magnitude[off]))) if np.any(off) else -math.inf
 
 
 def settling(time, source, output, length=SETTLING_WINDOW):
@@ -184,13 +228,15 @@ def decibels(ratio):
     return 20 * math.log10(ratio) if ratio > 0 else -math.inf
 
 
-def spectrum_text(corner, model, transistor, moved=None, failure=None):
+def spectrum_text(corner, model, transistor, moved=None, off_grid_dbc=None, failure=None):
     lines = [
         f"corner {corner}",
         f"model_window {SPECTRUM_START} {SPECTRUM_LENGTH}",
         f"transistor_window {TRANSISTOR_WINDOW[0]} {TRANSISTOR_WINDOW[1]}",
         f"level_dbm {SPECTRUM_LEVEL_DBM:g}",
     ]
+    if off_grid_dbc is not None:
+        lines.append(f"model_off_grid_dbc {off_grid_dbc:.2f}")
     if model and transistor:
         lines.append(" ".join(SPECTRUM_COLUMNS))
         for (name, frequency), ours, theirs, move in zip(PRODUCTS, model, transistor, moved):
@@ -221,8 +267,8 @@ def read_spectrum(path):
             table["corner"] = words[1]
         elif words[0] in ("model_window", "transistor_window") and len(words) == 3:
             table["windows"][words[0]] = tuple(words[1:])
-        elif words[0] == "level_dbm" and len(words) == 2 and is_number(words[1]):
-            table["level_dbm"] = float(words[1])
+        elif words[0] in ("level_dbm", "model_off_grid_dbc") and len(words) == 2 and is_number(words[1]):
+            table[words[0]] = float(words[1])
         elif tuple(words) == SPECTRUM_COLUMNS:
             rows = True
         elif rows and len(words) == len(SPECTRUM_COLUMNS) and all(is_number(word) for word in words[1:]):
@@ -236,6 +282,8 @@ def read_spectrum(path):
         found = [(row[0], row[1]) for row in table["rows"]]
         if found != expected:
             raise MeasureError(f"{path}: the products are {found}, expected {expected}")
+        if "model_off_grid_dbc" not in table:
+            raise MeasureError(f"{path}: no model_off_grid_dbc")
     return table
 
 
@@ -257,7 +305,7 @@ def fitted_model(bench):
 def run_compression():
     bench, corner = environment_bench()
     table = bench.directory / COMPRESSION_TABLE
-    levels, gains, figures = [], [], {}
+    levels, gains, residues, figures = [], [], [], {}
     try:
         fit = fitted_model(bench)
         figures = {name: fit[name] for name in ("iip3_error_db", "transistor_compression_db", "p1db_dbm")}
@@ -267,17 +315,21 @@ def run_compression():
             name = f"level_{level:+03.0f}"
             bench.model("model_compression", name, [("tone_amplitude", f"{tone_amplitude_for(level):.9g}")])
             gain = compression_gain(bench.directory / name)
+            columns = read_columns(bench.directory / name / "compression.dat", ("time", "v(rfout)"))
+            residue = off_harmonics(*resample(columns[0], columns[1:], COMPRESSION_STEP))
             levels.append(level)
             gains.append(gain)
-            print(f"{level:+5.0f} dBm  {gain:8.4f} dB  drop {gains[0] - gain:7.4f} dB", flush=True)
+            residues.append(residue)
+            print(f"{level:+5.0f} dBm  {gain:8.4f} dB  drop {gains[0] - gain:7.4f} dB  off harmonics {residue:.4f}", flush=True)
             return gain
 
         compression_sweep(gain_at)
+        periodic_check(levels, residues)
         figures["p1db_dbm"] = p1db(levels, gains)
     except MeasureError as error:
-        table.write_text(compression_text(corner, levels, gains, figures, str(error)))
+        table.write_text(compression_text(corner, levels, gains, residues, figures, str(error)))
         raise
-    table.write_text(compression_text(corner, levels, gains, figures))
+    table.write_text(compression_text(corner, levels, gains, residues, figures))
     print(f"reference_gain_db = {gains[0]:.6g}")
     print(f"p1db_dbm = {figures['p1db_dbm']:.6g}")
 
@@ -293,6 +345,7 @@ def run_spectrum():
         time, source, rfout, _ = read_twotone_model(bench.directory / "spectrum_twotone" / "twotone.dat")
         model, window = spectrum(time, source, rfout)
         check_window(window, (SPECTRUM_START, SPECTRUM_LENGTH), "model")
+        model_off_grid = window["off_grid_dbc"]
         moved = settling(time, source, rfout)
         # The transistor twotone of transistor_runs keeps its deck's own level and window, so check them.
         time, source, rfout, *_ = read_twotone(bench.directory / "twotone" / "twotone.dat")
@@ -301,7 +354,7 @@ def run_spectrum():
     except MeasureError as error:
         table.write_text(spectrum_text(corner, None, None, failure=str(error)))
         raise
-    table.write_text(spectrum_text(corner, model, transistor, moved))
+    table.write_text(spectrum_text(corner, model, transistor, moved, model_off_grid))
     print(table.read_text(), end="")
     for (name, frequency), row in zip(PRODUCTS, model):
         print(f"model_{frequency / 1e6:g}_mhz_dbc = {row[1]:.6g}")
@@ -356,12 +409,15 @@ def compression_section(tables, command, commit, picture):
         "in 1 dB steps until the gain has fallen more than 1 dB, and three steps past.",
         "Gain in dB from the available port voltage to RFOUT over 300 to 500 ns. P1dB is the input level, "
         "interpolated, where the gain is 1 dB under its value at -45 dBm. The rise is the gain at the last level "
-        "less the least gain of the run. The model bench's own P1dB, against its gain at -30 dBm, and its IIP3 error "
-        "against the transistors are beside it.",
+        "less the least gain of the run. Off the harmonics is the RMS of RFOUT off the harmonics of 915 MHz, "
+        f"less its mean and drift, over the tone, at the worst level. A level over {OFF_HARMONIC_LIMIT:g} gives no "
+        "periodic response and fails the corner. The model bench's own P1dB, against its gain at -30 dBm, "
+        "and its IIP3 error against the transistors are beside it.",
         "",
         "| Corner | " + " | ".join(f"Gain at {level:g} dBm" for level in SHOWN_LEVELS_DBM)
-        + " | P1dB (dBm) | Rise after the least gain (dB) | Model bench P1dB (dBm) | Model IIP3 error (dB) | Result |",
-        "|---" * (len(SHOWN_LEVELS_DBM) + 6) + "|",
+        + " | P1dB (dBm) | Rise after the least gain (dB) | Most off the harmonics | Model bench P1dB (dBm) "
+        "| Model IIP3 error (dB) | Result |",
+        "|---" * (len(SHOWN_LEVELS_DBM) + 7) + "|",
     ]
     for corner, table in tables.items():
         if table.get("levels"):
@@ -372,6 +428,7 @@ def compression_section(tables, command, commit, picture):
         cells += [
             f"{figures['p1db_dbm']:.2f}" if "p1db_dbm" in figures and not table["failed"] else "",
             f"{rise_after_least(table['gains']):.2f}" if table.get("gains") else "",
+            f"{max(table['residues']):.2f}" if table.get("residues") else "",
             f"{figures['model_bench_p1db_dbm']:.2f}" if "model_bench_p1db_dbm" in figures else "",
             f"{figures['model_bench_iip3_error_db']:.2f}" if "model_bench_iip3_error_db" in figures else "",
             f"failed: {table['failed']}" if table["failed"] else "done",
@@ -410,6 +467,7 @@ def spectrum_section(tables, command, commit):
                     f"{model_dbc:.1f}", f"{transistor_dbc:.1f}", f"{model_floor:.1f}", f"{transistor_floor:.1f}", f"{move:.2f}"
                 ]
             lines.append(f"| {name} | {frequency:g} | " + " | ".join(cells) + " |")
+        lines += ["", f"The largest bin of the model's window off the 5 MHz grid is {table['model_off_grid_dbc']:.1f} dBc."]
     return lines
 
 
@@ -425,6 +483,10 @@ def plot_compression(tables, picture, caption):
             continue
         label = corner if not table["failed"] else f"{corner} (failed)"
         line = axis.plot(table["levels"], table["gains"], marker=".", markersize=3, label=label)
+        broken = [(level, gain) for level, gain, residue in zip(table["levels"], table["gains"], table["residues"])
+                  if not residue <= OFF_HARMONIC_LIMIT]
+        if broken:
+            axis.plot(*zip(*broken), linestyle="none", marker="x", color=line[0].get_color())
         if not table["failed"]:
             at = table["figures"]["p1db_dbm"]
             axis.plot([at], [table["gains"][0] - COMPRESSION_DB], marker="o", color=line[0].get_color(), fillstyle="none")
@@ -434,7 +496,7 @@ def plot_compression(tables, picture, caption):
     axis.grid(True, alpha=0.3)
     if axis.lines:
         axis.legend(fontsize=7)
-    axis.set_title(f"Model gain at 915 MHz, P1dB circled ({caption})", fontsize=8)
+    axis.set_title(f"Model gain at 915 MHz, P1dB circled, not periodic crossed\n{caption}", fontsize=8)
     figure.tight_layout()
     figure.savefig(picture)
     plt.close(figure)

@@ -26,6 +26,10 @@ def sweep(gain_at):
     return levels, gains, calls
 
 
+def quiet(levels):
+    return [0.02] * len(levels)
+
+
 def tone(time, amplitude, frequency, phase=0.0):
     return amplitude * np.cos(2 * np.pi * frequency * time + phase)
 
@@ -108,7 +112,7 @@ def test_compression_table_reads_back(tmp_path):
     levels, gains, _ = sweep(compressing(-7.4))
     figures = {"model_bench_p1db_dbm": -7.2, "p1db_dbm": longruns.p1db(levels, gains)}
     path = tmp_path / "compression.txt"
-    path.write_text(longruns.compression_text("tt", levels, gains, figures))
+    path.write_text(longruns.compression_text("tt", levels, gains, quiet(levels), figures))
     table = longruns.read_compression(path)
     assert table["corner"] == "tt"
     assert table["failed"] is None
@@ -120,7 +124,7 @@ def test_compression_table_reads_back(tmp_path):
 def test_failed_compression_table_keeps_its_rows(tmp_path):
     levels, gains, _ = sweep(lambda level: 15.7)
     path = tmp_path / "compression.txt"
-    path.write_text(longruns.compression_text("ss_hot", levels, gains, {}, "no 1 dB compression by +10 dBm"))
+    path.write_text(longruns.compression_text("ss_hot", levels, gains, quiet(levels), {}, "no 1 dB compression by +10 dBm"))
     table = longruns.read_compression(path)
     assert table["failed"] == "no 1 dB compression by +10 dBm"
     assert len(table["levels"]) == 56
@@ -129,11 +133,12 @@ def test_failed_compression_table_keeps_its_rows(tmp_path):
 @pytest.mark.parametrize(
     "text, message",
     [
-        ("corner tt\nlevel_dbm gain_db drop_db\n-45 15 0\n-44 14.9 0.1\n", "no p1db_dbm"),
-        ("corner tt\nlevel_dbm gain_db drop_db\n-45 15 0\n-44 fifteen 0.1\np1db_dbm -44\n", "unread line"),
-        ("level_dbm gain_db drop_db\n-45 15 0\n-44 13 2\np1db_dbm -44.5\n", "no corner"),
-        ("corner tt\nlevel_dbm gain_db drop_db\n-45 15 0\n-44 13 2\np1db_dbm -44.0\n", "against -44.5000"),
-        ("corner tt\n-45 15 0\n", "unread line"),
+        ("corner tt\nlevel_dbm gain_db drop_db off_harmonics\n-45 15 0 0.02\n-44 14.9 0.1 0.02\n", "no p1db_dbm"),
+        ("corner tt\nlevel_dbm gain_db drop_db off_harmonics\n-45 15 0 0.02\n-44 fifteen 0.1 0.02\np1db_dbm -44\n", "unread line"),
+        ("level_dbm gain_db drop_db off_harmonics\n-45 15 0 0.02\n-44 13 2 0.02\np1db_dbm -44.5\n", "no corner"),
+        ("corner tt\nlevel_dbm gain_db drop_db off_harmonics\n-45 15 0 0.02\n-44 13 2 0.02\np1db_dbm -44.0\n", "against -44.5000"),
+        ("corner tt\nlevel_dbm gain_db drop_db off_harmonics\n-45 15 0 0.02\n-44 13 2 0.5\np1db_dbm -44.5\n", "not periodic"),
+        ("corner tt\nlevel_dbm gain_db drop_db\n-45 15 0\n", "unread line"),
     ],
 )
 def test_compression_table_faults(tmp_path, text, message):
@@ -141,6 +146,39 @@ def test_compression_table_faults(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(MeasureError, match=message):
         longruns.read_compression(path)
+
+
+def test_periodic_check_names_the_levels():
+    longruns.periodic_check([-45.0, -44.0], [0.02, 0.09])
+    with pytest.raises(MeasureError, match=r"at -16, -15 dBm, up to 4.70 of the tone"):
+        longruns.periodic_check([-17.0, -16.0, -15.0], [0.02, 4.6, 4.7])
+
+
+def test_off_harmonics_of_a_clean_tone_with_drift_is_small():
+    time = 300e-9 + np.arange(20001) * STEP
+    output = 0.56 + tone(time, 0.3, 915e6) + tone(time, 0.03, 1830e6, 0.2) + 0.01 * (time - time[0]) / 200e-9
+    assert longruns.off_harmonics(time, output) < 1e-3
+
+
+def test_off_harmonics_finds_a_subharmonic():
+    time = 300e-9 + np.arange(20001) * STEP
+    output = 0.56 + tone(time, 0.3, 915e6) + tone(time, 0.09, 457.5e6, 0.2)
+    assert longruns.off_harmonics(time, output) == pytest.approx(0.3, rel=0.05)
+
+
+def test_off_harmonics_needs_whole_periods():
+    time = 300e-9 + np.arange(20001) * STEP
+    with pytest.raises(MeasureError, match="not a whole number"):
+        longruns.off_harmonics(time, tone(time, 0.3, 912e6), frequency=912e6)
+
+
+def test_failed_sweep_records_the_broken_levels(tmp_path):
+    levels = [-17.0, -16.0, -15.0]
+    path = tmp_path / "compression.txt"
+    path.write_text(longruns.compression_text("ss_cold", levels, [16.0, 15.9, 15.5], [0.02, 4.6, 4.7], {}, "RFOUT is not periodic"))
+    table = longruns.read_compression(path)
+    assert table["residues"] == [0.02, 4.6, 4.7]
+    assert table["failed"] == "RFOUT is not periodic"
 
 
 def test_missing_compression_table(tmp_path):
@@ -172,6 +210,24 @@ def test_spectrum_of_the_short_window():
     assert rows[2][1] == pytest.approx(-60.0, abs=0.01)
 
 
+def test_off_grid_bins_of_the_long_window():
+    time, source, output = two_tones(2000e-9, products={905e6: 60e-6})
+    output = output + tone(time, 600e-6, 457.5e6)
+    rows, window = longruns.spectrum(time, source, output)
+    assert window["off_grid_dbc"] == pytest.approx(-40.0, abs=0.05)
+    rows, window = longruns.spectrum(*two_tones(200e-9, start=300e-9))
+    assert window["off_grid_dbc"] == -math.inf
+
+
+def test_spectrum_table_needs_the_off_grid_line(tmp_path):
+    time, source, output = two_tones(200e-9)
+    rows, _ = longruns.spectrum(time, source, output)
+    path = tmp_path / "spectrum.txt"
+    path.write_text(longruns.spectrum_text("tt", rows, rows, [0.0] * len(rows)))
+    with pytest.raises(MeasureError, match="no model_off_grid_dbc"):
+        longruns.read_spectrum(path)
+
+
 def test_settling_compares_the_first_and_last_200_ns():
     time, source, output = two_tones(2000e-9, products={905e6: 60e-6, 920e6: 60e-6, 900e6: 1e-6, 925e6: 1e-6})
     # An IM3 at 905 MHz that decays with 300 ns reads high only in the first window.
@@ -194,18 +250,19 @@ def test_spectrum_table_reads_back(tmp_path):
     time, source, output = two_tones(200e-9, products={905e6: 60e-6, 920e6: 60e-6, 5e6: 1e-3})
     rows, _ = longruns.spectrum(time, source, output)
     path = tmp_path / "spectrum.txt"
-    path.write_text(longruns.spectrum_text("tt", rows, rows, [0.0] * len(rows)))
+    path.write_text(longruns.spectrum_text("tt", rows, rows, [0.0] * len(rows), -150.0))
     table = longruns.read_spectrum(path)
     assert table["failed"] is None
     assert [row[1] for row in table["rows"]] == [frequency / 1e6 for _, frequency in longruns.PRODUCTS]
     assert table["rows"][2][4] == pytest.approx(-60.0, abs=0.01)
     assert table["windows"]["model_window"] == ("1000n", "2000n")
+    assert table["model_off_grid_dbc"] == -150.0
 
 
 def test_spectrum_table_with_a_product_missing_fails(tmp_path):
     time, source, output = two_tones(200e-9, products={905e6: 60e-6})
     rows, _ = longruns.spectrum(time, source, output)
-    text = longruns.spectrum_text("tt", rows, rows, [0.0] * len(rows)).splitlines()
+    text = longruns.spectrum_text("tt", rows, rows, [0.0] * len(rows), -150.0).splitlines()
     path = tmp_path / "spectrum.txt"
     path.write_text("\n".join(line for line in text if not line.startswith("IM5 900")) + "\n")
     with pytest.raises(MeasureError, match="the products are"):
@@ -238,11 +295,13 @@ def test_compression_report_keeps_failed_corners(tmp_path):
         levels, gains, _ = sweep(compressing(knee))
         figures = {"model_bench_p1db_dbm": knee + 0.2, "model_bench_iip3_error_db": 0.3, "p1db_dbm": longruns.p1db(levels, gains)}
         (folder / "compression" / corner).mkdir(parents=True)
-        (folder / "compression" / corner / "compression.txt").write_text(longruns.compression_text(corner, levels, gains, figures))
+        (folder / "compression" / corner / "compression.txt").write_text(longruns.compression_text(corner, levels, gains, quiet(levels), figures))
     levels, gains, _ = sweep(lambda level: 15.0)
     (folder / "compression" / "ss_hot").mkdir(parents=True)
     (folder / "compression" / "ss_hot" / "compression.txt").write_text(
-        longruns.compression_text("ss_hot", levels, gains, {}, "no 1 dB compression by +10 dBm, the gain fell 0.00 dB at +10 dBm")
+        longruns.compression_text(
+            "ss_hot", levels, gains, quiet(levels), {}, "no 1 dB compression by +10 dBm, the gain fell 0.00 dB at +10 dBm"
+        )
     )
     sheet = datasheet(tmp_path / "datasheet.md")
     picture = tmp_path / "compression.png"
@@ -251,7 +310,7 @@ def test_compression_report_keeps_failed_corners(tmp_path):
     text = sheet.read_text()
     assert "From `make compression` on abc1234" in text
     assert "| tt | 15.70 |" in text
-    assert "| ss_hot | 15.00 | 15.00 | 15.00 | 15.00 |  | 0.00 |  |  | failed: no 1 dB compression by +10 dBm" in text
+    assert "| ss_hot | 15.00 | 15.00 | 15.00 | 15.00 |  | 0.00 | 0.02 |  |  | failed: no 1 dB compression by +10 dBm" in text
     assert "| ff_hot |" in text and "no table" in text
     assert "<!-- spectrum:begin -->\nold\n" in text
     assert picture.stat().st_size > 1000
@@ -262,13 +321,14 @@ def test_spectrum_report_names_the_run(tmp_path):
     time, source, output = two_tones(200e-9, products={905e6: 60e-6, 920e6: 60e-6})
     rows, _ = longruns.spectrum(time, source, output)
     (folder / "spectrum" / "tt").mkdir(parents=True)
-    (folder / "spectrum" / "tt" / "spectrum.txt").write_text(longruns.spectrum_text("tt", rows, rows, [0.0] * len(rows)))
+    (folder / "spectrum" / "tt" / "spectrum.txt").write_text(longruns.spectrum_text("tt", rows, rows, [0.0] * len(rows), -150.0))
     sheet = datasheet(tmp_path / "datasheet.md")
     longruns.report("spectrum", folder, sheet, "make spectrum", "abc1234", corners=("tt",))
     text = sheet.read_text()
     assert "From `make spectrum` on abc1234" in text
     assert "| IM3 | 905 | -60.0 | -60.0 |" in text
     assert "| 0.00 |" in text
+    assert "off the 5 MHz grid is -150.0 dBc" in text
     assert "| tone | 910 | 60.00 mV | 60.00 mV |" in text
 
 
@@ -277,7 +337,7 @@ def test_report_of_a_corner_in_the_wrong_folder_fails(tmp_path):
     levels, gains, _ = sweep(compressing(-7.4))
     (folder / "compression" / "tt").mkdir(parents=True)
     (folder / "compression" / "tt" / "compression.txt").write_text(
-        longruns.compression_text("ss_cold", levels, gains, {"p1db_dbm": longruns.p1db(levels, gains)})
+        longruns.compression_text("ss_cold", levels, gains, quiet(levels), {"p1db_dbm": longruns.p1db(levels, gains)})
     )
     sheet = datasheet(tmp_path / "datasheet.md")
     with pytest.raises(MeasureError, match="failed at tt"):
