@@ -15,6 +15,7 @@ SLOPE_LEVELS := 20m,6.3246m,2m
 SLOPE_STARTS := 300n,700n,1100n
 SLOPE_FLOOR_LEVELS := 632.46u,200u
 SLOPE_FLOOR_START := 700n
+SPECTRUM_CORNERS ?= tt
 COMMIT := $(shell git describe --always --dirty --abbrev=7)
 
 .PHONY: all netlists layout osdi sim test unit signoff sweep sweetspot curves slope mos compression spectrum clean
@@ -89,6 +90,17 @@ mos: netlists layout
 	@rm -rf build/mos
 	signoff sim signoff/plait.toml sweep_m1 ac --corner tt --samples 0 -j $(JOBS) --out build/mos
 	$(PYTHON) -m plait.mos_points build/mos/spec xschem/cg_stage.sch doc/mos_points.png $(DATASHEET) "make mos" $(COMMIT)
+
+# A corner that fails is still written into the datasheet, so the report gives the verdict.
+compression: netlists layout osdi
+	@rm -rf build/compression
+	-signoff sim signoff/plait.toml compression --corner $(SWEEP_CORNERS) --samples 0 -j $(JOBS) --out build/compression
+	$(PYTHON) -m plait.longruns report compression build/compression/spec doc/compression.png $(DATASHEET) "make compression" $(COMMIT) $(SWEEP_CORNERS)
+
+spectrum: netlists layout osdi
+	@rm -rf build/spectrum
+	-signoff sim signoff/plait.toml spectrum --corner $(SPECTRUM_CORNERS) --samples 0 -j $(JOBS) --out build/spectrum
+	$(PYTHON) -m plait.longruns report spectrum build/spectrum/spec $(DATASHEET) "make spectrum" $(COMMIT) $(SPECTRUM_CORNERS)
 
 clean:
 	rm -rf build
