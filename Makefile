@@ -16,9 +16,10 @@ SLOPE_STARTS := 300n,700n,1100n
 SLOPE_FLOOR_LEVELS := 632.46u,200u
 SLOPE_FLOOR_START := 700n
 SPECTRUM_CORNERS ?= tt
+CASCODE_VG := 0.65,0.66,0.67,0.68,0.69,0.70,0.71,0.72,0.73,0.74,0.75,0.76,0.77,0.78,0.79
 COMMIT := $(shell git describe --always --dirty --abbrev=7)
 
-.PHONY: all netlists layout osdi sim test unit signoff sweep sweetspot curves slope mos compression spectrum clean
+.PHONY: all netlists layout osdi sim test unit signoff sweep sweetspot cascode curves slope mos compression spectrum clean
 
 all: netlists osdi
 
@@ -90,6 +91,13 @@ mos: netlists layout
 	@rm -rf build/mos
 	signoff sim signoff/plait.toml sweep_m1 ac --corner tt --samples 0 -j $(JOBS) --out build/mos
 	$(PYTHON) -m plait.mos_points build/mos/spec xschem/cg_stage.sch doc/mos_points.png $(DATASHEET) "make mos" $(COMMIT)
+
+# M1 and M2 alone at tt swept over VG, with OUTS held and then loaded by 549 ohm from 1.8 V.
+cascode: netlists
+	@rm -rf build/cascode_held build/cascode_load
+	signoff sim signoff/plait.toml twotone_cascode --corner tt --schematic --at vg=$(CASCODE_VG) -j $(JOBS) --out build/cascode_held
+	signoff sim signoff/plait.toml twotone_cascode --corner tt --schematic --at vg=$(CASCODE_VG) --at load=549 --at vouts=1.8 -j $(JOBS) --out build/cascode_load
+	$(PYTHON) -m plait.sweetspot pair build/cascode_held build/cascode_load --datasheet $(DATASHEET) --source "From \`make cascode\` on $(COMMIT), the twotone_cascode bench at tt and -40 dBm per tone."
 
 # A corner that fails is still written into the datasheet, so the report gives the verdict.
 compression: netlists layout osdi

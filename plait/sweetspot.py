@@ -39,7 +39,7 @@ MOVE_LIMIT = 0.030
 SLOPE_TOLERANCE = 0.1
 DIFFERENCE_LIMIT = 0.10
 NOISE_COLUMNS = ("frequency", "inoise_spectrum")
-MARKERS = {"sweetspot": ("<!-- sweetspot:begin -->", "<!-- sweetspot:end -->"), "trim": ("<!-- trim:begin -->", "<!-- trim:end -->")}
+MARKERS = {name: (f"<!-- {name}:begin -->", f"<!-- {name}:end -->") for name in ("sweetspot", "trim", "cascode")}
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -599,8 +599,8 @@ def run_settings(name):
     return (corner, settings) if not words else None
 
 
-def pair_peaks(folder):
-    """Peak of each IIP3 figure of the isolated pair against I1, for each setting of the runs swept over vg."""
+def pair_groups(folder):
+    """Runs of the isolated pair swept over vg, grouped by their other settings and ordered by I1."""
     groups = {}
     for run in sorted(Path(folder, "spec", "twotone_cascode").glob("*")):
         parsed = run_settings(run.name)
@@ -611,22 +611,57 @@ def pair_peaks(folder):
         groups.setdefault(key, []).append(read_figures(run / "post.log"))
     if not groups:
         raise MeasureError(f"{folder}: no runs of twotone_cascode swept over vg")
-    lines = []
-    for key, runs in sorted(groups.items()):
+    for key, runs in groups.items():
         if len(runs) < 3:
             raise MeasureError(f"{folder}: {' '.join(map(str, key))} holds {len(runs)} runs, a peak needs 3")
+        runs.sort(key=lambda run: run["i1_ma"])
+    return dict(sorted(groups.items()))
+
+
+def _setting(key):
+    return f"{key[0]} " + ", ".join(f"{name} {value}" for name, value in key[1:])
+
+
+def pair_peaks(folder):
+    """Peak of each IIP3 figure of the isolated pair against I1, for each setting of the runs swept over vg."""
+    lines = []
+    for key, runs in pair_groups(folder).items():
         currents = [run["i1_ma"] for run in runs]
         found = []
         for name in PAIR_FIGURES:
             if name in runs[0]:
                 current, where = swept_peak(currents, [run[name] for run in runs])
                 found.append(f"{name} peak {where} {current:.3f} mA, {max(run[name] for run in runs):.2f} dBm")
-        settings = ", ".join(f"{name} {value}" for name, value in key[1:])
-        lines.append(f"{key[0]} {settings}: " + "; ".join(found))
+        lines.append(f"{_setting(key).rstrip()}: " + "; ".join(found))
     return lines
 
 
+def pair_tables(folder):
+    lines = []
+    for key, runs in pair_groups(folder).items():
+        lines += [f"{_setting(key).rstrip()}:", "", "| I1 (mA) | " + " | ".join(PAIR_HEADINGS[name] for name in PAIR_FIGURES) + " |", "|---" * (len(PAIR_FIGURES) + 1) + "|"]
+        for run in runs:
+            lines.append(f"| {run['i1_ma']:.3f} | " + " | ".join(f"{run[name]:.2f}" for name in PAIR_FIGURES) + " |")
+        lines.append("")
+    return lines
+
+
+def write_pair(folders, datasheet, source):
+    lines = [source, ""]
+    for folder in folders:
+        lines += [f"Run folder {folder}, peaks:", "", *(f"- {line}" for line in pair_peaks(folder)), "", *pair_tables(folder)]
+    path = Path(datasheet)
+    path.write_text(replace_block(path.read_text(), "cascode", lines[:-1]))
+    print("\n".join(lines))
+
+
 PAIR_FIGURES = ("calculator_iip3_dbm", "cascode_calculator_iip3_dbm", "m1_iip3_dbm", "m2_iip3_dbm")
+PAIR_HEADINGS = {
+    "calculator_iip3_dbm": "One-node calculator (dBm)",
+    "cascode_calculator_iip3_dbm": "Cascode calculator (dBm)",
+    "m1_iip3_dbm": "Transient, M1's drain current (dBm)",
+    "m2_iip3_dbm": "Transient, OUTS current (dBm)",
+}
 
 
 # COMMAND LINE
@@ -645,7 +680,9 @@ def main(arguments):
     commands.add_parser("post")
     commands.add_parser("cascode")
     pair = commands.add_parser("pair")
-    pair.add_argument("folder")
+    pair.add_argument("folders", nargs="+")
+    pair.add_argument("--datasheet")
+    pair.add_argument("--source", default="")
     options = parser.parse_args(arguments)
     try:
         if options.command == "run":
@@ -658,7 +695,10 @@ def main(arguments):
             cascode_post()
             return 0
         if options.command == "pair":
-            print("\n".join(pair_peaks(options.folder)))
+            if options.datasheet:
+                write_pair(options.folders, options.datasheet, options.source)
+            else:
+                print("\n".join(line for folder in options.folders for line in pair_peaks(folder)))
             return 0
         return report(options.folder, options.picture, options.datasheet, tuple(options.corners.split(",")))
     except (MeasureError, OSError) as error:

@@ -222,3 +222,15 @@ def test_pair_peaks_garbled_fails(tmp_path):
 def test_pair_peaks_without_runs_fails(tmp_path):
     with pytest.raises(MeasureError, match="no runs"):
         sweetspot.pair_peaks(tmp_path)
+
+
+def test_write_pair_block(tmp_path):
+    for vg, current, calculator, m2 in ((0.70, 0.8, 3.0, 6.0), (0.71, 0.9, 4.0, 5.0), (0.72, 1.0, 5.0, 4.0)):
+        write_pair_run(tmp_path, vg, current, {name: calculator for name in sweetspot.PAIR_FIGURES[:-1]} | {"m2_iip3_dbm": m2})
+    datasheet = tmp_path / "datasheet.md"
+    datasheet.write_text("head\n<!-- cascode:begin -->\nold\n<!-- cascode:end -->\ntail\n")
+    assert sweetspot.main(["pair", str(tmp_path), "--datasheet", str(datasheet), "--source", "From a test."]) == 0
+    text = datasheet.read_text()
+    assert "\nold\n" not in text and text.startswith("head\n") and text.endswith("tail\n")
+    assert "| 0.900 | 4.00 | 4.00 | 4.00 | 5.00 |" in text
+    assert "m2_iip3_dbm peak at or below 0.800 mA" in text

@@ -156,6 +156,12 @@ The floor levels ran once each, at the window below.
 Written by `make sweetspot`.
 <!-- sweetspot:end -->
 
+### The term the calculator leaves out
+
+<!-- cascode:begin -->
+Written by `make cascode`.
+<!-- cascode:end -->
+
 ## Trim against the sweet spot
 
 <!-- trim:begin -->
