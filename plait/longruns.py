@@ -130,12 +130,16 @@ def compression_text(corner, levels, gains, residues, figures, failure=None):
     return "\n".join(lines) + "\n"
 
 
-def read_compression(path):
-    path = Path(path)
+def table_text(path):
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
         raise MeasureError(f"{path}: no table") from None
+
+
+def read_compression(path):
+    path = Path(path)
+    text = table_text(path)
     table = {"levels": [], "gains": [], "residues": [], "figures": {}, "failed": None, "corner": None}
     rows = False
     for number, line in enumerate(text.splitlines(), 1):
@@ -251,10 +255,7 @@ def spectrum_text(corner, model, transistor, moved=None, off_grid_dbc=None, fail
 
 def read_spectrum(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no table") from None
+    text = table_text(path)
     table = {"rows": [], "failed": None, "corner": None, "windows": {}}
     rows = False
     for number, line in enumerate(text.splitlines(), 1):

@@ -43,13 +43,20 @@ def _is_number(text):
     return True
 
 
-def finite_number(text, where):
+def print_figures(figures):
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is {value}, not a finite number")
+        print("%s = %.6g" % (name, value), flush=True)
+
+
+def finite_number(text, where, error=MeasureError):
     try:
         value = float(text)
     except ValueError:
-        raise MeasureError(f"{where}: {text!r} is not a number") from None
+        raise error(f"{where}: {text!r} is not a number") from None
     if not math.isfinite(value):
-        raise MeasureError(f"{where}: {text!r} is not finite")
+        raise error(f"{where}: {text!r} is not finite")
     return value
 
 
@@ -465,10 +472,7 @@ def main(arguments=None):
         return 2
     bench = arguments[0]
     try:
-        for name, value in BENCHES[bench](_run_directory()):
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is {value}, not a finite number")
-            print("%s = %.6g" % (name, value), flush=True)
+        print_figures(BENCHES[bench](_run_directory()))
     except MeasureError as error:
         print(f"plait.measure {bench}: {error}", file=sys.stderr)
         return 1

@@ -12,6 +12,7 @@ from plait.measure import (
     available_power_dbm,
     function_figures,
     noise_figures,
+    print_figures,
     read_columns,
     read_twotone,
     resample,
@@ -449,10 +450,7 @@ def main():
         if not header or not netlist or not directory.is_dir():
             raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
         bench = Bench(Path.cwd(), directory, header, netlist)
-        for name, value in run(bench).items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is {value}, not a finite number")
-            print("%s = %.6g" % (name, value), flush=True)
+        print_figures(run(bench).items())
     except MeasureError as error:
         print(f"plait.model: {error}", file=sys.stderr)
         return 1

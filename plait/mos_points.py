@@ -9,7 +9,7 @@ import numpy as np
 from plait import volterra
 from plait.datasheet import replace_section
 from plait.measure import CENTER, MeasureError, read_columns, reflection_coefficient
-from plait.sweetspot import FIT_DEGREE, FIT_HALF_WIDTH, SWEEP_RESISTANCE, node_figures, read_sweep
+from plait.sweetspot import SWEEP_RESISTANCE, fit_coefficients, node_figures, read_sweep
 
 # CONSTANTS
 BOLTZMANN = 1.380649e-23
@@ -54,19 +54,11 @@ def exponential_point(beta):
 
 # SOURCE SWEEP OF M1
 def local_coefficients(v1, i1):
-    step = float(np.median(np.diff(v1)))
-    half = int(round(FIT_HALF_WIDTH / step))
-    if v1.size < 2 * half + 3:
-        raise MeasureError(f"{v1.size} sweep points, a fit needs {2 * half + 3}")
-    rows = []
-    for index in range(half, v1.size - half):
-        window = slice(index - half, index + half + 1)
-        coefficients = np.polyfit(v1[window] - v1[index], i1[window], FIT_DEGREE)[::-1]
-        rows.append((i1[index], coefficients[1], coefficients[2], coefficients[3]))
-    current, g1, g2, g3 = (np.array(column) for column in zip(*rows))
+    table = fit_coefficients(v1, i1, current_range=None)
+    g1, g2, g3 = table["g1"], table["g2"], table["g3"]
     if np.any(g1 <= 0) or np.any(g2 == 0):
         raise MeasureError("the sweep holds a point with g1 at or below zero or g2 of zero")
-    return {"current": current, "g1": g1, "g2": g2, "g3": g3, "ratio": g1 * g3 / g2**2}
+    return table | {"ratio": g1 * g3 / g2**2}
 
 
 def operating_current(v1, i1):

@@ -63,20 +63,22 @@ def read_sweep(path):
     return v1[order], i1[order], drain[order]
 
 
-def fit_coefficients(v1, i1):
+def fit_coefficients(v1, i1, current_range=CURRENT_RANGE):
+    """g1 to g3 at every sweep point whose current lies in current_range (None keeps every point)."""
     step = float(np.median(np.diff(v1)))
     half = int(round(FIT_HALF_WIDTH / step))
     if v1.size < 2 * half + 3:
         raise MeasureError(f"{v1.size} sweep points, a fit needs {2 * half + 3}")
     rows = []
     for index in range(half, v1.size - half):
-        if not CURRENT_RANGE[0] <= i1[index] <= CURRENT_RANGE[1]:
+        if current_range and not current_range[0] <= i1[index] <= current_range[1]:
             continue
         window = slice(index - half, index + half + 1)
         coefficients = np.polyfit(v1[window] - v1[index], i1[window], FIT_DEGREE)[::-1]
         rows.append((i1[index], coefficients[1], coefficients[2], coefficients[3]))
     if len(rows) < 3:
-        raise MeasureError(f"the sweep holds {len(rows)} points from {CURRENT_RANGE[0]*1e3:g} to {CURRENT_RANGE[1]*1e3:g} mA")
+        where = f" from {current_range[0]*1e3:g} to {current_range[1]*1e3:g} mA" if current_range else ""
+        raise MeasureError(f"the sweep holds {len(rows)} points{where}")
     current, g1, g2, g3 = (np.array(column) for column in zip(*rows))
     return {"current": current, "g1": g1, "g2": g2, "g3": g3}
 

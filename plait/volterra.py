@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from plait.measure import finite_number
+
 # CONSTANTS
 PORT_RESISTANCE = 50.0
 COIL_INDUCTANCE = 60e-9
@@ -241,13 +243,7 @@ def source_admittances(
 
 # INPUT FILE
 def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise VolterraError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise VolterraError(f"{where}: {text!r} is not finite")
-    return value
+    return finite_number(text, where, VolterraError)
 
 
 def _scale(unit, dimension, where):

@@ -159,7 +159,55 @@ Written by `make sweetspot`.
 ### The term the calculator leaves out
 
 <!-- cascode:begin -->
-Written by `make cascode`.
+From `make cascode` on a41416b, the twotone_cascode bench at tt and -40 dBm per tone.
+
+Run folder build/cascode_held, peaks:
+
+- tt: calculator_iip3_dbm peak at or above 2.901 mA, 9.73 dBm; cascode_calculator_iip3_dbm peak at or above 2.901 mA, 9.34 dBm; m1_iip3_dbm peak at or above 2.901 mA, 9.62 dBm; m2_iip3_dbm peak at or above 2.901 mA, 9.39 dBm
+
+tt:
+
+| I1 (mA) | One-node calculator (dBm) | Cascode calculator (dBm) | Transient, M1's drain current (dBm) | Transient, OUTS current (dBm) |
+|---|---|---|---|---|
+| 0.311 | -6.96 | -8.13 | -7.46 | -8.21 |
+| 0.374 | -5.74 | -6.54 | -6.12 | -6.68 |
+| 0.449 | -4.37 | -4.88 | -4.69 | -5.09 |
+| 0.537 | -2.83 | -3.14 | -3.12 | -3.42 |
+| 0.639 | -1.09 | -1.29 | -1.38 | -1.62 |
+| 0.759 | 0.90 | 0.72 | 0.57 | 0.32 |
+| 0.897 | 3.19 | 2.88 | 2.77 | 2.42 |
+| 1.056 | 5.81 | 5.02 | 5.21 | 4.59 |
+| 1.238 | 8.26 | 6.65 | 7.46 | 6.43 |
+| 1.444 | 9.11 | 7.39 | 8.49 | 7.41 |
+| 1.677 | 8.88 | 7.66 | 8.53 | 7.76 |
+| 1.938 | 8.76 | 7.91 | 8.52 | 8.01 |
+| 2.229 | 8.90 | 8.29 | 8.72 | 8.35 |
+| 2.550 | 9.24 | 8.77 | 9.10 | 8.82 |
+| 2.901 | 9.73 | 9.34 | 9.62 | 9.39 |
+
+Run folder build/cascode_load, peaks:
+
+- tt load 549.0, vouts 1.8: calculator_iip3_dbm peak at 1.111 mA, 7.86 dBm; cascode_calculator_iip3_dbm peak at 1.016 mA, 5.97 dBm; m1_iip3_dbm peak at 1.127 mA, 7.18 dBm; m2_iip3_dbm peak at 0.808 mA, 5.83 dBm
+
+tt load 549.0, vouts 1.8:
+
+| I1 (mA) | One-node calculator (dBm) | Cascode calculator (dBm) | Transient, M1's drain current (dBm) | Transient, OUTS current (dBm) |
+|---|---|---|---|---|
+| 0.319 | -6.53 | -7.75 | -7.10 | -7.57 |
+| 0.384 | -5.23 | -6.06 | -5.68 | -5.83 |
+| 0.460 | -3.75 | -4.25 | -4.14 | -3.88 |
+| 0.548 | -2.06 | -2.25 | -2.41 | -1.59 |
+| 0.651 | -0.06 | 0.05 | -0.42 | 1.48 |
+| 0.770 | 2.37 | 2.81 | 1.95 | 5.83 |
+| 0.907 | 5.40 | 5.72 | 4.81 | 4.25 |
+| 1.063 | 7.86 | 5.97 | 7.18 | 2.43 |
+| 1.240 | 6.95 | 4.74 | 6.71 | 1.47 |
+| 1.439 | 5.82 | 3.88 | 5.73 | 0.92 |
+| 1.660 | 5.21 | 3.39 | 5.11 | 0.44 |
+| 1.904 | 7.32 | 2.59 | 4.44 | -0.51 |
+| 2.170 | 2.20 | -0.15 | 2.42 | -3.78 |
+| 2.455 | -9.94 | -8.76 | -5.27 | -13.24 |
+| 2.729 | -11.42 | -10.92 | -3.73 | -16.31 |
 <!-- cascode:end -->
 
 ## Trim against the sweet spot
