@@ -92,12 +92,13 @@ mos: netlists layout
 	signoff sim signoff/plait.toml sweep_m1 ac --corner tt --samples 0 -j $(JOBS) --out build/mos
 	$(PYTHON) -m plait.mos_points build/mos/spec xschem/cg_stage.sch doc/mos_points.png $(DATASHEET) "make mos" $(COMMIT)
 
-# M1 and M2 alone at tt swept over VG, with OUTS held and then loaded by 549 ohm from 1.8 V.
+# M1 and M2 alone at tt swept over VG, with OUTS held, loaded by 549 ohm from 1.8 V, and loaded with no drain junction on M2.
 cascode: netlists
-	@rm -rf build/cascode_held build/cascode_load
+	@rm -rf build/cascode_held build/cascode_load build/cascode_no_junction
 	signoff sim signoff/plait.toml twotone_cascode --corner tt --schematic --at vg=$(CASCODE_VG) -j $(JOBS) --out build/cascode_held
 	signoff sim signoff/plait.toml twotone_cascode --corner tt --schematic --at vg=$(CASCODE_VG) --at load=549 --at vouts=1.8 -j $(JOBS) --out build/cascode_load
-	$(PYTHON) -m plait.sweetspot pair build/cascode_held build/cascode_load --datasheet $(DATASHEET) --source "From \`make cascode\` on $(COMMIT), the twotone_cascode bench at tt and -40 dBm per tone."
+	signoff sim signoff/plait.toml twotone_cascode --corner tt --schematic --at vg=$(CASCODE_VG) --at load=549 --at vouts=1.8 --at m2_drain=0 -j $(JOBS) --out build/cascode_no_junction
+	$(PYTHON) -m plait.sweetspot pair build/cascode_held build/cascode_load build/cascode_no_junction --datasheet $(DATASHEET) --source "From \`make cascode\` on $(COMMIT), the twotone_cascode bench at tt and -40 dBm per tone."
 
 # A corner that fails is still written into the datasheet, so the report gives the verdict.
 compression: netlists layout osdi

@@ -1,6 +1,6 @@
 * PLAIT twotone_cascode: M1 and M2 alone between the port and a held OUTS, for design runs
 
-.param vg=0.733 vcas=1.052 vouts=1.08 load=1e-3 vd1=0.31 d1_hold=1e12 d1_extra=0
+.param vg=0.733 vcas=1.052 vouts=1.08 load=1e-3 vd1=0.31 d1_hold=1e12 d1_extra=0 m2_drain=1
 .param tone_amplitude=6.3246m window_start=300n window_length=200n
 .csparam window_start={window_start}
 .csparam window_stop={window_start+window_length}
@@ -9,13 +9,14 @@
 * TWO-TONE PATH
 * M1 and M2 as drawn in cg_stage, with ideal gate biases, D1 held only when d1_hold is small.
 * d1_extra adds capacitance at D1 in the two-tone path only, to show what D1's own capacitance does.
+* m2_drain scales the drain junction of every copy of M2, to show what its charge at OUTS does.
 * OUTS is held at vouts through load, so a load of 549 ohm from 1.8 V stands in for RL.
 xcoil rfin 0 input_coil
 xm1 d1m vg rfin 0 sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=64 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 vm1 d1 d1m 0
-xm2 outs vcas d1 0 sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=64 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xm2 outs vcas d1 0 sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=64 ad='m2_drain * int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='m2_drain * 2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 vgate vg 0 {vg}
 vcascode vcas 0 {vcas}
 vouts supply 0 {vouts}
@@ -35,8 +36,8 @@ iprobe 0 rfin dc 0 ac 1
 xm1s d1sm vg sweep 0 sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=64 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 vm1s d1s d1sm 0
-xm2s outss vcas d1s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=64 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xm2s outss vcas d1s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=64 ad='m2_drain * int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='m2_drain * 2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 rd1s d1s d1hold {d1_hold}
 rload_sweep supply outss {load}
 vsweep sweep 0 dc 0
@@ -48,8 +49,8 @@ xm1c d1cm vg s1c 0 sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=64 ad='int((nf+1)/2) 
 vm1c d1c d1cm 0
 vs1c s1c 0 0
 vd1c d1c 0 0
-xm2c o2cm vcas s2c 0 sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=64 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xm2c o2cm vcas s2c 0 sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=64 ad='m2_drain * int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='m2_drain * 2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 vm2c o2c o2cm 0
 vs2c s2c 0 0
 vo2c o2c 0 0
