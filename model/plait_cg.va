@@ -22,7 +22,9 @@ module plait_cg(rfin, outs, vdd);
     parameter real a21 = 0.0;
     parameter real a12 = 0.0;
     parameter real a03 = 0.0;
-    parameter real g5 = 0.0;
+
+    // M1'S CLIP, FROM THE TRANSISTORS' COMPRESSION
+    parameter real clip_current = 1.0 from (0:inf);
 
     // M2, FROM THE SAME SWEEP
     parameter real h1 = 27e-3 from (0:inf);
@@ -46,9 +48,8 @@ module plait_cg(rfin, outs, vdd);
 
     // SOFT LIMITS
     parameter real limit = 0.25 from (0:inf);
-    parameter real fifth_order_limit = 0.1 from (0:inf);
 
-    real v, d, u, e, vl, dl, ul, el, v5, i1, i2;
+    real v, d, u, e, vl, dl, ul, el, p, x, i1, i2;
 
     analog begin
         // v = -v(RFIN) and d the drain of M1, u = -d the gate-source and e the drain-source of M2, all from the operating point
@@ -61,12 +62,14 @@ module plait_cg(rfin, outs, vdd);
         dl = limit*tanh(d/limit);
         ul = -dl;
         el = limit*tanh(e/limit);
-        // The fifth order only sets P1dB, and its own tighter limit keeps it within the bias current.
-        v5 = fifth_order_limit*tanh(v/fifth_order_limit);
-        i1 = bias_current + g1*v + a01*d
+        p = g1*v + a01*d
             + g2*vl*vl + a11*vl*dl + a02*dl*dl
-            + g3*vl*vl*vl + a21*vl*vl*dl + a12*vl*dl*dl + a03*dl*dl*dl
-            + g5*pow(v5, 5);
+            + g3*vl*vl*vl + a21*vl*vl*dl + a12*vl*dl*dl + a03*dl*dl*dl;
+        // The clip sets P1dB only. Its argument carries p^3/(3 clip^2), which the tanh takes off again,
+        // so every term up to the third order stays as fitted, the fifth order is -p^5/(5 clip^4),
+        // and the current stays monotonic in v, so the port never sees a negative conductance.
+        x = p + p*p*p/(3*clip_current*clip_current);
+        i1 = bias_current + clip_current*tanh(x/clip_current);
         i2 = bias_current + h1*u + b01*e
             + h2*ul*ul + b11*ul*el + b02*el*el
             + h3*ul*ul*ul + b21*ul*ul*el + b12*ul*el*el + b03*el*el*el;

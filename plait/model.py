@@ -32,9 +32,10 @@ P1DB_START_DBM = -30.0
 P1DB_STOP_DBM = 10.0
 P1DB_STEP_DB = 1.0
 NOISE_PROBE = 1e-22
-FIFTH_ORDER_DOUBLINGS = 12
-FIFTH_ORDER_HALVINGS = 10
-FIFTH_ORDER_TOLERANCE_DB = 0.02
+NO_CLIP = 1.0
+CLIP_DOUBLINGS = 24
+CLIP_HALVINGS = 10
+CLIP_TOLERANCE_DB = 0.02
 MODELS = ("plait_cg", "plait_follower")
 SIMULATION_ERROR = re.compile(r"^\s*error\b|simulation interrupted|no such vector|cannot open", re.IGNORECASE | re.MULTILINE)
 
@@ -210,7 +211,7 @@ def linear_parts(stage, follower, ac, port_admittance, difference, coupling, fre
 # MODEL CARDS
 CG_PARAMETERS = (
     "bias_current", "control_voltage", "drain_voltage", "outs_voltage",
-    "g1", "g2", "g3", "a01", "a11", "a02", "a21", "a12", "a03", "g5",
+    "g1", "g2", "g3", "a01", "a11", "a02", "a21", "a12", "a03", "clip_current",
     "h1", "h2", "h3", "b01", "b11", "b02", "b21", "b12", "b03",
     "input_capacitance", "drain_capacitance", "load_resistance", "load_capacitance", "drain_noise",
 )
@@ -219,6 +220,10 @@ FOLLOWER_PARAMETERS = (
     "k10", "k01", "k20", "k11", "k02", "k30", "k21", "k12", "k03", "m1", "m2", "m3",
     "coupling_capacitance", "gate_source_capacitance", "gate_capacitance", "bias_conductance", "output_capacitance",
 )
+
+
+def clip_current(strength):
+    return strength**-0.25 if strength > 0 else NO_CLIP
 
 
 def model_cards(parameters):
@@ -319,7 +324,7 @@ def transistor_runs(bench):
     if shared:
         raise MeasureError(f"parameters named twice: {', '.join(sorted(shared))}")
     parameters = dict(stage, **follower, **parts)
-    parameters.update(g5=0.0, drain_noise=0.0)
+    parameters.update(clip_current=NO_CLIP, drain_noise=0.0)
     measured = {
         "transistor": transistor,
         "transistor_stage": transistor_stage,
@@ -363,39 +368,39 @@ def model_runs(bench, parameters, measured):
     bench.model("model_twotone", "model_twotone")
     model, model_stage = twotone_of(directory / "model_twotone")
 
-    def model_compression(g5, name):
-        parameters["g5"] = g5
+    def model_compression(strength, name):
+        parameters["clip_current"] = clip_current(strength)
         write()
         bench.model("model_compression", name, level)
         return model["gain_db"] - compression_gain(directory / name)
 
-    # FIFTH ORDER
-    # The compression grows as g5 goes negative, so bracket the transistors' figure by doubling, then halve the bracket.
+    # CLIP
+    # The compression grows with 1/clip^4, so bracket the transistors' figure by doubling it, then halve the bracket.
     if not transistor_compression > 0:
         raise MeasureError(f"the transistors compress {transistor_compression:.3g} dB at {COMPRESSION_LEVEL_DBM} dBm")
     runs = iter(range(1000))
-    low, low_value = 0.0, model_compression(0.0, f"fifth_{next(runs)}")
+    low, low_value = 0.0, model_compression(0.0, f"clip_{next(runs)}")
     if low_value >= transistor_compression:
-        raise MeasureError(f"the model compresses {low_value:.3g} dB with no fifth order, the transistors {transistor_compression:.3g} dB")
-    high = -0.1 * parameters["g1"] / 0.1**4
-    for _ in range(FIFTH_ORDER_DOUBLINGS):
-        high_value = model_compression(high, f"fifth_{next(runs)}")
+        raise MeasureError(f"the model compresses {low_value:.3g} dB with no clip, the transistors {transistor_compression:.3g} dB")
+    high = (4 * parameters["bias_current"]) ** -4
+    for _ in range(CLIP_DOUBLINGS):
+        high_value = model_compression(high, f"clip_{next(runs)}")
         if high_value >= transistor_compression:
             break
         low, low_value, high = high, high_value, 2 * high
     else:
-        raise MeasureError(f"g5 of {high:.3g} gives {high_value:.3g} dB of compression, the transistors {transistor_compression:.3g} dB")
-    for _ in range(FIFTH_ORDER_HALVINGS):
+        raise MeasureError(f"a clip of {clip_current(high) * 1e3:.3g} mA gives {high_value:.3g} dB of compression, the transistors {transistor_compression:.3g} dB")
+    for _ in range(CLIP_HALVINGS):
         middle = (low + high) / 2
-        value = model_compression(middle, f"fifth_{next(runs)}")
+        value = model_compression(middle, f"clip_{next(runs)}")
         if value < transistor_compression:
             low, low_value = middle, value
         else:
             high, high_value = middle, value
-        if high_value - low_value < FIFTH_ORDER_TOLERANCE_DB:
+        if high_value - low_value < CLIP_TOLERANCE_DB:
             break
     high = low + (transistor_compression - low_value) * (high - low) / (high_value - low_value)
-    parameters["g5"] = high
+    parameters["clip_current"] = clip_current(high)
     write()
 
     # P1DB
@@ -431,7 +436,7 @@ def model_runs(bench, parameters, measured):
         "transistor_nf_db": measured["transistor_nf"],
         "model_nf_db": model_nf,
         "transistor_compression_db": transistor_compression,
-        "g5": parameters["g5"],
+        "clip_current_ma": 1e3 * parameters["clip_current"],
         "p1db_dbm": p1db,
     }
     figures.update(measured["residues"])
