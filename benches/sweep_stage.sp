@@ -21,7 +21,8 @@ rsweep sweep rfin 0.98
 
 * OUTS HOLD
 * Open while the operating point is found, then a short that steps OUTS around that voltage.
-vhold hold 0 dc 0
+* Its AC current at each level gives the charge at OUTS against OUTS, with RFIN at AC ground.
+vhold hold 0 dc 0 ac 0
 rhold hold outs 1e12
 
 .control
@@ -36,6 +37,16 @@ print outs_op rfin_op i1_op_ma
 let vcas_op = v(vcas)
 let d1_op = v(xstage.d1)
 print vcas_op d1_op
+let outs_level_0 = outs_op + -0.1
+set outs_level_0 = $&outs_level_0
+let outs_level_1 = outs_op + -0.05
+set outs_level_1 = $&outs_level_1
+let outs_level_2 = outs_op + 0
+set outs_level_2 = $&outs_level_2
+let outs_level_3 = outs_op + 0.05
+set outs_level_3 = $&outs_level_3
+let outs_level_4 = outs_op + 0.1
+set outs_level_4 = $&outs_level_4
 let outs_start = outs_op - 0.2
 let outs_stop = outs_op + 0.2
 set outs_start = $&outs_start
@@ -46,5 +57,21 @@ dc vsweep -0.04 0.04 4m vhold $outs_start $outs_stop 20m
 let i1 = i(vsweep)
 let v1 = -v(rfin)
 wrdata sweep_stage.dat v1 i1 v(xstage.d1) v(outs)
+alter @vhold[acmag] = 1
+alter vhold dc = $outs_level_0
+ac lin 1 915e6 915e6
+wrdata outs_charge_0.dat i(vhold)
+alter vhold dc = $outs_level_1
+ac lin 1 915e6 915e6
+wrdata outs_charge_1.dat i(vhold)
+alter vhold dc = $outs_level_2
+ac lin 1 915e6 915e6
+wrdata outs_charge_2.dat i(vhold)
+alter vhold dc = $outs_level_3
+ac lin 1 915e6 915e6
+wrdata outs_charge_3.dat i(vhold)
+alter vhold dc = $outs_level_4
+ac lin 1 915e6 915e6
+wrdata outs_charge_4.dat i(vhold)
 .endc
 .end

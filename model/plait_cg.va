@@ -43,13 +43,17 @@ module plait_cg(rfin, outs, vdd);
     parameter real load_resistance = 550.0 from (0:inf);
     parameter real load_capacitance = 0.0 from [0:inf);
 
+    // AC RUNS AT HELD LEVELS OF OUTS
+    parameter real outs_c1 = 0.0;
+    parameter real outs_c2 = 0.0;
+
     // NOISE RUN
     parameter real drain_noise = 0.0 from [0:inf);
 
     // SOFT LIMITS
     parameter real limit = 0.25 from (0:inf);
 
-    real v, d, u, e, vl, dl, ul, el, p, x, i1, i2;
+    real v, d, u, e, w, vl, dl, ul, el, wl, p, x, i1, i2;
 
     analog begin
         // v = -v(RFIN) and d the drain of M1, u = -d the gate-source and e the drain-source of M2, all from the operating point
@@ -57,11 +61,13 @@ module plait_cg(rfin, outs, vdd);
         d = V(drain) - drain_voltage;
         u = -d;
         e = V(outs, drain) - (outs_voltage - drain_voltage);
+        w = V(outs) - outs_voltage;
         // The nonlinear terms see limited voltages, so far from the operating point the linear terms win and the DC solution is unique.
         vl = limit*tanh(v/limit);
         dl = limit*tanh(d/limit);
         ul = -dl;
         el = limit*tanh(e/limit);
+        wl = limit*tanh(w/limit);
         p = g1*v + a01*d
             + g2*vl*vl + a11*vl*dl + a02*dl*dl
             + g3*vl*vl*vl + a21*vl*vl*dl + a12*vl*dl*dl + a03*dl*dl*dl;
@@ -80,6 +86,8 @@ module plait_cg(rfin, outs, vdd);
         I(rfin) <+ input_capacitance*ddt(V(rfin));
         I(vdd, outs) <+ V(vdd, outs)/load_resistance;
         I(vdd, outs) <+ white_noise(4*`P_K*$temperature/load_resistance, "load");
+        // The capacitance at OUTS is load_capacitance + outs_c1 w + outs_c2 w^2, M2's drain junction and gate-drain charge.
         I(outs) <+ load_capacitance*ddt(V(outs));
+        I(outs) <+ ddt(outs_c1*wl*wl/2 + outs_c2*wl*wl*wl/3);
     end
 endmodule

@@ -25,6 +25,7 @@ M1_FIT_SPAN = 0.04
 FOLLOWER_GATE_SPAN = 0.10
 FOLLOWER_OUTPUT_SPAN = 0.15
 FIT_DEGREE = 3
+OUTS_CHARGE_LEVELS = (-0.1, -0.05, 0.0, 0.05, 0.1)
 DIFFERENCE = 5e6
 # The transistors compress 0.4 dB here at tt, enough to read and still short of the clipping that no fifth order holds.
 COMPRESSION_LEVEL_DBM = -13.0
@@ -213,7 +214,7 @@ CG_PARAMETERS = (
     "bias_current", "control_voltage", "drain_voltage", "outs_voltage",
     "g1", "g2", "g3", "a01", "a11", "a02", "a21", "a12", "a03", "clip_current",
     "h1", "h2", "h3", "b01", "b11", "b02", "b21", "b12", "b03",
-    "input_capacitance", "drain_capacitance", "load_resistance", "load_capacitance", "drain_noise",
+    "input_capacitance", "drain_capacitance", "load_resistance", "load_capacitance", "outs_c1", "outs_c2", "drain_noise",
 )
 FOLLOWER_PARAMETERS = (
     "gate_voltage", "output_voltage", "follower_current", "sink_current",
@@ -286,11 +287,26 @@ def read_twotone_model(path):
     return resample(columns[0], columns[1:], 10e-12)
 
 
+def outs_charge(folder):
+    """dC/dV and half of d2C/dV2 of the capacitance at OUTS, from its AC current at each held level."""
+    capacitances = []
+    for index, _ in enumerate(OUTS_CHARGE_LEVELS):
+        frequency, current = read_columns(Path(folder) / f"outs_charge_{index}.dat", ("frequency", "i(vhold)"), ("i(vhold)",), min_rows=1)
+        # The source's current leaves OUTS, so the node's capacitance is minus its imaginary part over omega.
+        capacitances.append(-current[0].imag / (2 * math.pi * frequency[0].real))
+    capacitance = np.asarray(capacitances)
+    if not np.all(capacitance > 0):
+        raise MeasureError(f"capacitance at OUTS of {', '.join(f'{value:.3g}' for value in capacitance)} F is not positive")
+    _, outs_c1, outs_c2 = np.polynomial.polynomial.polyfit(OUTS_CHARGE_LEVELS, capacitance, 2)
+    return {"outs_c1": outs_c1, "outs_c2": outs_c2}
+
+
 def transistor_runs(bench):
     directory = bench.directory
     log = bench.transistors("sweep_stage")
     plane = read_columns(directory / "sweep_stage" / "sweep_stage.dat", ("v1", "i1", "v(xstage.d1)", "v(outs)"))
     stage = input_stage(plane, -printed(log, "rfin_op"), printed(log, "d1_op"), printed(log, "outs_op"))
+    stage.update(outs_charge(directory / "sweep_stage"))
 
     log = bench.transistors("sweep_m5")
     gate_voltage = printed(log, "gate_op")

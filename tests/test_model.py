@@ -175,3 +175,32 @@ def test_deck_without_control_fails(tmp_path):
 def test_missing_print_fails():
     with pytest.raises(MeasureError):
         model.printed("gate_op = 1.2\n", "rfout_op")
+
+
+# CHARGE AT OUTS
+def write_outs_charge(folder, capacitance):
+    for index, level in enumerate(model.OUTS_CHARGE_LEVELS):
+        current = -1.9e-3 - 1j * OMEGA * capacitance(level)
+        folder.joinpath(f"outs_charge_{index}.dat").write_text(
+            f" frequency i(vhold) i(vhold)\n {model.CENTER:.10e} {current.real:.10e} {current.imag:.10e}\n"
+        )
+
+
+def test_outs_charge_known_answer(tmp_path):
+    write_outs_charge(tmp_path, lambda level: 350e-15 - 48e-15 * level + 25e-15 * level**2)
+    found = model.outs_charge(tmp_path)
+    assert found["outs_c1"] == pytest.approx(-48e-15, rel=1e-6)
+    assert found["outs_c2"] == pytest.approx(25e-15, rel=1e-6)
+
+
+def test_outs_charge_negative_capacitance_fails(tmp_path):
+    write_outs_charge(tmp_path, lambda level: -1e-15)
+    with pytest.raises(MeasureError, match="not positive"):
+        model.outs_charge(tmp_path)
+
+
+def test_outs_charge_missing_level_fails(tmp_path):
+    write_outs_charge(tmp_path, lambda level: 350e-15)
+    tmp_path.joinpath("outs_charge_3.dat").unlink()
+    with pytest.raises(MeasureError):
+        model.outs_charge(tmp_path)
