@@ -42,9 +42,9 @@ Findings
        coefficients from the DC sweep of M1. Compression sets P1dB only.
      - the model bench in CI at every corner (model_iip3 and p1db rows). The stage's polynomials
        come from a DC sweep of RFIN and OUTS (benches/sweep_stage.sp), never from compression, and a
-       fifth order fitted at -13 dBm sets P1dB only. The model reads 1.23 to 2.60 dB above the
-       transistors' IIP3 (model bench on ab327b3), so model_iip3 stays on the pending list with
-       four recorded attempts in the design notes.
+       clip of M1's AC current fitted at -13 dBm sets P1dB only. With the charge at OUTS from AC
+       runs at held levels of OUTS, the model's IIP3 lies within 0.38 dB of the transistors' at
+       every corner (model bench on 791548d, five attempts in the design notes).
    * - R4
      - At 1.2 to 1.6 mA M1 sits far above the density of the third-order null, which would fall
        below the lowest trim code.
@@ -151,5 +151,7 @@ Findings
      - moderate
      - Planted circuit faults go in bias_gen, the follower or plait_lna.
      - follower_bias_swapped swaps VFG and VBF at the follower's instance in plait_lna and is
-       caught by the gain row in `signoff run signoff/plait.toml`. The layout fault
+       caught by the gain row in `signoff run signoff/plait.toml`. sink_bypass_to_rfout returns
+       the follower's sink-gate MIM to RFOUT and is caught by the model_iip3 row there (3.19 dB at
+       tt, design run of the model bench at tt and ss_hot with the patch applied). The layout fault
        last_column_unvia is caught by lvs in `signoff run signoff/cg_stage.toml`.

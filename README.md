@@ -37,10 +37,10 @@ Figures at code 4 and 100 uA from `signoff run signoff/plait.toml -j 8` on 350ba
 | Gain from power-up, transient (dB) | at least 10 | 15.73 | 16.46 | 15.49 | 14.98 | 4.98 (ff_hot) |
 | Mismatch yield, 30 samples (schematic rows, extracted core) | at least 0.9 | | 1.0 | | | 0.1 (30 of 30) |
 | Least VDS of M2 under two tones (V), project row | at least 0.25 | 0.63 | 0.37 | 0.31 | 0.88 | 0.06 (ss_hot) |
-| Model IIP3 against the transistors' (dB) | at most 1.5 | 1.83 | 1.88 | 2.60 | 1.23 | missed by 1.10 (ss_hot), pending |
-| P1dB from the model, stretch (dBm) | at least -18 | -10.9 | -14.8 | -13.8 | -11.4 | 3.2 (ss_cold) |
+| Model IIP3 against the transistors' (dB) | at most 1.5 | 0.04 | 0.17 | 0.38 | 0.02 | 1.12 (ss_hot) |
+| P1dB from the model, stretch (dBm) | at least -18 | -11.6 | -13.7 | -14.3 | -11.8 | 3.7 (ss_hot) |
 
-- The model's rows come from `signoff sim signoff/plait.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 3` on ab327b3. The model reads 1.2 to 2.6 dB more linear than the transistors, and four recorded attempts are in doc/design_notes.md.
+- The model's rows come from `signoff sim signoff/plait.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` on 791548d. The fifth attempt, which adds the charge at OUTS against OUTS, met the row at every corner (doc/design_notes.md).
 - The stage alone (IIP3 at OUTS) gives 1.81, -0.11, -0.39 and 2.09 dBm at tt, ss_cold, ss_hot and ff_hot in the same run. The follower takes 1.8 to 2.7 dB off it, which misses our target of 1.5 dB (see doc/design_notes.md).
 - The spread of M1's current over the 30 mismatch samples (sigma over mean, from the coil's DC drop at ss_cold) is 0.056, which misses its stretch row of 0.05. It gates nothing.
 - Code 4 sits above the third-order null of the input stage, not on it, for the noise figure at the hot corners. The null lies below code 0 at every corner (see doc/design_notes.md and signoff/pending).
@@ -53,8 +53,6 @@ signoff/pending holds what is not met, and CI prints it before every run. As it 
 
 | Key | Why it is open |
 |---|---|
-| plait:spec:model_iip3 | the model reads 1.23 to 2.60 dB above the transistors' IIP3, met at ff_hot only, after four recorded attempts |
-| fault_circuit_model | the planted circuit fault of the model needs a passing model_iip3 row to be caught by |
 | sweet_spot_at_mid_code | code 4 sits above the stage's third-order null for the noise figure at ss_hot, and the null lies below code 0 at every corner |
 
 The datasheet (doc/datasheet.md) holds the pins, the operating conditions, the trim, the results per corner, the curves and the comparison with the Volterra calculator.

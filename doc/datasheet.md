@@ -47,14 +47,14 @@ Figures at code 4 and 100 uA from `signoff run signoff/plait.toml -j 8` on 350ba
 | Supply current, VDD and IREF (mA) | at most 8 | 6.63 | | | |
 | Stability factor mu, least over 0.1 to 10 GHz | at least 1 | 1.82 | 1.79 | 1.86 | 1.81 |
 | Mismatch yield, 30 samples | at least 0.9 | | 1.0 | | |
-| Model IIP3, macro (dBm) | | 1.87 | -0.80 | -0.53 | 0.96 |
-| Model IIP3 error against the transistors (dB) | at most 1.5 | 1.83 | 1.88 | 2.60 | 1.23 |
-| P1dB from the model, input-referred (dBm) | at least -18, stretch | -10.9 | -14.8 | -13.8 | -11.4 |
+| Model IIP3, macro (dBm) | | 0.01 | -2.51 | -2.74 | -0.25 |
+| Model IIP3 error against the transistors (dB) | at most 1.5 | 0.04 | 0.17 | 0.38 | 0.02 |
+| P1dB from the model, input-referred (dBm) | at least -18, stretch | -11.6 | -13.7 | -14.3 | -11.8 |
 
 - The supply current is specified at tt only, and the mismatch yield at ss_cold only.
 - The stretch row of IIP3 at tt (at least -3 dBm) is met with 0.04 dBm.
 - NF at ss_hot is the closest figure to its limit, 0.45 dB inside.
-- The model's rows come from `signoff sim signoff/plait.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 3` on ab327b3, on the same extracted core. The model's IIP3 misses its 1.5 dB bar at tt, ss_cold and ss_hot. Its stage reads 0.9 to 3.7 dB more linear than the transistors' at every corner, so the model is optimistic on IIP3. Gain and NF agree within 0.1 dB. The design notes (section Verilog-A model) record four attempts and the runs that isolate what the model leaves out.
+- The model's rows come from `signoff sim signoff/plait.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` on 791548d, on the same extracted core. The model's macro IIP3 lies within 0.38 dB of the transistors' at every corner. Its stage alone reads 0.08 to 1.16 dB under the transistors' stage, so a user who takes OUTS from the model sees it pessimistic there. Gain and NF agree within 0.1 dB. The design notes (section Verilog-A model) record five attempts and the runs that found the charge at OUTS that the first four left out.
 
 The drawn core, cg_stage (M1 to M4, RL and the bias filter of VG), from layout/cg_stage.tcl:
 
@@ -158,8 +158,15 @@ Written by `make sweetspot`.
 
 ### The term the calculator leaves out
 
+The calculator holds M1 alone, a polynomial in its source voltage with the port, the coil and the node capacitance. Where its null and the swept peak differ by more than 10 % (table above), the term it leaves out is the cascode. We showed it with the twotone_cascode bench, M1 and M2 from kit devices at tt with ideal gate biases, swept over VG (`make cascode`, block below). At each point it gives the one-node calculator, a cascode calculator and the transient. The cascode calculator adds M1's dependence on D1 and M2 as polynomial surfaces in D1 and OUTS (DC sweeps of 40 mV a side), and solves the pair's node impedance matrices at w, 2w and w1 - w2 from the same deck (plait/volterra.py, network_iip3_dbm).
+
+- M1's own drain current in the transient peaks at 1.127 mA, 1.4 % from the one-node calculator's 1.111 mA. The calculator places M1's null.
+- With OUTS held by a source, the pair has no interior peak from 0.31 to 2.9 mA. The cascode calculator follows the transient at OUTS within 0.45 dB at every point, where the one-node calculator reads up to 1.83 dB high (1.238 mA).
+- With OUTS on 549 ohm from 1.8 V, as RL, the current into OUTS peaks at 0.808 mA. Adding the cascode moves the predicted peak from 1.111 to 1.016 mA and no further, and the cascode calculator still reads 3.3 dB high at 1.240 mA.
+- So what is left needs OUTS to swing, and neither calculator holds it. With M2's drain junction removed (m2_drain = 0) the gap at 1.240 mA falls from 3.3 to 2.4 dB and the OUTS peak moves only to 0.835 mA, so that junction is a part of it and not the whole. The rest lies in charge that the DC surfaces and the linear impedance matrices leave out, most likely M2's gate-drain charge with VCAS at 1.05 V and OUTS at 1.12 V, which no run here isolates.
+
 <!-- cascode:begin -->
-From `make cascode` on a41416b, the twotone_cascode bench at tt and -40 dBm per tone.
+From `make cascode` on cb2c43c, the twotone_cascode bench at tt and -40 dBm per tone.
 
 Run folder build/cascode_held, peaks:
 
@@ -208,6 +215,30 @@ tt load 549.0, vouts 1.8:
 | 2.170 | 2.20 | -0.15 | 2.42 | -3.78 |
 | 2.455 | -9.94 | -8.76 | -5.27 | -13.24 |
 | 2.729 | -11.42 | -10.92 | -3.73 | -16.31 |
+
+Run folder build/cascode_no_junction, peaks:
+
+- tt load 549.0, m2_drain 0.0, vouts 1.8: calculator_iip3_dbm peak at 1.111 mA, 7.85 dBm; cascode_calculator_iip3_dbm peak at 0.981 mA, 6.39 dBm; m1_iip3_dbm peak at 1.114 mA, 7.56 dBm; m2_iip3_dbm peak at 0.835 mA, 5.19 dBm
+
+tt load 549.0, m2_drain 0.0, vouts 1.8:
+
+| I1 (mA) | One-node calculator (dBm) | Cascode calculator (dBm) | Transient, M1's drain current (dBm) | Transient, OUTS current (dBm) |
+|---|---|---|---|---|
+| 0.319 | -6.53 | -7.73 | -7.09 | -7.63 |
+| 0.384 | -5.23 | -6.03 | -5.67 | -5.91 |
+| 0.460 | -3.75 | -4.21 | -4.11 | -4.03 |
+| 0.548 | -2.06 | -2.19 | -2.37 | -1.84 |
+| 0.651 | -0.06 | 0.17 | -0.35 | 0.96 |
+| 0.770 | 2.36 | 3.09 | 2.08 | 5.19 |
+| 0.907 | 5.39 | 6.39 | 5.09 | 5.03 |
+| 1.063 | 7.85 | 6.29 | 7.56 | 3.11 |
+| 1.240 | 6.95 | 4.49 | 6.74 | 2.05 |
+| 1.439 | 5.81 | 3.67 | 5.61 | 1.43 |
+| 1.660 | 5.21 | 3.18 | 4.92 | 0.87 |
+| 1.904 | 7.31 | 2.30 | 4.15 | -0.31 |
+| 2.170 | 2.21 | -0.69 | 1.85 | -4.17 |
+| 2.455 | -9.94 | -9.60 | -6.28 | -14.14 |
+| 2.728 | -11.42 | -12.66 | -4.46 | -17.47 |
 <!-- cascode:end -->
 
 ## Trim against the sweet spot

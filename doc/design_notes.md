@@ -423,36 +423,37 @@ The trim extremes at ss_cold and ss_hot:
 
 ## Verilog-A model
 
-The model (model/plait_cg.va, model/plait_follower.va) takes every coefficient from DC sweeps and every linear part from AC runs of the transistors at the same corner, with cg_stage extracted. The `model` bench (plait/model.py) runs them, writes the parameters into its run folder and runs the same two-tone on the model. No parameter is fitted to the compared IIP3. A fifth-order term of M1 is fitted to the transistors' single-tone compression at -13 dBm and sets P1dB only.
+The model (model/plait_cg.va, model/plait_follower.va) takes every coefficient from DC sweeps and every linear part from AC runs of the transistors at the same corner, with cg_stage extracted. The `model` bench (plait/model.py) runs them, writes the parameters into its run folder and runs the same two-tone on the model. No parameter is fitted to the compared IIP3. A clip of M1's AC current is fitted to the transistors' single-tone compression at -13 dBm and sets P1dB only. It keeps every term up to the third order as fitted, gives a fifth order of -p^5/(5 clip^4) for M1's AC current p, and keeps the current monotonic in v.
 
 - M1 draws a cubic in v = -v(RFIN) and its drain voltage, and M2 passes a cubic in its gate-source and drain-source voltage. Both come from one DC sweep of RFIN and OUTS, with VG and VCAS from the bias (benches/sweep_stage.sp).
 - The follower M5 is a cubic in its gate-source voltage and the level of RFOUT, from a DC sweep of its gate and RFOUT (benches/sweep_m5.sp). It drives the real mixer_port.
 - The follower's gate network (gate-source capacitance, gate capacitance, bias conductance) solves the gate's KCL at 5 and 915 MHz, with Cc from a copy of the kit's MIM. RL and the pole at OUTS, D1's capacitance and RFIN's capacitance come from the AC run at 915 MHz.
-- The nonlinear terms see voltages through a tanh limit of 0.25 V (0.1 V for the fifth order). This leaves every term up to the third order as fitted and gives the DC solution one root. Without it, the follower's cubic put RFOUT at 0.86 V or -0.62 V in some decks.
+- The nonlinear terms see voltages through a tanh limit of 0.25 V. This leaves every term up to the third order as fitted and gives the DC solution one root. Without it, the follower's cubic put RFOUT at 0.86 V or -0.62 V in some decks.
 
 ### Results
 
-From `signoff sim signoff/plait.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 3` on ab327b3. IIP3 in dBm at RFOUT (macro) and OUTS (stage), two tones of -30 dBm each.
+From `signoff sim signoff/plait.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` on 791548d. IIP3 in dBm at RFOUT (macro) and OUTS (stage), two tones of -30 dBm each.
 
 | Corner | Transistors, macro | Model, macro | Error (dB) | Transistors, stage | Model, stage | Gain, transistors / model (dB) | NF, transistors / model (dB) | P1dB, model (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.04 | 1.87 | 1.83 | 1.81 | 3.83 | 15.71 / 15.65 | 4.12 / 4.09 | -10.9 |
-| ss_cold | -2.69 | -0.80 | 1.88 | -0.11 | 2.59 | 16.39 / 16.34 | 3.15 / 3.13 | -14.8 |
-| ss_hot | -3.13 | -0.53 | 2.60 | -0.39 | 3.27 | 15.42 / 15.40 | 5.05 / 5.00 | -13.8 |
-| ff_hot | -0.26 | 0.96 | 1.23 | 2.09 | 2.98 | 14.97 / 14.88 | 4.94 / 4.91 | -11.4 |
+| tt | 0.04 | 0.01 | 0.04 | 1.81 | 1.15 | 15.71 / 15.65 | 4.12 / 4.09 | -11.6 |
+| ss_cold | -2.69 | -2.51 | 0.17 | -0.11 | -0.51 | 16.39 / 16.35 | 3.15 / 3.13 | -13.7 |
+| ss_hot | -3.13 | -2.74 | 0.38 | -0.39 | -0.47 | 15.42 / 15.41 | 5.05 / 5.00 | -14.3 |
+| ff_hot | -0.26 | -0.25 | 0.02 | 2.09 | 0.93 | 14.97 / 14.89 | 4.94 / 4.91 | -11.8 |
 
-The model_iip3 row (at most 1.5 dB) is met at ff_hot only. Gain and NF agree within 0.1 dB, and the p1db stretch row is met at every corner.
+The model_iip3 row (at most 1.5 dB) is met at every corner, worst 0.38 dB at ss_hot. Gain and NF agree within 0.1 dB, and the p1db stretch row is met at every corner. The model's stage alone reads up to 1.16 dB under the transistors' stage (ff_hot), so the stage and the follower's errors partly cancel at RFOUT. The stage is not a row.
 
-### Four attempts at the model's IIP3
+### Five attempts at the model's IIP3
 
 | Attempt | What changed | Error tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|
 | 1 | M1 as g1 to g3 from the DC sweep of its source (D1 free, OUTS held), M2 as a cubic in its gate-source voltage, M5 as a cubic in its gate-source voltage with a linear RFOUT term, the gate bias resistor at 50 kohm | 1.62 | not run | not run | not run | the model bench at tt on 86152e4, which stopped at the fifth-order search; IIP3 read from its run folder |
 | 2 | M5 as a cubic in its gate-source voltage and RFOUT, gate network at 5 and 915 MHz, soft limits | 1.62 | 4.18 | 4.68 | 2.95 | the model bench at four corners on a working tree between ea134b4 and ab327b3 |
 | 3 | M1 as a cubic in its gate-source and drain voltage, M2 in its gate-source, drain-source and source voltage from a three-way DC sweep (RFIN, VCAS, OUTS with VG held), VG, VCAS and the follower's gate as nodes with capacitances and a conductance solved at 5 and 915 MHz | 3.33 | not run | not run | not run | design run at tt with scripts outside the repository |
-| 4 | M1 and M2 from the sweep of RFIN and OUTS (kept, results above) | 1.83 | 1.88 | 2.60 | 1.23 | the model bench on ab327b3 |
+| 4 | M1 and M2 from the sweep of RFIN and OUTS | 1.83 | 1.88 | 2.60 | 1.23 | the model bench on ab327b3 |
+| 5 | the charge at OUTS against OUTS, from AC runs at five held levels of OUTS (kept, results above) | 0.04 | 0.17 | 0.38 | 0.02 | the model bench on 791548d |
 
-In every attempt the model's stage reads more linear than the transistors'. What we ran to find the missing term:
+In attempts 1 to 4 the model's stage read more linear than the transistors'. What we ran to find the missing term:
 
 - The follower alone agrees. Driven from an ideal source at OUTS with 70 mV per tone at tt, the transistor follower gave -72.5 dBc of IM3 and attempt 3's follower -71.6 dBc (design run with the run's start-up file).
 - The bias nodes are not it. At ss_hot, 1 uF from VCAS to VSS in the transistors moved the stage from -0.39 to -0.54 dBm, 1 uF on VG to -0.51 dBm, and both to -0.65 dBm (copies of the model bench's twotone run, with its start-up file).
@@ -461,8 +462,9 @@ In every attempt the model's stage reads more linear than the transistors'. What
 - The stage's IM3 is third order at -30 dBm. At ss_hot, -40 dBm per tone gives a stage IIP3 of 0.01 dBm against -0.39 dBm (`signoff sim signoff/plait.toml twotone --corner ss_hot --at tone_amplitude=6.3246m --at window_start=600n`), so a cubic model should hold.
 - The cascode sets the stage's IM3 at code 4. With M2 ideal (D1 held) the model's stage reads 8.8 dBm at tt, since M1 sits near its own null there.
 - At 85 and 90 MHz the gap stays (tt, design runs with the start-up file): the transistor stage gave -76.1 and -70.0 dBc of IM3, attempt 3 -82.7 and -72.6 dBc.
+- The isolated pair places the missing part at OUTS. M1 and M2 alone at tt (`make cascode`, datasheet section "The term the calculator leaves out") agree within 0.45 dB with DC polynomial surfaces of both devices in a linear network while OUTS is held, and read 3.3 dB more linear than the transient at 1.24 mA when OUTS swings on 549 ohm. Without M2's drain junction the gap falls to 2.4 dB.
 
-The remaining term acts at D1 and grows with frequency. The charge of M1 and M2 in moderate inversion (about 4 uA/um at code 4) moves with their gate-source voltage, and no DC sweep or linear capacitance holds it. We have not isolated it, and the row stays in signoff/pending with its best figure of 2.60 dB at ss_hot. The planted circuit fault of the model stays unbuilt with it, because a fault must turn a passing row into a failing one.
+The missing term grew with frequency and needed OUTS to swing. It was charge at OUTS that moves with OUTS, the drain junction and gate-drain charge of M2 with VCAS near OUTS. The stage's AC current into OUTS at five held levels of OUTS (100 mV either side, RFIN at AC ground, in benches/sweep_stage.sp) gives its capacitance against OUTS, 350 fF falling by 48 fF/V at tt and by 71 fF/V at ss_hot. The model takes its slope and curvature as a charge at OUTS (attempt 5), and the error fell to 0.38 dB or less at every corner.
 
 ## Design failures
 
@@ -487,8 +489,10 @@ The remaining term acts at D1 and grows with frequency. The charge of M1 and M2 
 | NF at ss_hot at code 4 of 5.09 and 5.39 dB, and gain 1.2 and 2.4 dB under 320 um, with M1 and M2 at 480 and 640 um (width trial, `signoff sim` of twotone at tt and noise at ss_hot) | the wider M2 loads D1 and OUTS, and the wider M1's peak flattens | M1 and M2 kept at 320 um |
 | NF 5.19 dB at ss_hot at code 4 (1.21 mA) after the follower repairs (row above) | M1 carries two thirds of the added noise | code 4 at 1.32 mA (base leg of 10 units, 16 to 17 pfet mirror), NF 4.99 dB at ss_hot |
 | The model bench failed at its fifth-order search (model bench at tt on 86152e4) | the secant stepped g5 to -577 and the model's RFOUT ran to -36 V, since the tanh-free fifth order outgrew the bias current | the fifth order sees v through its own 0.1 V limit, its level is -13 dBm where the transistors compress 0.4 dB, and the search brackets and halves |
+| The model's RFOUT swung from -2.6 to 1.6 V with no period of the tone from -16 dBm at ss_cold and at -13 dBm at ss_hot (`make compression` on 498d22a) | the fifth order g5 v^5 through its 0.1 V limit gave M1 a negative slope near v = -0.05 V, since its largest slope, 0.74 abs(g5) 0.1^4, was 0.12 S against g1 of 32 mS, and the port and the coil oscillated on it | M1's AC current passes a tanh clip whose argument carries p^3/(3 clip^2), so the third order stays as fitted and the current stays monotonic. The clip came to 1.53 mA at ss_cold, and every level was periodic (a `signoff sim` of the compression bench at ss_cold and ss_hot on the working tree that became 98c18ea) |
 | The model's follower put RFOUT at 0.86 V or -0.62 V in some decks (design runs) | the cubic in the follower's gate-source voltage has more roots far from the operating point | the nonlinear terms see their voltages through a 0.25 V tanh limit |
 | The model read 4.18 to 4.68 dB too linear at the ss corners (attempt 2 above) | M2 took no part of OUTS, and at ss the cascode's drain-source voltage is smallest | M1 and M2 from a sweep of RFIN and OUTS (attempt 4), 1.88 and 2.60 dB |
+| The model read 1.23 to 2.60 dB more linear than the transistors and missed model_iip3 at three corners (attempt 4, the model bench on ab327b3) | the capacitance at OUTS falls with OUTS (M2's drain junction and gate-drain charge), and its charge current carries IM3 that no DC sweep and no linear capacitance holds | the charge at OUTS against OUTS from AC runs at five held levels (attempt 5), error 0.38 dB or less |
 | Parameters of the model's OUTS level took the follower's RFOUT level (a design run of attempt 4 at ss_hot) | the two parameter sets shared the name output_voltage and the later one won | the stage's is outs_voltage, and the bench fails when a name is in both sets |
 | The stage's IIP3 peak lies below code 0 at every corner (`make sweep`) | code 4 held at 1.32 mA for NF and code 7 held by M2's headroom at ss_hot leave at most 0.088 mA a code, so code 0 is 0.97 mA against a peak at 0.72 to 0.88 mA | not fixed, listed in signoff/pending |
 | The trim sweep's I1 read 2 % low (plait/sweep.py on 86eafa3) | it took v(rfin) over the coil's 1 ohm alone, and the port and the coil's loss carry the rest | the sweep uses the measurement's source current |
