@@ -250,7 +250,17 @@ Written by `make sweetspot`.
 ## Compression, from the model
 
 <!-- compression:begin -->
-Written by `make compression`.
+From `make compression` on 5803187, code 4, IREF 100 uA. Each corner fits the Verilog-A model to its transistors (cg_stage extracted) as the model bench does, then runs one 915 MHz tone on the model from -45 dBm in 1 dB steps until the gain has fallen more than 1 dB, and three steps past.
+Gain in dB from the available port voltage to RFOUT over 300 to 500 ns. P1dB is the input level, interpolated, where the gain is 1 dB under its value at -45 dBm. The rise is the gain at the last level less the least gain of the run. Off the harmonics is the RMS of RFOUT off the harmonics of 915 MHz, less its mean and drift, over the tone, at the worst level. A level over 0.1 gives no periodic response and fails the corner. The model bench's own P1dB, against its gain at -30 dBm, and its IIP3 error against the transistors are beside it.
+
+| Corner | Gain at -45 dBm | Gain at -30 dBm | Gain at -20 dBm | Gain at -10 dBm | P1dB (dBm) | Rise after the least gain (dB) | Most off the harmonics | Model bench P1dB (dBm) | Model IIP3 error (dB) | Result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 15.66 | 15.65 | 15.60 | 13.79 | -11.57 | 0.00 | 0.00 | -11.56 | 0.04 | done |
+| ss_cold | 16.34 | 16.34 | 16.29 | 12.90 | -13.75 | 0.00 | 0.00 | -13.74 | 0.17 | done |
+| ss_hot | 15.41 | 15.40 | 15.32 |  | -14.34 | 0.00 | 0.00 | -14.32 | 0.38 | done |
+| ff_hot | 14.90 | 14.89 | 14.82 | 12.86 | -11.86 | 0.00 | 0.00 | -11.84 | 0.02 | done |
+
+![Gain against input level on the model, P1dB marked](compression.png)
 <!-- compression:end -->
 
 ## Output spectrum, from the model
