@@ -153,7 +153,29 @@ The floor levels ran once each, at the window below.
 ## Sweet spot against the Volterra calculator
 
 <!-- sweetspot:begin -->
-Written by `make sweetspot`.
+From `make sweetspot` on 498d22a, run folder build/sweetspot, cg_stage extracted.
+
+| Corner | Predicted null (mA) | Code nearest | Swept peak -40 dBm (mA) | Code nearest | Difference | Swept peak -30 dBm (mA) | IM3 slope at the peak |
+|---|---|---|---|---|---|---|---|
+| tt | 1.772 | 7 | at or below 0.919 | 0 | at least +92.9 % | at or below 0.934 | 2.80 |
+| ss_cold | 1.244 | 4 | at or below 0.885 | 0 | at least +40.5 % | at or below 0.903 | 3.03 |
+| ss_hot | 1.678 | 7 | at or below 0.895 | 0 | at least +87.5 % | at or below 0.909 | 3.01 |
+| ff_hot | 1.958 | 7 | at or below 0.996 | 0 | at least +96.7 % | at or below 1.007 | 2.93 |
+
+- tt: the -40 dBm peak lies at or below the sweep's end, 0.919 mA.
+- tt: code 0 at 104uA, 30dbm, m1_vds_mean_v moves +33.6 mV from code 4, so the point is left out.
+- tt: code 0 at 104uA, 40dbm, m1_vds_mean_v moves +33.6 mV from code 4, so the point is left out.
+- ss_cold: the -40 dBm peak lies at or below the sweep's end, 0.885 mA.
+- ss_cold: code 0 at 104uA, 30dbm, m1_vds_mean_v moves +31.6 mV from code 4, so the point is left out.
+- ss_cold: code 0 at 104uA, 40dbm, m1_vds_mean_v moves +31.6 mV from code 4, so the point is left out.
+- ss_hot: the -40 dBm peak lies at or below the sweep's end, 0.895 mA.
+- ss_hot: code 0 at 104uA, 30dbm, m1_vds_mean_v moves +37.2 mV from code 4, so the point is left out.
+- ss_hot: code 0 at 104uA, 40dbm, m1_vds_mean_v moves +37.2 mV from code 4, so the point is left out.
+- ss_hot: code 1 at 104uA, 30dbm, m1_vds_mean_v moves +30.3 mV from code 4, so the point is left out.
+- ss_hot: code 1 at 104uA, 40dbm, m1_vds_mean_v moves +30.3 mV from code 4, so the point is left out.
+- ff_hot: the -40 dBm peak lies at or below the sweep's end, 0.996 mA.
+- ff_hot: code 0 at 104uA, 30dbm, m1_vds_mean_v moves +33.8 mV from code 4, so the point is left out.
+- ff_hot: code 0 at 104uA, 40dbm, m1_vds_mean_v moves +33.7 mV from code 4, so the point is left out.
 <!-- sweetspot:end -->
 
 ### The term the calculator leaves out
@@ -244,7 +266,42 @@ tt load 549.0, m2_drain 0.0, vouts 1.8:
 ## Trim against the sweet spot
 
 <!-- trim:begin -->
-Written by `make sweetspot`.
+From `make sweetspot` on 498d22a, run folder build/sweetspot, cg_stage extracted.
+
+| Corner | Code | I1 (mA) | g1 (mS) | NF (dB) | Stage IIP3 (dBm) | Macro IIP3 (dBm) | Setting |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.970 | 20.4 | 4.77 | 4.38 | 1.51 | linearity, peak at or below code 0 |
+| tt | 1 | 1.059 | 21.9 | 4.57 | 3.37 | 0.88 |  |
+| tt | 2 | 1.148 | 23.5 | 4.40 | 2.61 | 0.48 |  |
+| tt | 3 | 1.236 | 25.0 | 4.25 | 2.13 | 0.22 |  |
+| tt | 4 | 1.323 | 26.4 | 4.12 | 1.81 | 0.04 | specification |
+| tt | 5 | 1.409 | 27.8 | 4.00 | 1.58 | -0.07 |  |
+| tt | 6 | 1.494 | 29.2 | 3.90 | 1.40 | -0.16 |  |
+| tt | 7 | 1.579 | 30.6 | 3.81 | 1.25 | -0.23 |  |
+| ss_cold | 0 | 0.938 | 24.0 | 3.67 | 1.53 | -2.76 | linearity, peak at or below code 0 |
+| ss_cold | 1 | 1.024 | 25.8 | 3.51 | 0.91 | -2.79 |  |
+| ss_cold | 2 | 1.110 | 27.6 | 3.37 | 0.50 | -2.76 |  |
+| ss_cold | 3 | 1.195 | 29.3 | 3.25 | 0.19 | -2.72 |  |
+| ss_cold | 4 | 1.281 | 31.0 | 3.15 | -0.11 | -2.69 | specification |
+| ss_cold | 5 | 1.364 | 32.6 | 3.06 | -0.47 | -2.70 |  |
+| ss_cold | 6 | 1.448 | 34.2 | 2.98 | -1.00 | -2.81 |  |
+| ss_cold | 7 | 1.531 | 35.7 | 2.90 | -1.83 | -3.15 |  |
+| ss_hot | 0 | 0.945 | 18.1 | 5.85 | 4.31 | -1.54 | linearity, peak at or below code 0 |
+| ss_hot | 1 | 1.033 | 19.6 | 5.60 | 2.85 | -2.04 |  |
+| ss_hot | 2 | 1.121 | 21.0 | 5.39 | 1.64 | -2.41 |  |
+| ss_hot | 3 | 1.208 | 22.4 | 5.21 | 0.63 | -2.74 |  |
+| ss_hot | 4 | 1.295 | 23.8 | 5.05 | -0.39 | -3.13 | specification |
+| ss_hot | 5 | 1.381 | 25.2 | 4.90 | -1.60 | -3.69 |  |
+| ss_hot | 6 | 1.467 | 26.5 | 4.78 | -3.29 | -4.68 |  |
+| ss_hot | 7 | 1.551 | 27.7 | 4.66 | -5.71 | -6.46 |  |
+| ff_hot | 0 | 1.045 | 17.9 | 5.63 | 4.32 | 1.11 | linearity, peak at or below code 0 |
+| ff_hot | 1 | 1.140 | 19.2 | 5.42 | 3.39 | 0.60 |  |
+| ff_hot | 2 | 1.234 | 20.5 | 5.23 | 2.80 | 0.23 |  |
+| ff_hot | 3 | 1.327 | 21.8 | 5.07 | 2.39 | -0.05 |  |
+| ff_hot | 4 | 1.417 | 23.0 | 4.94 | 2.09 | -0.26 | specification |
+| ff_hot | 5 | 1.508 | 24.1 | 4.82 | 1.85 | -0.44 |  |
+| ff_hot | 6 | 1.597 | 25.3 | 4.71 | 1.66 | -0.58 |  |
+| ff_hot | 7 | 1.684 | 26.4 | 4.61 | 1.50 | -0.70 |  |
 <!-- trim:end -->
 
 ## Compression, from the model

@@ -501,7 +501,11 @@ The missing term grew with frequency and needed OUTS to swing. It was charge at 
 | The slope block gave the bench's floor as -177 to -188 dBc while the -50 dBm level read -92 dBc at RFOUT against about -100 dBc from the slope of 3 (`make slope` on ea134b4) | plait/slope.py took the floor from v(src), which holds only the resampling and the window | `make slope` adds -60 and -70 dBm per tone, and the block shows the floor there, marks a level whose IM3 slope to the level above is not 3 within 0.1 as reading the floor, and takes the small-signal IIP3 from the lowest level that keeps slope 3 |
 | Macro IIP3 at -50 dBm per tone read -3.96 dBm at tt against -0.18 dBm at -40 dBm (`make slope` on ea134b4) | the simulator's floor. Copies of the 700 ns run folders, run with plain ngspice at reltol 1e-6 and steps of at most 2.5 ps, moved IM3 at RFOUT by under 0.01 dB at -40 dBm, 1.1 dB at -50 dBm and 5.3 dB at -70 dBm | not fixed. The slope block takes -40 dBm as the small-signal figure and shows -50 dBm as reading the floor |
 
-## Not run yet
+## Sweet spot against the calculator
 
-- The sweep at IREF of 96 and 104 uA and at -40 dBm per tone (R14).
-- The Volterra calculator's sweet-spot current at each corner, against this bias sweep.
+`make sweetspot` on 498d22a (113 min wall with JOBS=4) ran the source sweep of M1 at the four corners, the two-tone bench at codes 0 to 7 and IREF of 96, 100 and 104 uA at -30 and -40 dBm per tone, and the noise bench at every code. The tables and doc/sweet_spot.png are in the datasheet, sections "Sweet spot against the Volterra calculator" and "Trim against the sweet spot", and the table of every point is build/sweetspot/points.md.
+
+- The stage's IIP3 rises toward code 0 at every corner, and its peak lies at or below the sweep's lowest current (0.885 to 0.996 mA). The -30 and -40 dBm sweeps agree on code 0, and the IM3 slope there is 2.80 to 3.03.
+- The calculator puts the null at 1.24 to 1.96 mA, 40 to 97 % above the swept peak. Its IIP3 against current is a broad plateau (doc/sweet_spot.png), so the null's place is loosely set.
+- The term it leaves out is the cascode, shown by `make cascode` (datasheet, "The term the calculator leaves out").
+- The sweep's own check fails. M1's VDS moves by up to 37.2 mV from code 4 at code 0 with IREF of 104 uA at every corner, and at code 1 with 104 uA at ss_hot. VCAS is fixed while M2's gate-source voltage falls with the current, and 104 uA raises VCAS by 10 mV. RFOUT stays within 21 mV. Those points are left out of the peaks, and the failure is listed in signoff/pending.
