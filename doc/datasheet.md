@@ -152,6 +152,10 @@ The floor levels ran once each, at the window below.
 
 ## Sweet spot against the Volterra calculator
 
+The calculator (plait/volterra.py) takes g1 to g3 of M1 against its current from the source sweep of M1 at each corner, with the coil, the port and the node at w, 2w and w1 - w2, and returns the current of the highest interior peak of IIP3. The bias sweep steps the trim code at three values of IREF and reads the stage's IIP3 at OUTS at -30 and -40 dBm per tone. The figure shows both per corner, with the calculator's null and the swept peak dotted.
+
+![Stage IIP3 against I1 at the four corners, swept and from the calculator](sweet_spot.png)
+
 <!-- sweetspot:begin -->
 From `make sweetspot` on 498d22a, run folder build/sweetspot, cg_stage extracted.
 
@@ -264,6 +268,8 @@ tt load 549.0, m2_drain 0.0, vouts 1.8:
 <!-- cascode:end -->
 
 ## Trim against the sweet spot
+
+Each code at IREF of 100 uA, with I1 from the coil's DC drop, g1 from the source sweep at that current, NF from the noise bench and IIP3 at -30 dBm per tone. Code 4 is the specification's setting. The code of the highest stage IIP3 is marked as the linearity setting, and at every corner it is code 0, the end of the trim.
 
 <!-- trim:begin -->
 From `make sweetspot` on 498d22a, run folder build/sweetspot, cg_stage extracted.
