@@ -23,7 +23,7 @@ PLAIT is a common-gate low-noise amplifier hard macro on SKY130 for an 863 to 92
 
 ## Results
 
-Figures at code 4 and 100 uA from `signoff run signoff/plait.toml -j 8` on 350ba4a (whole, 2026-12-25, 9 min 46 s wall on 8 cores). cg_stage (M1 to M4, RL and the bias filter) is drawn and every row runs on its extraction (capacitance only). bias_gen, the follower and the bench loads are simulated from their schematic netlists with the estimated wire loads between blocks. The command's table words every row "met on the schematic" even so, while the netlists of its run folder are the extraction of cg_stage and the schematics of the other blocks.
+Figures at code 4 and 100 uA from the whole `signoff run signoff/plait.toml` in `.ci/run` on a clean clone of b80f629, which ended SIGNOFF PASS, as did signoff/cg_stage.toml and signoff/crossings.toml. cg_stage (M1 to M4, RL and the bias filter) is drawn and every row runs on its extraction (capacitance only). bias_gen, the follower and the bench loads are simulated from their schematic netlists with the estimated wire loads between blocks. The command's table words every row "met on the schematic" even so, while the netlists of its run folder are the extraction of cg_stage and the schematics of the other blocks.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst-corner margin |
 |---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ Figures at code 4 and 100 uA from `signoff run signoff/plait.toml -j 8` on 350ba
 | Model IIP3 against the transistors' (dB) | at most 1.5 | 0.04 | 0.17 | 0.38 | 0.02 | 1.12 (ss_hot) |
 | P1dB from the model, stretch (dBm) | at least -18 | -11.6 | -13.7 | -14.3 | -11.8 | 3.7 (ss_hot) |
 
-- The model's rows come from `signoff sim signoff/plait.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` on 791548d. The fifth attempt, which adds the charge at OUTS against OUTS, met the row at every corner (doc/design_notes.md).
+- The model's rows are the same in `signoff sim signoff/plait.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` on 791548d. The fifth attempt, which adds the charge at OUTS against OUTS, met the row at every corner (doc/design_notes.md).
 - The stage alone (IIP3 at OUTS) gives 1.81, -0.11, -0.39 and 2.09 dBm at tt, ss_cold, ss_hot and ff_hot in the same run. The follower takes 1.8 to 2.7 dB off it, which misses our target of 1.5 dB (see doc/design_notes.md).
 - The spread of M1's current over the 30 mismatch samples (sigma over mean, from the coil's DC drop at ss_cold) is 0.056, which misses its stretch row of 0.05. It gates nothing.
 - Code 4 sits above the third-order null of the input stage, not on it, for the noise figure at the hot corners. The null lies below code 0 at every corner (see doc/design_notes.md and signoff/pending).
@@ -65,7 +65,7 @@ make signoff  # the main job: netlists, layout and the Verilog-A model, then sig
 make test     # the tests: unit tests, then the same sign-off (CI runs this)
 ```
 
-`make layout` draws cg_stage with Magic into build/gds/cg_stage.gds, and `make test` builds it too. `make sim` runs the function bench at tt, and `make sweep` records the trim sweep of the two-tone and noise benches at the four corners, on the extracted core, into doc/trim_sweep.png and a table in doc/design_notes.md (8 min 35 s with JOBS=8). `make sweetspot` compares the Volterra calculator's null current with a bias sweep of the two-tone bench at -30 and -40 dBm per tone at the four corners, and writes doc/sweet_spot.png and the sweet-spot and trim tables of doc/datasheet.md (`DATASHEET=` names another copy). `make cascode` sweeps M1 and M2 alone at tt over VG, with OUTS held and on a load, and writes the one-node and cascode calculators beside the transient into the datasheet. `make slope` runs the two-tone bench at tt from -30 to -70 dBm per tone and writes the IM3 slope block of the datasheet, and `make mos` runs the source sweep of M1 and the ac bench at tt and writes the section on the MOS sweet spot with doc/mos_points.png. `make compression` fits the Verilog-A model at the four corners and runs one 915 MHz tone on it from -45 dBm until past P1dB, and `make spectrum` runs the model's two tones over a 2 us window beside the transistors' 200 ns window at tt (`SPECTRUM_CORNERS=` names more). Both write their blocks of doc/datasheet.md, and compression also doc/compression.png. A corner that fails is written as failed and the target fails. CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone with an empty HOME it took 11 min 48 s wall on 8 cores (73 min of CPU), on 5b9f9ed, 2026-12-25.
+`make layout` draws cg_stage with Magic into build/gds/cg_stage.gds, and `make test` builds it too. `make sim` runs the function bench at tt, and `make sweep` records the trim sweep of the two-tone and noise benches at the four corners, on the extracted core, into doc/trim_sweep.png and a table in doc/design_notes.md (8 min 35 s with JOBS=8). `make sweetspot` compares the Volterra calculator's null current with a bias sweep of the two-tone bench at -30 and -40 dBm per tone at the four corners, and writes doc/sweet_spot.png and the sweet-spot and trim tables of doc/datasheet.md (`DATASHEET=` names another copy). `make cascode` sweeps M1 and M2 alone at tt over VG, with OUTS held and on a load, and writes the one-node and cascode calculators beside the transient into the datasheet. `make slope` runs the two-tone bench at tt from -30 to -70 dBm per tone and writes the IM3 slope block of the datasheet, and `make mos` runs the source sweep of M1 and the ac bench at tt and writes the section on the MOS sweet spot with doc/mos_points.png. `make compression` fits the Verilog-A model at the four corners and runs one 915 MHz tone on it from -45 dBm until past P1dB, and `make spectrum` runs the model's two tones over a 2 us window beside the transistors' 200 ns window at tt (`SPECTRUM_CORNERS=` names more). Both write their blocks of doc/datasheet.md, and compression also doc/compression.png. A corner that fails is written as failed and the target fails. CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone of b80f629 with an empty HOME it took 23 min 24 s wall on 8 cores (97 min of CPU), 2026-12-25. The faults of signoff/plait.toml take 9 min of it, since the model's fault reruns the model bench at every corner.
 
 ## Tools
 

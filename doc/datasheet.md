@@ -35,7 +35,7 @@ The DC levels of RFIN and IREF at tt and the trim pin thresholds come from `sign
 
 ## Results
 
-Figures at code 4 and 100 uA from `signoff run signoff/plait.toml -j 8` on 350ba4a, with cg_stage extracted. Gain runs from the available port voltage to RFOUT. The two tones are 910 and 915 MHz at -30 dBm each.
+Figures at code 4 and 100 uA from the whole `signoff run signoff/plait.toml` in CI on b80f629 (SIGNOFF PASS), with cg_stage extracted. Gain runs from the available port voltage to RFOUT. The two tones are 910 and 915 MHz at -30 dBm each.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|

@@ -464,7 +464,7 @@ In attempts 1 to 4 the model's stage read more linear than the transistors'. Wha
 - At 85 and 90 MHz the gap stays (tt, design runs with the start-up file): the transistor stage gave -76.1 and -70.0 dBc of IM3, attempt 3 -82.7 and -72.6 dBc.
 - The isolated pair places the missing part at OUTS. M1 and M2 alone at tt (`make cascode`, datasheet section "The term the calculator leaves out") agree within 0.45 dB with DC polynomial surfaces of both devices in a linear network while OUTS is held, and read 3.3 dB more linear than the transient at 1.24 mA when OUTS swings on 549 ohm. Without M2's drain junction the gap falls to 2.4 dB.
 
-The missing term grew with frequency and needed OUTS to swing. It was charge at OUTS that moves with OUTS, the drain junction and gate-drain charge of M2 with VCAS near OUTS. The stage's AC current into OUTS at five held levels of OUTS (100 mV either side, RFIN at AC ground, in benches/sweep_stage.sp) gives its capacitance against OUTS, 350 fF falling by 48 fF/V at tt and by 71 fF/V at ss_hot. The model takes its slope and curvature as a charge at OUTS (attempt 5), and the error fell to 0.38 dB or less at every corner.
+The missing term grew with frequency and needed OUTS to swing. It was charge at OUTS that moves with OUTS, the drain junction and gate-drain charge of M2 with VCAS near OUTS. The stage's AC current into OUTS at five held levels of OUTS (100 mV either side, RFIN at AC ground, in benches/sweep_stage.sp) gives its capacitance against OUTS, 350 fF at tt falling by 48 fF/V and 375 fF at ss_hot falling by 71 fF/V (the model bench on 791548d). The model takes its slope and curvature as a charge at OUTS (attempt 5), and the error fell to 0.38 dB or less at every corner.
 
 ## Design failures
 
