@@ -137,6 +137,17 @@ def table_text(path):
         raise MeasureError(f"{path}: no table") from None
 
 
+def header_line(table, words, line):
+    """Take a table's failed or corner line, and say whether it was one."""
+    if words[0] == "failed":
+        table["failed"] = line.split(None, 1)[1] if len(words) > 1 else "no reason given"
+    elif words[0] == "corner" and len(words) == 2:
+        table["corner"] = words[1]
+    else:
+        return False
+    return True
+
+
 def read_compression(path):
     path = Path(path)
     text = table_text(path)
@@ -147,11 +158,9 @@ def read_compression(path):
         where = f"{path}:{number}"
         if not words:
             continue
-        if words[0] == "failed":
-            table["failed"] = line.split(None, 1)[1] if len(words) > 1 else "no reason given"
-        elif words[0] == "corner" and len(words) == 2:
-            table["corner"] = words[1]
-        elif words == ["level_dbm", "gain_db", "drop_db", "off_harmonics"]:
+        if header_line(table, words, line):
+            continue
+        if words == ["level_dbm", "gain_db", "drop_db", "off_harmonics"]:
             rows = True
         elif rows and len(words) == 4 and all(is_number(word) for word in words):
             table["levels"].append(float(words[0]))
@@ -262,11 +271,9 @@ def read_spectrum(path):
         words = line.split()
         if not words:
             continue
-        if words[0] == "failed":
-            table["failed"] = line.split(None, 1)[1] if len(words) > 1 else "no reason given"
-        elif words[0] == "corner" and len(words) == 2:
-            table["corner"] = words[1]
-        elif words[0] in ("model_window", "transistor_window") and len(words) == 3:
+        if header_line(table, words, line):
+            continue
+        if words[0] in ("model_window", "transistor_window") and len(words) == 3:
             table["windows"][words[0]] = tuple(words[1:])
         elif words[0] in ("level_dbm", "model_off_grid_dbc") and len(words) == 2 and is_number(words[1]):
             table[words[0]] = float(words[1])

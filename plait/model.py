@@ -293,7 +293,7 @@ def outs_charge(folder):
     for index, _ in enumerate(OUTS_CHARGE_LEVELS):
         frequency, current = read_columns(Path(folder) / f"outs_charge_{index}.dat", ("frequency", "i(vhold)"), ("i(vhold)",), min_rows=1)
         # The source's current leaves OUTS, so the node's capacitance is minus its imaginary part over omega.
-        capacitances.append(-current[0].imag / (2 * math.pi * frequency[0].real))
+        capacitances.append(-current[0].imag / (2 * math.pi * frequency[0]))
     capacitance = np.asarray(capacitances)
     if not np.all(capacitance > 0):
         raise MeasureError(f"capacitance at OUTS of {', '.join(f'{value:.3g}' for value in capacitance)} F is not positive")

@@ -106,7 +106,7 @@ M1's current against the code, from `make sweep` on 22fbed5 with cg_stage extrac
 | 6 | 1.494 | 1.448 | 1.467 | 1.597 |
 | 7 | 1.579 | 1.531 | 1.551 | 1.684 |
 
-For linearity, step the code down. The null of the stage lies below code 0 at every corner, so the stage's IIP3 rises with every step down (from 1.81 to 4.38 dBm at tt between codes 4 and 0), and the macro's IIP3 rises at tt, ss_hot and ff_hot and stays within 0.1 dB at ss_cold. Each step down costs 0.1 to 0.25 dB of NF.
+For linearity, step the code down. The null of the stage lies below code 0 at every corner, so the stage's IIP3 rises with every step down (from 1.81 to 4.38 dBm at tt between codes 4 and 0, `make sweep` on 22fbed5), and the macro's IIP3 rises at tt, ss_hot and ff_hot and stays within 0.1 dB at ss_cold. Each step down costs 0.1 to 0.25 dB of NF.
 
 - Codes 0 and 1 at ss_hot and code 0 at ff_hot give NF of 5.63 to 5.85 dB, over the 5.5 dB that holds at code 4.
 - Codes 6 and 7 at ss_hot and code 7 at ss_cold leave M2 less than 0.25 V of VDS at the two-tone trough. At code 7 and ss_hot M2 still keeps 72 mV above its VDSAT.
