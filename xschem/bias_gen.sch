@@ -18,6 +18,7 @@ MP0, MP1: 17 and 16 fingers of 4 um, L=1, a 16 to 17 mirror with 0.9 V of headro
 whose output IREP feeds the replica M3 and M4 drawn beside M1 and M2 in cg_stage} 0 -560 0 0 0.2 0.2 {}
 T {FIXED LEG AND GENERATORS
 MNF, MCF: 8 units, 50 uA for VCAS, VFG and VBF
+MQ1, MQ4: 18.8 uA from the fixed leg and 5.2 uA from the trimmed one at code 4, so VCAS follows M2's VGS over the codes
 MCR on RCR: cascode replica, M1 keeps about 0.3 V of VDS and M2 takes the rest of the drop
 MFR on RFR: follower replica, RFOUT near 0.57 V at tt, 0.54 to 0.58 V over the corners, high for the headroom of M6
 MBR: 1 finger of the sink at L=1, 50 uA for 4.9 mA in the 100 fingers of M6
@@ -127,11 +128,16 @@ C {lab_pin.sym} 1270 -450 0 1 {name=l80 lab=VDD}
 C {lab_pin.sym} 1230 -420 0 0 {name=l81 lab=PF}
 C {lab_pin.sym} 1270 -390 0 1 {name=l82 lab=PF}
 C {lab_pin.sym} 1270 -420 0 1 {name=l83 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -420 0 0 {name=MQ1 L=1 W=32 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -420 0 0 {name=MQ1 L=1 W=24 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -450 0 1 {name=l84 lab=VDD}
 C {lab_pin.sym} 1480 -420 0 0 {name=l85 lab=PF}
 C {lab_pin.sym} 1520 -390 0 1 {name=l86 lab=VCASR}
 C {lab_pin.sym} 1520 -420 0 1 {name=l87 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -540 0 0 {name=MQ4 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -570 0 1 {name=l128 lab=VDD}
+C {lab_pin.sym} 1480 -540 0 0 {name=l129 lab=PT}
+C {lab_pin.sym} 1520 -510 0 1 {name=l130 lab=VCASR}
+C {lab_pin.sym} 1520 -540 0 1 {name=l131 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1750 -420 0 0 {name=MQ2 L=1 W=64 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1770 -450 0 1 {name=l88 lab=VDD}
 C {lab_pin.sym} 1730 -420 0 0 {name=l89 lab=PF}
@@ -147,7 +153,7 @@ C {lab_pin.sym} 1520 -330 0 1 {name=l96 lab=VCASR}
 C {lab_pin.sym} 1480 -300 0 0 {name=l97 lab=VCASR}
 C {lab_pin.sym} 1520 -270 0 1 {name=l98 lab=NCR}
 C {lab_pin.sym} 1520 -300 0 1 {name=l99 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 -180 0 0 {name=RCR W=0.69 L=24 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 -180 0 0 {name=RCR W=0.69 L=25.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 -210 0 1 {name=l100 lab=NCR}
 C {lab_pin.sym} 1500 -150 0 1 {name=l101 lab=VSS}
 C {lab_pin.sym} 1480 -180 0 0 {name=l102 lab=VSS}
