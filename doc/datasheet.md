@@ -93,23 +93,23 @@ The trim_pins bench sweeps TRIM2 (code 0 to 4) and then TRIM0 (code 0 to 1) from
 
 Code 4 is the noise setting, and every figure of the results above is at code 4. It runs M1 well above its third-order null, so NF at ss_hot stays near 5.0 dB.
 
-M1's current against the code, from `make sweep` on 22fbed5 with cg_stage extracted (read from the DC level of RFIN):
+M1's current against the code, from `make sweep` on fc38050 with cg_stage extracted (read from the DC level of RFIN):
 
 | Code | tt (mA) | ss_cold (mA) | ss_hot (mA) | ff_hot (mA) |
 |---|---|---|---|---|
 | 0 | 0.970 | 0.938 | 0.945 | 1.045 |
-| 1 | 1.059 | 1.024 | 1.033 | 1.140 |
+| 1 | 1.059 | 1.024 | 1.033 | 1.141 |
 | 2 | 1.148 | 1.110 | 1.121 | 1.234 |
 | 3 | 1.236 | 1.195 | 1.208 | 1.327 |
 | 4 | 1.323 | 1.281 | 1.295 | 1.417 |
 | 5 | 1.409 | 1.364 | 1.381 | 1.508 |
 | 6 | 1.494 | 1.448 | 1.467 | 1.597 |
-| 7 | 1.579 | 1.531 | 1.551 | 1.684 |
+| 7 | 1.579 | 1.531 | 1.551 | 1.685 |
 
-For linearity, step the code down. The null of the stage lies below code 0 at every corner, so the stage's IIP3 rises with every step down (from 1.81 to 4.38 dBm at tt between codes 4 and 0, `make sweep` on 22fbed5), and the macro's IIP3 rises at tt, ss_hot and ff_hot and stays within 0.1 dB at ss_cold. Each step down costs 0.1 to 0.25 dB of NF.
+For linearity, step the code down. The null of the stage lies below code 0 at every corner, so the stage's IIP3 rises with every step down (from 1.81 to 4.29 dBm at tt between codes 4 and 0, `make sweep` on fc38050), and the macro's IIP3 rises at tt, ss_hot and ff_hot and stays within 0.1 dB at ss_cold. Each step down costs 0.1 to 0.25 dB of NF.
 
-- Codes 0 and 1 at ss_hot and code 0 at ff_hot give NF of 5.63 to 5.85 dB, over the 5.5 dB that holds at code 4.
-- Codes 6 and 7 at ss_hot and code 7 at ss_cold leave M2 less than 0.25 V of VDS at the two-tone trough. At code 7 and ss_hot M2 still keeps 72 mV above its VDSAT.
+- Codes 0 and 1 at ss_hot and code 0 at ff_hot give NF of 5.60 to 5.85 dB, over the 5.5 dB that holds at code 4.
+- Codes 6 and 7 at ss_hot and code 7 at ss_cold leave M2 less than 0.25 V of VDS at the two-tone trough. At code 7 and ss_hot M2 still keeps 57 mV above its VDSAT (0.149 V at the trough against 0.092 V from the operating bench).
 
 ## IM3 slope at tt
 

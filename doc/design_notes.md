@@ -84,7 +84,7 @@ The least VDS of M2 is the twotone bench's m2_vds_min_v from `make sweep`. VDSAT
 
 ### Four-corner sweep
 
-`make sweep` runs `signoff sim signoff/plait.toml twotone noise --corner tt,ss_cold,ss_hot,ff_hot --at trim_code=0,1,2,3,4,5,6,7 --samples 0 -j 4 --out build/sweep` and `python3 -m plait.sweep build/sweep/spec doc/trim_sweep.png doc/design_notes.md`, which rewrites the table below and the plot. The sweep fails when a corner or code has no data. The run below took 8 min 35 s with `JOBS=8` on 22fbed5, with cg_stage extracted (the second pass of its layout). Its own verdict misses nf at ss_hot codes 0 and 1 and ff_hot code 0, and cascode_headroom at ss_hot codes 6 and 7 and ss_cold code 7, because those rows are meant for code 4.
+`make sweep` runs `signoff sim signoff/plait.toml twotone noise --corner tt,ss_cold,ss_hot,ff_hot --at trim_code=0,1,2,3,4,5,6,7 --samples 0 -j 4 --out build/sweep` and `python3 -m plait.sweep build/sweep/spec doc/trim_sweep.png doc/design_notes.md`, which rewrites the table below and the plot. The sweep fails when a corner or code has no data. The run below took 22 min with `JOBS=3` on fc38050, beside `make sweetspot` on five more cores, with cg_stage extracted (the second pass of its layout). An earlier run on 22fbed5 took 8 min 35 s with `JOBS=8`. Its own verdict misses nf at ss_hot codes 0 and 1 and ff_hot code 0, cascode_headroom at ss_hot codes 6 and 7 and ss_cold code 7, and iip3_stretch at ss_hot codes 4 to 7 and ss_cold code 7, because those rows are meant for code 4 (iip3_stretch at tt only).
 
 ![Trim sweep at the four corners](trim_sweep.png)
 
@@ -93,45 +93,45 @@ From `make sweep`, run folder build/sweep/spec.
 
 | Corner | Code | I1 (mA) | Stage IIP3 (dBm) | Macro IIP3 (dBm) | NF (dB) | Least VDS of M2 (V) |
 |---|---|---|---|---|---|---|
-| tt | 0 | 0.970 | 4.38 | 1.51 | 4.77 | 0.814 |
-| tt | 1 | 1.059 | 3.37 | 0.88 | 4.57 | 0.767 |
-| tt | 2 | 1.148 | 2.61 | 0.48 | 4.40 | 0.720 |
-| tt | 3 | 1.236 | 2.13 | 0.22 | 4.25 | 0.674 |
-| tt | 4 | 1.323 | 1.81 | 0.04 | 4.12 | 0.629 |
-| tt | 5 | 1.409 | 1.58 | -0.07 | 4.00 | 0.584 |
-| tt | 6 | 1.494 | 1.40 | -0.16 | 3.90 | 0.540 |
-| tt | 7 | 1.579 | 1.25 | -0.23 | 3.81 | 0.497 |
-| ss_cold | 0 | 0.938 | 1.53 | -2.76 | 3.67 | 0.574 |
-| ss_cold | 1 | 1.024 | 0.91 | -2.79 | 3.51 | 0.523 |
-| ss_cold | 2 | 1.110 | 0.50 | -2.76 | 3.37 | 0.472 |
-| ss_cold | 3 | 1.195 | 0.19 | -2.72 | 3.25 | 0.423 |
+| tt | 0 | 0.970 | 4.29 | 1.47 | 4.77 | 0.834 |
+| tt | 1 | 1.059 | 3.32 | 0.85 | 4.57 | 0.781 |
+| tt | 2 | 1.148 | 2.59 | 0.46 | 4.40 | 0.729 |
+| tt | 3 | 1.236 | 2.12 | 0.21 | 4.25 | 0.679 |
+| tt | 4 | 1.323 | 1.81 | 0.04 | 4.12 | 0.628 |
+| tt | 5 | 1.409 | 1.58 | -0.07 | 4.00 | 0.579 |
+| tt | 6 | 1.494 | 1.41 | -0.15 | 3.90 | 0.530 |
+| tt | 7 | 1.579 | 1.25 | -0.23 | 3.80 | 0.482 |
+| ss_cold | 0 | 0.938 | 1.49 | -2.76 | 3.67 | 0.595 |
+| ss_cold | 1 | 1.024 | 0.90 | -2.78 | 3.51 | 0.538 |
+| ss_cold | 2 | 1.110 | 0.51 | -2.76 | 3.37 | 0.483 |
+| ss_cold | 3 | 1.195 | 0.20 | -2.72 | 3.25 | 0.428 |
 | ss_cold | 4 | 1.281 | -0.11 | -2.69 | 3.15 | 0.373 |
-| ss_cold | 5 | 1.364 | -0.47 | -2.70 | 3.06 | 0.325 |
-| ss_cold | 6 | 1.448 | -1.00 | -2.81 | 2.98 | 0.278 |
-| ss_cold | 7 | 1.531 | -1.83 | -3.15 | 2.90 | 0.231 |
-| ss_hot | 0 | 0.945 | 4.31 | -1.54 | 5.85 | 0.528 |
-| ss_hot | 1 | 1.033 | 2.85 | -2.04 | 5.60 | 0.473 |
-| ss_hot | 2 | 1.121 | 1.64 | -2.41 | 5.39 | 0.418 |
-| ss_hot | 3 | 1.208 | 0.63 | -2.74 | 5.21 | 0.365 |
-| ss_hot | 4 | 1.295 | -0.39 | -3.13 | 5.05 | 0.312 |
-| ss_hot | 5 | 1.381 | -1.60 | -3.69 | 4.90 | 0.261 |
-| ss_hot | 6 | 1.467 | -3.29 | -4.68 | 4.78 | 0.211 |
-| ss_hot | 7 | 1.551 | -5.71 | -6.46 | 4.66 | 0.164 |
-| ff_hot | 0 | 1.045 | 4.32 | 1.11 | 5.63 | 1.047 |
-| ff_hot | 1 | 1.140 | 3.39 | 0.60 | 5.42 | 1.003 |
-| ff_hot | 2 | 1.234 | 2.80 | 0.23 | 5.23 | 0.960 |
-| ff_hot | 3 | 1.327 | 2.39 | -0.05 | 5.07 | 0.918 |
-| ff_hot | 4 | 1.417 | 2.09 | -0.26 | 4.94 | 0.877 |
-| ff_hot | 5 | 1.508 | 1.85 | -0.44 | 4.82 | 0.837 |
-| ff_hot | 6 | 1.597 | 1.66 | -0.58 | 4.71 | 0.797 |
-| ff_hot | 7 | 1.684 | 1.50 | -0.70 | 4.61 | 0.759 |
+| ss_cold | 5 | 1.364 | -0.51 | -2.72 | 3.06 | 0.320 |
+| ss_cold | 6 | 1.448 | -1.13 | -2.89 | 2.97 | 0.267 |
+| ss_cold | 7 | 1.531 | -2.18 | -3.38 | 2.90 | 0.216 |
+| ss_hot | 0 | 0.945 | 4.21 | -1.54 | 5.85 | 0.550 |
+| ss_hot | 1 | 1.033 | 2.85 | -2.03 | 5.60 | 0.490 |
+| ss_hot | 2 | 1.121 | 1.68 | -2.39 | 5.39 | 0.430 |
+| ss_hot | 3 | 1.208 | 0.67 | -2.72 | 5.21 | 0.371 |
+| ss_hot | 4 | 1.295 | -0.39 | -3.12 | 5.05 | 0.312 |
+| ss_hot | 5 | 1.381 | -1.72 | -3.76 | 4.90 | 0.255 |
+| ss_hot | 6 | 1.467 | -3.70 | -4.97 | 4.77 | 0.200 |
+| ss_hot | 7 | 1.551 | -6.63 | -7.23 | 4.66 | 0.149 |
+| ff_hot | 0 | 1.045 | 4.39 | 1.14 | 5.65 | 1.065 |
+| ff_hot | 1 | 1.141 | 3.43 | 0.62 | 5.43 | 1.017 |
+| ff_hot | 2 | 1.234 | 2.83 | 0.24 | 5.24 | 0.969 |
+| ff_hot | 3 | 1.327 | 2.40 | -0.04 | 5.08 | 0.922 |
+| ff_hot | 4 | 1.417 | 2.09 | -0.27 | 4.94 | 0.877 |
+| ff_hot | 5 | 1.508 | 1.84 | -0.45 | 4.81 | 0.832 |
+| ff_hot | 6 | 1.597 | 1.64 | -0.60 | 4.70 | 0.788 |
+| ff_hot | 7 | 1.685 | 1.47 | -0.72 | 4.60 | 0.745 |
 
 | Corner | Stage IIP3 peak | I1 there (mA) | Stage IIP3 there (dBm) | NF there (dB) |
 |---|---|---|---|---|
-| tt | at or below code 0 | 0.970 | 4.38 | 4.77 |
-| ss_cold | at or below code 0 | 0.938 | 1.53 | 3.67 |
-| ss_hot | at or below code 0 | 0.945 | 4.31 | 5.85 |
-| ff_hot | at or below code 0 | 1.045 | 4.32 | 5.63 |
+| tt | at or below code 0 | 0.970 | 4.29 | 4.77 |
+| ss_cold | at or below code 0 | 0.938 | 1.49 | 3.67 |
+| ss_hot | at or below code 0 | 0.945 | 4.21 | 5.85 |
+| ff_hot | at or below code 0 | 1.045 | 4.39 | 5.65 |
 <!-- sweep table end -->
 
 - The stage's IIP3 still rises at code 0 at every corner. A finer trial trim (0.05 mA a code, twotone at each corner after the first follower commit and before the trim change) put the peak at 0.88 mA at tt (6.7 dBm), 0.87 mA at ss_hot (7.1 dBm), 0.72 to 0.77 mA at ss_cold (5.3 dBm) and 0.89 mA at ff_hot (7.2 dBm). These trial points used the measurement before its cubic resampling (below), so their peaks are good to about 0.3 dB.
