@@ -63,7 +63,7 @@ The drawn core, cg_stage (M1 to M4, RL and the bias filter of VG), from layout/c
 ## Frequency response
 
 <!-- curves:begin -->
-From `make curves` on 7baa85d, cg_stage extracted, code 4, IREF 100 uA.
+From `make curves` on a6ee590, cg_stage extracted, code 4, IREF 100 uA.
 S11 and gain in dB from the ac bench, NF in dB from the noise bench, at 863, 915 and 928 MHz.
 
 | Corner | S11 863 | S11 915 | S11 928 | Gain 863 | Gain 915 | Gain 928 | NF 863 | NF 915 | NF 928 |
