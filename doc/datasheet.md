@@ -116,18 +116,18 @@ For linearity, step the code down. The null of the stage lies below code 0 at ev
 We read IIP3 at -30, -40 and -50 dBm per tone to set the specification's -30 dBm figure against the small-signal one. Two more levels, -60 and -70 dBm, show the bench's own floor, since the device's IM3 lies far under what the bench reads there.
 
 <!-- slope:begin -->
-From `make slope` on d9968d3, tt, code 4, cg_stage extracted, 910 and 915 MHz.
+From `make slope` on 5d67667, tt, code 4, cg_stage extracted, 910 and 915 MHz.
 Each level ran with the window starting at 300, 700, 1100 ns. We use the later of the first two starts whose stage and macro IIP3 agree within 0.2 dB.
 
 | Level per tone (dBm) | Window | Stage IIP3 (dBm) | Macro IIP3 (dBm) | Stage IM3 (dBc) | Macro IM3 (dBc) | Used |
 |---|---|---|---|---|---|---|
 | -30.0 | 300 to 500 ns | 1.81 | 0.04 | -63.6 | -60.1 |  |
-| -30.0 | 700 to 900 ns | 1.80 | 0.02 | -63.6 | -60.0 | yes |
+| -30.0 | 700 to 900 ns | 1.80 | 0.01 | -63.6 | -60.0 | yes |
 | -30.0 | 1100 to 1300 ns | 1.80 | 0.01 | -63.6 | -60.0 |  |
 | -40.0 | 300 to 500 ns | 1.61 | -0.14 | -83.2 | -79.7 |  |
 | -40.0 | 700 to 900 ns | 1.62 | -0.18 | -83.2 | -79.6 | yes |
 | -40.0 | 1100 to 1300 ns | 1.62 | -0.18 | -83.2 | -79.6 |  |
-| -50.0 | 300 to 500 ns | -0.19 | -4.14 | -99.6 | -91.7 |  |
+| -50.0 | 300 to 500 ns | -0.18 | -4.14 | -99.6 | -91.7 |  |
 | -50.0 | 700 to 900 ns | -0.18 | -3.96 | -99.6 | -92.1 | yes |
 | -50.0 | 1100 to 1300 ns | -0.18 | -3.95 | -99.6 | -92.1 |  |
 
@@ -146,7 +146,7 @@ The floor levels ran once each, at the window below.
 - Every level is settled from the start given here, since its stage and macro IIP3 move by less than 0.2 dB to the next start (-30 dBm from 300 ns, -40 dBm from 300 ns, -50 dBm from 300 ns).
 - The bench's floor is what it reads at -60 and -70 dBm per tone, where the third-order IM3 lies at least 6 dB lower. It falls with a slope of 2.27 at OUTS and 2.02 at RFOUT, where a third-order product falls with 3, so it is the simulator's and not the device's.
 - -50 dBm reads the floor. Its IM3 slope to the level above is 2.64 at OUTS and 2.24 at RFOUT, and the floor's line gives -101.4 and -92.5 dBc there against readings of -99.6 and -92.1 dBc. Its IIP3 readings (-0.18 and -3.96 dBm) are not the device's.
-- -40 dBm keeps a slope of 3 within 0.1 to -30 dBm, so its IIP3 is the small-signal figure, 1.62 dBm at OUTS and -0.18 dBm at RFOUT. The -30 dBm figure (1.80 and 0.02 dBm) lies 0.18 dB above it at OUTS and 0.19 dB above it at RFOUT.
+- -40 dBm keeps a slope of 3 within 0.1 to -30 dBm, so its IIP3 is the small-signal figure, 1.62 dBm at OUTS and -0.18 dBm at RFOUT. The -30 dBm figure (1.80 and 0.01 dBm) lies 0.18 dB above it at OUTS and 0.19 dB above it at RFOUT.
 - The same measurement on the source voltage reads at most -177 dBc, so the resampling and the window add nothing at these levels.
 <!-- slope:end -->
 
