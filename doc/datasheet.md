@@ -313,7 +313,7 @@ From `make sweetspot` on 498d22a, run folder build/sweetspot, cg_stage extracted
 ## Compression, from the model
 
 <!-- compression:begin -->
-From `make compression` on 5803187, code 4, IREF 100 uA. Each corner fits the Verilog-A model to its transistors (cg_stage extracted) as the model bench does, then runs one 915 MHz tone on the model from -45 dBm in 1 dB steps until the gain has fallen more than 1 dB, and three steps past.
+From `make compression` on 8cf30a0, code 4, IREF 100 uA. Each corner fits the Verilog-A model to its transistors (cg_stage extracted) as the model bench does, then runs one 915 MHz tone on the model from -45 dBm in 1 dB steps until the gain has fallen more than 1 dB, and three steps past.
 Gain in dB from the available port voltage to RFOUT over 300 to 500 ns. P1dB is the input level, interpolated, where the gain is 1 dB under its value at -45 dBm. The rise is the gain at the last level less the least gain of the run. Off the harmonics is the RMS of RFOUT off the harmonics of 915 MHz, less its mean and drift, over the tone, at the worst level. A level over 0.1 gives no periodic response and fails the corner. The model bench's own P1dB, against its gain at -30 dBm, and its IIP3 error against the transistors are beside it.
 
 | Corner | Gain at -45 dBm | Gain at -30 dBm | Gain at -20 dBm | Gain at -10 dBm | P1dB (dBm) | Rise after the least gain (dB) | Most off the harmonics | Model bench P1dB (dBm) | Model IIP3 error (dB) | Result |
