@@ -329,7 +329,7 @@ Gain in dB from the available port voltage to RFOUT over 300 to 500 ns. P1dB is 
 ## Output spectrum, from the model
 
 <!-- spectrum:begin -->
-From `make spectrum` on cc4d5bc, code 4, IREF 100 uA, 910 and 915 MHz at -30 dBm per tone. Each corner fits the Verilog-A model to its transistors (cg_stage extracted) as the model bench does.
+From `make spectrum` on 5f4cbc6, code 4, IREF 100 uA, 910 and 915 MHz at -30 dBm per tone. Each corner fits the Verilog-A model to its transistors (cg_stage extracted) as the model bench does.
 The model runs a window of 2000 ns from 1000 ns (500 kHz resolution), the transistors' own twotone deck a window of 200 ns from 300 ns (5 MHz resolution), both at RFOUT. Products are in dBc against the mean of the two tones. The floor is what the same measurement reads on the source voltage, which holds no distortion. The settling column is the model's product in the first 200 ns of its window less the same in the last 200 ns.
 
 tt:
@@ -342,10 +342,10 @@ tt:
 | IM3 | 920 | -60.4 | -60.5 | -167.8 | -188.0 | 0.00 |
 | IM5 | 900 | -88.2 | -85.1 | -173.1 | -197.3 | -0.00 |
 | IM5 | 925 | -87.7 | -93.6 | -172.9 | -197.1 | -0.01 |
-| difference | 5 | -20.1 | -21.0 | -249.2 | -252.9 | 0.00 |
+| difference | 5 | -20.1 | -21.0 | -248.4 | -252.9 | 0.00 |
 | second harmonic | 1820 | -44.2 | -47.8 | -208.1 | -253.8 | -0.00 |
-| sum | 1825 | -38.2 | -41.6 | -208.1 | -255.0 | -0.00 |
-| second harmonic | 1830 | -44.1 | -47.6 | -208.2 | -259.6 | -0.00 |
+| sum | 1825 | -38.3 | -41.6 | -208.1 | -255.0 | -0.00 |
+| second harmonic | 1830 | -44.1 | -47.6 | -208.1 | -259.6 | -0.00 |
 
 The largest bin of the model's window off the 5 MHz grid is -110.6 dBc.
 <!-- spectrum:end -->
