@@ -368,33 +368,33 @@ tests/faults/last_column_unvia.patch stops the script's loop over the contact co
 
 ## Crossings and trim extremes
 
-Run once, outside CI's whole run, on 22fbed5 with the second pass of cg_stage extracted. The crossings are corners of signoff/crossings.toml, whose rows of s11, gain, nf and function at the specification's limits also run in CI.
+Run outside CI's whole run, on f9b68b4 with the second pass of cg_stage extracted (first on 22fbed5, before VCAS followed the trim). The crossings are corners of signoff/crossings.toml, whose rows of s11, gain, nf and function at the specification's limits also run in CI.
 
-- `signoff sim signoff/crossings.toml ac noise function --samples 0 --out build/crossings`
-- `signoff sim signoff/crossings.toml operating --schematic --samples 0 --out build/crossings_op` for the operating points
+- `signoff sim signoff/crossings.toml ac noise function --samples 0 -j 3 --out build/crossings`
+- `signoff sim signoff/crossings.toml operating --schematic --samples 0 -j 3 --out build/crossings_op` for the operating points
 
 | Crossing | S11 (dB) | Gain, ac (dB) | NF (dB) | Gain, function (dB) | M1 VDS, VDSAT (V) | M2 VDS, VDSAT (V) | M6 VDS, VDSAT (V) |
 |---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 85 C, low R and C | -23.3 | 14.51 | 5.26 | 14.51 | 0.262, 0.086 | 0.728, 0.080 | 0.472, 0.274 |
+| ss, 1.62 V, 85 C, low R and C | -23.3 | 14.51 | 5.26 | 14.51 | 0.261, 0.086 | 0.729, 0.080 | 0.472, 0.274 |
 | ff, 1.62 V, 85 C, low R and C | -32.7 | 14.22 | 5.12 | 14.21 | 0.269, 0.084 | 0.701, 0.070 | 0.507, 0.268 |
-| ff, 1.98 V, -40 C, high R and C | -14.5 | 17.31 | 2.69 | 17.33 | 0.337, 0.048 | 0.823, 0.042 | 0.682, 0.185 |
+| ff, 1.98 V, -40 C, high R and C | -14.5 | 17.31 | 2.68 | 17.33 | 0.339, 0.048 | 0.821, 0.042 | 0.682, 0.185 |
 | Limit | at most -9 | at least 10 | at most 5.5 | at least 10 | | | |
 
 Every crossing meets its rows, and every device named keeps at least 0.17 V above its VDSAT at the operating point. The slow crossing with low R is the noisiest case of the macro, 0.21 dB above ss_hot (5.05 dB), since the lower RL drops the stage's gain and the follower's noise counts more.
 
-The trim extremes at ss_cold and ss_hot:
+The trim extremes at ss_cold and ss_hot, on f9b68b4 (first on 22fbed5):
 
-- `signoff sim signoff/plait.toml ac noise function twotone --corner ss_cold,ss_hot --at trim_code=0,7 --samples 0 --out build/extremes`
-- `signoff sim signoff/plait.toml operating --corner ss_cold,ss_hot --at trim_code=0,7 --schematic --samples 0 --out build/extremes_op` for VDSAT
+- `signoff sim signoff/plait.toml ac noise function twotone --corner ss_cold,ss_hot --at trim_code=0,7 --samples 0 -j 3 --out build/extremes`
+- `signoff sim signoff/plait.toml operating --corner ss_cold,ss_hot --at trim_code=0,7 --schematic --samples 0 -j 3 --out build/extremes_op` for VDSAT
 
 | Corner, code | I1 (mA) | S11 (dB) | Gain, ac (dB) | NF (dB) | Gain, function (dB) | Macro IIP3 (dBm) | Stage IIP3 (dBm) | M2 least VDS, VDSAT (V) | RFOUT least, M6 VDSAT (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold, 0 | 0.938 | -23.1 | 15.52 | 3.67 | 15.40 | -2.76 | 1.53 | 0.574, 0.050 | 0.418, 0.188 |
-| ss_cold, 7 | 1.531 | -11.7 | 16.72 | 2.90 | 16.87 | -3.15 | -1.83 | 0.231, 0.062 | 0.405, 0.188 |
-| ss_hot, 0 | 0.945 | -23.2 | 14.34 | 5.85 | 14.19 | -1.54 | 4.31 | 0.528, 0.075 | 0.449, 0.274 |
-| ss_hot, 7 | 1.551 | -16.8 | 15.82 | 4.66 | 15.87 | -6.46 | -5.71 | 0.164, 0.092 | 0.436, 0.274 |
+| ss_cold, 0 | 0.938 | -23.0 | 15.53 | 3.67 | 15.44 | -2.76 | 1.49 | 0.595, 0.050 | 0.418, 0.188 |
+| ss_cold, 7 | 1.531 | -11.7 | 16.72 | 2.90 | 16.85 | -3.38 | -2.18 | 0.216, 0.063 | 0.405, 0.188 |
+| ss_hot, 0 | 0.945 | -23.3 | 14.34 | 5.85 | 14.24 | -1.54 | 4.21 | 0.550, 0.075 | 0.449, 0.274 |
+| ss_hot, 7 | 1.551 | -16.8 | 15.80 | 4.66 | 15.83 | -7.23 | -6.63 | 0.149, 0.092 | 0.437, 0.274 |
 
-- M2 keeps 72 mV above its VDSAT at the trough at ss_hot and code 7, and 170 mV at ss_cold, against the 50 mV that bounds the trim step. M6 keeps at least 0.16 V.
+- M2 keeps 57 mV above its VDSAT at the trough at ss_hot and code 7 (72 mV on 22fbed5, before VCAS followed the trim), and 153 mV at ss_cold, against the 50 mV that bounds the trim step. M6 keeps at least 0.16 V.
 - NF at ss_hot and code 0 is 5.85 dB, over the 5.5 dB limit that the specification sets at code 4. The lowest codes buy linearity with noise at the hot corner. This stays in signoff/pending with its figure.
 - S11 at ss_cold and code 7 is -11.7 dB, the closest to its limit, since g1 of 36 mS there overshoots the 20 mS match.
 
