@@ -53,7 +53,7 @@ Findings
      - `make sweep`, the trim sweep of twotone and noise at the four corners, in the design notes,
        and the width trial at 320, 480 and 640 um. The null lies at 0.72 to 0.88 mA, below code 0
        (0.97 mA) at every corner, because code 4 stays at 1.32 mA for NF at ss_hot. `make
-       sweetspot` on 498d22a puts the stage's peak at or below 0.885 to 0.996 mA and the
+       sweetspot` on fc38050 puts the stage's peak at or below 0.885 to 0.996 mA and the
        calculator's null at 1.24 to 1.96 mA, and `make cascode` shows the cascode as the term the
        calculator leaves out. This finding stays open, in signoff/pending as sweet_spot_at_mid_code.
    * - R5
@@ -137,10 +137,11 @@ Findings
      - serious
      - Step the trim code at IREF of 96, 100 and 104 uA and fail where M1's VDS or RFOUT moves more
        than 30 mV from code 4.
-     - `make sweetspot` on 498d22a steps codes 0 to 7 at IREF of 96, 100 and 104 uA at the four
-       corners. M1's VDS moves 30.3 to 37.2 mV from code 4 at code 0 with 104 uA (and code 1 with
-       104 uA at ss_hot), and RFOUT at most 21 mV. Those points are left out, and the failure stays
-       in signoff/pending as sweet_spot_sweep_moves.
+     - `make sweetspot` on fc38050 steps codes 0 to 7 at IREF of 96, 100 and 104 uA at the four
+       corners. M1's VDS moves at most 14.3 mV from code 4 and RFOUT at most 21.4 mV, so every
+       point is in the peaks. On 498d22a M1's VDS moved 30.3 to 37.2 mV at code 0 with 104 uA,
+       since VCAS held while M2's gate-source voltage fell with the code. bias_gen now feeds a part
+       of the VCAS replica's current from the trimmed leg (MQ4).
    * - R15
      - The gate resistance of M1 is in no simulation. Contacted at one end it adds about 0.17 dB of
        NF at ss_hot.

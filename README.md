@@ -54,7 +54,6 @@ signoff/pending holds what is not met, and CI prints it before every run. As it 
 | Key | Why it is open |
 |---|---|
 | sweet_spot_at_mid_code | code 4 sits above the stage's third-order null for the noise figure at ss_hot, and the null lies below code 0 at every corner |
-| sweet_spot_sweep_moves | M1's VDS moves up to 37.2 mV from code 4 at code 0 with IREF 104 uA, over the sweet-spot sweep's bound of 30 mV, since VCAS does not follow the trim |
 
 The datasheet (doc/datasheet.md) holds the pins, the operating conditions, the trim, the results per corner, the curves and the comparison with the Volterra calculator.
 

@@ -108,6 +108,7 @@ M1's current against the code, from `make sweep` on fc38050 with cg_stage extrac
 
 For linearity, step the code down. The null of the stage lies below code 0 at every corner, so the stage's IIP3 rises with every step down (from 1.81 to 4.29 dBm at tt between codes 4 and 0, `make sweep` on fc38050), and the macro's IIP3 rises at tt, ss_hot and ff_hot and stays within 0.1 dB at ss_cold. Each step down costs 0.1 to 0.25 dB of NF.
 
+- VCAS follows the code, so M1's VDS stays within 14.3 mV of its value at code 4 over codes 0 to 7 and IREF of 96 to 104 uA (`make sweetspot` on fc38050). M2 takes the rest of the change.
 - Codes 0 and 1 at ss_hot and code 0 at ff_hot give NF of 5.60 to 5.85 dB, over the 5.5 dB that holds at code 4.
 - Codes 6 and 7 at ss_hot and code 7 at ss_cold leave M2 less than 0.25 V of VDS at the two-tone trough. At code 7 and ss_hot M2 still keeps 57 mV above its VDSAT (0.149 V at the trough against 0.092 V from the operating bench).
 
@@ -157,29 +158,19 @@ The calculator (plait/volterra.py) takes g1 to g3 of M1 against its current from
 ![Stage IIP3 against I1 at the four corners, swept and from the calculator](sweet_spot.png)
 
 <!-- sweetspot:begin -->
-From `make sweetspot` on 498d22a, run folder build/sweetspot, cg_stage extracted.
+From `make sweetspot` on fc38050, run folder build/sweetspot, cg_stage extracted.
 
 | Corner | Predicted null (mA) | Code nearest | Swept peak -40 dBm (mA) | Code nearest | Difference | Swept peak -30 dBm (mA) | IM3 slope at the peak |
 |---|---|---|---|---|---|---|---|
-| tt | 1.772 | 7 | at or below 0.919 | 0 | at least +92.9 % | at or below 0.934 | 2.80 |
-| ss_cold | 1.244 | 4 | at or below 0.885 | 0 | at least +40.5 % | at or below 0.903 | 3.03 |
+| tt | 1.772 | 7 | at or below 0.919 | 0 | at least +92.9 % | at or below 0.934 | 2.81 |
+| ss_cold | 1.244 | 4 | at or below 0.885 | 0 | at least +40.6 % | at or below 0.903 | 3.03 |
 | ss_hot | 1.678 | 7 | at or below 0.895 | 0 | at least +87.5 % | at or below 0.909 | 3.01 |
-| ff_hot | 1.958 | 7 | at or below 0.996 | 0 | at least +96.7 % | at or below 1.007 | 2.93 |
+| ff_hot | 1.959 | 7 | at or below 0.996 | 0 | at least +96.6 % | at or below 1.007 | 2.93 |
 
 - tt: the -40 dBm peak lies at or below the sweep's end, 0.919 mA.
-- tt: code 0 at 104uA, 30dbm, m1_vds_mean_v moves +33.6 mV from code 4, so the point is left out.
-- tt: code 0 at 104uA, 40dbm, m1_vds_mean_v moves +33.6 mV from code 4, so the point is left out.
 - ss_cold: the -40 dBm peak lies at or below the sweep's end, 0.885 mA.
-- ss_cold: code 0 at 104uA, 30dbm, m1_vds_mean_v moves +31.6 mV from code 4, so the point is left out.
-- ss_cold: code 0 at 104uA, 40dbm, m1_vds_mean_v moves +31.6 mV from code 4, so the point is left out.
 - ss_hot: the -40 dBm peak lies at or below the sweep's end, 0.895 mA.
-- ss_hot: code 0 at 104uA, 30dbm, m1_vds_mean_v moves +37.2 mV from code 4, so the point is left out.
-- ss_hot: code 0 at 104uA, 40dbm, m1_vds_mean_v moves +37.2 mV from code 4, so the point is left out.
-- ss_hot: code 1 at 104uA, 30dbm, m1_vds_mean_v moves +30.3 mV from code 4, so the point is left out.
-- ss_hot: code 1 at 104uA, 40dbm, m1_vds_mean_v moves +30.3 mV from code 4, so the point is left out.
 - ff_hot: the -40 dBm peak lies at or below the sweep's end, 0.996 mA.
-- ff_hot: code 0 at 104uA, 30dbm, m1_vds_mean_v moves +33.8 mV from code 4, so the point is left out.
-- ff_hot: code 0 at 104uA, 40dbm, m1_vds_mean_v moves +33.7 mV from code 4, so the point is left out.
 <!-- sweetspot:end -->
 
 ### The term the calculator leaves out
@@ -272,42 +263,42 @@ tt load 549.0, m2_drain 0.0, vouts 1.8:
 Each code at IREF of 100 uA, with I1 from the coil's DC drop, g1 from the source sweep at that current, NF from the noise bench and IIP3 at -30 dBm per tone. Code 4 is the specification's setting. The code of the highest stage IIP3 is marked as the linearity setting, and at every corner it is code 0, the end of the trim.
 
 <!-- trim:begin -->
-From `make sweetspot` on 498d22a, run folder build/sweetspot, cg_stage extracted.
+From `make sweetspot` on fc38050, run folder build/sweetspot, cg_stage extracted.
 
 | Corner | Code | I1 (mA) | g1 (mS) | NF (dB) | Stage IIP3 (dBm) | Macro IIP3 (dBm) | Setting |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0.970 | 20.4 | 4.77 | 4.38 | 1.51 | linearity, peak at or below code 0 |
-| tt | 1 | 1.059 | 21.9 | 4.57 | 3.37 | 0.88 |  |
-| tt | 2 | 1.148 | 23.5 | 4.40 | 2.61 | 0.48 |  |
-| tt | 3 | 1.236 | 25.0 | 4.25 | 2.13 | 0.22 |  |
+| tt | 0 | 0.970 | 20.4 | 4.77 | 4.29 | 1.47 | linearity, peak at or below code 0 |
+| tt | 1 | 1.059 | 21.9 | 4.57 | 3.32 | 0.85 |  |
+| tt | 2 | 1.148 | 23.5 | 4.40 | 2.59 | 0.46 |  |
+| tt | 3 | 1.236 | 25.0 | 4.25 | 2.12 | 0.21 |  |
 | tt | 4 | 1.323 | 26.4 | 4.12 | 1.81 | 0.04 | specification |
 | tt | 5 | 1.409 | 27.8 | 4.00 | 1.58 | -0.07 |  |
-| tt | 6 | 1.494 | 29.2 | 3.90 | 1.40 | -0.16 |  |
-| tt | 7 | 1.579 | 30.6 | 3.81 | 1.25 | -0.23 |  |
-| ss_cold | 0 | 0.938 | 24.0 | 3.67 | 1.53 | -2.76 | linearity, peak at or below code 0 |
-| ss_cold | 1 | 1.024 | 25.8 | 3.51 | 0.91 | -2.79 |  |
-| ss_cold | 2 | 1.110 | 27.6 | 3.37 | 0.50 | -2.76 |  |
-| ss_cold | 3 | 1.195 | 29.3 | 3.25 | 0.19 | -2.72 |  |
+| tt | 6 | 1.494 | 29.2 | 3.90 | 1.41 | -0.15 |  |
+| tt | 7 | 1.579 | 30.6 | 3.80 | 1.25 | -0.23 |  |
+| ss_cold | 0 | 0.938 | 24.0 | 3.67 | 1.49 | -2.76 | linearity, peak at or below code 0 |
+| ss_cold | 1 | 1.024 | 25.8 | 3.51 | 0.90 | -2.78 |  |
+| ss_cold | 2 | 1.110 | 27.6 | 3.37 | 0.51 | -2.76 |  |
+| ss_cold | 3 | 1.195 | 29.3 | 3.25 | 0.20 | -2.72 |  |
 | ss_cold | 4 | 1.281 | 31.0 | 3.15 | -0.11 | -2.69 | specification |
-| ss_cold | 5 | 1.364 | 32.6 | 3.06 | -0.47 | -2.70 |  |
-| ss_cold | 6 | 1.448 | 34.2 | 2.98 | -1.00 | -2.81 |  |
-| ss_cold | 7 | 1.531 | 35.7 | 2.90 | -1.83 | -3.15 |  |
-| ss_hot | 0 | 0.945 | 18.1 | 5.85 | 4.31 | -1.54 | linearity, peak at or below code 0 |
-| ss_hot | 1 | 1.033 | 19.6 | 5.60 | 2.85 | -2.04 |  |
-| ss_hot | 2 | 1.121 | 21.0 | 5.39 | 1.64 | -2.41 |  |
-| ss_hot | 3 | 1.208 | 22.4 | 5.21 | 0.63 | -2.74 |  |
-| ss_hot | 4 | 1.295 | 23.8 | 5.05 | -0.39 | -3.13 | specification |
-| ss_hot | 5 | 1.381 | 25.2 | 4.90 | -1.60 | -3.69 |  |
-| ss_hot | 6 | 1.467 | 26.5 | 4.78 | -3.29 | -4.68 |  |
-| ss_hot | 7 | 1.551 | 27.7 | 4.66 | -5.71 | -6.46 |  |
-| ff_hot | 0 | 1.045 | 17.9 | 5.63 | 4.32 | 1.11 | linearity, peak at or below code 0 |
-| ff_hot | 1 | 1.140 | 19.2 | 5.42 | 3.39 | 0.60 |  |
-| ff_hot | 2 | 1.234 | 20.5 | 5.23 | 2.80 | 0.23 |  |
-| ff_hot | 3 | 1.327 | 21.8 | 5.07 | 2.39 | -0.05 |  |
-| ff_hot | 4 | 1.417 | 23.0 | 4.94 | 2.09 | -0.26 | specification |
-| ff_hot | 5 | 1.508 | 24.1 | 4.82 | 1.85 | -0.44 |  |
-| ff_hot | 6 | 1.597 | 25.3 | 4.71 | 1.66 | -0.58 |  |
-| ff_hot | 7 | 1.684 | 26.4 | 4.61 | 1.50 | -0.70 |  |
+| ss_cold | 5 | 1.364 | 32.6 | 3.06 | -0.51 | -2.72 |  |
+| ss_cold | 6 | 1.448 | 34.2 | 2.97 | -1.13 | -2.89 |  |
+| ss_cold | 7 | 1.531 | 35.7 | 2.90 | -2.18 | -3.38 |  |
+| ss_hot | 0 | 0.945 | 18.1 | 5.85 | 4.21 | -1.54 | linearity, peak at or below code 0 |
+| ss_hot | 1 | 1.033 | 19.6 | 5.60 | 2.85 | -2.03 |  |
+| ss_hot | 2 | 1.121 | 21.0 | 5.39 | 1.68 | -2.39 |  |
+| ss_hot | 3 | 1.208 | 22.4 | 5.21 | 0.67 | -2.72 |  |
+| ss_hot | 4 | 1.295 | 23.8 | 5.05 | -0.39 | -3.12 | specification |
+| ss_hot | 5 | 1.381 | 25.2 | 4.90 | -1.72 | -3.76 |  |
+| ss_hot | 6 | 1.467 | 26.5 | 4.77 | -3.70 | -4.97 |  |
+| ss_hot | 7 | 1.551 | 27.7 | 4.66 | -6.63 | -7.23 |  |
+| ff_hot | 0 | 1.045 | 17.9 | 5.65 | 4.39 | 1.14 | linearity, peak at or below code 0 |
+| ff_hot | 1 | 1.141 | 19.2 | 5.43 | 3.43 | 0.62 |  |
+| ff_hot | 2 | 1.234 | 20.5 | 5.24 | 2.83 | 0.24 |  |
+| ff_hot | 3 | 1.327 | 21.8 | 5.08 | 2.40 | -0.04 |  |
+| ff_hot | 4 | 1.417 | 23.0 | 4.94 | 2.09 | -0.27 | specification |
+| ff_hot | 5 | 1.508 | 24.1 | 4.81 | 1.84 | -0.45 |  |
+| ff_hot | 6 | 1.597 | 25.3 | 4.70 | 1.64 | -0.60 |  |
+| ff_hot | 7 | 1.685 | 26.4 | 4.60 | 1.47 | -0.72 |  |
 <!-- trim:end -->
 
 ## Compression, from the model

@@ -495,6 +495,7 @@ The missing term grew with frequency and needed OUTS to swing. It was charge at 
 | The model read 1.23 to 2.60 dB more linear than the transistors and missed model_iip3 at three corners (attempt 4, the model bench on ab327b3) | the capacitance at OUTS falls with OUTS (M2's drain junction and gate-drain charge), and its charge current carries IM3 that no DC sweep and no linear capacitance holds | the charge at OUTS against OUTS from AC runs at five held levels (attempt 5), error 0.38 dB or less |
 | Parameters of the model's OUTS level took the follower's RFOUT level (a design run of attempt 4 at ss_hot) | the two parameter sets shared the name output_voltage and the later one won | the stage's is outs_voltage, and the bench fails when a name is in both sets |
 | The stage's IIP3 peak lies below code 0 at every corner (`make sweep`) | code 4 held at 1.32 mA for NF and code 7 held by M2's headroom at ss_hot leave at most 0.088 mA a code, so code 0 is 0.97 mA against a peak at 0.72 to 0.88 mA | not fixed, listed in signoff/pending |
+| The sweet-spot sweep failed its own bound of 30 mV: M1's VDS moved 30.3 to 37.2 mV from code 4 at code 0 with IREF of 104 uA (`make sweetspot` on 498d22a) | VCAS came from the fixed leg of bias_gen alone, so it held while M2's gate-source voltage fell with the code. M1's VDS rose 23.5 mV from code 4 to code 0 at tt, and 104 uA raised VCAS by 15 mV (operating bench) | MQ4 mirrors the trimmed leg into the VCAS replica beside MQ1 (5.2 of its 24 uA at code 4), and RCR went from 24 to 25.4 um to hold VCAS at code 4 within 0.3 mV at the four corners. M1's VDS moves at most 14.3 mV (`make sweetspot` on fc38050). It costs M2 15 mV at code 7, 57 mV above VDSAT at ss_hot against 72 mV before |
 | The trim sweep's I1 read 2 % low (plait/sweep.py on 86eafa3) | it took v(rfin) over the coil's 1 ohm alone, and the port and the coil's loss carry the rest | the sweep uses the measurement's source current |
 | NF 5.05 dB at ss_hot at code 4 with the drawn gate resistance of M1 (R15 run above) | the kit's models carry no gate resistance, and 2.6 ohm at ss_hot adds 0.06 dB | not fixed. The layout contacts every gate finger at both ends, and NF stays inside the 5.5 dB limit |
 | NF 5.07 dB at ss_hot, macro IIP3 -0.18 dBm at tt and gain 15.69 dB at tt with the first-pass layout (main's whole `signoff run signoff/plait.toml`), and 63 fF from D1 to each of RFIN and OUTS (`signoff extract signoff/cg_stage.toml cg_stage`) | the D1 plate lay over the upper halves of M1's source columns and the lower halves of M2's drain columns, RFIN's 34.9 um lead crossed M1's gate bar, and the generator's metal 1 ran the full length of every column next to the other net's | second pass: metal 1 on the via half of each column, D1 as straps between the rows, RFIN and OUTS buses on the outer row edges with narrow leads. 24 fF each, NF 5.05 dB, macro IIP3 0.04 dBm |
@@ -503,9 +504,10 @@ The missing term grew with frequency and needed OUTS to swing. It was charge at 
 
 ## Sweet spot against the calculator
 
-`make sweetspot` on 498d22a (113 min wall with JOBS=4) ran the source sweep of M1 at the four corners, the two-tone bench at codes 0 to 7 and IREF of 96, 100 and 104 uA at -30 and -40 dBm per tone, and the noise bench at every code. The tables and doc/sweet_spot.png are in the datasheet, sections "Sweet spot against the Volterra calculator" and "Trim against the sweet spot", and the table of every point is build/sweetspot/points.md.
+`make sweetspot` on fc38050 (106 min wall with JOBS=5, beside other runs on the three cores left) ran the source sweep of M1 at the four corners, the two-tone bench at codes 0 to 7 and IREF of 96, 100 and 104 uA at -30 and -40 dBm per tone, and the noise bench at every code. The tables and doc/sweet_spot.png are in the datasheet, sections "Sweet spot against the Volterra calculator" and "Trim against the sweet spot", and the table of every point is build/sweetspot/points.md.
 
-- The stage's IIP3 rises toward code 0 at every corner, and its peak lies at or below the sweep's lowest current (0.885 to 0.996 mA). The -30 and -40 dBm sweeps agree on code 0, and the IM3 slope there is 2.80 to 3.03.
+- The stage's IIP3 rises toward code 0 at every corner, and its peak lies at or below the sweep's lowest current (0.885 to 0.996 mA). The -30 and -40 dBm sweeps agree on code 0, and the IM3 slope there is 2.81 to 3.03.
 - The calculator puts the null at 1.24 to 1.96 mA, 40 to 97 % above the swept peak. Its IIP3 against current is a broad plateau (doc/sweet_spot.png), so the null's place is loosely set.
 - The term it leaves out is the cascode, shown by `make cascode` (datasheet, "The term the calculator leaves out").
-- The sweep's own check fails. M1's VDS moves by up to 37.2 mV from code 4 at code 0 with IREF of 104 uA at every corner, and at code 1 with 104 uA at ss_hot. VCAS is fixed while M2's gate-source voltage falls with the current, and 104 uA raises VCAS by 10 mV. RFOUT stays within 21 mV. Those points are left out of the peaks, and the failure is listed in signoff/pending.
+- The sweep's own check passes, and every point is in the peaks. M1's mean VDS stays within 14.3 mV of code 4 (ff_hot, code 0 at 104 uA) and RFOUT within 21.4 mV (tt, code 0 at 96 uA), against 30 mV.
+- The first run, on 498d22a (113 min wall with JOBS=4), failed that check. M1's VDS moved 30.3 to 37.2 mV from code 4 at code 0 with 104 uA at every corner, and at code 1 with 104 uA at ss_hot. Its peaks and the calculator's nulls were the same as above within 0.1 %, since the lowest point of each sweep, code 0 at 96 uA, was in both. The fix is in bias_gen (design failures above).
