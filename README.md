@@ -23,18 +23,18 @@ PLAIT is a common-gate low-noise amplifier hard macro on SKY130 for an 863 to 92
 
 ## Results
 
-Figures at code 4 and 100 uA from the whole `signoff run signoff/plait.toml` in `.ci/run` on a clean clone of b80f629, which ended SIGNOFF PASS, as did signoff/cg_stage.toml and signoff/crossings.toml. cg_stage (M1 to M4, RL and the bias filter) is drawn and every row runs on its extraction (capacitance only). bias_gen, the follower and the bench loads are simulated from their schematic netlists with the estimated wire loads between blocks. The command's table words every row "met on the schematic" even so, while the netlists of its run folder are the extraction of cg_stage and the schematics of the other blocks.
+Figures at code 4 and 100 uA from the whole `signoff run signoff/plait.toml` in `.ci/run` on a clean clone of 46a1c10, which ended SIGNOFF PASS, as did signoff/cg_stage.toml and signoff/crossings.toml. cg_stage (M1 to M4, RL and the bias filter) is drawn and every row runs on its extraction (capacitance only). bias_gen, the follower and the bench loads are simulated from their schematic netlists with the estimated wire loads between blocks. The command's table words every row "met on the schematic" even so, while the netlists of its run folder are the extraction of cg_stage and the schematics of the other blocks.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst-corner margin |
 |---|---|---|---|---|---|---|
 | Gain, available port voltage to RFOUT, 915 MHz (dB) | at least 10 | 15.72 | 16.38 | 15.43 | 14.99 | 4.99 (ff_hot) |
 | S11, worst over 863 to 928 MHz (dB) | at most -9 | -18.8 | -14.2 | -23.1 | -28.6 | 5.19 (ss_cold) |
 | NF at 915 MHz (dB) | at most 5.5 | 4.12 | 3.15 | 5.05 | 4.94 | 0.45 (ss_hot) |
-| IIP3, 910 and 915 MHz at -30 dBm (dBm) | at least -8 (tt), -11 | 0.04 | -2.69 | -3.13 | -0.26 | 8.04 (tt), 7.87 (ss_hot) |
+| IIP3, 910 and 915 MHz at -30 dBm (dBm) | at least -8 (tt), -11 | 0.04 | -2.69 | -3.12 | -0.27 | 8.04 (tt), 7.88 (ss_hot) |
 | IIP3 stretch, tt (dBm) | at least -3 | 0.04 | | | | 3.04 |
 | Supply current with IREF (mA) | at most 8 | 6.63 | | | | 1.37 |
 | Stability factor mu, 0.1 to 10 GHz | at least 1 | 1.82 | 1.79 | 1.86 | 1.81 | 0.79 (ss_cold) |
-| Gain from power-up, transient (dB) | at least 10 | 15.73 | 16.46 | 15.49 | 14.98 | 4.98 (ff_hot) |
+| Gain from power-up, transient (dB) | at least 10 | 15.73 | 16.49 | 15.52 | 14.98 | 4.98 (ff_hot) |
 | Mismatch yield, 30 samples (schematic rows, extracted core) | at least 0.9 | | 1.0 | | | 0.1 (30 of 30) |
 | Least VDS of M2 under two tones (V), project row | at least 0.25 | 0.63 | 0.37 | 0.31 | 0.88 | 0.06 (ss_hot) |
 | Model IIP3 against the transistors' (dB) | at most 1.5 | 0.04 | 0.17 | 0.38 | 0.02 | 1.12 (ss_hot) |
@@ -64,7 +64,7 @@ make signoff  # the main job: netlists, layout and the Verilog-A model, then sig
 make test     # the tests: unit tests, then the same sign-off (CI runs this)
 ```
 
-`make layout` draws cg_stage with Magic into build/gds/cg_stage.gds, and `make test` builds it too. `make sim` runs the function bench at tt, and `make sweep` records the trim sweep of the two-tone and noise benches at the four corners, on the extracted core, into doc/trim_sweep.png and a table in doc/design_notes.md (8 min 35 s with JOBS=8 on 22fbed5). `make sweetspot` compares the Volterra calculator's null current with a bias sweep of the two-tone bench at -30 and -40 dBm per tone at the four corners, and writes doc/sweet_spot.png and the sweet-spot and trim tables of doc/datasheet.md (`DATASHEET=` names another copy). `make cascode` sweeps M1 and M2 alone at tt over VG, with OUTS held and on a load, and writes the one-node and cascode calculators beside the transient into the datasheet. `make slope` runs the two-tone bench at tt from -30 to -70 dBm per tone and writes the IM3 slope block of the datasheet, and `make mos` runs the source sweep of M1 and the ac bench at tt and writes the section on the MOS sweet spot with doc/mos_points.png. `make compression` fits the Verilog-A model at the four corners and runs one 915 MHz tone on it from -45 dBm until past P1dB, and `make spectrum` runs the model's two tones over a 2 us window beside the transistors' 200 ns window at tt (`SPECTRUM_CORNERS=` names more). Both write their blocks of doc/datasheet.md, and compression also doc/compression.png. A corner that fails is written as failed and the target fails. CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone of 9c53ef4 with an empty HOME and the locked files beside it, it took 24 min 31 s wall on 8 cores (99 min of CPU), 2026-12-25, and every configuration ended SIGNOFF PASS with the lock check passed. The faults of signoff/plait.toml take 9 min of it, since the model's fault reruns the model bench at every corner.
+`make layout` draws cg_stage with Magic into build/gds/cg_stage.gds, and `make test` builds it too. `make sim` runs the function bench at tt, and `make sweep` records the trim sweep of the two-tone and noise benches at the four corners, on the extracted core, into doc/trim_sweep.png and a table in doc/design_notes.md (8 min 35 s with JOBS=8 on 22fbed5). `make sweetspot` compares the Volterra calculator's null current with a bias sweep of the two-tone bench at -30 and -40 dBm per tone at the four corners, and writes doc/sweet_spot.png and the sweet-spot and trim tables of doc/datasheet.md (`DATASHEET=` names another copy). `make cascode` sweeps M1 and M2 alone at tt over VG, with OUTS held and on a load, and writes the one-node and cascode calculators beside the transient into the datasheet. `make slope` runs the two-tone bench at tt from -30 to -70 dBm per tone and writes the IM3 slope block of the datasheet, and `make mos` runs the source sweep of M1 and the ac bench at tt and writes the section on the MOS sweet spot with doc/mos_points.png. `make compression` fits the Verilog-A model at the four corners and runs one 915 MHz tone on it from -45 dBm until past P1dB, and `make spectrum` runs the model's two tones over a 2 us window beside the transistors' 200 ns window at tt (`SPECTRUM_CORNERS=` names more). Both write their blocks of doc/datasheet.md, and compression also doc/compression.png. A corner that fails is written as failed and the target fails. CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone of 46a1c10 with an empty HOME and the locked files beside it, it took 30 min 22 s wall on 8 cores, 2026-12-25, and every configuration ended SIGNOFF PASS with the lock check passed. The faults of signoff/plait.toml take 12 min of it, since the model's fault reruns the model bench at every corner.
 
 ## Tools
 

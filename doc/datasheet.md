@@ -35,14 +35,14 @@ The DC levels of RFIN and IREF at tt and the trim pin thresholds come from `sign
 
 ## Results
 
-Figures at code 4 and 100 uA from the whole `signoff run signoff/plait.toml` in CI on b80f629 (SIGNOFF PASS), with cg_stage extracted. Gain runs from the available port voltage to RFOUT. The two tones are 910 and 915 MHz at -30 dBm each.
+Figures at code 4 and 100 uA from the whole `signoff run signoff/plait.toml` in CI on 46a1c10 (SIGNOFF PASS), with cg_stage extracted. Gain runs from the available port voltage to RFOUT. The two tones are 910 and 915 MHz at -30 dBm each.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | Gain at 915 MHz (dB) | at least 10 | 15.72 | 16.38 | 15.43 | 14.99 |
 | S11, worst over 863 to 928 MHz (dB) | at most -9 | -18.8 | -14.2 | -23.1 | -28.6 |
 | NF at 915 MHz (dB) | at most 5.5 | 4.12 | 3.15 | 5.05 | 4.94 |
-| IIP3, macro at RFOUT (dBm) | at least -8 (tt), -11 | 0.04 | -2.69 | -3.13 | -0.26 |
+| IIP3, macro at RFOUT (dBm) | at least -8 (tt), -11 | 0.04 | -2.69 | -3.12 | -0.27 |
 | IIP3, stage at OUTS (dBm) | | 1.81 | -0.11 | -0.39 | 2.09 |
 | Supply current, VDD and IREF (mA) | at most 8 | 6.63 | | | |
 | Stability factor mu, least over 0.1 to 10 GHz | at least 1 | 1.82 | 1.79 | 1.86 | 1.81 |
@@ -54,7 +54,7 @@ Figures at code 4 and 100 uA from the whole `signoff run signoff/plait.toml` in 
 - The supply current is specified at tt only, and the mismatch yield at ss_cold only.
 - The stretch row of IIP3 at tt (at least -3 dBm) is met with 0.04 dBm.
 - NF at ss_hot is the closest figure to its limit, 0.45 dB inside.
-- The model's rows come from `signoff sim signoff/plait.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` on 791548d, on the same extracted core. The model's macro IIP3 lies within 0.38 dB of the transistors' at every corner. Its stage alone reads 0.08 to 1.16 dB under the transistors' stage, so a user who takes OUTS from the model sees it pessimistic there. Gain and NF agree within 0.1 dB. The design notes (section Verilog-A model) record five attempts and the runs that found the charge at OUTS that the first four left out.
+- The model's rows come from the model bench in the same run, on the same extracted core, and `signoff sim signoff/plait.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` on 791548d gave the same. The model's macro IIP3 lies within 0.38 dB of the transistors' at every corner. Its stage alone reads 0.08 to 1.15 dB under the transistors' stage, so a user who takes OUTS from the model sees it pessimistic there. Gain and NF agree within 0.1 dB. The design notes (section Verilog-A model) record five attempts and the runs that found the charge at OUTS that the first four left out.
 
 The drawn core, cg_stage (M1 to M4, RL and the bias filter of VG), from layout/cg_stage.tcl:
 
