@@ -110,7 +110,7 @@ For linearity, step the code down. The null of the stage lies below code 0 at ev
 
 - VCAS follows the code, so M1's VDS stays within 14.3 mV of its value at code 4 over codes 0 to 7 and IREF of 96 to 104 uA (`make sweetspot` on fc38050). M2 takes the rest of the change.
 - Codes 0 and 1 at ss_hot and code 0 at ff_hot give NF of 5.60 to 5.85 dB, over the 5.5 dB that holds at code 4.
-- Codes 6 and 7 at ss_hot and code 7 at ss_cold leave M2 less than 0.25 V of VDS at the two-tone trough. At code 7 and ss_hot M2 still keeps 57 mV above its VDSAT (0.149 V at the trough against 0.092 V from the operating bench).
+- Codes 6 and 7 at ss_hot and code 7 at ss_cold leave M2 less than 0.25 V of VDS at the two-tone trough. At code 7 and ss_hot M2 still keeps 57 mV above its VDSAT (0.149 V at the trough against 0.092 V from the operating bench, both in the trim extremes on f9b68b4 in the design notes).
 
 ## IM3 slope at tt
 

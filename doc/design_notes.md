@@ -84,7 +84,7 @@ The least VDS of M2 is the twotone bench's m2_vds_min_v from `make sweep`. VDSAT
 
 ### Four-corner sweep
 
-`make sweep` runs `signoff sim signoff/plait.toml twotone noise --corner tt,ss_cold,ss_hot,ff_hot --at trim_code=0,1,2,3,4,5,6,7 --samples 0 -j 4 --out build/sweep` and `python3 -m plait.sweep build/sweep/spec doc/trim_sweep.png doc/design_notes.md`, which rewrites the table below and the plot. The sweep fails when a corner or code has no data. The run below took 22 min with `JOBS=3` on fc38050, beside `make sweetspot` on five more cores, with cg_stage extracted (the second pass of its layout). An earlier run on 22fbed5 took 8 min 35 s with `JOBS=8`. Its own verdict misses nf at ss_hot codes 0 and 1 and ff_hot code 0, cascode_headroom at ss_hot codes 6 and 7 and ss_cold code 7, and iip3_stretch at ss_hot codes 4 to 7 and ss_cold code 7, because those rows are meant for code 4 (iip3_stretch at tt only).
+`make sweep` runs `signoff sim signoff/plait.toml twotone noise --corner tt,ss_cold,ss_hot,ff_hot --at trim_code=0,1,2,3,4,5,6,7 --samples 0 -j 4 --out build/sweep` and `python3 -m plait.sweep build/sweep/spec doc/trim_sweep.png doc/design_notes.md`, which rewrites the table below and the plot. The sweep fails when a corner or code has no data. The run below took 22 min with `JOBS=3` on fc38050, beside `make sweetspot` on five more cores, with cg_stage extracted (the second pass of its layout). Its own verdict misses nf at ss_hot codes 0 and 1 and ff_hot code 0, cascode_headroom at ss_hot codes 6 and 7 and ss_cold code 7, and iip3_stretch at ss_hot codes 4 to 7 and ss_cold code 7, because those rows are meant for code 4 (iip3_stretch at tt only). An earlier run on 22fbed5 took 8 min 35 s with `JOBS=8`.
 
 ![Trim sweep at the four corners](trim_sweep.png)
 
@@ -495,7 +495,7 @@ The missing term grew with frequency and needed OUTS to swing. It was charge at 
 | The model read 1.23 to 2.60 dB more linear than the transistors and missed model_iip3 at three corners (attempt 4, the model bench on ab327b3) | the capacitance at OUTS falls with OUTS (M2's drain junction and gate-drain charge), and its charge current carries IM3 that no DC sweep and no linear capacitance holds | the charge at OUTS against OUTS from AC runs at five held levels (attempt 5), error 0.38 dB or less |
 | Parameters of the model's OUTS level took the follower's RFOUT level (a design run of attempt 4 at ss_hot) | the two parameter sets shared the name output_voltage and the later one won | the stage's is outs_voltage, and the bench fails when a name is in both sets |
 | The stage's IIP3 peak lies below code 0 at every corner (`make sweep`) | code 4 held at 1.32 mA for NF and code 7 held by M2's headroom at ss_hot leave at most 0.088 mA a code, so code 0 is 0.97 mA against a peak at 0.72 to 0.88 mA | not fixed, listed in signoff/pending |
-| The sweet-spot sweep failed its own bound of 30 mV: M1's VDS moved 30.3 to 37.2 mV from code 4 at code 0 with IREF of 104 uA (`make sweetspot` on 498d22a) | VCAS came from the fixed leg of bias_gen alone, so it held while M2's gate-source voltage fell with the code. M1's VDS rose 23.5 mV from code 4 to code 0 at tt, and 104 uA raised VCAS by 15 mV (operating bench) | MQ4 mirrors the trimmed leg into the VCAS replica beside MQ1 (5.2 of its 24 uA at code 4), and RCR went from 24 to 25.4 um to hold VCAS at code 4 within 0.3 mV at the four corners. M1's VDS moves at most 14.3 mV (`make sweetspot` on fc38050). It costs M2 15 mV at code 7, 57 mV above VDSAT at ss_hot against 72 mV before, and at code 0, where M1 no longer gains VDS, the stage's IIP3 moves by -0.10 to +0.07 dB over the corners (`make sweep` on fc38050 against 22fbed5) |
+| The sweet-spot sweep failed its own bound of 30 mV: M1's VDS moved 30.3 to 37.2 mV from code 4 at code 0 with IREF of 104 uA (`make sweetspot` on 498d22a) | VCAS came from the fixed leg of bias_gen alone, so it held while M2's gate-source voltage fell with the code. M1's VDS rose 23.5 mV from code 4 to code 0 at tt, and 104 uA raised VCAS by 15 mV (`signoff sim signoff/plait.toml operating --schematic --corner tt,ss_cold,ss_hot,ff_hot --at trim_code=0,4,7 --at iref=96u,100u,104u --samples 0` on b5f8fdf) | MQ4 mirrors the trimmed leg into the VCAS replica beside MQ1 (5.2 of its 24 uA at code 4), and RCR went from 24 to 25.4 um to hold VCAS at code 4 within 0.3 mV at the four corners (the same command on the working tree that became fc38050). M1's VDS moves at most 14.3 mV (`make sweetspot` on fc38050). It costs M2 15 mV at code 7, 57 mV above VDSAT at ss_hot against 72 mV before, and at code 0, where M1 no longer gains VDS, the stage's IIP3 moves by -0.10 to +0.07 dB over the corners (`make sweep` on fc38050 against 22fbed5) |
 | The trim sweep's I1 read 2 % low (plait/sweep.py on 86eafa3) | it took v(rfin) over the coil's 1 ohm alone, and the port and the coil's loss carry the rest | the sweep uses the measurement's source current |
 | NF 5.05 dB at ss_hot at code 4 with the drawn gate resistance of M1 (R15 run above) | the kit's models carry no gate resistance, and 2.6 ohm at ss_hot adds 0.06 dB | not fixed. The layout contacts every gate finger at both ends, and NF stays inside the 5.5 dB limit |
 | NF 5.07 dB at ss_hot, macro IIP3 -0.18 dBm at tt and gain 15.69 dB at tt with the first-pass layout (main's whole `signoff run signoff/plait.toml`), and 63 fF from D1 to each of RFIN and OUTS (`signoff extract signoff/cg_stage.toml cg_stage`) | the D1 plate lay over the upper halves of M1's source columns and the lower halves of M2's drain columns, RFIN's 34.9 um lead crossed M1's gate bar, and the generator's metal 1 ran the full length of every column next to the other net's | second pass: metal 1 on the via half of each column, D1 as straps between the rows, RFIN and OUTS buses on the outer row edges with narrow leads. 24 fF each, NF 5.05 dB, macro IIP3 0.04 dBm |
