@@ -23,7 +23,7 @@ PLAIT is a common-gate low-noise amplifier hard macro on SKY130 for an 863 to 92
 
 ## Results
 
-Figures at code 4 and 100 uA from the whole `signoff run signoff/plait.toml` in `.ci/run` on a clean clone of 46a1c10, which ended SIGNOFF PASS, as did signoff/cg_stage.toml and signoff/crossings.toml. cg_stage (M1 to M4, RL and the bias filter) is drawn and every row runs on its extraction (capacitance only). bias_gen, the follower and the bench loads are simulated from their schematic netlists with the estimated wire loads between blocks. The command's table words every row "met on the schematic" even so, while the netlists of its run folder are the extraction of cg_stage and the schematics of the other blocks.
+Figures at code 4 and 100 uA from the whole `signoff run signoff/plait.toml` in `.ci/run` on a clean clone of 480e8ca, which ended SIGNOFF PASS, as did signoff/cg_stage.toml and signoff/crossings.toml. cg_stage (M1 to M4, RL and the bias filter) is drawn and every row runs on its extraction (capacitance only). bias_gen, the follower and the bench loads are simulated from their schematic netlists with the estimated wire loads between blocks. The command's notes word the stretch rows "met on the schematic" even so, while its other notes name bias_gen, the follower and the bench loads as the blocks simulated with no layout extracted.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst-corner margin |
 |---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ make signoff  # the main job: netlists, layout and the Verilog-A model, then sig
 make test     # the tests: unit tests, then the same sign-off (CI runs this)
 ```
 
-`make layout` draws cg_stage with Magic into build/gds/cg_stage.gds, and `make test` builds it too. `make sim` runs the function bench at tt, and `make sweep` records the trim sweep of the two-tone and noise benches at the four corners, on the extracted core, into doc/trim_sweep.png and a table in doc/design_notes.md (8 min 35 s with JOBS=8 on 22fbed5). `make sweetspot` compares the Volterra calculator's null current with a bias sweep of the two-tone bench at -30 and -40 dBm per tone at the four corners, and writes doc/sweet_spot.png and the sweet-spot and trim tables of doc/datasheet.md (`DATASHEET=` names another copy). `make cascode` sweeps M1 and M2 alone at tt over VG, with OUTS held and on a load, and writes the one-node and cascode calculators beside the transient into the datasheet. `make slope` runs the two-tone bench at tt from -30 to -70 dBm per tone and writes the IM3 slope block of the datasheet, and `make mos` runs the source sweep of M1 and the ac bench at tt and writes the section on the MOS sweet spot with doc/mos_points.png. `make compression` fits the Verilog-A model at the four corners and runs one 915 MHz tone on it from -45 dBm until past P1dB, and `make spectrum` runs the model's two tones over a 2 us window beside the transistors' 200 ns window at tt (`SPECTRUM_CORNERS=` names more). Both write their blocks of doc/datasheet.md, and compression also doc/compression.png. A corner that fails is written as failed and the target fails. CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone of 46a1c10 with an empty HOME and the locked files beside it, it took 30 min 22 s wall on 8 cores, 2026-12-25, and every configuration ended SIGNOFF PASS with the lock check passed. The faults of signoff/plait.toml take 12 min of it, since the model's fault reruns the model bench at every corner.
+`make layout` draws cg_stage with Magic into build/gds/cg_stage.gds, and `make test` builds it too. `make sim` runs the function bench at tt, and `make sweep` records the trim sweep of the two-tone and noise benches at the four corners, on the extracted core, into doc/trim_sweep.png and a table in doc/design_notes.md (8 min 35 s with JOBS=8 on 22fbed5). `make sweetspot` compares the Volterra calculator's null current with a bias sweep of the two-tone bench at -30 and -40 dBm per tone at the four corners, and writes doc/sweet_spot.png and the sweet-spot and trim tables of doc/datasheet.md (`DATASHEET=` names another copy). `make cascode` sweeps M1 and M2 alone at tt over VG, with OUTS held and on a load, and writes the one-node and cascode calculators beside the transient into the datasheet. `make slope` runs the two-tone bench at tt from -30 to -70 dBm per tone and writes the IM3 slope block of the datasheet, and `make mos` runs the source sweep of M1 and the ac bench at tt and writes the section on the MOS sweet spot with doc/mos_points.png. `make compression` fits the Verilog-A model at the four corners and runs one 915 MHz tone on it from -45 dBm until past P1dB, and `make spectrum` runs the model's two tones over a 2 us window beside the transistors' 200 ns window at tt (`SPECTRUM_CORNERS=` names more). Both write their blocks of doc/datasheet.md, and compression also doc/compression.png. A corner that fails is written as failed and the target fails. CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone of 480e8ca with an empty HOME and the locked files beside it, it took 49 min 40 s wall on 8 cores, 2026-12-25, and every configuration ended SIGNOFF PASS with the lock check passed. The rows of signoff/plait.toml took 30 min of it and its faults 16 min, since the model's fault reruns the model bench at every corner. The same run on 46a1c10, with the same circuit, took 30 min 22 s.
 
 ## Tools
 
