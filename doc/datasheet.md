@@ -35,7 +35,7 @@ The DC levels of RFIN and IREF at tt and the trim pin thresholds come from `sign
 
 ## Results
 
-Figures at code 4 and 100 uA from the whole `signoff run signoff/plait.toml` in CI on 46a1c10 (SIGNOFF PASS), with cg_stage extracted. Gain runs from the available port voltage to RFOUT. The two tones are 910 and 915 MHz at -30 dBm each.
+Figures at code 4 and 100 uA from the whole `signoff run signoff/plait.toml` in CI on 480e8ca (SIGNOFF PASS), with cg_stage extracted. Gain runs from the available port voltage to RFOUT. The two tones are 910 and 915 MHz at -30 dBm each.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
