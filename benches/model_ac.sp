@@ -13,7 +13,7 @@ vsrc src 0 dc 0 ac 1
 rsrc src rfin 50 noisy=0
 vcoil rfin coil dc 0
 xcoil coil 0 input_coil
-xlna vdd 0 rfin rfout iref trim2 trim1 trim0 plait_lna
+xlna vdd 0 rfin rfout iref trim2 trim1 trim0 en gain plait_lna
 xport rfout vdd 0 mixer_port
 
 * COUPLING CAPACITOR

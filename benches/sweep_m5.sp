@@ -10,8 +10,8 @@ iref vdd iref {iref}
 * BLOCKS
 * The follower has its own supply, so that source's current is the drain current of M5.
 vfollower follower_supply 0 {vdd}
-xstage vdd 0 rfin irep vcas outs cg_stage
-xbias vdd 0 iref trim2 trim1 trim0 irep vcas vfg vbf bias_gen
+xstage vdd 0 rfin irep vcas outs gain cg_stage
+xbias vdd 0 iref trim2 trim1 trim0 en irep vcas vfg vbf bias_gen
 xfollower follower_supply 0 outs rfout gate vbf follower
 xport rfout vdd 0 mixer_port
 xcoil rfin 0 input_coil

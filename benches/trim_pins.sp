@@ -9,7 +9,7 @@ iref vdd iref {iref}
 
 * COIL, MACRO, PORT AND MIXER PORT
 xcoil rfin 0 input_coil
-xlna vdd 0 rfin rfout iref trim2 trim1 trim0 plait_lna
+xlna vdd 0 rfin rfout iref trim2 trim1 trim0 en gain plait_lna
 xport rfout vdd 0 mixer_port
 rsrc rfin 0 50
 
@@ -18,6 +18,8 @@ rsrc rfin 0 50
 vtrim2 trim2 0 dc {vdd}
 vtrim1 trim1 0 dc 0
 vtrim0 trim0 0 dc 0
+ven en 0 dc {vdd}
+vgain gain 0 dc {vdd}
 
 .control
 set num_threads=1

@@ -1,8 +1,8 @@
 * PLAIT common-gate LNA macro
 
-.subckt plait_lna VDD VSS RFIN RFOUT IREF TRIM2 TRIM1 TRIM0
-xstage VDD VSS RFIN IREP VCAS OUTS cg_stage
-xbias VDD VSS IREF TRIM2 TRIM1 TRIM0 IREP VCAS VFG VBF bias_gen
+.subckt plait_lna VDD VSS RFIN RFOUT IREF TRIM2 TRIM1 TRIM0 EN GAIN
+xstage VDD VSS RFIN IREP VCAS OUTS GAIN cg_stage
+xbias VDD VSS IREF TRIM2 TRIM1 TRIM0 EN IREP VCAS VFG VBF bias_gen
 xfollower VDD VSS OUTS RFOUT VFG VBF follower
 
 * ESTIMATED WIRE LOADS

@@ -30,6 +30,7 @@ C {ipin.sym} -400 -1140 0 0 {name=p3 lab=IREF}
 C {ipin.sym} -400 -1110 0 0 {name=p4 lab=TRIM2}
 C {ipin.sym} -400 -1080 0 0 {name=p5 lab=TRIM1}
 C {ipin.sym} -400 -1050 0 0 {name=p6 lab=TRIM0}
+C {ipin.sym} -500 -1050 0 0 {name=p11 lab=EN}
 C {opin.sym} -400 -1020 0 0 {name=p7 lab=IREP}
 C {opin.sym} -400 -990 0 0 {name=p8 lab=VCAS}
 C {opin.sym} -400 -960 0 0 {name=p9 lab=VFG}

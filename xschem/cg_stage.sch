@@ -17,6 +17,7 @@ C {iopin.sym} -300 -340 0 0 {name=p3 lab=RFIN}
 C {iopin.sym} -300 -310 0 0 {name=p4 lab=IREP}
 C {ipin.sym} -300 -280 0 0 {name=p5 lab=VCAS}
 C {iopin.sym} -300 -250 0 0 {name=p6 lab=OUTS}
+C {ipin.sym} -300 -220 0 0 {name=p7 lab=GAIN}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1 L=0.15 W=320 nf=64 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=D1}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=VG}
