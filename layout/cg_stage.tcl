@@ -2,7 +2,7 @@
 set finger_width 5.0
 set finger_length 0.15
 set main_fingers 64
-set replica_fingers 4
+set replica_half_fingers 2
 set dummy_fingers 2
 set load_width 5.73
 set load_length 18.1
@@ -16,8 +16,10 @@ set cap_rows 2
 set contact_cover 45
 set via_reach 1.0
 set rfin_lead 4.0
-set outs_lead 1.0
 set d1_bar 0.5
+set island_gap 1.0
+set row_gap 1.8
+set plane_strap 6.0
 
 # GENERATOR GEOMETRY
 # Below L 0.26 um the nfet generator alternates its gate contacts, so min_allc 0 keeps both ends and a longer min_effl widens the pitch for the poly pads.
@@ -42,6 +44,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Vias are painted last, over the metal, so that a later rectangle cannot erase one.
 proc via {type x1 y1 x2 y2} {
     global vias
     set bottom [dict get {via1 m1 via2 m2 via3 m3} $type]
@@ -67,6 +70,11 @@ proc device_width {fingers} {
     return [expr {($fingers - 1) * $pitch + 0.83}]
 }
 
+proc column {left k} {
+    global inset pitch
+    return [expr {$left + $inset + $k * $pitch}]
+}
+
 # DEVICE CELLS
 # The generator's metal 1 covers only the half of each contact column that takes its via, so the source and drain columns never face each other on metal 1.
 # Coverage "+45 -45" puts the even columns (the outer ones) in the upper half, "-45 +45" in the lower.
@@ -80,7 +88,7 @@ proc nfet_cell {name fingers source drain} {
 }
 nfet_cell cg_stage_input $main_fingers +$contact_cover -$contact_cover
 nfet_cell cg_stage_cascode $main_fingers -$contact_cover +$contact_cover
-nfet_cell cg_stage_replica $replica_fingers -$contact_cover +$contact_cover
+nfet_cell cg_stage_replica $replica_half_fingers -$contact_cover +$contact_cover
 nfet_cell cg_stage_dummy $dummy_fingers 100 100
 
 load cg_stage_load
@@ -104,25 +112,26 @@ load cg_stage
 snap internal
 
 # ROWS
-# Row A holds M1 and its replica M3, row B above it M2 and M4, each between two dummies.
+# Row A holds M1 between the two halves of its replica M3, row B M2 between the halves of M4, each between two dummies.
 set dummy [device_width $dummy_fingers]
-set vg_left [expr {$dummy + 0.3}]
-set vcas_left [expr {$dummy + 1.0}]
-set main_left [expr {$dummy + 1.7}]
+set replica [device_width $replica_half_fingers]
+set left_replica [expr {$dummy + $island_gap}]
+set main_left [expr {$left_replica + $replica + $island_gap}]
 set main_right [expr {$main_left + [device_width $main_fingers]}]
-set replica_left [expr {$main_right + 1.0}]
-set replica_right [expr {$replica_left + [device_width $replica_fingers]}]
-set irep_left [expr {$replica_right + 0.3}]
-set dummy_left [expr {$replica_right + 1.0}]
+set right_replica [expr {$main_right + $island_gap}]
+set dummy_left [expr {$right_replica + $replica + $island_gap}]
 set dummy_right [expr {$dummy_left + $dummy}]
+set irep_left [expr {$dummy + 0.3}]
+set irep_right [expr {$right_replica + $replica + 0.3}]
 set row_a 0.0
-set row_b [expr {2 * ($half + 1.16) + 0.3}]
+set row_b [expr {2 * ($half + 1.16) + $row_gap}]
+set mid [expr {($main_left + $main_right) / 2.0}]
 
 proc island {cell left fingers y lower} {
-    global pitch inset half
+    global half
     place $cell [expr {$left + [device_width $fingers] / 2.0}] $y
     for {set k 0} {$k <= $fingers} {incr k} {
-        set x [expr {$left + $inset + $k * $pitch}]
+        set x [column $left $k]
         if {$k % 2 == $lower} {
             set y1 [expr {$y - $half + 0.15}]
             set y2 [expr {$y1 + $::via_reach}]
@@ -134,7 +143,7 @@ proc island {cell left fingers y lower} {
     }
 }
 
-proc gate_bus {left right y} {
+proc gate_bars {left right y} {
     global half
     rect m1 $left [expr {$y + $half + 0.16}] $right [expr {$y + $half + 1.16}]
     rect m1 $left [expr {$y - $half - 1.16}] $right [expr {$y - $half - 0.16}]
@@ -150,24 +159,26 @@ foreach y [list $row_a $row_b] {
     place cg_stage_dummy [expr {$dummy_left + $dummy / 2.0}] $y
     dummy_cover -0.55 $dummy $y
     dummy_cover $dummy_left [expr {$dummy_right + 0.55}] $y
+    island cg_stage_replica $left_replica $replica_half_fingers $y 0
+    island cg_stage_replica $right_replica $replica_half_fingers $y 0
 }
 island cg_stage_input $main_left $main_fingers $row_a 1
-island cg_stage_replica $replica_left $replica_fingers $row_a 0
 island cg_stage_cascode $main_left $main_fingers $row_b 0
-island cg_stage_replica $replica_left $replica_fingers $row_b 0
 
-set gate_last [expr {$main_right - 0.27}]
-gate_bus $vg_left $gate_last $row_a
-gate_bus [expr {$replica_left + 0.27}] [expr {$irep_left + 0.4}] $row_a
-gate_bus $vcas_left [expr {$replica_right - 0.27}] $row_b
+gate_bars $irep_left [expr {$left_replica + $replica - 0.27}] $row_a
+gate_bars [expr {$main_left + 0.27}] [expr {$main_right - 0.27}] $row_a
+gate_bars [expr {$right_replica + 0.27}] [expr {$irep_right + 0.4}] $row_a
+gate_bars [expr {$left_replica + 0.27}] [expr {$right_replica + $replica - 0.27}] $row_b
 
 # RING
+# The top side stays on local interconnect so that the replica's lines cross it on metal 1.
+set ring_left -1.1
 set ring_bottom [expr {$row_a - $half - 2.21}]
 set ring_top [expr {$row_b + $half + 2.21}]
 set ring_right [expr {$dummy_right + 1.1}]
-rect psd -1.1 $ring_bottom $ring_right [expr {$ring_bottom + 0.6}]
-rect psd -1.1 [expr {$ring_top - 0.6}] $ring_right $ring_top
-rect psd -1.1 $ring_bottom -0.5 $ring_top
+rect psd $ring_left $ring_bottom $ring_right [expr {$ring_bottom + 0.6}]
+rect psd $ring_left [expr {$ring_top - 0.6}] $ring_right $ring_top
+rect psd $ring_left $ring_bottom -0.5 $ring_top
 rect psd [expr {$ring_right - 0.6}] $ring_bottom $ring_right $ring_top
 rect li -1.0 [expr {$ring_bottom + 0.1}] [expr {$ring_right - 0.1}] [expr {$ring_bottom + 0.5}]
 rect li -1.0 [expr {$ring_top - 0.5}] [expr {$ring_right - 0.1}] [expr {$ring_top - 0.1}]
@@ -177,127 +188,205 @@ rect psc -0.885 [expr {$ring_bottom + 0.215}] [expr {$ring_right - 0.215}] [expr
 rect psc -0.885 [expr {$ring_top - 0.385}] [expr {$ring_right - 0.215}] [expr {$ring_top - 0.215}]
 rect psc -0.885 [expr {$ring_bottom + 0.215}] -0.715 [expr {$ring_top - 0.215}]
 rect psc [expr {$ring_right - 0.385}] [expr {$ring_bottom + 0.215}] [expr {$ring_right - 0.215}] [expr {$ring_top - 0.215}]
-# The top side stays on local interconnect so that the bias lines cross it on metal 1.
 set m1_top [expr {$ring_top - 0.05}]
 rect m1 -1.05 [expr {$ring_bottom + 0.05}] [expr {$ring_right - 0.05}] [expr {$ring_bottom + 0.55}]
-rect m1 -1.05 [expr {$ring_bottom + 0.05}] -0.55 $m1_top
+rect m1 -3.0 [expr {$ring_bottom + 0.05}] -0.55 $m1_top
 rect m1 [expr {$ring_right - 0.55}] [expr {$ring_bottom + 0.05}] [expr {$ring_right - 0.05}] $m1_top
 rect mcon -0.885 [expr {$ring_bottom + 0.215}] [expr {$ring_right - 0.215}] [expr {$ring_bottom + 0.385}]
 rect mcon -0.885 [expr {$ring_bottom + 0.215}] -0.715 [expr {$m1_top - 0.5}]
 rect mcon [expr {$ring_right - 0.385}] [expr {$ring_bottom + 0.215}] [expr {$ring_right - 0.215}] [expr {$m1_top - 0.5}]
 
+# RF PATH
+# RFIN runs along the lower edge of row A on metal 2 with metal 3 above it, and leaves through a gap in the VG strap to the bottom edge.
+# D1 runs as metal-2 straps a column straight up from M1's drain to M2's source, tied by one thin bar, and OUTS along the upper edge of row B.
+set reach [expr {$via_reach + 0.21}]
+set rfin_low [expr {$row_a - $half + 0.09}]
+set rfin_high [expr {$row_a - $half + $reach}]
+set cell_bottom [expr {$ring_bottom - 1.5}]
+rect m2 $main_left $rfin_low $main_right $rfin_high
+rect m3 $main_left [expr {$rfin_low + 0.06}] $main_right $rfin_high
+for {set k 0} {$k <= $main_fingers} {incr k 2} {
+    set x [column $main_left $k]
+    via via2 [expr {$x - 0.14}] [expr {$rfin_low + 0.3}] [expr {$x + 0.14}] [expr {$rfin_high - 0.1}]
+}
+rect m2 [expr {$mid - $rfin_lead / 2.0}] $cell_bottom [expr {$mid + $rfin_lead / 2.0}] $rfin_low
+set d1_y [expr {($row_a + $row_b) / 2.0}]
+for {set k 0} {$k <= $main_fingers} {incr k 2} {
+    set x [column $main_left $k]
+    rect m2 [expr {$x - 0.19}] [expr {$row_a + $half - $reach}] [expr {$x + 0.19}] [expr {$row_b - $half + $reach}]
+}
+rect m2 $main_left [expr {$d1_y - $d1_bar / 2.0}] $main_right [expr {$d1_y + $d1_bar / 2.0}]
+set outs_low [expr {$row_b + $half - $reach}]
+set outs_high [expr {$row_b + $half - 0.09}]
+rect m2 $main_left $outs_low $main_right $outs_high
+# OUTS climbs over the gate bar at the right replica, where the VCAS strap stops, to pass above M4's drain bus.
+set outs_run_low [expr {$row_b + $half + 0.16}]
+set outs_run_high [expr {$row_b + $half + 1.16}]
+rect m2 [expr {$main_right - 1.0}] $outs_low [expr {$main_right + 0.6}] $outs_run_high
+
+# GATE STRAPS
+# Each gate bar of M1 and M2 gets a metal-2 strap with vias along its whole length, a metal-3 strap above, and VG a metal-4 sheet over all.
+# Between the rows the straps come down through pads between the D1 straps, one at every odd column.
+set vg_low [expr {$row_a - $half - 1.16}]
+set vg_high [expr {$row_a - $half - 0.16}]
+set gap_left [expr {$mid - $rfin_lead / 2.0 - 0.3}]
+set gap_right [expr {$mid + $rfin_lead / 2.0 + 0.3}]
+foreach {x1 x2} [list [expr {$main_left + 0.27}] $gap_left $gap_right [expr {$main_right - 0.27}]] {
+    rect m2 $x1 $vg_low $x2 $vg_high
+    via via1 [expr {$x1 + 0.1}] [expr {$vg_low + 0.1}] [expr {$x2 - 0.1}] [expr {$vg_low + 0.36}]
+    via via2 [expr {$x1 + 0.1}] [expr {$vg_high - 0.38}] [expr {$x2 - 0.1}] [expr {$vg_high - 0.1}]
+}
+set vg_strap_low [expr {$ring_bottom - 0.2}]
+rect m3 [expr {$main_left + 0.27}] $vg_strap_low [expr {$main_right - 0.27}] $vg_high
+via via3 [expr {$main_left + 0.4}] [expr {$vg_strap_low + 0.1}] [expr {$main_right - 0.4}] [expr {$vg_low - 0.15}]
+
+proc bar_pads {left fingers y1 y2 net_low} {
+    for {set k 1} {$k < $fingers} {incr k 2} {
+        set x [column $left $k]
+        rect m2 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+        if {$net_low} {
+            via via1 [expr {$x - 0.13}] [expr {$y1 + 0.06}] [expr {$x + 0.13}] [expr {$y1 + 0.32}]
+            via via2 [expr {$x - 0.14}] [expr {$y2 - 0.34}] [expr {$x + 0.14}] [expr {$y2 - 0.06}]
+        } else {
+            via via2 [expr {$x - 0.14}] [expr {$y1 + 0.06}] [expr {$x + 0.14}] [expr {$y1 + 0.34}]
+            via via1 [expr {$x - 0.13}] [expr {$y2 - 0.32}] [expr {$x + 0.13}] [expr {$y2 - 0.06}]
+        }
+    }
+}
+set vg_mid_low [expr {$row_a + $half + 0.16}]
+set vg_mid_high [expr {$row_a + $half + 1.16}]
+bar_pads $main_left $main_fingers $vg_mid_low $vg_mid_high 1
+set vg_mid_strap_low [expr {$row_a + 1.0}]
+rect m3 [expr {$main_left + 0.27}] $vg_mid_strap_low [expr {$main_right - 0.27}] [expr {$vg_mid_high + 0.05}]
+via via3 [expr {$main_left + 0.4}] [expr {$vg_mid_strap_low + 0.1}] [expr {$main_right - 0.4}] [expr {$vg_mid_strap_low + 0.5}]
+
+set vcas_mid_low [expr {$row_b - $half - 1.16}]
+set vcas_mid_high [expr {$row_b - $half - 0.16}]
+bar_pads $main_left $main_fingers $vcas_mid_low $vcas_mid_high 0
+set vcas_top_low [expr {$row_b + $half + 0.16}]
+set vcas_top_high [expr {$row_b + $half + 1.16}]
+set vcas_strap_right [expr {$main_right - 1.4}]
+rect m2 [expr {$left_replica + 0.27}] $vcas_top_low $vcas_strap_right $vcas_top_high
+via via1 [expr {$left_replica + 0.37}] [expr {$vcas_top_low + 0.1}] [expr {$vcas_strap_right - 0.1}] [expr {$vcas_top_low + 0.36}]
+via via2 [expr {$left_replica + 0.37}] [expr {$vcas_top_high - 0.38}] [expr {$vcas_strap_right - 0.1}] [expr {$vcas_top_high - 0.1}]
+
+# REPLICA
+# M3's source straps run down to the VSS bar at the bottom edge on their own, apart from the ring.
+# N34 joins the two halves on metal 3 between the VG and VCAS straps, IREP on metal 2 above the ring.
+set n34_low [expr {$d1_y - 0.2}]
+set n34_high [expr {$d1_y + 0.2}]
+rect m3 [expr {$left_replica + 0.1}] $n34_low [expr {$right_replica + $replica - 0.1}] $n34_high
+set irep_run [expr {$ring_top + 0.3}]
+set vss_bar_high [expr {$ring_bottom - 0.6}]
+foreach {left line} [list $left_replica $irep_left $right_replica $irep_right] {
+    set right [expr {$left + $replica}]
+    set centre [expr {($left + $right) / 2.0}]
+    rect m2 $left $rfin_low $right [expr {$row_a - 0.19}]
+    rect m2 [expr {$centre - 0.4}] $cell_bottom [expr {$centre + 0.4}] $rfin_low
+    via via2 [expr {$centre - 0.3}] [expr {$cell_bottom + 0.1}] [expr {$centre + 0.3}] [expr {$vss_bar_high - 0.1}]
+    rect m2 $left [expr {$row_a + 0.19}] $right [expr {$row_b - 0.19}]
+    via via2 [expr {$left + 0.1}] [expr {$n34_low + 0.05}] [expr {$right - 0.1}] [expr {$n34_high - 0.05}]
+    rect m2 [expr {min($left, $line)}] [expr {$row_b + 0.19}] [expr {max($right, $line + 0.4)}] [expr {$row_b + $half - 0.09}]
+    via via1 [expr {$line + 0.07}] [expr {$row_b + 0.5}] [expr {$line + 0.33}] [expr {$row_b + $half - 0.4}]
+    rect m1 $line [expr {$row_a - $half - 1.16}] [expr {$line + 0.4}] [expr {$irep_run + 0.6}]
+    via via1 [expr {$line + 0.07}] [expr {$irep_run + 0.07}] [expr {$line + 0.33}] [expr {$irep_run + 0.53}]
+}
+
+# FILTER
+# RFG stands left of the ring, IREP at its lower end and VG at its upper end.
+set filter_x [expr {$ring_left - $plane_strap - 2.0}]
+set filter_y [expr {$irep_run + $filter_body + 2.13 - 0.5}]
+place cg_stage_filter $filter_x $filter_y
+set filter_top [expr {$filter_y + $filter_body + 2.13}]
+set filter_bottom [expr {$filter_y - $filter_body - 2.13}]
+set filter_pad_low [expr {$filter_y - $filter_body - 0.025}]
+set filter_pad_high [expr {$filter_y + $filter_body + 0.025}]
+rect m2 [expr {$filter_x - 0.3}] $irep_run [expr {$irep_right + 0.4}] [expr {$irep_run + 0.6}]
+via via1 [expr {$filter_x - 0.13}] [expr {$filter_bottom + 0.5}] [expr {$filter_x + 0.13}] [expr {$filter_pad_low - 0.1}]
+rect m2 [expr {$filter_x - 0.3}] [expr {$filter_bottom + 0.4}] [expr {$filter_x + 0.3}] [expr {$irep_run + 0.6}]
+set irep_pin_x [expr {$filter_x - 3.0}]
+rect m2 [expr {$irep_pin_x - 0.5}] $cell_bottom [expr {$irep_pin_x + 0.5}] [expr {$irep_run + 0.6}]
+rect m2 [expr {$irep_pin_x - 0.5}] $irep_run $filter_x [expr {$irep_run + 0.6}]
+via via1 [expr {$filter_x - 0.13}] [expr {$filter_pad_high + 0.1}] [expr {$filter_x + 0.13}] [expr {$filter_pad_high + 0.8}]
+via via2 [expr {$filter_x - 0.14}] [expr {$filter_pad_high + 1.1}] [expr {$filter_x + 0.14}] [expr {$filter_top - 0.2}]
+rect m2 [expr {$filter_x - 0.2}] [expr {$filter_pad_high}] [expr {$filter_x + 0.2}] [expr {$filter_top - 0.1}]
+rect m3 [expr {$filter_x - 0.4}] [expr {$filter_pad_high + 1.0}] [expr {$filter_x + 0.4}] [expr {$filter_top + 1.0}]
+via via3 [expr {$filter_x - 0.25}] [expr {$filter_top + 0.1}] [expr {$filter_x + 0.25}] [expr {$filter_top + 0.9}]
+
 # LOAD
-set load_x [expr {-1.1 - 1.5 - (($load_strips + 2) * $load_pitch - 0.48) / 2.0}]
-set load_y [expr {$row_b + 0.25 + $load_body + 2.1}]
+# RL stands right of the ring, its lower pads on OUTS, which leaves on metal 2 for the right edge.
+set load_span [expr {($load_strips + 2) * $load_pitch - 0.48}]
+set load_left [expr {$ring_right + 3.5}]
+set load_x [expr {$load_left + $load_span / 2.0}]
+set pad_low [expr {$outs_run_low - 0.1}]
+set load_y [expr {$pad_low + $load_body + 2.1}]
 place cg_stage_load $load_x $load_y
-set pad_low [expr {$load_y - $load_body - 2.1}]
 set pad_high [expr {$load_y + $load_body + 2.1}]
-set cell_left [expr {$load_x - (($load_strips + 2) * $load_pitch - 0.48) / 2.0 - 0.5}]
+set cell_right [expr {$load_left + $load_span + 2.0}]
 for {set k 0} {$k < $load_strips + 2} {incr k} {
     set x [expr {$load_x + ($k - ($load_strips + 1) / 2.0) * $load_pitch}]
     set strip($k) $x
     if {$k == 0 || $k == $load_strips + 1} {
-        rect m1 [expr {$x - $load_pad}] [expr {$ring_bottom + 0.05}] [expr {$x + $load_pad}] $pad_high
+        rect m1 [expr {$x - $load_pad}] [expr {$pad_low - 0.9}] [expr {$x + $load_pad}] $pad_high
     } else {
         via via1 [expr {$x - $load_pad + 0.145}] [expr {$pad_low + 0.1}] [expr {$x + $load_pad - 0.145}] [expr {$pad_low + 1.945}]
         via via1 [expr {$x - $load_pad + 0.145}] [expr {$pad_high - 1.945}] [expr {$x + $load_pad - 0.145}] [expr {$pad_high - 0.1}]
     }
 }
-rect m1 $strip(0) [expr {$ring_bottom + 0.05}] -0.55 [expr {$ring_bottom + 0.55}]
-set vdd_right [expr {$strip($load_strips) + $load_pad}]
-rect m2 $cell_left [expr {$pad_high - 2.105}] $vdd_right [expr {$pad_high + 0.06}]
+# The dummy strips are tied to the ring by metal 1 below the load.
+rect m1 [expr {$ring_right - 0.55}] [expr {$pad_low - 0.9}] [expr {$strip([expr {$load_strips + 1}]) + $load_pad}] [expr {$pad_low - 0.3}]
+rect m2 [expr {$main_right - 1.0}] $outs_run_low $cell_right [expr {$pad_low + 2.0}]
+rect m2 [expr {$strip(1) - $load_pad}] [expr {$pad_high - 2.105}] $cell_right [expr {$pad_high + 0.06}]
 
-# RF PATH
-# RFIN and OUTS run along the outer edges of their rows over their own vias only. D1 runs as one metal-2 strap a column straight up from M1's drain to M2's source, tied by one thin bar between the gate bars.
-set mid [expr {($main_left + $main_right) / 2.0}]
-set reach [expr {$via_reach + 0.21}]
-rect m2 $main_left [expr {$row_a - $half + 0.09}] $main_right [expr {$row_a - $half + $reach}]
-rect m2 [expr {$mid - $rfin_lead / 2.0}] [expr {$ring_bottom - 1.0}] [expr {$mid + $rfin_lead / 2.0}] [expr {$row_a - $half + 0.09}]
-for {set k 0} {$k <= $main_fingers} {incr k 2} {
-    set x [expr {$main_left + $inset + $k * $pitch}]
-    rect m2 [expr {$x - 0.19}] [expr {$row_a + $half - $reach}] [expr {$x + 0.19}] [expr {$row_b - $half + $reach}]
-}
-set d1_y [expr {($row_a + $row_b) / 2.0}]
-rect m2 $main_left [expr {$d1_y - $d1_bar / 2.0}] $main_right [expr {$d1_y + $d1_bar / 2.0}]
-set outs_x [expr {$strip($load_strips) + $load_pad}]
-rect m2 $main_left [expr {$row_b + $half - $reach}] $main_right [expr {$row_b + $half - 0.09}]
-rect m2 [expr {$strip(1) - $load_pad}] [expr {$row_b + 0.19}] $outs_x [expr {$row_b + $half - 0.09}]
-rect m2 $outs_x [expr {$row_b + $half - 0.09 - $outs_lead}] $main_left [expr {$row_b + $half - 0.09}]
-
-# REPLICA
-set dummy_right_x [expr {$dummy_left + $dummy / 2.0}]
-rect m2 $replica_left [expr {$row_a - $half + 0.09}] [expr {$dummy_right - 0.2}] [expr {$row_a - 0.19}]
-via via1 [expr {$dummy_right_x - 0.4}] [expr {$row_a - $half + 0.3}] [expr {$dummy_right_x + 0.4}] [expr {$row_a - 0.4}]
-rect m2 $replica_left [expr {$row_a + 0.19}] $replica_right [expr {$row_b - 0.19}]
-rect m2 $replica_left [expr {$row_b + 0.19}] [expr {$irep_left + 0.4}] [expr {$row_b + $half - 0.09}]
-via via1 [expr {$irep_left + 0.07}] [expr {$row_b + 0.5}] [expr {$irep_left + 0.33}] [expr {$row_b + $half - 0.4}]
-
-# FILTER AND BIAS LINES
-set irep_run [expr {$ring_top + 0.3}]
-set filter_x [expr {$ring_right + 1.0 + $filter_width / 2.0}]
-set filter_y [expr {$irep_run + $filter_body + 2.13}]
-place cg_stage_filter $filter_x $filter_y
-set filter_top [expr {$filter_y + $filter_body + 2.13}]
-set filter_pad [expr {$filter_y + $filter_body + 0.025}]
-rect m1 $irep_left [expr {$row_a - $half - 1.16}] [expr {$irep_left + 0.4}] [expr {$irep_run + 0.4}]
-rect m1 $irep_left $irep_run [expr {$filter_x + 0.295}] [expr {$irep_run + 0.4}]
-
-set vg_run $filter_pad
-set vcas_run [expr {$pad_high - 2.5}]
-set stack [expr {$pad_high + 0.5}]
-set band [expr {$stack + 4.0}]
-rect m1 $vg_left [expr {$row_a - $half - 1.16}] [expr {$vg_left + 0.4}] [expr {$stack + 0.7}]
-rect m1 $vcas_left [expr {$row_b - $half - 1.16}] [expr {$vcas_left + 0.4}] [expr {$vcas_run + 0.8}]
-rect m2 $vg_left $vg_run [expr {$filter_x + 0.295}] [expr {$filter_top - 0.025}]
-via via1 [expr {$vg_left + 0.07}] [expr {$vg_run + 0.1}] [expr {$vg_left + 0.33}] [expr {$filter_top - 0.125}]
-via via1 [expr {$filter_x - 0.13}] [expr {$vg_run + 0.1}] [expr {$filter_x + 0.13}] [expr {$filter_top - 0.125}]
+# VCAS
+# One metal-3 plate over row B, out past the ring and up over the load to the cascode capacitor, and down to the bottom edge.
+set vcas_pin_x [expr {$ring_right + 0.6}]
+rect m3 [expr {$left_replica + 0.1}] [expr {$vcas_mid_low - 0.05}] [expr {$ring_right + 0.3}] [expr {$vcas_top_high + 0.05}]
+rect m3 $vcas_pin_x $cell_bottom [expr {$vcas_pin_x + 1.2}] [expr {$vcas_top_high + 0.05}]
+rect m3 [expr {$ring_right}] [expr {$vcas_top_low}] [expr {$vcas_pin_x + 1.2}] [expr {$vcas_top_high + 0.05}]
 
 # CAPACITORS
-# Both arrays sit above the rows and the load, over the bias lines only, on one metal 3 plane at VSS.
-set cap_left $cell_left
+# Both arrays sit above the rows and the load on one metal-3 plane at VSS, VG's three columns over the rows and VCAS's over the load.
 set gate_cap_width [expr {($gate_cap_columns - 1) * $cap_pitch + $cap_width}]
 set cascode_cap_width [expr {($cascode_cap_columns - 1) * $cap_pitch + $cap_width}]
 set cap_height [expr {$cap_rows * ($mim_side + 1.0) + ($cap_rows - 1) * 1.2}]
-set cascode_cap_left [expr {$cap_left + $gate_cap_width + 1.2}]
-set cap_right [expr {$cascode_cap_left + $cascode_cap_width}]
+set cap_right $cell_right
+set cascode_cap_left [expr {$cap_right - $cascode_cap_width}]
+set cap_left [expr {$cascode_cap_left - 1.2 - $gate_cap_width}]
+set band [expr {$pad_high + 2.0}]
 place cg_stage_gate_cap [expr {$cap_left + $gate_cap_width / 2.0}] [expr {$band + $cap_height / 2.0}]
 place cg_stage_cascode_cap [expr {$cascode_cap_left + $cascode_cap_width / 2.0}] [expr {$band + $cap_height / 2.0}]
 rect m3 $cap_left [expr {$band + 0.6}] $cap_right [expr {$band + $cap_height - 0.6}]
 
-proc top_plate_bar {left columns} {
-    global cap_pitch mim_side band
-    set first [expr {$left + $mim_side / 2.0 + 0.2}]
-    set last [expr {$first + ($columns - 1) * $cap_pitch}]
-    for {set k 0} {$k < $columns} {incr k} {
-        set x [expr {$first + $k * $cap_pitch}]
-        rect m4 [expr {$x - 0.26}] [expr {$band - 1.3}] [expr {$x + 0.26}] [expr {$band + 0.1}]
-    }
-    return [list $first $last]
+# The VG sheet on metal 4 covers M1, the filter and the straps, and meets the stub under every VG column through a tab.
+# Tabs and sheet keep clear of the metal-4 bars at each column's right edge, which tie the bottom plates up.
+set sheet_right [expr {$cascode_cap_left - 1.0}]
+set sheet_top [expr {$band - 0.5}]
+rect m4 [expr {$cap_left + 2.5}] $vg_strap_low $sheet_right $sheet_top
+proc plate_tab {centre} {
+    global sheet_top band
+    rect m4 [expr {$centre - 15.0}] $sheet_top [expr {$centre + 14.0}] [expr {$band + 0.5}]
 }
-lassign [top_plate_bar $cap_left $gate_cap_columns] first last
-set x [expr {$vg_left + 0.8}]
-rect m4 [expr {min($first, $x) - 0.26}] [expr {$band - 1.3}] [expr {max($last, $x + 0.6) + 0.26}] [expr {$band - 0.6}]
-rect m2 $vg_left [expr {$stack - 0.1}] [expr {$x + 0.7}] [expr {$stack + 0.7}]
-via via1 [expr {$vg_left + 0.07}] $stack [expr {$vg_left + 0.33}] [expr {$stack + 0.6}]
-rect m3 [expr {$x - 0.05}] [expr {$stack - 0.05}] [expr {$x + 0.65}] [expr {$band - 0.65}]
-via via2 $x $stack [expr {$x + 0.6}] [expr {$stack + 0.6}]
-via via3 $x [expr {$band - 1.25}] [expr {$x + 0.6}] [expr {$band - 0.65}]
+for {set k 0} {$k < $gate_cap_columns} {incr k} {
+    plate_tab [expr {$cap_left + $cap_width / 2.0 + $k * $cap_pitch}]
+}
+set vcas_riser_left [expr {$cascode_cap_left + 0.5}]
+rect m3 [expr {$ring_right}] [expr {$vcas_top_low}] [expr {$vcas_riser_left + 6.0}] [expr {$vcas_top_high + 0.05}]
+rect m3 $vcas_riser_left $vcas_top_low [expr {$vcas_riser_left + 6.0}] [expr {$band - 0.5}]
+rect m4 $vcas_riser_left [expr {$band - 4.0}] [expr {$cap_right - 1.5}] $sheet_top
+plate_tab [expr {$cascode_cap_left + $cap_width / 2.0}]
+via via3 [expr {$vcas_riser_left + 0.2}] [expr {$band - 3.8}] [expr {$vcas_riser_left + 5.8}] [expr {$band - 0.8}]
 
-lassign [top_plate_bar $cascode_cap_left $cascode_cap_columns] first last
-set x [expr {$first + 1.0}]
-rect m4 [expr {$first - 0.26}] [expr {$band - 1.3}] [expr {$x + 0.86}] [expr {$band - 0.6}]
-rect m2 $vcas_left $vcas_run [expr {$x + 0.65}] [expr {$vcas_run + 0.8}]
-via via1 [expr {$vcas_left + 0.07}] [expr {$vcas_run + 0.1}] [expr {$vcas_left + 0.33}] [expr {$vcas_run + 0.7}]
-rect m3 [expr {$x - 0.05}] [expr {$vcas_run + 0.05}] [expr {$x + 0.65}] [expr {$band - 0.65}]
-via via2 $x [expr {$vcas_run + 0.1}] [expr {$x + 0.6}] [expr {$vcas_run + 0.7}]
-via via3 $x [expr {$band - 1.25}] [expr {$x + 0.6}] [expr {$band - 0.65}]
-
-set x $strip([expr {$load_strips + 1}])
-rect m1 [expr {$x - $load_pad}] $pad_high [expr {$x + $load_pad}] [expr {$stack + 0.7}]
-via via1 [expr {$x - 2.0}] $stack [expr {$x - 0.2}] [expr {$stack + 0.6}]
-rect m2 [expr {$x - 2.05}] [expr {$stack - 0.05}] [expr {$x + 2.05}] [expr {$stack + 1.9}]
-rect m3 [expr {$x + 0.15}] [expr {$stack + 1.15}] [expr {$x + 2.05}] [expr {$band + 1.0}]
-via via2 [expr {$x + 0.2}] [expr {$stack + 1.2}] [expr {$x + 2.0}] [expr {$stack + 1.8}]
+# VSS
+# The capacitor plane comes down on a wide metal-3 strap beside the ring to the VSS bar on the bottom edge, and ties into the ring's left side through via arrays beside M1.
+# A second strap down the left edge gives the top level VSS on that side.
+set vss_strap_left [expr {$ring_left - $plane_strap - 0.4}]
+rect m3 $vss_strap_left $cell_bottom -1.5 [expr {$band + 1.0}]
+rect m3 $cap_left $cell_bottom [expr {$cap_left + 2.0}] [expr {$band + 1.0}]
+rect m3 $cap_left $cell_bottom [expr {$right_replica + $replica}] $vss_bar_high
+rect m2 -3.0 [expr {$ring_bottom + 0.6}] -1.5 [expr {$ring_top - 0.6}]
+via via1 -2.9 [expr {$ring_bottom + 0.7}] -2.3 [expr {$ring_top - 0.7}]
+via via2 -2.1 [expr {$ring_bottom + 0.7}] -1.6 [expr {$ring_top - 0.7}]
 
 foreach one $vias {
     lassign $one type x1 y1 x2 y2
@@ -305,12 +394,15 @@ foreach one $vias {
 }
 
 # PORTS
-tag VDD metal2 $cell_left [expr {$pad_high - 2.0}] [expr {$cell_left + 1.0}] $pad_high
-tag VSS metal1 $mid [expr {$ring_bottom + 0.1}] [expr {$mid + 1.0}] [expr {$ring_bottom + 0.5}]
-tag RFIN metal2 [expr {$mid - 0.5}] [expr {$ring_bottom - 1.0}] [expr {$mid + 0.5}] [expr {$ring_bottom - 0.5}]
-tag IREP metal1 [expr {$filter_x - 1.0}] $irep_run $filter_x [expr {$irep_run + 0.4}]
-tag VCAS metal2 [expr {$vcas_left + 2.0}] $vcas_run [expr {$vcas_left + 3.0}] [expr {$vcas_run + 0.8}]
-tag OUTS metal2 [expr {$strip(1) - 2.5}] [expr {$row_b + 0.5}] [expr {$strip(1) - 1.5}] [expr {$row_b + 2.0}]
+tag RFIN metal2 [expr {$mid - 0.5}] $cell_bottom [expr {$mid + 0.5}] [expr {$cell_bottom + 0.5}]
+tag VSS metal3 [expr {$vss_strap_left + 1.0}] $cell_bottom [expr {$vss_strap_left + 2.0}] [expr {$cell_bottom + 0.5}]
+tag VSS metal3 $cap_left [expr {$band - 10.0}] [expr {$cap_left + 0.5}] [expr {$band - 9.0}]
+tag IREP metal2 [expr {$irep_pin_x - 0.5}] $cell_bottom [expr {$irep_pin_x + 0.5}] [expr {$cell_bottom + 0.5}]
+tag VCAS metal3 $vcas_pin_x $cell_bottom [expr {$vcas_pin_x + 1.2}] [expr {$cell_bottom + 0.5}]
+tag OUTS metal2 [expr {$cell_right - 1.0}] $outs_run_low $cell_right [expr {$pad_low + 2.0}]
+tag VDD metal2 [expr {$cell_right - 1.0}] [expr {$pad_high - 2.0}] $cell_right $pad_high
+rect m2 [expr {$cell_right - 1.0}] [expr {$pad_high - 6.0}] $cell_right [expr {$pad_high - 5.0}]
+tag GAIN metal2 [expr {$cell_right - 1.0}] [expr {$pad_high - 6.0}] $cell_right [expr {$pad_high - 5.0}]
 tag D1 metal2 $mid [expr {$d1_y - $d1_bar / 2.0}] [expr {$mid + 1.0}] [expr {$d1_y + $d1_bar / 2.0}] 0
 
 select top cell
