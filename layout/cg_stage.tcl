@@ -340,7 +340,7 @@ rect m2 [expr {$strip(1) - $load_pad}] [expr {$pad_high - 2.105}] $cell_right [e
 
 # VCAS
 # One metal-3 plate over row B, out past the ring and up over the load to the cascode capacitor, and down to the bottom edge.
-set vcas_pin_x [expr {$ring_right + 0.6}]
+set vcas_pin_x [expr {$ring_right + 0.3}]
 rect m3 [expr {$left_replica + 0.1}] [expr {$vcas_mid_low - 0.05}] [expr {$ring_right + 0.3}] [expr {$vcas_top_high + 0.05}]
 rect m3 $vcas_pin_x $cell_bottom [expr {$vcas_pin_x + 1.2}] [expr {$vcas_top_high + 0.05}]
 rect m3 [expr {$ring_right}] [expr {$vcas_top_low}] [expr {$vcas_pin_x + 1.2}] [expr {$vcas_top_high + 0.05}]
@@ -372,10 +372,11 @@ for {set k 0} {$k < $gate_cap_columns} {incr k} {
 }
 set vcas_riser_left [expr {$cascode_cap_left + 0.5}]
 rect m3 [expr {$ring_right}] [expr {$vcas_top_low}] [expr {$vcas_riser_left + 6.0}] [expr {$vcas_top_high + 0.05}]
-rect m3 $vcas_riser_left $vcas_top_low [expr {$vcas_riser_left + 6.0}] [expr {$band - 0.5}]
+# The riser stops 1.3 um under the capacitors' plates, the kit's spacing from a MIM to other metal 3.
+rect m3 $vcas_riser_left $vcas_top_low [expr {$vcas_riser_left + 6.0}] [expr {$band - 1.0}]
 rect m4 $vcas_riser_left [expr {$band - 4.0}] [expr {$cap_right - 1.5}] $sheet_top
 plate_tab [expr {$cascode_cap_left + $cap_width / 2.0}]
-via via3 [expr {$vcas_riser_left + 0.2}] [expr {$band - 3.8}] [expr {$vcas_riser_left + 5.8}] [expr {$band - 0.8}]
+via via3 [expr {$vcas_riser_left + 0.2}] [expr {$band - 3.8}] [expr {$vcas_riser_left + 5.8}] [expr {$band - 1.3}]
 
 # VSS
 # The capacitor plane comes down on a wide metal-3 strap beside the ring to the VSS bar on the bottom edge, and ties into the ring's left side through via arrays beside M1.
