@@ -188,6 +188,13 @@ rect psc -0.885 [expr {$ring_bottom + 0.215}] [expr {$ring_right - 0.215}] [expr
 rect psc -0.885 [expr {$ring_top - 0.385}] [expr {$ring_right - 0.215}] [expr {$ring_top - 0.215}]
 rect psc -0.885 [expr {$ring_bottom + 0.215}] -0.715 [expr {$ring_top - 0.215}]
 rect psc [expr {$ring_right - 0.385}] [expr {$ring_bottom + 0.215}] [expr {$ring_right - 0.215}] [expr {$ring_top - 0.215}]
+# A tap strip between the rows halves the substrate's path from M1's body to the ring. Its local interconnect passes under the replica's lines.
+set tap_y [expr {($row_a + $row_b) / 2.0}]
+rect psd $ring_left [expr {$tap_y - 0.3}] $ring_right [expr {$tap_y + 0.3}]
+rect li -1.0 [expr {$tap_y - 0.25}] [expr {$ring_right - 0.1}] [expr {$tap_y + 0.25}]
+rect psc -0.885 [expr {$tap_y - 0.085}] [expr {$ring_right - 0.215}] [expr {$tap_y + 0.085}]
+rect m1 [expr {$irep_left + 0.7}] [expr {$tap_y - 0.25}] [expr {$irep_right - 0.3}] [expr {$tap_y + 0.25}]
+rect mcon [expr {$irep_left + 0.85}] [expr {$tap_y - 0.085}] [expr {$irep_right - 0.45}] [expr {$tap_y + 0.085}]
 set m1_top [expr {$ring_top - 0.05}]
 rect m1 -1.05 [expr {$ring_bottom + 0.05}] [expr {$ring_right - 0.05}] [expr {$ring_bottom + 0.55}]
 rect m1 -3.0 [expr {$ring_bottom + 0.05}] -0.55 $m1_top
