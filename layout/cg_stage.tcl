@@ -20,6 +20,10 @@ set d1_bar 0.5
 set island_gap 1.0
 set row_gap 1.8
 set plane_strap 6.0
+set step_width 2.85
+set step_length 0.8
+set switch_fingers 8
+set step_cap_side 14
 
 # GENERATOR GEOMETRY
 # Below L 0.26 um the nfet generator alternates its gate contacts, so min_allc 0 keeps both ends and a longer min_effl widens the pitch for the poly pads.
@@ -31,6 +35,8 @@ set load_body [expr {($load_length - 0.16) / 2.0}]
 set filter_body [expr {($filter_length - 0.16) / 2.0}]
 set load_pitch [expr {$load_width + 0.48}]
 set load_pad [expr {$load_width / 2.0 - 0.02}]
+set step_body [expr {($step_length - 0.16) / 2.0}]
+set step_pad [expr {$step_width / 2.0 - 0.02}]
 set cap_pitch [expr {$mim_side + 3.06}]
 set cap_width [expr {$mim_side + 1.86}]
 
@@ -95,6 +101,22 @@ load cg_stage_load
 box values 0 0 0 0
 sky130::sky130_fd_pr__res_high_po_5p73_draw [dict merge [sky130::sky130_fd_pr__res_high_po_5p73_defaults] \
     [list w $load_width l $load_length nx [expr {$load_strips + 2}] guard 0]]
+
+load cg_stage_switch
+box values 0 0 0 0
+sky130::sky130_fd_pr__pfet_01v8_draw [dict merge [sky130::sky130_fd_pr__pfet_01v8_defaults] \
+    [list w $finger_width l $finger_length nf $switch_fingers guard 0 topc 1 botc 1 min_allc 0 min_effl $effective_length \
+    viasrc +$contact_cover viadrn -$contact_cover]]
+
+load cg_stage_step
+box values 0 0 0 0
+sky130::sky130_fd_pr__res_high_po_2p85_draw [dict merge [sky130::sky130_fd_pr__res_high_po_2p85_defaults] \
+    [list w $step_width l $step_length nx 1 guard 0]]
+
+load cg_stage_step_cap
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+    [list w $step_cap_side l $step_cap_side nx 1 ny 1]]
 
 load cg_stage_filter
 box values 0 0 0 0
@@ -329,7 +351,11 @@ set pad_low [expr {$outs_run_low - 0.1}]
 set load_y [expr {$pad_low + $load_body + 2.1}]
 place cg_stage_load $load_x $load_y
 set pad_high [expr {$load_y + $load_body + 2.1}]
-set cell_right [expr {$load_left + $load_span + 2.0}]
+set step_x [expr {$load_x + ($load_strips + 1) / 2.0 * $load_pitch + $load_pitch + 2.5}]
+set switch_y [expr {$pad_low + 12.8}]
+set step_cap_x [expr {$step_x + 14.73}]
+set step_cap_y [expr {$pad_low + 10.0}]
+set cell_right [expr {$step_cap_x + $step_cap_side / 2.0 + 1.93}]
 for {set k 0} {$k < $load_strips + 2} {incr k} {
     set x [expr {$load_x + ($k - ($load_strips + 1) / 2.0) * $load_pitch}]
     set strip($k) $x
@@ -345,12 +371,56 @@ rect m1 [expr {$ring_right - 0.55}] [expr {$pad_low - 0.9}] [expr {$strip([expr 
 rect m2 [expr {$main_right - 1.0}] $outs_run_low $cell_right [expr {$pad_low + 2.0}]
 rect m2 [expr {$strip(1) - $load_pad}] [expr {$pad_high - 2.105}] $cell_right [expr {$pad_high + 0.06}]
 
+# GAIN STEP
+# RS stands right of RL with its lower pad on the OUTS run. MS sits above it in its own well, source and well on VDD, drain on SW.
+# CS spans RS, from SW on its top plate to OUTS on its bottom plate, right of both.
+set step_y [expr {$pad_low + $step_body + 2.1}]
+place cg_stage_step $step_x $step_y
+via via1 [expr {$step_x - $step_pad + 0.15}] [expr {$pad_low + 0.1}] [expr {$step_x + $step_pad - 0.15}] [expr {$pad_low + 1.9}]
+set sw_low [expr {$step_y + $step_body + 0.055}]
+via via1 [expr {$step_x - 0.9}] [expr {$sw_low + 0.1}] [expr {$step_x + 0.9}] [expr {$sw_low + 1.9}]
+set switch_left [expr {$step_x - [device_width $switch_fingers] / 2.0}]
+set switch_right [expr {$switch_left + [device_width $switch_fingers]}]
+island cg_stage_switch $switch_left $switch_fingers $switch_y 1
+rect m2 [expr {$step_x - 1.0}] $sw_low [expr {$step_x + 1.0}] [expr {$switch_y - $half + 0.2}]
+rect m2 $switch_left [expr {$switch_y - $half + 0.09}] $switch_right [expr {$switch_y - $half + $reach}]
+rect m1 $switch_left [expr {$switch_y + 2.705}] [expr {$switch_right + 0.7}] [expr {$switch_y + 3.2}]
+rect m1 $switch_left [expr {$switch_y - 3.2}] [expr {$switch_right + 0.7}] [expr {$switch_y - 2.705}]
+rect m1 [expr {$switch_right + 0.3}] [expr {$switch_y - 3.2}] [expr {$switch_right + 0.7}] [expr {$switch_y + 3.2}]
+via via1 [expr {$switch_right + 0.37}] [expr {$switch_y - 0.4}] [expr {$switch_right + 0.63}] [expr {$switch_y + 0.4}]
+# GAIN leaves above CS, away from its OUTS plate.
+set gain_y [expr {$pad_high - 3.8}]
+rect m2 [expr {$switch_right + 0.3}] [expr {$switch_y - 0.5}] [expr {$switch_right + 1.3}] [expr {$gain_y + 0.5}]
+rect m2 [expr {$switch_right + 0.3}] [expr {$gain_y - 0.5}] $cell_right [expr {$gain_y + 0.5}]
+set tap_low [expr {$switch_y + 3.6}]
+rect nwell [expr {$switch_left - 1.0}] [expr {$switch_y - 3.4}] [expr {$switch_right + 1.2}] [expr {$tap_low + 0.9}]
+rect nsd [expr {$switch_left - 0.6}] $tap_low [expr {$switch_right + 0.8}] [expr {$tap_low + 0.6}]
+rect li [expr {$switch_left - 0.5}] [expr {$tap_low + 0.1}] [expr {$switch_right + 0.7}] [expr {$tap_low + 0.5}]
+rect nsc [expr {$switch_left - 0.385}] [expr {$tap_low + 0.215}] [expr {$switch_right + 0.585}] [expr {$tap_low + 0.385}]
+rect m1 [expr {$switch_left - 0.55}] [expr {$tap_low + 0.05}] [expr {$switch_right + 0.75}] [expr {$tap_low + 0.55}]
+rect mcon [expr {$switch_left - 0.385}] [expr {$tap_low + 0.215}] [expr {$switch_right + 0.585}] [expr {$tap_low + 0.385}]
+rect m2 $switch_left [expr {$switch_y + $half - $reach}] $switch_right [expr {$switch_y + $half - 0.09}]
+rect m2 [expr {$switch_left - 0.6}] [expr {$switch_y + $half - $reach}] [expr {$switch_left + 0.6}] [expr {$pad_high - 2.0}]
+via via1 [expr {$switch_left - 0.45}] [expr {$tap_low + 0.11}] [expr {$switch_left + 0.45}] [expr {$tap_low + 0.49}]
+place cg_stage_step_cap $step_cap_x $step_cap_y
+set cap_edge [expr {$step_cap_x - $step_cap_side / 2.0 - 0.93}]
+rect m3 [expr {$step_cap_x - 1.5}] $outs_run_low [expr {$step_cap_x + 1.5}] [expr {$step_cap_y - $step_cap_side / 2.0}]
+via via2 [expr {$step_cap_x - 1.4}] [expr {$outs_run_low + 0.1}] [expr {$step_cap_x + 1.4}] [expr {$pad_low + 1.9}]
+rect m4 [expr {$cap_edge - 2.5}] [expr {$step_cap_y - 1.5}] [expr {$cap_edge + 1.5}] [expr {$step_cap_y + 1.5}]
+via via3 [expr {$cap_edge - 2.4}] [expr {$step_cap_y + 0.1}] [expr {$cap_edge - 1.3}] [expr {$step_cap_y + 1.3}]
+rect m3 [expr {$cap_edge - 2.5}] [expr {$step_cap_y - 1.45}] [expr {$cap_edge - 1.2}] [expr {$step_cap_y + 1.45}]
+via via2 [expr {$cap_edge - 2.4}] [expr {$step_cap_y - 1.3}] [expr {$cap_edge - 1.3}] [expr {$step_cap_y - 0.1}]
+rect m2 [expr {$step_x + 0.5}] [expr {$step_cap_y - 1.0}] [expr {$cap_edge - 1.2}] [expr {$step_cap_y - 0.2}]
+
 # VCAS
-# One metal-3 plate over row B, out past the ring and up over the load to the cascode capacitor, and down to the bottom edge.
+# Metal-3 straps over both gate bars of row B, joined over the left half of M4, leave along the lower one under the load for the cascode capacitor and the bottom edge.
+# Neither covers the OUTS bus or its run.
 set vcas_pin_x [expr {$ring_right + 0.3}]
-rect m3 [expr {$left_replica + 0.1}] [expr {$vcas_mid_low - 0.05}] [expr {$ring_right + 0.3}] [expr {$vcas_top_high + 0.05}]
-rect m3 $vcas_pin_x $cell_bottom [expr {$vcas_pin_x + 1.2}] [expr {$vcas_top_high + 0.05}]
-rect m3 [expr {$ring_right}] [expr {$vcas_top_low}] [expr {$vcas_pin_x + 1.2}] [expr {$vcas_top_high + 0.05}]
+set vcas_run_low [expr {$vcas_mid_low - 0.05}]
+set vcas_run_high [expr {$vcas_mid_high + 0.05}]
+rect m3 [expr {$left_replica + 0.1}] [expr {$vcas_top_low - 0.05}] [expr {$vcas_strap_right + 0.05}] [expr {$vcas_top_high + 0.05}]
+rect m3 [expr {$left_replica + 0.1}] $vcas_run_low [expr {$left_replica + $replica - 0.1}] [expr {$vcas_top_high + 0.05}]
+rect m3 $vcas_pin_x $cell_bottom [expr {$vcas_pin_x + 1.2}] $vcas_run_high
 
 # CAPACITORS
 # Both arrays sit above the rows and the load on one metal-3 plane at VSS, VG's three columns over the rows and VCAS's over the load.
@@ -369,7 +439,9 @@ rect m3 $cap_left [expr {$band + 0.6}] $cap_right [expr {$band + $cap_height - 0
 # Tabs and sheet keep clear of the metal-4 bars at each column's right edge, which tie the bottom plates up.
 set sheet_right [expr {$cascode_cap_left - 1.0}]
 set sheet_top [expr {$band - 0.5}]
-rect m4 [expr {$cap_left + 2.5}] $vg_strap_low $sheet_right $sheet_top
+# Over RL and the OUTS run the sheet stops short, to keep VG off OUTS.
+rect m4 [expr {$cap_left + 2.5}] $vg_strap_low [expr {$ring_right + 1.0}] $sheet_top
+rect m4 [expr {$cap_left + 2.5}] [expr {$pad_high + 0.5}] $sheet_right $sheet_top
 proc plate_tab {centre} {
     global sheet_top band
     rect m4 [expr {$centre - 15.0}] $sheet_top [expr {$centre + 14.0}] [expr {$band + 0.5}]
@@ -378,9 +450,9 @@ for {set k 0} {$k < $gate_cap_columns} {incr k} {
     plate_tab [expr {$cap_left + $cap_width / 2.0 + $k * $cap_pitch}]
 }
 set vcas_riser_left [expr {$cascode_cap_left + 0.5}]
-rect m3 [expr {$ring_right}] [expr {$vcas_top_low}] [expr {$vcas_riser_left + 6.0}] [expr {$vcas_top_high + 0.05}]
+rect m3 [expr {$left_replica + 0.1}] $vcas_run_low [expr {$vcas_riser_left + 6.0}] $vcas_run_high
 # The riser stops 1.3 um under the capacitors' plates, the kit's spacing from a MIM to other metal 3.
-rect m3 $vcas_riser_left $vcas_top_low [expr {$vcas_riser_left + 6.0}] [expr {$band - 1.0}]
+rect m3 $vcas_riser_left $vcas_run_low [expr {$vcas_riser_left + 6.0}] [expr {$band - 1.0}]
 rect m4 $vcas_riser_left [expr {$band - 4.0}] [expr {$cap_right - 1.5}] $sheet_top
 plate_tab [expr {$cascode_cap_left + $cap_width / 2.0}]
 via via3 [expr {$vcas_riser_left + 0.2}] [expr {$band - 3.8}] [expr {$vcas_riser_left + 5.8}] [expr {$band - 1.3}]
@@ -409,8 +481,7 @@ tag IREP metal2 [expr {$irep_pin_x - 0.5}] $cell_bottom [expr {$irep_pin_x + 0.5
 tag VCAS metal3 $vcas_pin_x $cell_bottom [expr {$vcas_pin_x + 1.2}] [expr {$cell_bottom + 0.5}]
 tag OUTS metal2 [expr {$cell_right - 1.0}] $outs_run_low $cell_right [expr {$pad_low + 2.0}]
 tag VDD metal2 [expr {$cell_right - 1.0}] [expr {$pad_high - 2.0}] $cell_right $pad_high
-rect m2 [expr {$cell_right - 1.0}] [expr {$pad_high - 6.0}] $cell_right [expr {$pad_high - 5.0}]
-tag GAIN metal2 [expr {$cell_right - 1.0}] [expr {$pad_high - 6.0}] $cell_right [expr {$pad_high - 5.0}]
+tag GAIN metal2 [expr {$cell_right - 1.0}] [expr {$gain_y - 0.5}] $cell_right [expr {$gain_y + 0.5}]
 tag D1 metal2 $mid [expr {$d1_y - $d1_bar / 2.0}] [expr {$mid + 1.0}] [expr {$d1_y + $d1_bar / 2.0}] 0
 
 select top cell
