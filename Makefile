@@ -19,7 +19,7 @@ SPECTRUM_CORNERS ?= tt
 CASCODE_VG := 0.65,0.66,0.67,0.68,0.69,0.70,0.71,0.72,0.73,0.74,0.75,0.76,0.77,0.78,0.79
 COMMIT := $(shell git describe --always --dirty --abbrev=7)
 
-.PHONY: all netlists layout osdi sim test unit signoff sweep sweetspot cascode curves slope mos compression spectrum clean
+.PHONY: all netlists layout osdi wires sim test unit signoff sweep sweetspot cascode curves slope mos compression spectrum clean
 
 all: netlists osdi
 
@@ -47,6 +47,11 @@ build/gds/cg_stage.gds: layout/cg_stage.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/gds/cg_stage.log 2>&1
 	@test -s $@ || { cat build/gds/cg_stage.log; echo "no layout from $<"; exit 1; }
+
+# Wire resistance of VG, VCAS and RFIN and of the capacitors' plane, from the rc extraction that signoff/cg_stage.toml signs off on.
+wires: netlists layout
+	signoff extract signoff/cg_stage.toml cg_stage
+	$(PYTHON) layout/net_resistance.py build/extracted/cg_stage.spice
 
 sim: netlists
 	signoff sim signoff/plait.toml function --corner tt

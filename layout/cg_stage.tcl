@@ -92,7 +92,8 @@ proc nfet_cell {name fingers source drain} {
         [list w $finger_width l $finger_length nf $fingers guard 0 topc 1 botc 1 min_allc 0 min_effl $effective_length \
         viasrc $source viadrn $drain]]
 }
-nfet_cell cg_stage_input $main_fingers +$contact_cover -$contact_cover
+# M1's RFIN columns carry metal 1 over 90 % of their height, for a lower source resistance, and its D1 columns 45 %.
+nfet_cell cg_stage_input $main_fingers +90 -$contact_cover
 nfet_cell cg_stage_cascode $main_fingers -$contact_cover +$contact_cover
 nfet_cell cg_stage_replica $replica_half_fingers -$contact_cover +$contact_cover
 nfet_cell cg_stage_dummy $dummy_fingers 100 100
@@ -418,8 +419,10 @@ rect m2 [expr {$step_x + 0.5}] [expr {$step_cap_y - 1.0}] [expr {$cap_edge - 1.2
 set vcas_pin_x [expr {$ring_right + 0.3}]
 set vcas_run_low [expr {$vcas_mid_low - 0.05}]
 set vcas_run_high [expr {$vcas_mid_high + 0.05}]
-rect m3 [expr {$left_replica + 0.1}] [expr {$vcas_top_low - 0.05}] [expr {$vcas_strap_right + 0.05}] [expr {$vcas_top_high + 0.05}]
-rect m3 [expr {$left_replica + 0.1}] $vcas_run_low [expr {$left_replica + $replica - 0.1}] [expr {$vcas_top_high + 0.05}]
+rect m3 [expr {$left_replica + 0.1}] [expr {$vcas_top_low - 0.05}] [expr {$right_replica + $replica - 0.1}] [expr {$vcas_top_high + 0.05}]
+foreach left [list $left_replica $right_replica] {
+    rect m3 [expr {$left + 0.1}] $vcas_run_low [expr {$left + $replica - 0.1}] [expr {$vcas_top_high + 0.05}]
+}
 rect m3 $vcas_pin_x $cell_bottom [expr {$vcas_pin_x + 1.2}] $vcas_run_high
 
 # CAPACITORS
@@ -451,6 +454,7 @@ for {set k 0} {$k < $gate_cap_columns} {incr k} {
 }
 set vcas_riser_left [expr {$cascode_cap_left + 0.5}]
 rect m3 [expr {$left_replica + 0.1}] $vcas_run_low [expr {$vcas_riser_left + 6.0}] $vcas_run_high
+rect m3 $vcas_pin_x [expr {$vss_bar_high + 0.4}] [expr {$vcas_riser_left + 6.0}] $vcas_run_high
 # The riser stops 1.3 um under the capacitors' plates, the kit's spacing from a MIM to other metal 3.
 rect m3 $vcas_riser_left $vcas_run_low [expr {$vcas_riser_left + 6.0}] [expr {$band - 1.0}]
 rect m4 $vcas_riser_left [expr {$band - 4.0}] [expr {$cap_right - 1.5}] $sheet_top

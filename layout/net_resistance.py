@@ -41,13 +41,28 @@ def resistance(resistors, sources, sinks):
         raise NetlistError("an empty end")
     if sources & sinks:
         return 0.0
+    neighbours = {}
+    for a, b, _ in resistors:
+        neighbours.setdefault(a, set()).add(b)
+        neighbours.setdefault(b, set()).add(a)
+    for node in sources | sinks:
+        if node not in neighbours:
+            raise NetlistError(f"{node} is on no resistor")
+    # Only the resistors that the sources reach take part, so that other nets leave the matrix regular.
+    reached = set(sources)
+    frontier = list(sources)
+    while frontier:
+        for node in neighbours[frontier.pop()]:
+            if node not in reached:
+                reached.add(node)
+                frontier.append(node)
+    if not sinks & reached:
+        raise NetlistError("the two ends are not joined by resistors")
+    resistors = [r for r in resistors if r[0] in reached]
     index = {}
     for a, b, _ in resistors:
         for node in (a, b):
             index.setdefault(node, len(index))
-    for node in sources | sinks:
-        if node not in index:
-            raise NetlistError(f"{node} is on no resistor")
     # Fold every source node into one and every sink node into another, then solve for 1 V across them.
     merged = {}
     for node, number in index.items():
@@ -73,8 +88,6 @@ def resistance(resistors, sources, sinks):
                 right[k] += conductance
             elif other != "sink":
                 matrix[k, position[other]] -= conductance
-    floating = np.where(np.diag(matrix) == 0)[0]
-    matrix[floating, floating] = 1.0
     voltage = np.linalg.solve(matrix, right) if size else np.zeros(0)
     current = 0.0
     for a, b, ohms in resistors:
@@ -111,6 +124,20 @@ def bottom_plates(devices):
     return [nodes[1] for model, nodes in devices if "cap_mim" in model and net_of(nodes[1]) == "VSS"]
 
 
+def finger_ends(resistors, devices, terminals, limit=1e4):
+    """Wire nodes one resistor from the given device terminals. Longer resistors are the extractor's ties between far pieces."""
+    every = {node for _, nodes in devices for node in nodes}
+    ends = set()
+    for a, b, ohms in resistors:
+        if (a in terminals) != (b in terminals) and ohms < limit:
+            end = b if a in terminals else a
+            if end not in every:
+                ends.add(end)
+    if not ends:
+        raise NetlistError("no wire node next to the terminals")
+    return ends
+
+
 def figures(text):
     ports, resistors, devices = read_netlist(text)
     for port in ("RFIN", "VCAS", "OUTS", "VSS"):
@@ -118,16 +145,17 @@ def figures(text):
             raise NetlistError(f"no port {port}")
     inputs = transistors(devices, "VG", "RFIN")
     cascodes = transistors(devices, "VCAS", "OUTS")
-    gates = [nodes[1] for nodes in inputs]
-    cascode_gates = [nodes[1] for nodes in cascodes]
-    sources = [node for nodes in inputs for node in (nodes[0], nodes[2]) if net_of(node) == "RFIN"]
+    gates = {nodes[1] for nodes in inputs}
+    cascode_gates = {nodes[1] for nodes in cascodes}
+    sources = {node for nodes in inputs for node in (nodes[0], nodes[2]) if net_of(node) == "RFIN"}
     vg_plates = top_plates(devices, "VG")
     vcas_plates = top_plates(devices, "VCAS")
-    worst = max(resistance(resistors, vg_plates, [gate]) for gate in set(gates))
     return {
+        "vg_wiring_ohm": resistance(resistors, vg_plates, finger_ends(resistors, devices, gates)),
         "vg_ohm": resistance(resistors, vg_plates, gates),
-        "vg_worst_finger_ohm": worst,
+        "vcas_wiring_ohm": resistance(resistors, vcas_plates, finger_ends(resistors, devices, cascode_gates)),
         "vcas_ohm": resistance(resistors, vcas_plates, cascode_gates),
+        "rfin_wiring_ohm": resistance(resistors, ["RFIN"], finger_ends(resistors, devices, sources)),
         "rfin_ohm": resistance(resistors, ["RFIN"], sources),
         "mim_plane_ohm": resistance(resistors, bottom_plates(devices), ["VSS"]),
         "m1_fingers": len(inputs),
