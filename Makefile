@@ -19,7 +19,7 @@ SPECTRUM_CORNERS ?= tt
 CASCODE_VG := 0.65,0.66,0.67,0.68,0.69,0.70,0.71,0.72,0.73,0.74,0.75,0.76,0.77,0.78,0.79
 COMMIT := $(shell git describe --always --dirty --abbrev=7)
 
-.PHONY: all netlists layout osdi sim test unit signoff sweep sweetspot cascode curves slope mos compression spectrum clean
+.PHONY: all netlists layout merged osdi sim test unit signoff sweep sweetspot cascode curves slope mos compression spectrum clean
 
 all: netlists osdi
 
@@ -32,6 +32,8 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
 
 layout: build/gds/cg_stage.gds
+
+merged: build/merged/cg_stage.spice
 
 osdi: $(OSDI)
 
@@ -48,13 +50,18 @@ build/gds/cg_stage.gds: layout/cg_stage.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/gds/cg_stage.log 2>&1
 	@test -s $@ || { cat build/gds/cg_stage.log; echo "no layout from $<"; exit 1; }
 
-sim: netlists
+# The macro's rows run on Magic's capacitance extraction with the parallel fingers of each device merged, which signoff matches against the schematic.
+build/merged/cg_stage.spice: build/gds/cg_stage.gds build/netlist/cg_stage.spice plait/fingers.py
+	signoff extract signoff/plait.toml cg_stage
+	$(PYTHON) -m plait.fingers build/extracted/cg_stage.spice $@
+
+sim: netlists layout merged
 	signoff sim signoff/plait.toml function --corner tt
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout osdi
+signoff: netlists layout merged osdi
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -63,31 +70,31 @@ signoff: netlists layout osdi
 
 test: netlists unit signoff
 
-sweep: netlists
+sweep: netlists layout merged
 	@rm -rf build/sweep
 	# Rows may miss away from code 4, so the run's verdict is not the sweep's; a run that gave no data fails below.
 	-signoff sim signoff/plait.toml twotone noise --corner $(SWEEP_CORNERS) --at trim_code=$(SWEEP_CODES) --samples 0 -j $(JOBS) --out build/sweep
 	$(PYTHON) -m plait.sweep build/sweep/spec doc/trim_sweep.png doc/design_notes.md
 
-sweetspot: netlists layout
+sweetspot: netlists layout merged
 	@rm -rf build/sweetspot
 	$(PYTHON) -m plait.sweetspot run --jobs $(JOBS) --out build/sweetspot
 	$(PYTHON) -m plait.sweetspot report build/sweetspot doc/sweet_spot.png $(DATASHEET)
 
-curves: netlists layout
+curves: netlists layout merged
 	@rm -rf build/curves
 	signoff sim signoff/plait.toml ac noise --corner $(SWEEP_CORNERS) --samples 0 -j $(JOBS) --out build/curves
 	$(PYTHON) -m plait.curves build/curves/spec doc/frequency_response.png doc/datasheet.md "make curves" $(COMMIT)
 
 # The tone levels are -30, -40 and -50 dBm per tone, each with three window starts, and the floor levels -60 and -70 dBm.
-slope: netlists layout
+slope: netlists layout merged
 	@rm -rf build/slope build/slope_floor
 	signoff sim signoff/plait.toml twotone --corner tt --samples 0 --at tone_amplitude=$(SLOPE_LEVELS) --at window_start=$(SLOPE_STARTS) -j $(JOBS) --out build/slope
 	# The floor levels miss the IIP3 rows by design, so their verdict is ignored and a run that gave no data fails in plait.slope.
 	-signoff sim signoff/plait.toml twotone --corner tt --samples 0 --at tone_amplitude=$(SLOPE_FLOOR_LEVELS) --at window_start=$(SLOPE_FLOOR_START) -j $(JOBS) --out build/slope_floor
 	$(PYTHON) -m plait.slope build/slope/spec build/slope_floor/spec $(DATASHEET) "make slope" $(COMMIT)
 
-mos: netlists layout
+mos: netlists layout merged
 	@rm -rf build/mos
 	signoff sim signoff/plait.toml sweep_m1 ac --corner tt --samples 0 -j $(JOBS) --out build/mos
 	$(PYTHON) -m plait.mos_points build/mos/spec xschem/cg_stage.sch doc/mos_points.png $(DATASHEET) "make mos" $(COMMIT)
@@ -101,12 +108,12 @@ cascode: netlists
 	$(PYTHON) -m plait.sweetspot pair build/cascode_held build/cascode_load build/cascode_no_junction --datasheet $(DATASHEET) --source "From \`make cascode\` on $(COMMIT), the twotone_cascode bench at tt and -40 dBm per tone."
 
 # A corner that fails is still written into the datasheet, so the report gives the verdict.
-compression: netlists layout osdi
+compression: netlists layout merged osdi
 	@rm -rf build/compression
 	-signoff sim signoff/plait.toml compression --corner $(SWEEP_CORNERS) --samples 0 -j $(JOBS) --out build/compression
 	$(PYTHON) -m plait.longruns report compression build/compression/spec doc/compression.png $(DATASHEET) "make compression" $(COMMIT) $(SWEEP_CORNERS)
 
-spectrum: netlists layout osdi
+spectrum: netlists layout merged osdi
 	@rm -rf build/spectrum
 	-signoff sim signoff/plait.toml spectrum --corner $(SPECTRUM_CORNERS) --samples 0 -j $(JOBS) --out build/spectrum
 	$(PYTHON) -m plait.longruns report spectrum build/spectrum/spec $(DATASHEET) "make spectrum" $(COMMIT) $(SPECTRUM_CORNERS)

@@ -334,6 +334,15 @@ def ac_figures(frequency, source, port, output):
     }
 
 
+def gain_step_figures(full, low):
+    return {
+        "gain_full_db": full["gain_db"],
+        "gain_low_db": low["gain_db"],
+        "gain_step_db": full["gain_db"] - low["gain_db"],
+        "s11_low_db": low["s11_db"],
+    }
+
+
 def noise_figures(frequency, inoise):
     frequency = np.asarray(frequency, dtype=float)
     inoise = np.asarray(inoise, dtype=float)
@@ -436,6 +445,15 @@ def _ac(directory):
     yield from ac_figures(*columns).items()
 
 
+def _ac_low(directory):
+    names = ("frequency", "v(src)", "v(rfin)", "v(rfout)")
+    full, low = (
+        ac_figures(*read_columns(directory / name, names, complex_names=names[1:]))
+        for name in ("ac_full.dat", "ac_low.dat")
+    )
+    yield from gain_step_figures(full, low).items()
+
+
 def _noise(directory):
     columns = read_columns(directory / "noise.dat", ("frequency", "inoise_spectrum"))
     yield from noise_figures(*columns).items()
@@ -459,6 +477,7 @@ BENCHES = {
     "twotone": _twotone,
     "function": _function,
     "ac": _ac,
+    "ac_low": _ac_low,
     "noise": _noise,
     "stability": _stability,
     "idle": _idle,

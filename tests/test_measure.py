@@ -482,6 +482,42 @@ def test_ac_command_complex_written_once_fails(tmp_path, monkeypatch, capsys):
     assert "v(rfin)" in err
 
 
+# GAIN STEP
+def write_ac(path, impedance, gain):
+    frequency, source, port, output = band_sweep(WIDE, impedance, gain=gain)
+    write_wrdata(path, [("frequency", frequency), ("v(src)", source), ("v(rfin)", port), ("v(rfout)", output)])
+
+
+def test_gain_step_known_answer(tmp_path, monkeypatch, capsys):
+    write_ac(tmp_path / "ac_full.dat", 50.0, 6.0)
+    write_ac(tmp_path / "ac_low.dat", 60 + 5j, 3.0)
+    code, out, err = run("ac_low", tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    figures = figures_of(out)
+    assert figures["gain_step_db"] == pytest.approx(20 * math.log10(2.0), abs=0.01)
+    assert figures["gain_low_db"] == pytest.approx(20 * math.log10(3.0), abs=0.01)
+    assert figures["s11_low_db"] == pytest.approx(reflection_db(60 + 5j), abs=0.01)
+
+
+def test_gain_step_swapped_modes_give_negative_step(tmp_path, monkeypatch, capsys):
+    write_ac(tmp_path / "ac_full.dat", 50.0, 3.0)
+    write_ac(tmp_path / "ac_low.dat", 50.0, 6.0)
+    code, out, err = run("ac_low", tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    assert figures_of(out)["gain_step_db"] == pytest.approx(-20 * math.log10(2.0), abs=0.01)
+
+
+@pytest.mark.parametrize("missing", ["ac_full.dat", "ac_low.dat"])
+def test_gain_step_missing_mode_fails(tmp_path, monkeypatch, capsys, missing):
+    for name in ("ac_full.dat", "ac_low.dat"):
+        if name != missing:
+            write_ac(tmp_path / name, 50.0, 4.0)
+    code, out, err = run("ac_low", tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert out == ""
+    assert missing in err
+
+
 # NOISE
 FREQUENCY_NOISE = np.array([900e6, 915e6, 930e6])
 
