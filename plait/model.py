@@ -381,14 +381,15 @@ def model_runs(bench, parameters, measured):
     model_noise = read_columns(directory / "model_noise" / "noise.dat", ("frequency", "inoise_spectrum"))
     model_nf = noise_figures(*model_noise)["nf_db"]
 
-    bench.model("model_twotone", "model_twotone")
-    model, model_stage = twotone_of(directory / "model_twotone")
+    # The clip search takes its small-signal gain at no clip; the compared two-tone runs after it.
+    bench.model("model_twotone", "model_twotone_unclipped")
+    reference_gain = twotone_of(directory / "model_twotone_unclipped")[0]["gain_db"]
 
     def model_compression(strength, name):
         parameters["clip_current"] = clip_current(strength)
         write()
         bench.model("model_compression", name, level)
-        return model["gain_db"] - compression_gain(directory / name)
+        return reference_gain - compression_gain(directory / name)
 
     # CLIP
     # The compression grows with 1/clip^4, so bracket the transistors' figure by doubling it, then halve the bracket.
@@ -418,6 +419,10 @@ def model_runs(bench, parameters, measured):
     high = low + (transistor_compression - low_value) * (high - low) / (high_value - low_value)
     parameters["clip_current"] = clip_current(high)
     write()
+
+    # COMPARED RUN
+    bench.model("model_twotone", "model_twotone")
+    model, model_stage = twotone_of(directory / "model_twotone")
 
     # P1DB
     power = P1DB_START_DBM
