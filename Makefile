@@ -8,18 +8,28 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 JOBS ?= 4
-SWEEP_CORNERS := tt,ss_cold,ss_hot,ff_hot
-SWEEP_CODES := 0,1,2,3,4,5,6,7
 DATASHEET ?= doc/datasheet.md
+NOTES ?= doc/design_notes.md
+PICTURES ?= doc
+
+# RECORDS
+CORNERS ?= tt,ss_cold,ss_hot,ff_hot
+CODES ?= 0,1,2,3,4,5,6,7
+IREFS ?= 96u,100u,104u
 SLOPE_LEVELS := 20m,6.3246m,2m
 SLOPE_STARTS := 300n,700n,1100n
 SLOPE_FLOOR_LEVELS := 632.46u,200u
 SLOPE_FLOOR_START := 700n
 SPECTRUM_CORNERS ?= tt
 CASCODE_VG := 0.65,0.66,0.67,0.68,0.69,0.70,0.71,0.72,0.73,0.74,0.75,0.76,0.77,0.78,0.79
+# SIM_OPTIONS=--schematic runs every block from its schematic, where a drawn block is not ready.
+SIM_OPTIONS ?=
+SIM := signoff sim signoff/plait.toml $(SIM_OPTIONS)
+VIEW := $(if $(findstring --schematic,$(SIM_OPTIONS)),every block from its schematic,cg_stage extracted)
 COMMIT := $(shell git describe --always --dirty --abbrev=7)
+SOURCE = From \`make $@\` on $(COMMIT), $(VIEW).
 
-.PHONY: all netlists layout osdi sim test unit signoff sweep sweetspot cascode curves slope mos compression spectrum clean
+.PHONY: all netlists layout osdi sim test unit signoff sweep cascode curves slope mos compression spectrum clean
 
 all: netlists osdi
 
@@ -63,53 +73,52 @@ signoff: netlists layout osdi
 
 test: netlists unit signoff
 
-sweep: netlists
+# Rows miss away from code 4, so the runs' verdicts are not the sweep's, and a run that gave no data fails in plait.trim.
+# -40 dBm settles later than -30 dBm, so its window starts at 600 ns (design notes, two-tone window).
+sweep: netlists layout
 	@rm -rf build/sweep
-	# Rows may miss away from code 4, so the run's verdict is not the sweep's; a run that gave no data fails below.
-	-signoff sim signoff/plait.toml twotone noise --corner $(SWEEP_CORNERS) --at trim_code=$(SWEEP_CODES) --samples 0 -j $(JOBS) --out build/sweep
-	$(PYTHON) -m plait.sweep build/sweep/spec doc/trim_sweep.png doc/design_notes.md
-
-sweetspot: netlists layout
-	@rm -rf build/sweetspot
-	$(PYTHON) -m plait.sweetspot run --jobs $(JOBS) --out build/sweetspot
-	$(PYTHON) -m plait.sweetspot report build/sweetspot doc/sweet_spot.png $(DATASHEET)
+	-$(SIM) sweep_m1 --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/sweep/sweep_m1
+	-$(SIM) twotone --corner $(CORNERS) --samples 0 --at trim_code=$(CODES) --at iref=$(IREFS) --at tone_amplitude=20m --at window_start=300n -j $(JOBS) --out build/sweep/twotone_30dbm
+	-$(SIM) twotone --corner $(CORNERS) --samples 0 --at trim_code=$(CODES) --at iref=$(IREFS) --at tone_amplitude=6.3246m --at window_start=600n -j $(JOBS) --out build/sweep/twotone_40dbm
+	-$(SIM) noise --corner $(CORNERS) --samples 0 --at trim_code=$(CODES) -j $(JOBS) --out build/sweep/noise
+	$(PYTHON) -m plait.trim build/sweep $(DATASHEET) $(NOTES) $(PICTURES)/sweet_spot.png $(PICTURES)/trim_sweep.png "$(SOURCE)" --corners $(CORNERS) --codes $(CODES) --irefs $(IREFS)
 
 curves: netlists layout
 	@rm -rf build/curves
-	signoff sim signoff/plait.toml ac noise --corner $(SWEEP_CORNERS) --samples 0 -j $(JOBS) --out build/curves
-	$(PYTHON) -m plait.curves build/curves/spec doc/frequency_response.png doc/datasheet.md "make curves" $(COMMIT)
+	$(SIM) ac noise --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/curves
+	$(PYTHON) -m plait.curves build/curves $(PICTURES)/frequency_response.png $(DATASHEET) "$(SOURCE)" $(CORNERS)
 
 # The tone levels are -30, -40 and -50 dBm per tone, each with three window starts, and the floor levels -60 and -70 dBm.
+# The floor levels miss the IIP3 rows by design, so their verdict is ignored and a run that gave no data fails in plait.slope.
 slope: netlists layout
 	@rm -rf build/slope build/slope_floor
-	signoff sim signoff/plait.toml twotone --corner tt --samples 0 --at tone_amplitude=$(SLOPE_LEVELS) --at window_start=$(SLOPE_STARTS) -j $(JOBS) --out build/slope
-	# The floor levels miss the IIP3 rows by design, so their verdict is ignored and a run that gave no data fails in plait.slope.
-	-signoff sim signoff/plait.toml twotone --corner tt --samples 0 --at tone_amplitude=$(SLOPE_FLOOR_LEVELS) --at window_start=$(SLOPE_FLOOR_START) -j $(JOBS) --out build/slope_floor
-	$(PYTHON) -m plait.slope build/slope/spec build/slope_floor/spec $(DATASHEET) "make slope" $(COMMIT)
+	$(SIM) twotone --corner tt --samples 0 --at tone_amplitude=$(SLOPE_LEVELS) --at window_start=$(SLOPE_STARTS) -j $(JOBS) --out build/slope
+	-$(SIM) twotone --corner tt --samples 0 --at tone_amplitude=$(SLOPE_FLOOR_LEVELS) --at window_start=$(SLOPE_FLOOR_START) -j $(JOBS) --out build/slope_floor
+	$(PYTHON) -m plait.slope build/slope build/slope_floor $(DATASHEET) "$(SOURCE)"
 
 mos: netlists layout
 	@rm -rf build/mos
-	signoff sim signoff/plait.toml sweep_m1 ac --corner tt --samples 0 -j $(JOBS) --out build/mos
-	$(PYTHON) -m plait.mos_points build/mos/spec xschem/cg_stage.sch doc/mos_points.png $(DATASHEET) "make mos" $(COMMIT)
+	$(SIM) sweep_m1 ac --corner tt --samples 0 -j $(JOBS) --out build/mos
+	$(PYTHON) -m plait.mos_points build/mos xschem/cg_stage.sch $(PICTURES)/mos_points.png $(NOTES) "$(SOURCE)"
 
 # M1 and M2 alone at tt swept over VG, with OUTS held, loaded by 549 ohm from 1.8 V, and loaded with no drain junction on M2.
 cascode: netlists
 	@rm -rf build/cascode_held build/cascode_load build/cascode_no_junction
-	signoff sim signoff/plait.toml twotone_cascode --corner tt --schematic --at vg=$(CASCODE_VG) -j $(JOBS) --out build/cascode_held
-	signoff sim signoff/plait.toml twotone_cascode --corner tt --schematic --at vg=$(CASCODE_VG) --at load=549 --at vouts=1.8 -j $(JOBS) --out build/cascode_load
-	signoff sim signoff/plait.toml twotone_cascode --corner tt --schematic --at vg=$(CASCODE_VG) --at load=549 --at vouts=1.8 --at m2_drain=0 -j $(JOBS) --out build/cascode_no_junction
-	$(PYTHON) -m plait.sweetspot pair build/cascode_held build/cascode_load build/cascode_no_junction --datasheet $(DATASHEET) --source "From \`make cascode\` on $(COMMIT), the twotone_cascode bench at tt and -40 dBm per tone."
+	$(SIM) twotone_cascode --corner tt --schematic --at vg=$(CASCODE_VG) -j $(JOBS) --out build/cascode_held
+	$(SIM) twotone_cascode --corner tt --schematic --at vg=$(CASCODE_VG) --at load=549 --at vouts=1.8 -j $(JOBS) --out build/cascode_load
+	$(SIM) twotone_cascode --corner tt --schematic --at vg=$(CASCODE_VG) --at load=549 --at vouts=1.8 --at m2_drain=0 -j $(JOBS) --out build/cascode_no_junction
+	$(PYTHON) -m plait.cascode $(NOTES) "From \`make $@\` on $(COMMIT), M1 and M2 from kit devices." tt build/cascode_held build/cascode_load build/cascode_no_junction
 
 # A corner that fails is still written into the datasheet, so the report gives the verdict.
 compression: netlists layout osdi
 	@rm -rf build/compression
-	-signoff sim signoff/plait.toml compression --corner $(SWEEP_CORNERS) --samples 0 -j $(JOBS) --out build/compression
-	$(PYTHON) -m plait.longruns report compression build/compression/spec doc/compression.png $(DATASHEET) "make compression" $(COMMIT) $(SWEEP_CORNERS)
+	-$(SIM) compression --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/compression
+	$(PYTHON) -m plait.longruns report compression build/compression $(DATASHEET) "$(SOURCE)" $(CORNERS) $(PICTURES)/compression.png
 
 spectrum: netlists layout osdi
 	@rm -rf build/spectrum
-	-signoff sim signoff/plait.toml spectrum --corner $(SPECTRUM_CORNERS) --samples 0 -j $(JOBS) --out build/spectrum
-	$(PYTHON) -m plait.longruns report spectrum build/spectrum/spec $(DATASHEET) "make spectrum" $(COMMIT) $(SPECTRUM_CORNERS)
+	-$(SIM) spectrum --corner $(SPECTRUM_CORNERS) --samples 0 -j $(JOBS) --out build/spectrum
+	$(PYTHON) -m plait.longruns report spectrum build/spectrum $(DATASHEET) "$(SOURCE)" $(SPECTRUM_CORNERS)
 
 clean:
 	rm -rf build

@@ -4,21 +4,19 @@ from pathlib import Path
 
 import numpy as np
 
-from plait.datasheet import replace_section
+from plait.datasheet import write_sections
 from plait.measure import (
     BAND_HIGH,
     BAND_LOW,
-    BOLTZMANN,
     CENTER,
     FREQUENCY_TOLERANCE,
-    REFERENCE_TEMPERATURE,
-    SOURCE_RESISTANCE,
     MeasureError,
+    noise_figure_db,
     read_columns,
     reflection_coefficient,
 )
+from plait.runs import Runs, complete, corner_list
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 TABLE_FREQUENCIES = (BAND_LOW, CENTER, BAND_HIGH)
 MIN_BAND_POINTS = 10
 AC_COLUMNS = ("frequency", "v(src)", "v(rfin)", "v(rfout)")
@@ -26,7 +24,6 @@ NOISE_COLUMNS = ("frequency", "inoise_spectrum")
 S11_MAX_DB = -9.0
 GAIN_MIN_DB = 10.0
 NF_MAX_DB = 5.5
-SECTION = "curves"
 
 
 # ONE CORNER
@@ -59,29 +56,19 @@ def noise_curve(frequency, inoise):
     frequency, (inoise,) = in_band(frequency, (inoise,), "noise")
     if np.any(inoise < 0):
         raise MeasureError("noise: spectrum holds a negative density")
-    source_noise = 4 * BOLTZMANN * REFERENCE_TEMPERATURE * SOURCE_RESISTANCE
-    return frequency, 10 * np.log10(1 + inoise**2 / source_noise)
+    return frequency, noise_figure_db(inoise)
 
 
-def read_corner(folder, corner):
-    folder = Path(folder)
-    ac = read_columns(folder / "ac" / corner / "ac.dat", AC_COLUMNS, complex_names=AC_COLUMNS[1:])
-    noise = read_columns(folder / "noise" / corner / "noise.dat", NOISE_COLUMNS)
-    frequency, s11, gain = ac_curves(*ac)
-    noise_frequency, nf = noise_curve(*noise)
-    return {"ac": (frequency, s11, gain), "noise": (noise_frequency, nf)}
-
-
-def collect(folder, corners=CORNERS):
-    missing = [
-        f"{bench} {corner}"
-        for corner in corners
-        for bench in ("ac", "noise")
-        if not Path(folder, bench, corner).is_dir()
-    ]
-    if missing:
-        raise MeasureError(f"{folder}: no run folder for {', '.join(missing)}")
-    return {corner: read_corner(folder, corner) for corner in corners}
+def collect(folder, corners):
+    missing = []
+    ac, noise = Runs(folder, "ac", corners, missing), Runs(folder, "noise", corners, missing)
+    paths = {corner: (ac.at(corner), noise.at(corner)) for corner in corners}
+    complete(folder, missing)
+    curves = {}
+    for corner, (ac_run, noise_run) in paths.items():
+        frequency, s11, gain = ac_curves(*read_columns(ac_run / "ac.dat", AC_COLUMNS, complex_names=AC_COLUMNS[1:]))
+        curves[corner] = {"ac": (frequency, s11, gain), "noise": noise_curve(*read_columns(noise_run / "noise.dat", NOISE_COLUMNS))}
+    return curves
 
 
 # TABLE
@@ -90,7 +77,7 @@ def value_at(frequency, values, target):
     return float(values[index])
 
 
-def table(curves, corners=CORNERS):
+def table(curves, corners):
     heads = [f"{name} {target / 1e6:g}" for name in ("S11", "Gain", "NF") for target in TABLE_FREQUENCIES]
     lines = [
         "| Corner | " + " | ".join(heads) + " |",
@@ -106,10 +93,10 @@ def table(curves, corners=CORNERS):
     return lines
 
 
-def section(curves, command, commit, picture, corners=CORNERS):
+def section(curves, source, picture, corners):
     lines = [
-        f"From `{command}` on {commit}, cg_stage extracted, code 4, IREF 100 uA.",
-        "S11 and gain in dB from the ac bench, NF in dB from the noise bench, at 863, 915 and 928 MHz.",
+        source,
+        "Code 4, IREF 100 uA. S11 and gain in dB from the ac bench, NF in dB from the noise bench, at 863, 915 and 928 MHz.",
         "",
     ]
     lines += table(curves, corners)
@@ -118,7 +105,7 @@ def section(curves, command, commit, picture, corners=CORNERS):
 
 
 # PLOT
-def plot(curves, picture, corners=CORNERS):
+def plot(curves, picture, corners):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -152,16 +139,16 @@ def plot(curves, picture, corners=CORNERS):
 
 
 # COMMAND LINE
-def main(arguments, corners=CORNERS):
+def main(arguments):
     if len(arguments) != 5:
-        print("usage: python3 -m plait.curves RUN_FOLDER PICTURE DATASHEET COMMAND COMMIT", file=sys.stderr)
+        print("usage: python3 -m plait.curves RUN_FOLDER PICTURE DATASHEET SOURCE CORNERS", file=sys.stderr)
         return 2
-    folder, picture, datasheet, command, commit = arguments
+    folder, picture, datasheet, source, corners = arguments
     try:
+        corners = corner_list(corners)
         curves = collect(folder, corners)
-        path = Path(datasheet)
-        lines = section(curves, command, commit, os.path.relpath(picture, path.parent), corners)
-        path.write_text(replace_section(path.read_text(), SECTION, lines))
+        lines = section(curves, source, os.path.relpath(picture, Path(datasheet).parent), corners)
+        write_sections(datasheet, {"curves": lines})
     except (MeasureError, OSError) as error:
         print(f"plait.curves: {error}", file=sys.stderr)
         return 1

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 from plait.measure import MeasureError
 
 
@@ -8,7 +10,16 @@ def markers(name):
 def replace_section(text, name, lines):
     begin, end = markers(name)
     if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
-        raise MeasureError(f"the datasheet needs one line {begin} followed by one line {end}")
+        raise MeasureError(f"the document needs one line {begin} followed by one line {end}")
     head, rest = text.split(begin, 1)
     _, tail = rest.split(end, 1)
     return head + begin + "\n" + "\n".join(lines) + "\n" + end + tail
+
+
+def write_sections(path, sections):
+    """Replace each named block of the document, or none when one lacks its markers."""
+    path = Path(path)
+    text = path.read_text()
+    for name, lines in sections.items():
+        text = replace_section(text, name, lines)
+    path.write_text(text)

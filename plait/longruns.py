@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from plait.datasheet import replace_section
+from plait.datasheet import write_sections
 from plait.measure import (
     CENTER,
     MeasureError,
@@ -18,10 +18,10 @@ from plait.measure import (
     resample,
     tone_amplitude,
 )
-from plait.model import Bench, compression_gain, model_runs, read_twotone_model, tone_amplitude_for, transistor_runs
+from plait.model import compression_gain, environment_bench, read_twotone_model, run, tone_amplitude_for
+from plait.runs import Runs, corner_list
 
 # CONSTANTS
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 START_DBM = -45.0
 STOP_DBM = 10.0
 STEP_DB = 1.0
@@ -296,26 +296,13 @@ def read_spectrum(path):
 
 
 # COMMANDS
-def environment_bench():
-    directory = os.environ.get("SIGNOFF_DIR", "")
-    header = os.environ.get("SIGNOFF_HEADER", "")
-    netlist = os.environ.get("SIGNOFF_NETLIST", "")
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if not directory or not header or not netlist or not corner or not Path(directory).is_dir():
-        raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER must be set")
-    return Bench(Path.cwd(), Path(directory), header, netlist), corner
-
-
-def fitted_model(bench):
-    return model_runs(bench, *transistor_runs(bench))
-
-
 def run_compression():
-    bench, corner = environment_bench()
+    bench = environment_bench()
+    corner = bench.corner
     table = bench.directory / COMPRESSION_TABLE
     levels, gains, residues, figures = [], [], [], {}
     try:
-        fit = fitted_model(bench)
+        fit = run(bench)
         figures = {name: fit[name] for name in ("iip3_error_db", "transistor_compression_db", "p1db_dbm")}
         figures = {f"model_bench_{name}": value for name, value in figures.items()}
 
@@ -343,10 +330,11 @@ def run_compression():
 
 
 def run_spectrum():
-    bench, corner = environment_bench()
+    bench = environment_bench()
+    corner = bench.corner
     table = bench.directory / SPECTRUM_TABLE
     try:
-        fitted_model(bench)
+        run(bench)
         level = f"{tone_amplitude_for(SPECTRUM_LEVEL_DBM):.9g}"
         window = [("tone_amplitude", level), ("window_start", SPECTRUM_START), ("window_length", SPECTRUM_LENGTH)]
         bench.model("model_twotone", "spectrum_twotone", window)
@@ -387,8 +375,10 @@ def nanoseconds(text):
 # REPORT
 def corner_tables(folder, bench, name, reader, corners):
     tables = {}
+    runs = Runs(folder, bench, corners)
     for corner in corners:
-        path = Path(folder) / bench / corner / name
+        run = runs.at(corner)
+        path = Path(folder, "spec", bench, corner) / name if run is None else run / name
         try:
             tables[corner] = reader(path)
         except MeasureError as error:
@@ -410,9 +400,9 @@ def rise_after_least(gains):
     return float(gains[-1] - gains[least])
 
 
-def compression_section(tables, command, commit, picture):
+def compression_section(tables, source, picture):
     lines = [
-        f"From `{command}` on {commit}, code 4, IREF 100 uA. Each corner fits the Verilog-A model to its transistors "
+        f"{source} Code 4, IREF 100 uA. Each corner fits the Verilog-A model to its transistors "
         "(cg_stage extracted) as the model bench does, then runs one 915 MHz tone on the model from -45 dBm "
         "in 1 dB steps until the gain has fallen more than 1 dB, and three steps past.",
         "Gain in dB from the available port voltage to RFOUT over 300 to 500 ns. P1dB is the input level, "
@@ -446,9 +436,9 @@ def compression_section(tables, command, commit, picture):
     return lines
 
 
-def spectrum_section(tables, command, commit):
+def spectrum_section(tables, source):
     lines = [
-        f"From `{command}` on {commit}, code 4, IREF 100 uA, 910 and 915 MHz at {SPECTRUM_LEVEL_DBM:g} dBm per tone. "
+        f"{source} Code 4, IREF 100 uA, 910 and 915 MHz at {SPECTRUM_LEVEL_DBM:g} dBm per tone. "
         "Each corner fits the Verilog-A model to its transistors (cg_stage extracted) as the model bench does.",
         f"The model runs a window of {nanoseconds(SPECTRUM_LENGTH):.0f} ns from {nanoseconds(SPECTRUM_START):.0f} ns "
         "(500 kHz resolution), the transistors' own twotone deck a window of "
@@ -516,50 +506,36 @@ def failed_corners(tables):
 
 USAGE = """usage: python3 -m plait.longruns compression
        python3 -m plait.longruns spectrum
-       python3 -m plait.longruns report compression RUN_FOLDER PICTURE DATASHEET COMMAND COMMIT [CORNERS]
-       python3 -m plait.longruns report spectrum RUN_FOLDER DATASHEET COMMAND COMMIT [CORNERS]"""
+       python3 -m plait.longruns report compression RUN_FOLDER DATASHEET SOURCE CORNERS PICTURE
+       python3 -m plait.longruns report spectrum RUN_FOLDER DATASHEET SOURCE CORNERS"""
 
 
-def report(kind, folder, datasheet, command, commit, corners=CORNERS, picture=None):
-    path = Path(datasheet)
+def report(kind, folder, datasheet, source, corners, picture=None):
     if kind == "compression":
         tables = corner_tables(folder, "compression", COMPRESSION_TABLE, read_compression, corners)
-        lines = compression_section(tables, command, commit, os.path.relpath(picture, path.parent))
+        lines = compression_section(tables, source, os.path.relpath(picture, Path(datasheet).parent))
     else:
         tables = corner_tables(folder, "spectrum", SPECTRUM_TABLE, read_spectrum, corners)
-        lines = spectrum_section(tables, command, commit)
-    path.write_text(replace_section(path.read_text(), kind, lines))
+        lines = spectrum_section(tables, source)
+    write_sections(datasheet, {kind: lines})
     if picture:
-        plot_compression(tables, picture, f"{command}, {commit}")
+        plot_compression(tables, picture, source.rstrip("."))
     print("\n".join(lines))
     failed = failed_corners(tables)
     if failed:
         raise MeasureError(f"{kind} failed at {', '.join(failed)}")
 
 
-def report_arguments(arguments):
-    counts = {"compression": 6, "spectrum": 5}
-    if not arguments or arguments[0] not in counts or len(arguments) not in (counts[arguments[0]], counts[arguments[0]] + 1):
-        return None
-    kind = arguments[0]
-    corners = tuple(arguments[counts[kind]].split(",")) if len(arguments) > counts[kind] else CORNERS
-    if kind == "compression":
-        _, folder, picture, datasheet, command, commit = arguments[: counts[kind]]
-    else:
-        _, folder, datasheet, command, commit = arguments[: counts[kind]]
-        picture = None
-    return dict(kind=kind, folder=folder, datasheet=datasheet, command=command, commit=commit, corners=corners, picture=picture)
-
-
 # COMMAND LINE
 def main(arguments):
+    counts = {"compression": 7, "spectrum": 6}
     try:
         if arguments == ["compression"]:
             run_compression()
         elif arguments == ["spectrum"]:
             run_spectrum()
-        elif arguments[:1] == ["report"] and report_arguments(arguments[1:]):
-            report(**report_arguments(arguments[1:]))
+        elif arguments[:1] == ["report"] and len(arguments) > 1 and len(arguments) == counts.get(arguments[1]):
+            report(*arguments[1:5], corner_list(arguments[5]), *arguments[6:])
         else:
             print(USAGE, file=sys.stderr)
             return 2

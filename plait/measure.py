@@ -1,6 +1,8 @@
 import math
 import os
+import re
 import sys
+from decimal import Decimal
 from pathlib import Path
 
 import numpy as np
@@ -25,13 +27,35 @@ STABILITY_LOW = 0.1e9
 STABILITY_HIGH = 10e9
 STABILITY_MIN_POINTS = 10
 PORT_DC_LIMIT_UA = 1.0
-COIL_RESISTANCE = 1.0
-COIL_PARALLEL_RESISTANCE = 5174.0
 SPARAMETERS = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
+
+
+SUFFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9}
+SPICE_NUMBER = re.compile(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?")
+COIL_SCHEMATIC = Path(__file__).resolve().parent.parent / "xschem" / "input_coil.sch"
 
 
 class MeasureError(Exception):
     pass
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.fullmatch(text.strip().lower())
+    if not match:
+        raise MeasureError(f"{text!r} is not a SPICE number")
+    return float(Decimal(match.group(1)).scaleb(SUFFIXES.get(match.group(2) or "", 0)))
+
+
+# INPUT COIL
+def coil_values(path=COIL_SCHEMATIC):
+    """Inductance, winding and parallel resistance of the bench's input coil, from its schematic."""
+    values = dict(re.findall(r"\{name=(L1|RS|RP) value=(\S+)", Path(path).read_text()))
+    if sorted(values) != ["L1", "RP", "RS"]:
+        raise MeasureError(f"{path}: expected L1, RS and RP with their values, found {', '.join(values) or 'none'}")
+    return tuple(spice_number(values[name]) for name in ("L1", "RS", "RP"))
+
+
+COIL_INDUCTANCE, COIL_RESISTANCE, COIL_PARALLEL_RESISTANCE = coil_values()
 
 
 # READER
@@ -340,9 +364,11 @@ def noise_figures(frequency, inoise):
     _check_increasing(frequency)
     if np.any(inoise < 0):
         raise MeasureError("noise spectrum holds a negative density")
-    density = inoise[_point_at(frequency, CENTER)]
-    source_noise = 4 * BOLTZMANN * REFERENCE_TEMPERATURE * SOURCE_RESISTANCE
-    return {"nf_db": 10 * math.log10(1 + density**2 / source_noise)}
+    return {"nf_db": float(noise_figure_db(inoise[_point_at(frequency, CENTER)]))}
+
+
+def noise_figure_db(density):
+    return 10 * np.log10(1 + np.asarray(density) ** 2 / (4 * BOLTZMANN * REFERENCE_TEMPERATURE * SOURCE_RESISTANCE))
 
 
 # STABILITY

@@ -244,7 +244,8 @@ def tone_amplitude_for(power_dbm):
 
 # RUNNER
 class Bench:
-    def __init__(self, root, directory, header, netlist):
+    def __init__(self, root, directory, header, netlist, corner=""):
+        self.corner = corner
         self.root = Path(root)
         self.directory = Path(directory)
         self.header = header
@@ -468,15 +469,17 @@ def run(bench):
     return model_runs(bench, *transistor_runs(bench))
 
 
+def environment_bench():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    directory, header, netlist, corner = (os.environ.get(name, "") for name in names)
+    if not header or not netlist or not corner or not directory or not Path(directory).is_dir():
+        raise MeasureError(f"{', '.join(names[:-1])} and {names[-1]} must be set")
+    return Bench(Path.cwd(), directory, header, netlist, corner)
+
+
 def main():
     try:
-        directory = Path(os.environ.get("SIGNOFF_DIR", ""))
-        header = os.environ.get("SIGNOFF_HEADER", "")
-        netlist = os.environ.get("SIGNOFF_NETLIST", "")
-        if not header or not netlist or not directory.is_dir():
-            raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        bench = Bench(Path.cwd(), directory, header, netlist)
-        print_figures(run(bench).items())
+        print_figures(run(environment_bench()).items())
     except MeasureError as error:
         print(f"plait.model: {error}", file=sys.stderr)
         return 1

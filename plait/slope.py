@@ -1,36 +1,23 @@
-import re
 import sys
-from pathlib import Path
 
-from plait.datasheet import replace_section
+from plait.datasheet import write_sections
 from plait.measure import MeasureError, available_power_dbm, read_twotone, twotone_figures
+from plait.runs import Runs
 
-RUN_NAME = re.compile(r"^(?P<corner>\w+?)_tone_amplitude_(?P<amplitude>[^_]+)_window_start_(?P<start>[^_]+)$")
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 SETTLED_DB = 0.2
 THIRD_ORDER_TOLERANCE = 0.1
 FLOOR_CLEARANCE_DB = 6.0
 WINDOW_LENGTH = 200e-9
-SECTION = "slope"
 OUTPUTS = ("stage", "macro")
 
 
-# RUN NAMES
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)", text.strip().lower())
-    if not match:
-        raise MeasureError(f"{text!r} is not a number with a SPICE suffix")
-    return float(match.group(1)) * SUFFIXES[match.group(2)]
-
-
+# RUN FOLDERS
 def run_folders(folder, corner):
-    runs = {}
-    for run in sorted(Path(folder, "twotone").glob(f"{corner}_tone_amplitude_*")):
-        match = RUN_NAME.match(run.name)
-        if not match or match.group("corner") != corner:
-            continue
-        key = (spice_number(match.group("amplitude")), spice_number(match.group("start")))
-        runs[key] = run
+    runs = {
+        (settings["tone_amplitude"], settings["window_start"]): path
+        for _, settings, path in Runs(folder, "twotone", (corner,)).found
+        if settings.keys() == {"tone_amplitude", "window_start"}
+    }
     if not runs:
         raise MeasureError(f"{folder}: no twotone run at {corner} with tone_amplitude and window_start")
     return runs
@@ -248,10 +235,11 @@ def remarks(starts, points, analysis, specification):
     return lines
 
 
-def section(amplitudes, starts, points, floor, command, commit):
+def section(amplitudes, starts, points, floor, source):
     analysis = analyse(amplitudes, starts, points, floor)
     head = [
-        f"From `{command}` on {commit}, tt, code 4, cg_stage extracted, 910 and 915 MHz.",
+        source,
+        "tt, code 4, 910 and 915 MHz.",
         f"Each level ran with the window starting at {', '.join(f'{s * 1e9:.0f}' for s in starts)} ns. "
         f"We use the later of the first two starts whose stage and macro IIP3 agree within {SETTLED_DB} dB.",
         "",
@@ -276,16 +264,14 @@ def section(amplitudes, starts, points, floor, command, commit):
 
 # COMMAND LINE
 def main(arguments):
-    if len(arguments) != 5:
-        print("usage: python3 -m plait.slope RUN_FOLDER FLOOR_FOLDER DATASHEET COMMAND COMMIT", file=sys.stderr)
+    if len(arguments) != 4:
+        print("usage: python3 -m plait.slope RUN_FOLDER FLOOR_FOLDER DATASHEET SOURCE", file=sys.stderr)
         return 2
-    folder, floor_folder, datasheet, command, commit = arguments
+    folder, floor_folder, datasheet, source = arguments
     try:
         amplitudes, starts, points = collect(folder)
-        floor = collect_floor(floor_folder)
-        lines = section(amplitudes, starts, points, floor, command, commit)
-        path = Path(datasheet)
-        path.write_text(replace_section(path.read_text(), SECTION, lines))
+        lines = section(amplitudes, starts, points, collect_floor(floor_folder), source)
+        write_sections(datasheet, {"slope": lines})
     except (MeasureError, OSError) as error:
         print(f"plait.slope: {error}", file=sys.stderr)
         return 1

@@ -5,15 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
-from plait.measure import finite_number
+from plait.measure import CENTER as TONE
+from plait.measure import COIL_INDUCTANCE, COIL_PARALLEL_RESISTANCE, finite_number
+from plait.measure import COIL_RESISTANCE as COIL_SERIES_RESISTANCE
+from plait.measure import SOURCE_RESISTANCE as PORT_RESISTANCE
+from plait.measure import TONE_SPACING as SPACING
 
-# CONSTANTS
-PORT_RESISTANCE = 50.0
-COIL_INDUCTANCE = 60e-9
-COIL_SERIES_RESISTANCE = 1.0
-COIL_PARALLEL_RESISTANCE = 5174.0
-TONE = 915e6
-SPACING = 5e6
 MILLIWATT = 1e-3
 
 # INPUT UNITS

@@ -42,8 +42,8 @@ def write_noise(folder, frequency=BAND):
 
 def write_runs(folder, corners=CORNERS):
     for index, corner in enumerate(corners):
-        write_ac(folder / "ac" / corner, gain=4.0 + index)
-        write_noise(folder / "noise" / corner)
+        write_ac(folder / "spec" / "ac" / corner, gain=4.0 + index)
+        write_noise(folder / "spec" / "noise" / corner)
     return folder
 
 
@@ -72,8 +72,8 @@ def test_main_writes_section_and_picture(tmp_path, capsys):
     sheet.parent.mkdir()
     sheet.write_text("# Sheet\n<!-- curves:begin -->\nold\n<!-- curves:end -->\nend\n")
     picture = tmp_path / "doc" / "response.png"
-    arguments = [str(write_runs(tmp_path / "run")), str(picture), str(sheet), "make curves", "abc1234"]
-    assert curves.main(arguments, CORNERS) == 0
+    arguments = [str(write_runs(tmp_path / "run")), str(picture), str(sheet), "From `make curves` on abc1234.", ",".join(CORNERS)]
+    assert curves.main(arguments) == 0
     text = sheet.read_text()
     assert "`make curves` on abc1234" in text
     assert "](response.png)" in text
@@ -85,27 +85,27 @@ def test_main_writes_section_and_picture(tmp_path, capsys):
 # GARBLED INPUT
 def test_missing_corner_fails(tmp_path):
     write_runs(tmp_path, ("tt",))
-    with pytest.raises(MeasureError, match="no run folder for ac ss_hot, noise ss_hot"):
+    with pytest.raises(MeasureError, match="2 runs missing \\(ac ss_hot, noise ss_hot\\)"):
         curves.collect(tmp_path, CORNERS)
 
 
 def test_three_point_noise_fails(tmp_path):
     write_runs(tmp_path)
-    write_noise(tmp_path / "noise" / "tt", np.array([905e6, 915e6, 925e6]))
+    write_noise(tmp_path / "spec" / "noise" / "tt", np.array([905e6, 915e6, 925e6]))
     with pytest.raises(MeasureError, match="noise: 3 points"):
         curves.collect(tmp_path, CORNERS)
 
 
 def test_band_without_915_fails(tmp_path):
     write_runs(tmp_path)
-    write_ac(tmp_path / "ac" / "tt", frequency=np.linspace(863e6, 928e6, 14))
+    write_ac(tmp_path / "spec" / "ac" / "tt", frequency=np.linspace(863e6, 928e6, 14))
     with pytest.raises(MeasureError, match="ac: no point at 915 MHz"):
         curves.collect(tmp_path, CORNERS)
 
 
 def test_garbled_number_fails(tmp_path):
     write_runs(tmp_path)
-    path = tmp_path / "noise" / "ss_hot" / "noise.dat"
+    path = tmp_path / "spec" / "noise" / "ss_hot" / "noise.dat"
     path.write_text(path.read_text().replace("e-", "x-", 1))
     with pytest.raises(MeasureError, match="not a number"):
         curves.collect(tmp_path, CORNERS)
@@ -114,7 +114,7 @@ def test_garbled_number_fails(tmp_path):
 def test_main_without_markers_fails(tmp_path, capsys):
     sheet = tmp_path / "datasheet.md"
     sheet.write_text("# Sheet\n")
-    arguments = [str(write_runs(tmp_path / "run")), str(tmp_path / "response.png"), str(sheet), "make curves", "abc"]
-    assert curves.main(arguments, CORNERS) == 1
+    arguments = [str(write_runs(tmp_path / "run")), str(tmp_path / "response.png"), str(sheet), "From `make curves` on abc.", ",".join(CORNERS)]
+    assert curves.main(arguments) == 1
     assert "<!-- curves:begin -->" in capsys.readouterr().err
     assert not (tmp_path / "response.png").exists()

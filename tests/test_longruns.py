@@ -294,11 +294,11 @@ def test_compression_report_keeps_failed_corners(tmp_path):
     for corner, knee in (("tt", -7.4), ("ss_cold", -8.0)):
         levels, gains, _ = sweep(compressing(knee))
         figures = {"model_bench_p1db_dbm": knee + 0.2, "model_bench_iip3_error_db": 0.3, "p1db_dbm": longruns.p1db(levels, gains)}
-        (folder / "compression" / corner).mkdir(parents=True)
-        (folder / "compression" / corner / "compression.txt").write_text(longruns.compression_text(corner, levels, gains, quiet(levels), figures))
+        (folder / "spec" / "compression" / corner).mkdir(parents=True)
+        (folder / "spec" / "compression" / corner / "compression.txt").write_text(longruns.compression_text(corner, levels, gains, quiet(levels), figures))
     levels, gains, _ = sweep(lambda level: 15.0)
-    (folder / "compression" / "ss_hot").mkdir(parents=True)
-    (folder / "compression" / "ss_hot" / "compression.txt").write_text(
+    (folder / "spec" / "compression" / "ss_hot").mkdir(parents=True)
+    (folder / "spec" / "compression" / "ss_hot" / "compression.txt").write_text(
         longruns.compression_text(
             "ss_hot", levels, gains, quiet(levels), {}, "no 1 dB compression by +10 dBm, the gain fell 0.00 dB at +10 dBm"
         )
@@ -306,7 +306,7 @@ def test_compression_report_keeps_failed_corners(tmp_path):
     sheet = datasheet(tmp_path / "datasheet.md")
     picture = tmp_path / "compression.png"
     with pytest.raises(MeasureError, match="compression failed at ss_hot, ff_hot"):
-        longruns.report("compression", folder, sheet, "make compression", "abc1234", picture=picture)
+        longruns.report("compression", folder, sheet, "From `make compression` on abc1234.", ("tt", "ss_cold", "ss_hot", "ff_hot"), picture)
     text = sheet.read_text()
     assert "From `make compression` on abc1234" in text
     assert "| tt | 15.70 |" in text
@@ -320,10 +320,10 @@ def test_spectrum_report_names_the_run(tmp_path):
     folder = tmp_path / "run"
     time, source, output = two_tones(200e-9, products={905e6: 60e-6, 920e6: 60e-6})
     rows, _ = longruns.spectrum(time, source, output)
-    (folder / "spectrum" / "tt").mkdir(parents=True)
-    (folder / "spectrum" / "tt" / "spectrum.txt").write_text(longruns.spectrum_text("tt", rows, rows, [0.0] * len(rows), -150.0))
+    (folder / "spec" / "spectrum" / "tt").mkdir(parents=True)
+    (folder / "spec" / "spectrum" / "tt" / "spectrum.txt").write_text(longruns.spectrum_text("tt", rows, rows, [0.0] * len(rows), -150.0))
     sheet = datasheet(tmp_path / "datasheet.md")
-    longruns.report("spectrum", folder, sheet, "make spectrum", "abc1234", corners=("tt",))
+    longruns.report("spectrum", folder, sheet, "From `make spectrum` on abc1234.", ("tt",))
     text = sheet.read_text()
     assert "From `make spectrum` on abc1234" in text
     assert "| IM3 | 905 | -60.0 | -60.0 |" in text
@@ -335,13 +335,13 @@ def test_spectrum_report_names_the_run(tmp_path):
 def test_report_of_a_corner_in_the_wrong_folder_fails(tmp_path):
     folder = tmp_path / "run"
     levels, gains, _ = sweep(compressing(-7.4))
-    (folder / "compression" / "tt").mkdir(parents=True)
-    (folder / "compression" / "tt" / "compression.txt").write_text(
+    (folder / "spec" / "compression" / "tt").mkdir(parents=True)
+    (folder / "spec" / "compression" / "tt" / "compression.txt").write_text(
         longruns.compression_text("ss_cold", levels, gains, quiet(levels), {"p1db_dbm": longruns.p1db(levels, gains)})
     )
     sheet = datasheet(tmp_path / "datasheet.md")
     with pytest.raises(MeasureError, match="failed at tt"):
-        longruns.report("compression", folder, sheet, "make compression", "abc1234", corners=("tt",), picture=tmp_path / "c.png")
+        longruns.report("compression", folder, sheet, "From `make compression` on abc1234.", ("tt",), tmp_path / "c.png")
     assert "holds corner ss_cold" in sheet.read_text()
 
 

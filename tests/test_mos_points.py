@@ -5,7 +5,7 @@ import pytest
 
 from plait import mos_points, volterra
 from plait.measure import MeasureError
-from plait.sweetspot import SWEEP_RESISTANCE
+from plait.source_sweep import SWEEP_RESISTANCE
 
 ROOT = mos_points.Path(__file__).resolve().parent.parent
 SLOPE_VOLTAGE = 33e-3
@@ -48,9 +48,9 @@ def write_ac(path, impedance=60.0, frequency=None):
 
 
 def write_folder(folder):
-    write_sweep(folder / "sweep_m1" / "tt" / "sweep_m1.dat")
-    write_node(folder / "sweep_m1" / "tt" / "sweep_m1_ac.dat")
-    write_ac(folder / "ac" / "tt" / "ac.dat")
+    write_sweep(folder / "spec" / "sweep_m1" / "tt" / "sweep_m1.dat")
+    write_node(folder / "spec" / "sweep_m1" / "tt" / "sweep_m1_ac.dat")
+    write_ac(folder / "spec" / "ac" / "tt" / "ac.dat")
     return folder
 
 
@@ -136,7 +136,7 @@ def test_main_writes_section(tmp_path, capsys):
     sheet = tmp_path / "datasheet.md"
     sheet.write_text("# Sheet\n<!-- mos:begin -->\n<!-- mos:end -->\n")
     folder = write_folder(tmp_path / "run")
-    arguments = [str(folder), str(ROOT / "xschem" / "cg_stage.sch"), str(tmp_path / "mos.png"), str(sheet), "make mos", "abc1234"]
+    arguments = [str(folder), str(ROOT / "xschem" / "cg_stage.sch"), str(tmp_path / "mos.png"), str(sheet), "From `make mos` on abc1234."]
     assert mos_points.main(arguments) == 0
     text = sheet.read_text()
     assert "`make mos` on abc1234" in text
@@ -151,8 +151,8 @@ def test_main_missing_ac_fails(tmp_path, capsys):
     sheet = tmp_path / "datasheet.md"
     sheet.write_text("<!-- mos:begin -->\n<!-- mos:end -->\n")
     folder = write_folder(tmp_path / "run")
-    (folder / "ac" / "tt" / "ac.dat").unlink()
-    arguments = [str(folder), str(ROOT / "xschem" / "cg_stage.sch"), str(tmp_path / "mos.png"), str(sheet), "make mos", "abc"]
+    (folder / "spec" / "ac" / "tt" / "ac.dat").unlink()
+    arguments = [str(folder), str(ROOT / "xschem" / "cg_stage.sch"), str(tmp_path / "mos.png"), str(sheet), "From `make mos` on abc."]
     assert mos_points.main(arguments) == 1
     assert "ac.dat: file not found" in capsys.readouterr().err
     assert sheet.read_text() == "<!-- mos:begin -->\n<!-- mos:end -->\n"

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from plait import slope
-from plait.measure import MeasureError
+from plait.measure import MeasureError, spice_number
 
 STEP = 10e-12
 SAMPLES = 20001
@@ -48,8 +48,8 @@ def write_runs(folder, order=3, unsettled=None, levels=LEVELS, starts=STARTS, fl
         for start in starts:
             scale = 1.3 if (level, start) == unsettled else 1.0
             name = f"tt_tone_amplitude_{level}_window_start_{start}"
-            path = folder / "twotone" / name
-            write_run(path, slope.spice_number(level), slope.spice_number(start), order, scale, floor_dbc)
+            path = folder / "spec" / "twotone" / name
+            write_run(path, spice_number(level), spice_number(start), order, scale, floor_dbc)
     return folder
 
 
@@ -60,18 +60,6 @@ def write_floor(folder, levels=FLOOR_LEVELS, floor_dbc=FLOOR_DBC):
 def analysis(folder, floor_folder):
     amplitudes, starts, points = slope.collect(folder)
     return slope.analyse(amplitudes, starts, points, slope.collect_floor(floor_folder))
-
-
-# NAMES
-@pytest.mark.parametrize("text, value", [("20m", 0.02), ("6.3246m", 6.3246e-3), ("300n", 3e-7), ("1.5", 1.5)])
-def test_spice_number(text, value):
-    assert slope.spice_number(text) == pytest.approx(value, rel=1e-12)
-
-
-@pytest.mark.parametrize("text", ["", "20mv", "m", "1,5", "3e"])
-def test_spice_number_garbled_fails(text):
-    with pytest.raises(MeasureError, match="SPICE suffix"):
-        slope.spice_number(text)
 
 
 # KNOWN ANSWER
@@ -134,7 +122,7 @@ def test_empty_folder_fails(tmp_path):
 
 def test_missing_run_fails(tmp_path):
     write_runs(tmp_path, levels=("20m",))
-    write_run(tmp_path / "twotone" / "tt_tone_amplitude_2m_window_start_300n", 0.002, 3e-7)
+    write_run(tmp_path / "spec" / "twotone" / "tt_tone_amplitude_2m_window_start_300n", 0.002, 3e-7)
     with pytest.raises(MeasureError, match="no run for 0.002 V at 7e-07 s"):
         slope.collect(tmp_path)
 
@@ -147,7 +135,7 @@ def test_one_level_fails(tmp_path):
 def test_main_writes_section(tmp_path, capsys):
     sheet = tmp_path / "datasheet.md"
     sheet.write_text("# Sheet\n<!-- slope:begin -->\n<!-- slope:end -->\n")
-    arguments = [str(write_runs(tmp_path / "run")), str(write_floor(tmp_path / "floor")), str(sheet), "make slope", "abc1234"]
+    arguments = [str(write_runs(tmp_path / "run")), str(write_floor(tmp_path / "floor")), str(sheet), "From `make slope` on abc1234."]
     assert slope.main(arguments) == 0
     text = sheet.read_text()
     assert "`make slope` on abc1234" in text
@@ -161,9 +149,9 @@ def test_main_garbled_data_fails(tmp_path, capsys):
     sheet = tmp_path / "datasheet.md"
     sheet.write_text("<!-- slope:begin -->\n<!-- slope:end -->\n")
     folder = write_runs(tmp_path / "run")
-    path = folder / "twotone" / "tt_tone_amplitude_2m_window_start_700n" / "twotone.dat"
+    path = folder / "spec" / "twotone" / "tt_tone_amplitude_2m_window_start_700n" / "twotone.dat"
     path.write_text(path.read_text().replace("e-", "x-", 1))
-    assert slope.main([str(folder), str(write_floor(tmp_path / "floor")), str(sheet), "make slope", "abc"]) == 1
+    assert slope.main([str(folder), str(write_floor(tmp_path / "floor")), str(sheet), "From `make slope` on abc."]) == 1
     assert "not a number" in capsys.readouterr().err
     assert sheet.read_text() == "<!-- slope:begin -->\n<!-- slope:end -->\n"
 
@@ -171,5 +159,5 @@ def test_main_garbled_data_fails(tmp_path, capsys):
 def test_main_missing_floor_fails(tmp_path, capsys):
     sheet = tmp_path / "datasheet.md"
     sheet.write_text("<!-- slope:begin -->\n<!-- slope:end -->\n")
-    assert slope.main([str(write_runs(tmp_path / "run")), str(tmp_path / "floor"), str(sheet), "make slope", "abc"]) == 1
+    assert slope.main([str(write_runs(tmp_path / "run")), str(tmp_path / "floor"), str(sheet), "From `make slope` on abc."]) == 1
     assert "no twotone run at tt" in capsys.readouterr().err
