@@ -192,7 +192,8 @@ def section(exponential, device, source, picture):
         "with the port alone at 5 MHz |",
         "",
         f"- Gate current is zero. The base current of an HBT loads the port and enters the cancellation, so its sweet spot "
-        f"is VT / (Rs (2 - 1/beta)), which the calculator finds within {worst * 1e9:.0f} nA at each beta above. "
+        f"is VT / (Rs (2 - 1/beta)). That closed form holds for a linear control-terminal conductance, g1/beta, which is how "
+        f"the calculator takes the base current, and the calculator finds it within {worst * 1e9:.0f} nA at each beta above. "
         f"A MOS has no gate current, so the term is 2, and an exponential device would sit at g1 = 1/(2 Rs) = "
         f"{ideal['g1'] * 1e3:.1f} mS, 100 ohm against the 50 ohm port, for S11 of {ideal['s11_db']:.1f} dB.",
         f"- The drain current is exponential only in weak inversion. Seen from the source, an exponential device keeps "

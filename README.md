@@ -17,9 +17,11 @@ PLAIT is a common-gate low-noise amplifier hard macro on SKY130 for an 863 to 92
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground |
 | RFIN | input | source of M1, returned to VSS by the input coil |
-| RFOUT | output | follower output, 0.54 to 0.58 V DC over the corners, into the mixer's RF port |
+| RFOUT | output | follower output, 0.54 to 0.58 V DC over the corners when on, into the mixer's RF port |
 | IREF | input | bench current, 100 uA into the pin |
 | TRIM2, TRIM1, TRIM0 | input | static trim of the M1 current, 0.97 mA at code 0 plus 0.087 mA a code at tt, code 4 (100) is the mid code |
+| EN | input | high runs the macro, low powers it down with no bias current and RFOUT floating |
+| GAIN | input | high gives full gain, low 6 dB less with the input match kept |
 
 ## Results
 
@@ -41,6 +43,7 @@ Figures at code 4 and 100 uA from the whole `signoff run signoff/plait.toml` in 
 | P1dB from the model, stretch (dBm) | at least -18 | -11.6 | -13.7 | -14.3 | -11.8 | 3.7 (ss_hot) |
 
 - The model's rows are the same in `signoff sim signoff/plait.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` on 791548d. The fifth attempt, which adds the charge at OUTS against OUTS, met the row at every corner (doc/design_notes.md).
+- Those model figures compared a two-tone run made before the clip was fitted (design review R23). On the delivered parameters the model bench reads 0.70 dB at tt (`signoff sim signoff/plait.toml model --corner tt --samples 0 --schematic --out build/model` on d6cafbc, every block from its schematic). The final CI run gives the other corners.
 - The stage alone (IIP3 at OUTS) gives 1.81, -0.11, -0.39 and 2.09 dBm at tt, ss_cold, ss_hot and ff_hot in the same run. The follower takes 1.8 to 2.7 dB off it, which misses our target of 1.5 dB (see doc/design_notes.md).
 - The spread of M1's current over the 30 mismatch samples (sigma over mean, from the coil's DC drop at ss_cold) is 0.056, which misses its stretch row of 0.05. It gates nothing.
 - Code 4 sits above the third-order null of the input stage, not on it, for the noise figure at the hot corners. The null lies below code 0 at every corner (see doc/design_notes.md and signoff/pending).
@@ -55,7 +58,7 @@ signoff/pending holds what is not met, and CI prints it before every run. As it 
 |---|---|
 | sweet_spot_at_mid_code | code 4 sits above the stage's third-order null for the noise figure at ss_hot, and the null lies below code 0 at every corner |
 
-The datasheet (doc/datasheet.md) holds the pins, the operating conditions, the trim, the results per corner, the curves and the comparison with the Volterra calculator.
+The datasheet (doc/datasheet.md) holds the pins, the operating conditions, the modes, the results per mode and corner, the trim, the curves and the layout. The design notes (doc/design_notes.md) hold how each figure was reached, the sweet spot against the Volterra calculator and the step from the SiGe sweet spot to the MOS device, and the design review (doc/design_review.rst) every finding with the test or run that covers it.
 
 ## Use
 
@@ -64,7 +67,29 @@ make signoff  # the main job: netlists, layout and the Verilog-A model, then sig
 make test     # the tests: unit tests, then the same sign-off (CI runs this)
 ```
 
-`make layout` draws cg_stage with Magic into build/gds/cg_stage.gds, and `make test` builds it too. `make sim` runs the function bench at tt, and `make sweep` records the trim sweep of the two-tone and noise benches at the four corners, on the extracted core, into doc/trim_sweep.png and a table in doc/design_notes.md (8 min 35 s with JOBS=8 on 22fbed5). `make sweetspot` compares the Volterra calculator's null current with a bias sweep of the two-tone bench at -30 and -40 dBm per tone at the four corners, and writes doc/sweet_spot.png and the sweet-spot and trim tables of doc/datasheet.md (`DATASHEET=` names another copy). `make cascode` sweeps M1 and M2 alone at tt over VG, with OUTS held and on a load, and writes the one-node and cascode calculators beside the transient into the datasheet. `make slope` runs the two-tone bench at tt from -30 to -70 dBm per tone and writes the IM3 slope block of the datasheet, and `make mos` runs the source sweep of M1 and the ac bench at tt and writes the section on the MOS sweet spot with doc/mos_points.png. `make compression` fits the Verilog-A model at the four corners and runs one 915 MHz tone on it from -45 dBm until past P1dB, and `make spectrum` runs the model's two tones over a 2 us window beside the transistors' 200 ns window at tt (`SPECTRUM_CORNERS=` names more). Both write their blocks of doc/datasheet.md, and compression also doc/compression.png. A corner that fails is written as failed and the target fails. CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone of 480e8ca with an empty HOME and the locked files beside it, it took 49 min 40 s wall on 8 cores, 2026-12-25, and every configuration ended SIGNOFF PASS with the lock check passed. The rows of signoff/plait.toml took 30 min of it and its faults 16 min, since the model's fault reruns the model bench at every corner. The same run on 46a1c10, with the same circuit, took 30 min 22 s.
+| Target | What it runs | What it writes |
+|---|---|---|
+| `make`, `make all` | the netlists and the Verilog-A model | build/netlist, build/osdi |
+| `make netlists` | xschem on every leaf cell | build/netlist/CELL.spice |
+| `make layout` | Magic on layout/cg_stage.tcl | build/gds/cg_stage.gds |
+| `make osdi` | OpenVAF on model/*.va | build/osdi/*.osdi |
+| `make sim` | the function bench at tt | the bench's figures on the terminal |
+| `make unit` | `python3 -m pytest -q tests` | nothing |
+| `make signoff` | netlists, layout, osdi, then `signoff run` on every configuration in signoff/, after printing signoff/pending | build/signoff/NAME/report.json and each tool's log |
+| `make test` | netlists, the unit tests, then `make signoff`; CI runs this | as unit and signoff |
+| `make sweep` | the source sweep of M1, the two-tone bench at codes 0 to 7 and IREF of 96, 100 and 104 uA at -30 and -40 dBm per tone, and the noise bench at every code, at the four corners | the trim block of the datasheet, the sweet-spot block of the design notes, doc/trim_sweep.png, doc/sweet_spot.png, build/sweep/points.md |
+| `make curves` | the ac and noise benches at the four corners | the frequency response block of the datasheet, doc/frequency_response.png |
+| `make slope` | the two-tone bench at tt from -30 to -70 dBm per tone, each level at several window starts | the IM3 slope block of the datasheet |
+| `make mos` | the source sweep of M1 and the ac bench at tt | the SiGe-to-MOS block of the design notes, doc/mos_points.png |
+| `make cascode` | M1 and M2 alone at tt over VG, with OUTS held, on a load, and on a load with no drain junction on M2 | the cascode block of the design notes |
+| `make compression` | the model fitted at the four corners, then one 915 MHz tone on it from -45 dBm until past P1dB | the compression block of the datasheet, doc/compression.png |
+| `make spectrum` | the model's two tones over a 2 us window beside the transistors' 200 ns window at tt (`SPECTRUM_CORNERS=` names more) | the spectrum block of the datasheet |
+| `make clean` | | removes build |
+
+- The record targets (sweep to spectrum) call `signoff sim signoff/plait.toml` for their runs and then one report module of plait/, which reads the runs and rewrites its blocks between their `<!-- NAME:begin -->` and `<!-- NAME:end -->` lines. A run that gave no data fails the target, and a corner that fails is still written as failed before the target fails.
+- `CORNERS=`, `CODES=` and `IREFS=` narrow a record, `JOBS=` sets its parallel runs, `DATASHEET=`, `NOTES=` and `PICTURES=` send its blocks and plots to copies, and `SIM_OPTIONS=--schematic` runs every block from its schematic where a drawn block is not ready. Each block names the target, the commit and whether cg_stage ran extracted.
+
+CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone of 480e8ca with an empty HOME and the locked files beside it, it took 49 min 40 s wall on 8 cores, 2026-12-25, and every configuration ended SIGNOFF PASS with the lock check passed. The rows of signoff/plait.toml took 30 min of it and its faults 16 min, since the model's fault reruns the model bench at every corner. The same run on 46a1c10, with the same circuit, took 30 min 22 s. `make sweep` joins two runs that took 22 min with `JOBS=3` and 106 min with `JOBS=5` on fc38050, beside each other.
 
 ## Tools
 
@@ -83,7 +108,7 @@ make test     # the tests: unit tests, then the same sign-off (CI runs this)
 | layout | cg_stage.tcl, the Magic script of the drawn core, and the script of its picture |
 | model | the Verilog-A model: plait_cg (input stage and cascode), plait_follower (M5 and its sink), and the macro that joins them |
 | benches | ngspice decks: function, ac, noise, twotone, stability, idle, the model bench's decks (sweep_stage, sweep_m5, model_ac, port_ac, compression and the model_ decks), and for design runs operating, sweep_m1 (source sweep of M1), trim_pins and twotone_cascode (M1 and M2 alone) |
-| plait | the measurements that turn the decks' data into figures, the noise contributor table, the trim sweep, the Volterra calculator (volterra.py), the model bench (model.py), the sweet-spot comparison (sweetspot.py) and the datasheet's blocks (curves.py, slope.py, mos_points.py) |
+| plait | the measurements of the benches (measure.py) and the hooks of sweep_m1 and twotone_cascode (sweetspot.py), the model bench (model.py) and its long runs (longruns.py), the Volterra calculator (volterra.py), the reader of run folders (runs.py) and the writer of document blocks (datasheet.py), and one report module for each record target (trim.py, curves.py, slope.py, mos_points.py, cascode.py, with source_sweep.py for the fits of M1's source sweep) |
 | signoff | the configurations (plait, cg_stage, crossings), the locked limits and the pending list |
 | tests | unit tests of the measurements and the calculator, their input cases (tests/cases), and the planted faults (tests/faults) |
-| doc | design review, design notes, trim sweep and sweet-spot plots, layout picture |
+| doc | datasheet, design notes, design review, the plots of the record targets, layout picture |

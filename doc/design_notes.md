@@ -38,6 +38,8 @@ From the noise bench's summary run in the same signoff run, read with `python3 -
 | mixer switch M7 | 0.003 | 0.002 |
 | every bias filter and replica in bias_gen | below 0.001 | below 0.001 |
 
+The bias filters of bias_gen are 5.2 kohm each (RFC, RFF, RFB) into the MIM at each gate: 1.8 pF at VFG (CFF) for a corner near 17 MHz, and 3.6 pF at VCAS (CG2 in cg_stage) and at VBF (CB in the follower) for about 8.5 MHz. These corners follow from the resistor and MIM values of the schematics (MIM units of 30 by 30 um at 2 fF/um2), not from a run.
+
 ## Trim, width trial and the four-corner sweep
 
 M1 and M2 stay at 320 um (64 fingers of 5 um, L=0.15) with M3 and M4 at 20 um. Code 4 now runs M1 at 1.32 mA at tt, where NF at ss_hot is 4.99 dB, and the trim steps by 0.087 mA a code. Code 7 is bounded by M2's headroom at ss_hot and code 0 falls to 0.97 mA. The stage's IIP3 peak (0.72 to 0.88 mA) lies below code 0 at every corner. Every figure here is on the schematic, at commit 02a4dc3 unless a line says otherwise.
@@ -84,55 +86,9 @@ The least VDS of M2 is the twotone bench's m2_vds_min_v from `make sweep`. VDSAT
 
 ### Four-corner sweep
 
-`make sweep` runs `signoff sim signoff/plait.toml twotone noise --corner tt,ss_cold,ss_hot,ff_hot --at trim_code=0,1,2,3,4,5,6,7 --samples 0 -j 4 --out build/sweep` and `python3 -m plait.sweep build/sweep/spec doc/trim_sweep.png doc/design_notes.md`, which rewrites the table below and the plot. The sweep fails when a corner or code has no data. The run below took 22 min with `JOBS=3` on fc38050, beside `make sweetspot` on five more cores, with cg_stage extracted (the second pass of its layout). Its own verdict misses nf at ss_hot codes 0 and 1 and ff_hot code 0, cascode_headroom at ss_hot codes 6 and 7 and ss_cold code 7, and iip3_stretch at ss_hot codes 4 to 7 and ss_cold code 7, because those rows are meant for code 4 (iip3_stretch at tt only). An earlier run on 22fbed5 took 8 min 35 s with `JOBS=8`.
+`make sweep` is the one trim sweep. It runs the source sweep of M1, the two-tone bench at codes 0 to 7 and IREF of 96, 100 and 104 uA at -30 and -40 dBm per tone, and the noise bench at every code, at the four corners, each a `signoff sim signoff/plait.toml` call in the Makefile. `python3 -m plait.trim` then writes the trim table of the datasheet (section Trim, with doc/trim_sweep.png), the sweet-spot table below (section Sweet spot against the calculator, with doc/sweet_spot.png) and the table of every point into build/sweep/points.md. It fails when a corner, code or IREF has no data, or when M1's VDS or RFOUT moves more than 30 mV from code 4. The figures here come from the two runs on fc38050 that it joins: the trim sweep (22 min with `JOBS=3`, beside the sweet-spot sweep on five more cores) and the sweet-spot sweep (106 min with `JOBS=5`), with cg_stage extracted. The trim sweep's own verdict missed nf at ss_hot codes 0 and 1 and ff_hot code 0, cascode_headroom at ss_hot codes 6 and 7 and ss_cold code 7, and iip3_stretch at ss_hot codes 4 to 7 and ss_cold code 7, because those rows are meant for code 4 (iip3_stretch at tt only).
 
-![Trim sweep at the four corners](trim_sweep.png)
-
-<!-- sweep table start -->
-From `make sweep`, run folder build/sweep/spec.
-
-| Corner | Code | I1 (mA) | Stage IIP3 (dBm) | Macro IIP3 (dBm) | NF (dB) | Least VDS of M2 (V) |
-|---|---|---|---|---|---|---|
-| tt | 0 | 0.970 | 4.29 | 1.47 | 4.77 | 0.834 |
-| tt | 1 | 1.059 | 3.32 | 0.85 | 4.57 | 0.781 |
-| tt | 2 | 1.148 | 2.59 | 0.46 | 4.40 | 0.729 |
-| tt | 3 | 1.236 | 2.12 | 0.21 | 4.25 | 0.679 |
-| tt | 4 | 1.323 | 1.81 | 0.04 | 4.12 | 0.628 |
-| tt | 5 | 1.409 | 1.58 | -0.07 | 4.00 | 0.579 |
-| tt | 6 | 1.494 | 1.41 | -0.15 | 3.90 | 0.530 |
-| tt | 7 | 1.579 | 1.25 | -0.23 | 3.80 | 0.482 |
-| ss_cold | 0 | 0.938 | 1.49 | -2.76 | 3.67 | 0.595 |
-| ss_cold | 1 | 1.024 | 0.90 | -2.78 | 3.51 | 0.538 |
-| ss_cold | 2 | 1.110 | 0.51 | -2.76 | 3.37 | 0.483 |
-| ss_cold | 3 | 1.195 | 0.20 | -2.72 | 3.25 | 0.428 |
-| ss_cold | 4 | 1.281 | -0.11 | -2.69 | 3.15 | 0.373 |
-| ss_cold | 5 | 1.364 | -0.51 | -2.72 | 3.06 | 0.320 |
-| ss_cold | 6 | 1.448 | -1.13 | -2.89 | 2.97 | 0.267 |
-| ss_cold | 7 | 1.531 | -2.18 | -3.38 | 2.90 | 0.216 |
-| ss_hot | 0 | 0.945 | 4.21 | -1.54 | 5.85 | 0.550 |
-| ss_hot | 1 | 1.033 | 2.85 | -2.03 | 5.60 | 0.490 |
-| ss_hot | 2 | 1.121 | 1.68 | -2.39 | 5.39 | 0.430 |
-| ss_hot | 3 | 1.208 | 0.67 | -2.72 | 5.21 | 0.371 |
-| ss_hot | 4 | 1.295 | -0.39 | -3.12 | 5.05 | 0.312 |
-| ss_hot | 5 | 1.381 | -1.72 | -3.76 | 4.90 | 0.255 |
-| ss_hot | 6 | 1.467 | -3.70 | -4.97 | 4.77 | 0.200 |
-| ss_hot | 7 | 1.551 | -6.63 | -7.23 | 4.66 | 0.149 |
-| ff_hot | 0 | 1.045 | 4.39 | 1.14 | 5.65 | 1.065 |
-| ff_hot | 1 | 1.141 | 3.43 | 0.62 | 5.43 | 1.017 |
-| ff_hot | 2 | 1.234 | 2.83 | 0.24 | 5.24 | 0.969 |
-| ff_hot | 3 | 1.327 | 2.40 | -0.04 | 5.08 | 0.922 |
-| ff_hot | 4 | 1.417 | 2.09 | -0.27 | 4.94 | 0.877 |
-| ff_hot | 5 | 1.508 | 1.84 | -0.45 | 4.81 | 0.832 |
-| ff_hot | 6 | 1.597 | 1.64 | -0.60 | 4.70 | 0.788 |
-| ff_hot | 7 | 1.685 | 1.47 | -0.72 | 4.60 | 0.745 |
-
-| Corner | Stage IIP3 peak | I1 there (mA) | Stage IIP3 there (dBm) | NF there (dB) |
-|---|---|---|---|---|
-| tt | at or below code 0 | 0.970 | 4.29 | 4.77 |
-| ss_cold | at or below code 0 | 0.938 | 1.49 | 3.67 |
-| ss_hot | at or below code 0 | 0.945 | 4.21 | 5.85 |
-| ff_hot | at or below code 0 | 1.045 | 4.39 | 5.65 |
-<!-- sweep table end -->
+At or below code 0 at every corner, the stage's IIP3 peaks at 0.970 mA (4.29 dBm, NF 4.77 dB) at tt, 0.938 mA (1.49 dBm, NF 3.67 dB) at ss_cold, 0.945 mA (4.21 dBm, NF 5.85 dB) at ss_hot and 1.045 mA (4.39 dBm, NF 5.65 dB) at ff_hot (datasheet, trim table).
 
 - The stage's IIP3 still rises at code 0 at every corner. A finer trial trim (0.05 mA a code, twotone at each corner after the first follower commit and before the trim change) put the peak at 0.88 mA at tt (6.7 dBm), 0.87 mA at ss_hot (7.1 dBm), 0.72 to 0.77 mA at ss_cold (5.3 dBm) and 0.89 mA at ff_hot (7.2 dBm). These trial points used the measurement before its cubic resampling (below), so their peaks are good to about 0.3 dB.
 - At ss_hot the stage falls from 4.3 dBm at code 0 to -0.4 dBm at code 4 and -5.7 dBm at code 7, where M2 nears its VDSAT at the trough. The macro follows from -1.5 to -6.5 dBm, still above the -11 dBm row.
@@ -165,6 +121,17 @@ We computed M1's gate resistance from 48 ohm per square poly: a finger of 5 by 0
 | 8.4 ohm, one end contacted | 10.3 ohm | 5.23 |
 
 The resistor's thermal noise appears in the contributor list. The drawn gate adds 0.06 dB at ss_hot, which takes NF from 4.99 to 5.05 dB, above the 5.0 dB target and inside the 5.5 dB limit. No bench carries it.
+
+### Noise budget at ss_hot
+
+What each part adds to NF at ss_hot, code 4, and where it comes from. The last two lines are in no row's simulation.
+
+| Line | NF (dB) | From |
+|---|---|---|
+| schematic | 4.99 | the noise bench at ss_hot (gate resistance table above) |
+| core extracted, capacitance only | 5.05 | CI run on 480e8ca |
+| gate poly of M1, 2.1 ohm with both ends contacted | about +0.06 (the review's reading gives 0.07) | the R15 run above. The kit's nfet has rgatemod = 0, so no extraction carries it |
+| wire resistance of the landed core, rc extraction | 6.01 against 5.05 with capacitance only | the design review's rc extraction of the landed cg_stage (R17). The redrawn core is judged by the nf row of signoff/cg_stage.toml on its rc extraction |
 
 ## Follower, headroom and noise repairs
 
@@ -443,6 +410,19 @@ From `signoff sim signoff/plait.toml model --corner tt,ss_cold,ss_hot,ff_hot --s
 
 The model_iip3 row (at most 1.5 dB) is met at every corner, worst 0.38 dB at ss_hot. Gain and NF agree within 0.1 dB, and the p1db stretch row is met at every corner. The model's stage alone reads up to 1.16 dB under the transistors' stage (ff_hot), so the stage and the follower's errors partly cancel at RFOUT. The stage is not a row.
 
+### Compared run on the delivered parameters (R23)
+
+The results above, and every model figure of CI up to 480e8ca, compared a two-tone run that the bench made before it fitted the clip, with clip_current at 1 A, while the parameter file it left held the fitted clip. The bench now takes its small-signal gain for the clip search from that unclipped run (model_twotone_unclipped) and runs the compared two-tone after the clip is fitted, on the parameter file it delivers (d6cafbc).
+
+`signoff sim signoff/plait.toml model --corner tt --samples 0 --schematic --out build/model` on d6cafbc, every block from its schematic since the drawn core has no GAIN pin yet (1 min 40 s):
+
+| Run at tt | Transistors, macro (dBm) | Model, macro (dBm) | Error (dB) | Model, stage (dBm) | Clip (mA) |
+|---|---|---|---|---|---|
+| before the clip (model_twotone_unclipped) | 0.15 | -0.35 | 0.51 | 0.61 | 1000 |
+| compared, final parameters | 0.15 | -0.54 | 0.70 | 0.40 | 1.90 |
+
+The row model_iip3 (at most 1.5 dB) is met with 0.70 dB. The clip's fifth order takes 0.19 dB off the model's IIP3 at -30 dBm per tone. The transistors' stage read 2.02 dBm. The other corners and the extracted core wait for the final CI run.
+
 ### Five attempts at the model's IIP3
 
 | Attempt | What changed | Error tt | ss_cold | ss_hot | ff_hot | Run |
@@ -462,7 +442,7 @@ In attempts 1 to 4 the model's stage read more linear than the transistors'. Wha
 - The stage's IM3 is third order at -30 dBm. At ss_hot, -40 dBm per tone gives a stage IIP3 of 0.01 dBm against -0.39 dBm (`signoff sim signoff/plait.toml twotone --corner ss_hot --at tone_amplitude=6.3246m --at window_start=600n`), so a cubic model should hold.
 - The cascode sets the stage's IM3 at code 4. With M2 ideal (D1 held) the model's stage reads 8.8 dBm at tt, since M1 sits near its own null there.
 - At 85 and 90 MHz the gap stays (tt, design runs with the start-up file): the transistor stage gave -76.1 and -70.0 dBc of IM3, attempt 3 -82.7 and -72.6 dBc.
-- The isolated pair places the missing part at OUTS. M1 and M2 alone at tt (`make cascode`, datasheet section "The term the calculator leaves out") agree within 0.45 dB with DC polynomial surfaces of both devices in a linear network while OUTS is held, and read 3.3 dB more linear than the transient at 1.24 mA when OUTS swings on 549 ohm. Without M2's drain junction the gap falls to 2.4 dB.
+- The isolated pair places the missing part at OUTS. M1 and M2 alone at tt (`make cascode`, section "The term the calculator leaves out" below) agree within 0.45 dB with DC polynomial surfaces of both devices in a linear network while OUTS is held, and read 3.3 dB more linear than the transient at 1.24 mA when OUTS swings on 549 ohm. Without M2's drain junction the gap falls to 2.4 dB.
 
 The missing term grew with frequency and needed OUTS to swing. It was charge at OUTS that moves with OUTS, the drain junction and gate-drain charge of M2 with VCAS near OUTS. The stage's AC current into OUTS at five held levels of OUTS (100 mV either side, RFIN at AC ground, in benches/sweep_stage.sp) gives its capacitance against OUTS, 350 fF at tt falling by 48 fF/V and 375 fF at ss_hot falling by 71 fF/V (the model bench on 791548d). The model takes its slope and curvature as a charge at OUTS (attempt 5), and the error fell to 0.38 dB or less at every corner.
 
@@ -493,6 +473,7 @@ The missing term grew with frequency and needed OUTS to swing. It was charge at 
 | The model's follower put RFOUT at 0.86 V or -0.62 V in some decks (design runs) | the cubic in the follower's gate-source voltage has more roots far from the operating point | the nonlinear terms see their voltages through a 0.25 V tanh limit |
 | The model read 4.18 to 4.68 dB too linear at the ss corners (attempt 2 above) | M2 took no part of OUTS, and at ss the cascode's drain-source voltage is smallest | M1 and M2 from a sweep of RFIN and OUTS (attempt 4), 1.88 and 2.60 dB |
 | The model read 1.23 to 2.60 dB more linear than the transistors and missed model_iip3 at three corners (attempt 4, the model bench on ab327b3) | the capacitance at OUTS falls with OUTS (M2's drain junction and gate-drain charge), and its charge current carries IM3 that no DC sweep and no linear capacitance holds | the charge at OUTS against OUTS from AC runs at five held levels (attempt 5), error 0.38 dB or less |
+| The model bench compared a model that was not the one delivered: its two-tone ran with clip_current at 1 A, and the parameter file it left held the fitted clip (the design review's reading, R23) | the compared run came before the clip search in plait/model.py | the compared two-tone runs after the clip search on the final parameters, 0.70 dB from the transistors at tt on the schematic (model bench on d6cafbc) |
 | Parameters of the model's OUTS level took the follower's RFOUT level (a design run of attempt 4 at ss_hot) | the two parameter sets shared the name output_voltage and the later one won | the stage's is outs_voltage, and the bench fails when a name is in both sets |
 | The stage's IIP3 peak lies below code 0 at every corner (`make sweep`) | code 4 held at 1.32 mA for NF and code 7 held by M2's headroom at ss_hot leave at most 0.088 mA a code, so code 0 is 0.97 mA against a peak at 0.72 to 0.88 mA | not fixed, listed in signoff/pending |
 | The sweet-spot sweep failed its own bound of 30 mV: M1's VDS moved 30.3 to 37.2 mV from code 4 at code 0 with IREF of 104 uA (`make sweetspot` on 498d22a) | VCAS came from the fixed leg of bias_gen alone, so it held while M2's gate-source voltage fell with the code. M1's VDS rose 23.5 mV from code 4 to code 0 at tt, and 104 uA raised VCAS by 15 mV (`signoff sim signoff/plait.toml operating --schematic --corner tt,ss_cold,ss_hot,ff_hot --at trim_code=0,4,7 --at iref=96u,100u,104u --samples 0` on b5f8fdf) | MQ4 mirrors the trimmed leg into the VCAS replica beside MQ1 (5.2 of its 24 uA at code 4), and RCR went from 24 to 25.4 um to hold VCAS at code 4 within 0.3 mV at the four corners (the same command on the working tree that became fc38050). M1's VDS moves at most 14.3 mV (`make sweetspot` on fc38050). It costs M2 15 mV at code 7, 57 mV above VDSAT at ss_hot against 72 mV before, and at code 0, where M1 no longer gains VDS, the stage's IIP3 moves by -0.10 to +0.07 dB over the corners (`make sweep` on fc38050 against 22fbed5) |
@@ -504,10 +485,153 @@ The missing term grew with frequency and needed OUTS to swing. It was charge at 
 
 ## Sweet spot against the calculator
 
-`make sweetspot` on fc38050 (106 min wall with JOBS=5, beside other runs on the three cores left) ran the source sweep of M1 at the four corners, the two-tone bench at codes 0 to 7 and IREF of 96, 100 and 104 uA at -30 and -40 dBm per tone, and the noise bench at every code. The tables and doc/sweet_spot.png are in the datasheet, sections "Sweet spot against the Volterra calculator" and "Trim against the sweet spot", and the table of every point is build/sweetspot/points.md.
+The calculator (plait/volterra.py) takes g1 to g3 of M1 against its current from the source sweep of M1 at each corner, with the coil, the port and the node at w, 2w and w1 - w2, and returns the current of the highest interior peak of IIP3. `make sweep` steps the trim code at three values of IREF and reads the stage's IIP3 at OUTS at -30 and -40 dBm per tone. The figure shows both per corner, with the calculator's null and the swept peak dotted. The run was `make sweetspot` on fc38050 (106 min wall with JOBS=5, beside other runs on the three cores left), whose sweep `make sweep` now runs.
+
+The calculator (plait/volterra.py) takes g1 to g3 of M1 against its current from the source sweep of M1 at each corner, with the coil, the port and the node at w, 2w and w1 - w2, and returns the current of the highest interior peak of IIP3. The bias sweep steps the trim code at three values of IREF and reads the stage's IIP3 at OUTS at -30 and -40 dBm per tone. The figure shows both per corner, with the calculator's null and the swept peak dotted.
+
+![Stage IIP3 against I1 at the four corners, swept and from the calculator](sweet_spot.png)
+
+<!-- sweetspot:begin -->
+From `make sweetspot` on fc38050, run folder build/sweetspot, cg_stage extracted. `make sweep` now writes this block.
+
+| Corner | Predicted null (mA) | Code nearest | Swept peak -40 dBm (mA) | Code nearest | Difference | Swept peak -30 dBm (mA) | IM3 slope at the peak |
+|---|---|---|---|---|---|---|---|
+| tt | 1.772 | 7 | at or below 0.919 | 0 | at least +92.9 % | at or below 0.934 | 2.81 |
+| ss_cold | 1.244 | 4 | at or below 0.885 | 0 | at least +40.6 % | at or below 0.903 | 3.03 |
+| ss_hot | 1.678 | 7 | at or below 0.895 | 0 | at least +87.5 % | at or below 0.909 | 3.01 |
+| ff_hot | 1.959 | 7 | at or below 0.996 | 0 | at least +96.6 % | at or below 1.007 | 2.93 |
+
+- tt: the -40 dBm peak lies at or below the sweep's end, 0.919 mA.
+- ss_cold: the -40 dBm peak lies at or below the sweep's end, 0.885 mA.
+- ss_hot: the -40 dBm peak lies at or below the sweep's end, 0.895 mA.
+- ff_hot: the -40 dBm peak lies at or below the sweep's end, 0.996 mA.
+<!-- sweetspot:end -->
+
+### The term the calculator leaves out
+
+The calculator holds M1 alone, a polynomial in its source voltage with the port, the coil and the node capacitance. Where its null and the swept peak differ by more than 10 % (table above), the term it leaves out is the cascode. We showed it with the twotone_cascode bench, M1 and M2 from kit devices at tt with ideal gate biases, swept over VG (`make cascode`, block below, which it writes into these notes). At each point it gives the one-node calculator, a cascode calculator and the transient. The cascode calculator adds M1's dependence on D1 and M2 as polynomial surfaces in D1 and OUTS (DC sweeps of 40 mV a side), and solves the pair's node impedance matrices at w, 2w and w1 - w2 from the same deck (plait/volterra.py, network_iip3_dbm).
+
+- M1's own drain current in the transient peaks at 1.127 mA, 1.4 % from the one-node calculator's 1.111 mA. The calculator places M1's null.
+- With OUTS held by a source, the pair has no interior peak from 0.31 to 2.9 mA. The cascode calculator follows the transient at OUTS within 0.45 dB at every point, where the one-node calculator reads up to 1.83 dB high (1.238 mA).
+- With OUTS on 549 ohm from 1.8 V, as RL, the current into OUTS peaks at 0.808 mA. Adding the cascode moves the predicted peak from 1.111 to 1.016 mA and no further, and the cascode calculator still reads 3.3 dB high at 1.240 mA.
+- So what is left needs OUTS to swing, and neither calculator holds it. With M2's drain junction removed (m2_drain = 0) the gap at 1.240 mA falls from 3.3 to 2.4 dB and the OUTS peak moves only to 0.835 mA, so that junction is a part of it and not the whole. The rest lies in charge that the DC surfaces and the linear impedance matrices leave out, most likely M2's gate-drain charge with VCAS at 1.05 V and OUTS at 1.12 V, which no run here isolates.
+
+<!-- cascode:begin -->
+From `make cascode` on cb2c43c, the twotone_cascode bench at tt and -40 dBm per tone.
+
+Run folder build/cascode_held, peaks:
+
+- tt: calculator_iip3_dbm peak at or above 2.901 mA, 9.73 dBm; cascode_calculator_iip3_dbm peak at or above 2.901 mA, 9.34 dBm; m1_iip3_dbm peak at or above 2.901 mA, 9.62 dBm; m2_iip3_dbm peak at or above 2.901 mA, 9.39 dBm
+
+tt:
+
+| I1 (mA) | One-node calculator (dBm) | Cascode calculator (dBm) | Transient, M1's drain current (dBm) | Transient, OUTS current (dBm) |
+|---|---|---|---|---|
+| 0.311 | -6.96 | -8.13 | -7.46 | -8.21 |
+| 0.374 | -5.74 | -6.54 | -6.12 | -6.68 |
+| 0.449 | -4.37 | -4.88 | -4.69 | -5.09 |
+| 0.537 | -2.83 | -3.14 | -3.12 | -3.42 |
+| 0.639 | -1.09 | -1.29 | -1.38 | -1.62 |
+| 0.759 | 0.90 | 0.72 | 0.57 | 0.32 |
+| 0.897 | 3.19 | 2.88 | 2.77 | 2.42 |
+| 1.056 | 5.81 | 5.02 | 5.21 | 4.59 |
+| 1.238 | 8.26 | 6.65 | 7.46 | 6.43 |
+| 1.444 | 9.11 | 7.39 | 8.49 | 7.41 |
+| 1.677 | 8.88 | 7.66 | 8.53 | 7.76 |
+| 1.938 | 8.76 | 7.91 | 8.52 | 8.01 |
+| 2.229 | 8.90 | 8.29 | 8.72 | 8.35 |
+| 2.550 | 9.24 | 8.77 | 9.10 | 8.82 |
+| 2.901 | 9.73 | 9.34 | 9.62 | 9.39 |
+
+Run folder build/cascode_load, peaks:
+
+- tt load 549.0, vouts 1.8: calculator_iip3_dbm peak at 1.111 mA, 7.86 dBm; cascode_calculator_iip3_dbm peak at 1.016 mA, 5.97 dBm; m1_iip3_dbm peak at 1.127 mA, 7.18 dBm; m2_iip3_dbm peak at 0.808 mA, 5.83 dBm
+
+tt load 549.0, vouts 1.8:
+
+| I1 (mA) | One-node calculator (dBm) | Cascode calculator (dBm) | Transient, M1's drain current (dBm) | Transient, OUTS current (dBm) |
+|---|---|---|---|---|
+| 0.319 | -6.53 | -7.75 | -7.10 | -7.57 |
+| 0.384 | -5.23 | -6.06 | -5.68 | -5.83 |
+| 0.460 | -3.75 | -4.25 | -4.14 | -3.88 |
+| 0.548 | -2.06 | -2.25 | -2.41 | -1.59 |
+| 0.651 | -0.06 | 0.05 | -0.42 | 1.48 |
+| 0.770 | 2.37 | 2.81 | 1.95 | 5.83 |
+| 0.907 | 5.40 | 5.72 | 4.81 | 4.25 |
+| 1.063 | 7.86 | 5.97 | 7.18 | 2.43 |
+| 1.240 | 6.95 | 4.74 | 6.71 | 1.47 |
+| 1.439 | 5.82 | 3.88 | 5.73 | 0.92 |
+| 1.660 | 5.21 | 3.39 | 5.11 | 0.44 |
+| 1.904 | 7.32 | 2.59 | 4.44 | -0.51 |
+| 2.170 | 2.20 | -0.15 | 2.42 | -3.78 |
+| 2.455 | -9.94 | -8.76 | -5.27 | -13.24 |
+| 2.729 | -11.42 | -10.92 | -3.73 | -16.31 |
+
+Run folder build/cascode_no_junction, peaks:
+
+- tt load 549.0, m2_drain 0.0, vouts 1.8: calculator_iip3_dbm peak at 1.111 mA, 7.85 dBm; cascode_calculator_iip3_dbm peak at 0.981 mA, 6.39 dBm; m1_iip3_dbm peak at 1.114 mA, 7.56 dBm; m2_iip3_dbm peak at 0.835 mA, 5.19 dBm
+
+tt load 549.0, m2_drain 0.0, vouts 1.8:
+
+| I1 (mA) | One-node calculator (dBm) | Cascode calculator (dBm) | Transient, M1's drain current (dBm) | Transient, OUTS current (dBm) |
+|---|---|---|---|---|
+| 0.319 | -6.53 | -7.73 | -7.09 | -7.63 |
+| 0.384 | -5.23 | -6.03 | -5.67 | -5.91 |
+| 0.460 | -3.75 | -4.21 | -4.11 | -4.03 |
+| 0.548 | -2.06 | -2.19 | -2.37 | -1.84 |
+| 0.651 | -0.06 | 0.17 | -0.35 | 0.96 |
+| 0.770 | 2.36 | 3.09 | 2.08 | 5.19 |
+| 0.907 | 5.39 | 6.39 | 5.09 | 5.03 |
+| 1.063 | 7.85 | 6.29 | 7.56 | 3.11 |
+| 1.240 | 6.95 | 4.49 | 6.74 | 2.05 |
+| 1.439 | 5.81 | 3.67 | 5.61 | 1.43 |
+| 1.660 | 5.21 | 3.18 | 4.92 | 0.87 |
+| 1.904 | 7.31 | 2.30 | 4.15 | -0.31 |
+| 2.170 | 2.21 | -0.69 | 1.85 | -4.17 |
+| 2.455 | -9.94 | -9.60 | -6.28 | -14.14 |
+| 2.728 | -11.42 | -12.66 | -4.46 | -17.47 |
+<!-- cascode:end -->
 
 - The stage's IIP3 rises toward code 0 at every corner, and its peak lies at or below the sweep's lowest current (0.885 to 0.996 mA). The -30 and -40 dBm sweeps agree on code 0, and the IM3 slope there is 2.81 to 3.03.
 - The calculator puts the null at 1.24 to 1.96 mA, 40 to 97 % above the swept peak. Its IIP3 against current is a broad plateau (doc/sweet_spot.png), so the null's place is loosely set.
-- The term it leaves out is the cascode, shown by `make cascode` (datasheet, "The term the calculator leaves out").
 - The sweep's own check passes, and every point is in the peaks. M1's mean VDS stays within 14.3 mV of code 4 (ff_hot, code 0 at 104 uA) and RFOUT within 21.4 mV (tt, code 0 at 96 uA), against 30 mV.
 - The first run, on 498d22a (113 min wall with JOBS=4), failed that check. M1's VDS moved 30.3 to 37.2 mV from code 4 at code 0 with 104 uA at every corner, and at code 1 with 104 uA at ss_hot. Its peaks and the calculator's nulls were the same as above within 0.1 %, since the lowest point of each sweep, code 0 at 96 uA, was in both. The fix is in bias_gen (design failures above).
+
+### From the SiGe sweet spot to the MOS device
+
+The common-base SiGe HBT has a bias at which the third-order nonlinear current of the device cancels against the second-order current that returns through the source. PLAIT keeps that cancellation with a common-gate nfet_01v8, and four things change on the way. Each is given below with the figure that shows it, from the Volterra calculator or from a run.
+
+<!-- mos:begin -->
+Generated by plait/mos_points.py from `make mos` on 68ff3f1. The calculator is plait/volterra.py, and M1's figures come from the sweep_m1 bench (source sweep of M1, cg_stage extracted) and the ac bench, at tt and code 4.
+
+An exponential device from a resistive 50 ohm port (the HBT case), by the calculator:
+
+| beta | Sweet spot, calculator (mA) | VT / (Rs (2 - 1/beta)) (mA) | g1 (mS) | Input conductance (mS) | S11 (dB) |
+|---|---|---|---|---|---|
+| 5 | 0.2874 | 0.2874 | 11.11 | 13.33 | -14.0 |
+| 100 | 0.2600 | 0.2599 | 10.05 | 10.15 | -9.7 |
+| infinite | 0.2587 | 0.2586 | 10.00 | 10.00 | -9.5 |
+
+M1 (320 um) at tt against the exponential device:
+
+| Point | M1 | Exponential device or resistive port |
+|---|---|---|
+| I1 (mA) | 1.308 at code 4 | 0.259 at its sweet spot |
+| I1/g1 (mV) | 49.9 | 32.9 for M1 at 0.80 uA, the low end of the sweep (VT is 25.9) |
+| g1 g3 / g2^2 | 0.428 | 2/3, and 0.656 for M1 at 0.80 uA |
+| g1 (mS), S11 at 915 MHz (dB) | 26.2, -18.9 from the ac bench | 10.0, -9.5 |
+| 2/Y(w1 - w2) (ohm) | 2.20 + j3.42 | 43.12 + j0.00 with the port alone at 5 MHz |
+| 1/Y(2w) (ohm) | 21.41 - j1.76 | |
+| g1 g3 / g2^2 that the null needs at M1's g1 | 0.41 + j0.03 | 1.13 - j0.03 with the port alone at 5 MHz |
+| Lowest I1 where M1's ratio meets the need (mA) | 1.336 (4.17 uA/um, g1 26.7 mS) | 0.346 (1.08 uA/um, g1 8.2 mS) with the port alone at 5 MHz |
+
+- Gate current is zero. The base current of an HBT loads the port and enters the cancellation, so its sweet spot is VT / (Rs (2 - 1/beta)). That closed form holds for a linear control-terminal conductance, g1/beta, which is how the calculator takes the base current, and the calculator finds it within 1 nA at each beta above. A MOS has no gate current, so the term is 2, and an exponential device would sit at g1 = 1/(2 Rs) = 10.0 mS, 100 ohm against the 50 ohm port, for S11 of -9.5 dB.
+- The drain current is exponential only in weak inversion. Seen from the source, an exponential device keeps I1/g1 constant and g1 g3 / g2^2 at 2/3. M1 comes near that only at the low end of its sweep. At code 4 I1/g1 is 1.52 times its weak-inversion value and g1 g3 / g2^2 has fallen to 0.43, so M1 runs in moderate inversion and its g2 and g3 are not an exponential's.
+- The sweet spot becomes a current density set against the 50 ohm source. At code 4 g1 is 26.2 mS and S11 is -18.9 dB, so g1 near 20 mS holds the match. The null needs g1 g3 / g2^2 equal to (2/3) g1 (2/Y(w1 - w2) + 1/Y(2w)), which the port, the coil and the node set. M1's own ratio falls as its inversion rises, that is with I1 per um of width, and first meets the need at 1.34 mA (4.17 uA/um), 0.03 mA above code 4.
+- The coil's reactance at the difference frequency enters the cancellation. At 5 MHz the 60 nH coil nearly shorts RFIN, so 2/Y(w1 - w2) is 2.20 + j3.42 ohm against 1/Y(2w) of 21.5 ohm, and the null needs 0.41 where the port alone at 5 MHz would need 1.13. Without the short M1 would meet the need only at 0.35 mA, where g1 of 8.2 mS alone would give S11 of -7.5 dB.
+
+![I1/g1 and g1 g3 / g2^2 of M1 against I1 at tt](mos_points.png)
+<!-- mos:end -->
+
+- The calculator holds only M1's DC law, the source admittance and the node capacitance. The stage's own IIP3 peak in the two-tone bench lies below code 0 (datasheet, section Trim), and the start of this section compares the two.
+- Above code 4 M1's ratio from the sweep ripples about the need up to about 1.8 mA (right of the plot), so the calculator's IIP3 has a broad top there rather than one sharp null.
