@@ -1,14 +1,13 @@
-Design review of the plan
-=========================
+Design review
+=============
 
-The plan was read by reviewers who had no part in it, and who worked concrete cases through it by
-hand. Each finding below names the case that failed, the fix taken into the plan, and the bench or
-run that covers it here. Findings R9 and R10 came from a second reading of the plan and the
-specification, with no simulation. Findings R11 to R16 came from a reading of the revised plan after
-the first cut.
-
-Findings
---------
+Readers who had no part in the design read the plan, and later the landed macro and the revised
+plan, hunting ordinary operation, limits and mode changes, and the budgets by hand. Each finding
+below names the case that failed, its severity, the fix we took or the reason there is none, and the
+test or run that covers it here. R1 to R8 came from the first reading of the plan, R9 and R10 from a
+second reading with no simulation, R11 to R16 from the revised plan after the first cut, R17 to R23
+from the landed macro, and R24 to R32 from the plan for the two modes and the whole macro drawn.
+R26 to R28 and R32 stay open until the whole macro is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -17,8 +16,9 @@ Findings
    * - ID
      - Failing case
      - Severity
-     - Fix
-     - Test or run
+     - Fix, or reason for none
+     - Test or run that covers it
+
    * - R1
      - A matched CG stage adds 4 Rs/RL, not Rs/RL. With RL of 330 ohm, g1 near 17 mS and the
        358/290 K scaling, NF came to 5.7 to 6.1 dB at the hot corners.
@@ -27,7 +27,7 @@ Findings
        with T/290 scaling.
      - noise bench at every corner in CI (nf row), on the extracted core. Contributors at tt and
        ss_hot are in the design notes. The crossings of the plan run in CI through
-       signoff/crossings.toml (NF 5.28 dB at ss, 1.62 V, 85 C with low R, the worst case).
+       signoff/crossings.toml (NF 5.26 dB at ss, 1.62 V, 85 C with low R and C, the worst case).
    * - R2
      - VBF came from a bare mirror leg, whose diode noise mirrored 1 to 25 added 0.8 to 1.1 to F.
      - serious
@@ -44,18 +44,19 @@ Findings
        come from a DC sweep of RFIN and OUTS (benches/sweep_stage.sp), never from compression, and a
        clip of M1's AC current fitted at -13 dBm sets P1dB only. With the charge at OUTS from AC
        runs at held levels of OUTS, the model's IIP3 lies within 0.38 dB of the transistors' at
-       every corner (model bench on 791548d, five attempts in the design notes).
+       every corner (model bench on 791548d, five attempts in the design notes). That run compared
+       a two-tone made before the clip was fitted (R23).
    * - R4
      - At 1.2 to 1.6 mA M1 sits far above the density of the third-order null, which would fall
        below the lowest trim code.
      - serious
      - I1 from a bias sweep, W1 for g1 near 22 mS, code 4 on the null.
-     - `make sweep`, the trim sweep of twotone and noise at the four corners, in the design notes,
-       and the width trial at 320, 480 and 640 um. The null lies at 0.72 to 0.88 mA, below code 0
-       (0.97 mA) at every corner, because code 4 stays at 1.32 mA for NF at ss_hot. `make
-       sweetspot` on fc38050 puts the stage's peak at or below 0.885 to 0.996 mA and the
-       calculator's null at 1.24 to 1.96 mA, and `make cascode` shows the cascode as the term the
-       calculator leaves out. This finding stays open, in signoff/pending as sweet_spot_at_mid_code.
+     - `make sweep`, the trim sweep of twotone and noise at the four corners with the source sweep
+       of M1 (datasheet, trim; design notes, sweet spot against the calculator), and the width trial
+       at 320, 480 and 640 um. The null lies at 0.72 to 0.88 mA, below code 0 (0.97 mA) at every
+       corner, because code 4 stays at 1.32 mA for NF at ss_hot. The runs on fc38050 put the stage's
+       peak at or below 0.885 to 0.996 mA and the calculator's null at 1.24 to 1.96 mA, and `make
+       cascode` shows the cascode as the term the calculator leaves out. This finding stays open, in signoff/pending as sweet_spot_at_mid_code.
    * - R5
      - A port's z0 loads RFOUT in the operating point, so mu would describe a circuit at 10 mA in M5.
      - serious
@@ -75,7 +76,8 @@ Findings
      - moderate
      - Expand in vgs = -v(RFIN) and add a linear control-terminal conductance.
      - tests/test_volterra.py: an exponential device from a 50 ohm source returns
-       VT / (Rs (2 - 1/beta)) within 0.5 % at beta 5, 100 and infinity, the kernels agree with a
+       VT / (Rs (2 - 1/beta)) within 0.5 % at beta 5, 100 and infinity (the closed form holds for a
+       linear control-terminal conductance, g1/beta, as the calculator takes it), the kernels agree with a
        harmonic-balance solution of the same polynomial circuit within 0.2 dB, and each bad input
        in tests/cases/ gives its error. The fault volterra_third_order_sign is caught in
        `signoff run signoff/plait.toml`.
@@ -121,8 +123,8 @@ Findings
      - The step is bounded by code 7 at ss_hot and ss_cold (M2 at least 50 mV above VDSAT at the
        trough), code 0 as low as that allows, the null below code 0 stated per corner.
      - ac and twotone at ss_hot and ss_cold with codes 0 and 7, run once on the extracted core, with
-       VDSAT from a design run with `--schematic` (design notes, trim extremes). M2 keeps 72 mV at
-       ss_hot and code 7. NF at ss_hot and code 0 is 5.85 dB, stated in the datasheet's trim
+       VDSAT from a design run with `--schematic` (design notes, trim extremes). M2 keeps 57 mV above
+       its VDSAT at ss_hot and code 7. NF at ss_hot and code 0 is 5.85 dB, stated in the datasheet's trim
        section, since the specification holds NF at the mid code only.
    * - R13
      - benches/ac.sp probed M1 with @m, which is an ngspice error once cg_stage is extracted.
@@ -137,7 +139,7 @@ Findings
      - serious
      - Step the trim code at IREF of 96, 100 and 104 uA and fail where M1's VDS or RFOUT moves more
        than 30 mV from code 4.
-     - `make sweetspot` on fc38050 steps codes 0 to 7 at IREF of 96, 100 and 104 uA at the four
+     - `make sweep` (then `make sweetspot`) on fc38050 steps codes 0 to 7 at IREF of 96, 100 and 104 uA at the four
        corners. M1's VDS moves at most 14.3 mV from code 4 and RFOUT at most 21.4 mV, so every
        point is in the peaks. On 498d22a M1's VDS moved 30.3 to 37.2 mV at code 0 with 104 uA,
        since VCAS held while M2's gate-source voltage fell with the code. bias_gen now feeds a part
@@ -161,3 +163,131 @@ Findings
        the follower's sink-gate MIM to RFOUT and is caught by the model_iip3 row there (3.19 dB at
        tt, design run of the model bench at tt and ss_hot with the patch applied). The layout fault
        last_column_unvia is caught by lvs in `signoff run signoff/cg_stage.toml`.
+   * - R17
+     - An rc extraction of the landed cg_stage puts 27.7 ohm between CG1 and M1's gates (19.7 ohm
+       shared in one narrow metal-1 line and single via cuts), and the MIMs' plane returns to VSS
+       through one via stack. NF at ss_hot reads 6.01 dB against 5.05 dB with capacitance only. The
+       sign-off extracted capacitance only and saw none of it.
+     - serious
+     - Wide straps of many cuts from the MIMs to the gate bars (at most 2 ohm to the fingers), the
+       MIMs' plane tied to VSS by many stacks near M1, VCAS the same, RFIN's lead and source
+       columns at most 0.5 ohm. signoff/cg_stage.toml moves to an rc extraction.
+     - the nf row of signoff/cg_stage.toml on the rc extraction, at every corner. The rc and c
+       figures stand side by side in the design notes (noise budget at ss_hot).
+   * - R18
+     - At 1.62 V the pfet MQ2 of bias_gen keeps less VSD than its VDSAT at ss_hot and ss_cold,
+       since the follower replica's voltage rises with the high-R corner. VFG clamps near the rail
+       and RFOUT follows VDD at 0.56 V/V.
+     - serious
+     - The follower replica's voltage 0.15 to 0.2 V lower, every pfet of bias_gen at least 50 mV
+       above VDSAT at 1.62 V at both slow corners.
+     - the project row on RFOUT's DC shift over +100 mV of supply at every corner, in
+       signoff/plait.toml, and the pfet margins from the operating bench with `--schematic`.
+   * - R19
+     - The replica M3 and M4 sit as 4-finger islands at one end of the M1 and M2 rows, 19.7 um from
+       M1's centroid, with sa = sb = 0 in every simulation. A gradient along the row moves I1, and
+       the spread over 30 samples is 0.056 against the stretch bar of 0.05.
+     - serious
+     - Each replica split into two halves placed symmetrically in its row, on the same gate pitch
+       with like neighbours.
+     - the mismatch_yield and replica_spread rows rerun on the redrawn core, and I1 over IREP at the
+       four corners.
+   * - R20
+     - cg_stage's one VSS pin lies under RFIN's lead, OUTS is inside the cell between the load's
+       strips, and the MIMs' plane reaches VSS through one stack, so the top cannot join the core
+       without crossing the RF path.
+     - moderate
+     - RFIN on the bottom edge, OUTS and RL on the edge that faces the follower, VSS on at least two
+       sides, several stacks to the plane.
+     - DRC and LVS of cg_stage in signoff/cg_stage.toml, and the top's OUTS strap length in the
+       design notes.
+   * - R21
+     - MBR, MFR, MCR and MQ4 are 1-finger devices mirrored against 100, 40, 64 and 17 fingers,
+       while the kit's models give 1- and 2-finger devices 10 to 16 % less current per finger.
+     - moderate
+     - Matched devices of equal finger width, in multiples of four fingers.
+     - the mirror ratios of the operating bench at the four corners, in the design notes.
+   * - R22
+     - M3's source is on the macro's VSS while M1's returns through the coil. The 1 ohm winding puts
+       1.3 mV on RFIN and costs 2.4 % of I1, and each mV of ground offset moves I1 by about 1.9 %.
+       The datasheet gave no bound for either.
+     - moderate
+     - The datasheet states the coil's allowed winding resistance and ground offset for I1 within
+       one trim step (7 %).
+     - datasheet, operating conditions: at most 3.9 ohm alone, 3.7 mV alone, or 2 ohm with 2.4 mV,
+       with a design run at tt that reads the slopes at 2.3 % and 1.7 % per mV.
+   * - R23
+     - The model bench ran its compared two-tone with clip_current at 1 A before it fitted the clip,
+       and left a parameter file with the fitted clip (1.26 mA), so the compared model was not the
+       one delivered.
+     - moderate
+     - plait/model.py runs the compared two-tone after the clip search, on the final parameters,
+       and takes the clip search's small-signal gain from a run of its own at no clip.
+     - the model_iip3 row. Rerun at tt on d6cafbc with every block from its schematic: 0.70 dB
+       against 1.5 dB, with a clip of 1.90 mA (design notes, Verilog-A model).
+   * - R24
+     - A gain step set by the resistor ratio gives 4.7 dB at ss_hot. The OUTS pole (about 165 fF on
+       643 ohm) costs 1.75 dB in full gain and 0.64 dB in low gain, and a pfet switch on the OUTS
+       side loses a third of its overdrive. Its off state adds about 26 fF, 0.34 dB of full gain.
+     - serious
+     - The second load sized from the 915 MHz step (load and switch about 0.8 RL), the switch placed
+       where its off state costs least, at most 0.4 dB of full gain.
+     - the gain_step row (5 to 7 dB) at every corner, and the full-gain rows with the switch drawn.
+   * - R25
+     - With NB pulled to VSS in power-down, the 100 uA bench current still flows through the IREF
+       diode's resistor to VSS, 20 times the sleep budget, and a row on VDD's current alone passes.
+     - serious
+     - IREF's path opens inside the macro when EN is low, NB is held under 50 mV, and the sleep row
+       counts IREF's current with VDD's.
+     - the sleep current rows at every corner, with IREF counted.
+   * - R26
+     - M3's source and bias_gen's mirrors return to the same VSS as the follower's 4.9 mA. Each mV
+       between M3's source and the coil's return moves I1 by 24 uA and M2's least VDS by about
+       14 mV, so 0.8 ohm of shared strap takes the cascode row's margin at ss_hot. Neither
+       extraction of the core sees it.
+     - serious
+     - Open until the whole macro is drawn. M3's source and the mirrors reach the VSS pin on their
+       own strap and the follower on its own.
+     - open, for the drawn macro: a project row on an rc extraction of the whole macro, I1 within
+       1 % of the schematic.
+   * - R27
+     - A flat extraction of the whole macro holds about 790 transistor fingers against 172 today, so
+       the transient rows would take about 4.6 times as long, over two hours on 8 cores.
+     - serious
+     - Open until the whole macro is drawn. Parallel fingers merged into one device of summed width
+       in the extracted netlists (never m), checked once against the unmerged netlist.
+     - open, for the drawn macro: the CI wall time in the README (at most 30 minutes on 8 cores),
+       and merged against unmerged figures at tt in the design notes.
+   * - R28
+     - Both circuit faults patch files that the rows stop simulating once the whole macro is drawn
+       (spice/plait_lna.spice and xschem/follower.sch), so LVS fails in their place.
+     - serious
+     - Open until the whole macro is drawn. A circuit fault on a drawn block patches its schematic
+       and its drawing script alike.
+     - open, for the drawn macro: each [[fault]] caught by its row.
+   * - R29
+     - At turn-on VCAS is the slowest node (a 24 uA slew into 3.6 pF for about 180 ns, then about
+       73 ns), so at code 7 M4 is off for about 80 ns and I1 overshoots toward 2 mA before it
+       settles.
+     - moderate
+     - Turn-on read at codes 0, 4 and 7, at the slow cold corner too.
+     - the turn-on row of the mode bench at codes 0 and 7 as well as 4.
+   * - R30
+     - A GAIN change steps OUTS by about 0.42 V at ss_hot, which Cc carries to the follower's gate,
+       so M5 cuts off for about 90 ns on the way back to full gain.
+     - moderate
+     - A settling budget for GAIN changes beside EN's: gain within 0.5 dB in at most 1 us.
+     - the GAIN settling row of the mode bench, which steps GAIN both ways under a tone.
+   * - R31
+     - M1's gate poly (2.1 ohm with both ends contacted) is in neither extraction, since the kit's
+       models have rgatemod = 0 (about 0.07 dB at ss_hot).
+     - moderate
+     - None in a simulation. It stays a line of the noise budget.
+     - the noise budget at ss_hot in the design notes (+0.06 dB from the R15 run).
+   * - R32
+     - RL is drawn at cg_stage's left edge while the follower sits to its right, so OUTS would run
+       about 110 um (about 10 fF, 0.13 dB of gain).
+     - moderate
+     - Open until the whole macro is drawn. RL and the second load on the follower's side of the
+       core.
+     - open, for the drawn macro: the top's OUTS strap length in the design notes.
