@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from plait import volterra
-from plait.datasheet import write_sections
+from plait.datasheet import command, write_sections
 from plait.measure import TWOTONE_STEP, MeasureError, finite_number, print_figures, read_columns, resample, twotone_figures
 from plait.runs import Runs, corner_list
 from plait.source_sweep import fit_coefficients, node_at, sweep_point
@@ -150,22 +150,17 @@ def pair_tables(groups):
     return lines
 
 
-def main(arguments):
-    if len(arguments) < 4:
-        print("usage: python3 -m plait.cascode NOTES SOURCE CORNERS RUN_FOLDER...", file=sys.stderr)
-        return 2
-    notes, source, corners, folders = arguments[0], arguments[1], arguments[2], arguments[3:]
-    try:
-        lines = [source, "The twotone_cascode bench at -40 dBm per tone.", ""]
-        for folder in folders:
-            groups = pair_groups(folder, corner_list(corners))
-            lines += [f"Run folder {folder}, peaks:", "", *(f"- {line}" for line in pair_peaks(groups)), "", *pair_tables(groups)]
-        write_sections(notes, {"cascode": lines[:-1]})
-    except (MeasureError, OSError) as error:
-        print(f"plait.cascode: {error}", file=sys.stderr)
-        return 1
+def report(notes, source, corners, *folders):
+    lines = [source, "The twotone_cascode bench at -40 dBm per tone.", ""]
+    for folder in folders:
+        groups = pair_groups(folder, corner_list(corners))
+        lines += [f"Run folder {folder}, peaks:", "", *(f"- {line}" for line in pair_peaks(groups)), "", *pair_tables(groups)]
+    write_sections(notes, {"cascode": lines[:-1]})
     print("\n".join(lines))
-    return 0
+
+
+def main(arguments):
+    return command("plait.cascode", "NOTES SOURCE CORNERS RUN_FOLDER...", range(4, 100), arguments, report)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from plait.datasheet import write_sections
+from plait.datasheet import command, pyplot, write_sections
 from plait.measure import (
     BAND_HIGH,
     BAND_LOW,
@@ -106,10 +106,7 @@ def section(curves, source, picture, corners):
 
 # PLOT
 def plot(curves, picture, corners):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     figure, axes = plt.subplots(1, 3, figsize=(10, 3.2), dpi=90, sharex=True)
     panels = (
@@ -139,22 +136,17 @@ def plot(curves, picture, corners):
 
 
 # COMMAND LINE
-def main(arguments):
-    if len(arguments) != 5:
-        print("usage: python3 -m plait.curves RUN_FOLDER PICTURE DATASHEET SOURCE CORNERS", file=sys.stderr)
-        return 2
-    folder, picture, datasheet, source, corners = arguments
-    try:
-        corners = corner_list(corners)
-        curves = collect(folder, corners)
-        lines = section(curves, source, os.path.relpath(picture, Path(datasheet).parent), corners)
-        write_sections(datasheet, {"curves": lines})
-    except (MeasureError, OSError) as error:
-        print(f"plait.curves: {error}", file=sys.stderr)
-        return 1
+def report(folder, picture, datasheet, source, corners):
+    corners = corner_list(corners)
+    curves = collect(folder, corners)
+    lines = section(curves, source, os.path.relpath(picture, Path(datasheet).parent), corners)
+    write_sections(datasheet, {"curves": lines})
     plot(curves, picture, corners)
     print("\n".join(lines))
-    return 0
+
+
+def main(arguments):
+    return command("plait.curves", "RUN_FOLDER PICTURE DATASHEET SOURCE CORNERS", (5,), arguments, report)
 
 
 if __name__ == "__main__":

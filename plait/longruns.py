@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import sys
@@ -5,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from plait.datasheet import write_sections
+from plait.datasheet import pyplot, write_sections
 from plait.measure import (
+    spice_number,
     CENTER,
     MeasureError,
     TONE_SPACING,
@@ -18,15 +20,10 @@ from plait.measure import (
     resample,
     tone_amplitude,
 )
-from plait.model import compression_gain, environment_bench, read_twotone_model, run, tone_amplitude_for
+from plait.model import COMPRESSION_DB, compression_gain, compression_sweep, environment_bench, p1db, read_twotone_model, run, tone_amplitude_for
 from plait.runs import Runs, corner_list
 
 # CONSTANTS
-START_DBM = -45.0
-STOP_DBM = 10.0
-STEP_DB = 1.0
-COMPRESSION_DB = 1.0
-PAST_STEPS = 3
 # Periodic runs of the model held at most 0.013 of the tone off its harmonics, and the least subharmonic seen 0.31.
 OFF_HARMONIC_LIMIT = 0.1
 COMPRESSION_STEP = 10e-12
@@ -47,53 +44,14 @@ PRODUCTS = (
     ("sum", 1825e6),
     ("second harmonic", 1830e6),
 )
-COMPRESSION_TABLE = "compression.txt"
-SPECTRUM_TABLE = "spectrum.txt"
-SPECTRUM_COLUMNS = (
-    "product", "frequency_mhz", "model_v", "transistor_v", "model_dbc", "transistor_dbc",
-    "model_floor_dbc", "transistor_floor_dbc", "model_settling_db",
-)
+COMPRESSION_TABLE = "compression.json"
+SPECTRUM_TABLE = "spectrum.json"
 SETTLING_WINDOW = 200e-9
 LEVEL_TOLERANCE_DB = 0.01
 SHOWN_LEVELS_DBM = (-45.0, -30.0, -20.0, -10.0)
 
 
 # COMPRESSION
-def compression_sweep(gain_at, start=START_DBM, stop=STOP_DBM, step=STEP_DB, past=PAST_STEPS):
-    """Gain at each level until it has fallen more than 1 dB under the first, then past more levels."""
-    levels, gains = [], []
-    crossed = None
-    count = 0
-    while True:
-        level = start + count * step
-        if crossed is None and level > stop + 1e-9:
-            break
-        if crossed is not None and count > crossed + past:
-            break
-        levels.append(level)
-        gains.append(gain_at(level))
-        if crossed is None and gains[0] - gains[-1] > COMPRESSION_DB:
-            crossed = count
-        count += 1
-    return levels, gains
-
-
-def p1db(levels, gains, stop=STOP_DBM):
-    levels = np.asarray(levels, dtype=float)
-    drops = gains[0] - np.asarray(gains, dtype=float)
-    if levels.size < 2 or np.any(np.diff(levels) <= 0):
-        raise MeasureError("the compression needs at least two levels that rise")
-    over = np.flatnonzero(drops > COMPRESSION_DB)
-    if over.size == 0 or levels[over[0]] > stop + 1e-9:
-        reached = levels[levels <= stop + 1e-9][-1]
-        drop = drops[levels <= stop + 1e-9][-1]
-        raise MeasureError(f"no 1 dB compression by {stop:+.0f} dBm, the gain fell {drop:.2f} dB at {reached:+.0f} dBm")
-    high = over[0]
-    low = high - 1
-    share = (COMPRESSION_DB - drops[low]) / (drops[high] - drops[low])
-    return float(levels[low] + share * (levels[high] - levels[low]))
-
-
 def off_harmonics(time, output, frequency=CENTER):
     """RMS of the output off the harmonics of the tone, less its mean and linear drift, over the tone's amplitude."""
     count = periodic_window(time, 1 / TONE_SPACING, frequency)
@@ -120,75 +78,42 @@ def periodic_check(levels, residues):
 
 
 def compression_text(corner, levels, gains, residues, figures, failure=None):
-    lines = [f"corner {corner}", f"reference_dbm {START_DBM:g}", "level_dbm gain_db drop_db off_harmonics"]
-    lines += [
-        f"{level:g} {gain:.4f} {gains[0] - gain:.4f} {residue:.4f}" for level, gain, residue in zip(levels, gains, residues)
-    ]
-    lines += [f"{name} {value:.4f}" for name, value in figures.items()]
-    if failure:
-        lines.append(f"failed {failure}")
-    return "\n".join(lines) + "\n"
+    rows = [[level, round(gain, 4), round(residue, 4)] for level, gain, residue in zip(levels, gains, residues)]
+    figures = {name: round(value, 4) for name, value in figures.items()}
+    return json.dumps({"corner": corner, "rows": rows, "figures": figures, "failed": failure}) + "\n"
 
 
-def table_text(path):
+def read_table(path, row_length, labels=0):
+    """A corner's table as the command wrote it, each row of row_length entries, the first labels of them names."""
+    path = Path(path)
     try:
-        return path.read_text()
+        table = json.loads(path.read_text(), parse_constant=lambda name: float("nan"))
     except FileNotFoundError:
         raise MeasureError(f"{path}: no table") from None
-
-
-def header_line(table, words, line):
-    """Take a table's failed or corner line, and say whether it was one."""
-    if words[0] == "failed":
-        table["failed"] = line.split(None, 1)[1] if len(words) > 1 else "no reason given"
-    elif words[0] == "corner" and len(words) == 2:
-        table["corner"] = words[1]
-    else:
-        return False
-    return True
+    except ValueError as error:
+        raise MeasureError(f"{path}: unread table ({error})") from None
+    if not isinstance(table, dict) or not isinstance(table.get("corner"), str):
+        raise MeasureError(f"{path}: no corner")
+    table.setdefault("failed", None)
+    for number, row in enumerate(table.get("rows", []), 1):
+        named = all(isinstance(value, str) for value in row[:labels])
+        if len(row) != row_length or not named or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in row[labels:]):
+            raise MeasureError(f"{path}: unread row {number} {row!r}")
+    return table
 
 
 def read_compression(path):
-    path = Path(path)
-    text = table_text(path)
-    table = {"levels": [], "gains": [], "residues": [], "figures": {}, "failed": None, "corner": None}
-    rows = False
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        where = f"{path}:{number}"
-        if not words:
-            continue
-        if header_line(table, words, line):
-            continue
-        if words == ["level_dbm", "gain_db", "drop_db", "off_harmonics"]:
-            rows = True
-        elif rows and len(words) == 4 and all(is_number(word) for word in words):
-            table["levels"].append(float(words[0]))
-            table["gains"].append(float(words[1]))
-            table["residues"].append(float(words[3]))
-        elif len(words) == 2 and is_number(words[1]):
-            table["figures"][words[0]] = float(words[1])
-        else:
-            raise MeasureError(f"{where}: unread line {line!r}")
-    if table["corner"] is None:
-        raise MeasureError(f"{path}: no corner line")
+    table = read_table(path, 3)
+    table["levels"], table["gains"], table["residues"] = (list(column) for column in zip(*table["rows"])) if table["rows"] else ([], [], [])
+    table.setdefault("figures", {})
     if table["failed"] is None:
         if "p1db_dbm" not in table["figures"]:
             raise MeasureError(f"{path}: no p1db_dbm and no failed line")
-        if len(table["levels"]) < 2:
-            raise MeasureError(f"{path}: {len(table['levels'])} levels")
         periodic_check(table["levels"], table["residues"])
         found = p1db(table["levels"], table["gains"])
         if abs(found - table["figures"]["p1db_dbm"]) > 1e-3:
             raise MeasureError(f"{path}: p1db_dbm {table['figures']['p1db_dbm']} against {found:.4f} from its rows")
     return table
-
-
-def is_number(text):
-    try:
-        return math.isfinite(float(text))
-    except ValueError:
-        return False
 
 
 # SPECTRUM
@@ -242,49 +167,18 @@ def decibels(ratio):
 
 
 def spectrum_text(corner, model, transistor, moved=None, off_grid_dbc=None, failure=None):
-    lines = [
-        f"corner {corner}",
-        f"model_window {SPECTRUM_START} {SPECTRUM_LENGTH}",
-        f"transistor_window {TRANSISTOR_WINDOW[0]} {TRANSISTOR_WINDOW[1]}",
-        f"level_dbm {SPECTRUM_LEVEL_DBM:g}",
-    ]
+    table = {"corner": corner, "windows": {"model_window": [SPECTRUM_START, SPECTRUM_LENGTH], "transistor_window": list(TRANSISTOR_WINDOW)}}
+    table.update(level_dbm=SPECTRUM_LEVEL_DBM, failed=failure, rows=[])
     if off_grid_dbc is not None:
-        lines.append(f"model_off_grid_dbc {off_grid_dbc:.2f}")
-    if model and transistor:
-        lines.append(" ".join(SPECTRUM_COLUMNS))
-        for (name, frequency), ours, theirs, move in zip(PRODUCTS, model, transistor, moved):
-            lines.append(
-                f"{name.replace(' ', '_')} {frequency / 1e6:g} {ours[0]:.6e} {theirs[0]:.6e} {ours[1]:.2f} {theirs[1]:.2f} "
-                f"{ours[2]:.2f} {theirs[2]:.2f} {move:.2f}"
-            )
-    if failure:
-        lines.append(f"failed {failure}")
-    return "\n".join(lines) + "\n"
+        table["model_off_grid_dbc"] = round(off_grid_dbc, 2)
+    for (name, frequency), ours, theirs, move in zip(PRODUCTS, model or [], transistor or [], moved or []):
+        table["rows"].append([name, frequency / 1e6, ours[0], theirs[0], *(round(value, 2) for value in (ours[1], theirs[1], ours[2], theirs[2], move))])
+    return json.dumps(table) + "\n"
 
 
 def read_spectrum(path):
-    path = Path(path)
-    text = table_text(path)
-    table = {"rows": [], "failed": None, "corner": None, "windows": {}}
-    rows = False
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if header_line(table, words, line):
-            continue
-        if words[0] in ("model_window", "transistor_window") and len(words) == 3:
-            table["windows"][words[0]] = tuple(words[1:])
-        elif words[0] in ("level_dbm", "model_off_grid_dbc") and len(words) == 2 and is_number(words[1]):
-            table[words[0]] = float(words[1])
-        elif tuple(words) == SPECTRUM_COLUMNS:
-            rows = True
-        elif rows and len(words) == len(SPECTRUM_COLUMNS) and all(is_number(word) for word in words[1:]):
-            table["rows"].append((words[0].replace("_", " "), *(float(word) for word in words[1:])))
-        else:
-            raise MeasureError(f"{path}:{number}: unread line {line!r}")
-    if table["corner"] is None:
-        raise MeasureError(f"{path}: no corner line")
+    table = read_table(path, 9, labels=1)
+    table["windows"] = {name: tuple(window) for name, window in table.get("windows", {}).items()}
     if table["failed"] is None:
         expected = [(name, frequency / 1e6) for name, frequency in PRODUCTS]
         found = [(row[0], row[1]) for row in table["rows"]]
@@ -367,9 +261,9 @@ def check_window(window, wanted, which):
 
 
 def nanoseconds(text):
-    if not text.endswith("n") or not is_number(text[:-1]):
+    if not text.endswith("n"):
         raise MeasureError(f"{text!r} is not a time in ns")
-    return float(text[:-1])
+    return spice_number(text) * 1e9
 
 
 # REPORT
@@ -470,10 +364,7 @@ def spectrum_section(tables, source):
 
 
 def plot_compression(tables, picture, caption):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=90)
     for corner, table in tables.items():

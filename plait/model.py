@@ -9,7 +9,6 @@ import numpy as np
 
 from plait.measure import (
     MeasureError,
-    available_power_dbm,
     function_figures,
     noise_figures,
     print_figures,
@@ -30,8 +29,12 @@ DIFFERENCE = 5e6
 # The transistors compress 0.4 dB here at tt, enough to read and still short of the clipping that no fifth order holds.
 COMPRESSION_LEVEL_DBM = -13.0
 P1DB_START_DBM = -30.0
-P1DB_STOP_DBM = 10.0
-P1DB_STEP_DB = 1.0
+# The long compression run starts lower, and steps past P1dB.
+START_DBM = -45.0
+STOP_DBM = 10.0
+STEP_DB = 1.0
+COMPRESSION_DB = 1.0
+PAST_STEPS = 3
 NOISE_PROBE = 1e-22
 NO_CLIP = 1.0
 CLIP_DOUBLINGS = 24
@@ -207,6 +210,42 @@ def linear_parts(stage, follower, ac, port_admittance, difference, coupling, fre
         "drain_conductance_ms": 1e3 * drain_admittance.real,
         "output_conductance_ms": 1e3 * output_admittance.real,
     }
+
+
+# COMPRESSION
+def compression_sweep(gain_at, start=START_DBM, stop=STOP_DBM, step=STEP_DB, past=PAST_STEPS):
+    """Gain at each level until it has fallen more than 1 dB under the first, then past more levels."""
+    levels, gains = [], []
+    crossed = None
+    count = 0
+    while True:
+        level = start + count * step
+        if crossed is None and level > stop + 1e-9:
+            break
+        if crossed is not None and count > crossed + past:
+            break
+        levels.append(level)
+        gains.append(gain_at(level))
+        if crossed is None and gains[0] - gains[-1] > COMPRESSION_DB:
+            crossed = count
+        count += 1
+    return levels, gains
+
+
+def p1db(levels, gains, stop=STOP_DBM):
+    levels = np.asarray(levels, dtype=float)
+    drops = gains[0] - np.asarray(gains, dtype=float)
+    if levels.size < 2 or np.any(np.diff(levels) <= 0):
+        raise MeasureError("the compression needs at least two levels that rise")
+    over = np.flatnonzero(drops > COMPRESSION_DB)
+    if over.size == 0 or levels[over[0]] > stop + 1e-9:
+        reached = levels[levels <= stop + 1e-9][-1]
+        drop = drops[levels <= stop + 1e-9][-1]
+        raise MeasureError(f"no 1 dB compression by {stop:+.0f} dBm, the gain fell {drop:.2f} dB at {reached:+.0f} dBm")
+    high = over[0]
+    low = high - 1
+    share = (COMPRESSION_DB - drops[low]) / (drops[high] - drops[low])
+    return float(levels[low] + share * (levels[high] - levels[low]))
 
 
 # MODEL CARDS
@@ -426,26 +465,12 @@ def model_runs(bench, parameters, measured):
     model, model_stage = twotone_of(directory / "model_twotone")
 
     # P1DB
-    power = P1DB_START_DBM
-    previous = None
-    p1db = None
-    reference = None
-    while power <= P1DB_STOP_DBM + 1e-9:
-        amplitude = [("tone_amplitude", f"{tone_amplitude_for(power):.9g}")]
+    def gain_at(power):
         name = f"p1db_{power:+.0f}"
-        bench.model("model_compression", name, amplitude)
-        gain = compression_gain(directory / name)
-        if reference is None:
-            reference = gain
-        drop = reference - gain
-        if drop >= 1.0:
-            low_power, low_drop = previous
-            p1db = low_power + (1.0 - low_drop) * (power - low_power) / (drop - low_drop)
-            break
-        previous = (power, drop)
-        power += P1DB_STEP_DB
-    if p1db is None:
-        raise MeasureError(f"no 1 dB compression of the model between {P1DB_START_DBM} and {P1DB_STOP_DBM} dBm")
+        bench.model("model_compression", name, [("tone_amplitude", f"{tone_amplitude_for(power):.9g}")])
+        return compression_gain(directory / name)
+
+    p1db_dbm = p1db(*compression_sweep(gain_at, start=P1DB_START_DBM, past=0))
 
     figures = {
         "transistor_iip3_dbm": transistor["iip3_dbm"],
@@ -459,7 +484,7 @@ def model_runs(bench, parameters, measured):
         "model_nf_db": model_nf,
         "transistor_compression_db": transistor_compression,
         "clip_current_ma": 1e3 * parameters["clip_current"],
-        "p1db_dbm": p1db,
+        "p1db_dbm": p1db_dbm,
     }
     figures.update(measured["residues"])
     return figures

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from plait import volterra
-from plait.datasheet import write_sections
+from plait.datasheet import command, pyplot, write_sections
 from plait.measure import BOLTZMANN, CENTER, MeasureError, read_columns, reflection_coefficient
 from plait.runs import Runs, complete
 from plait.source_sweep import SWEEP_RESISTANCE, fit_coefficients, node_figures, read_sweep, sweep_point
@@ -220,10 +220,7 @@ def section(exponential, device, source, picture):
 
 # PLOT
 def plot(device, picture):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     table = device["table"]
     current = table["current"] * 1e3
@@ -250,25 +247,19 @@ def plot(device, picture):
 
 
 # COMMAND LINE
-def main(arguments):
-    if len(arguments) != 5:
-        print("usage: python3 -m plait.mos_points RUN_FOLDER SCHEMATIC PICTURE NOTES SOURCE", file=sys.stderr)
-        return 2
-    folder, schematic, picture, notes, source = arguments
-    try:
-        missing = []
-        sweep, ac = Runs(folder, "sweep_m1", ("tt",), missing).at("tt"), Runs(folder, "ac", ("tt",), missing).at("tt")
-        complete(folder, missing)
-        exponential = [exponential_point(beta) for beta in BETAS]
-        device = device_points(sweep, ac, schematic)
-        lines = section(exponential, device, source, os.path.relpath(picture, Path(notes).parent))
-        write_sections(notes, {"mos": lines})
-    except (MeasureError, ValueError, OSError) as error:
-        print(f"plait.mos_points: {error}", file=sys.stderr)
-        return 1
+def report(folder, schematic, picture, notes, source):
+    missing = []
+    sweep, ac = Runs(folder, "sweep_m1", ("tt",), missing).at("tt"), Runs(folder, "ac", ("tt",), missing).at("tt")
+    complete(folder, missing)
+    device = device_points(sweep, ac, schematic)
+    lines = section([exponential_point(beta) for beta in BETAS], device, source, os.path.relpath(picture, Path(notes).parent))
+    write_sections(notes, {"mos": lines})
     plot(device, picture)
     print("\n".join(lines))
-    return 0
+
+
+def main(arguments):
+    return command("plait.mos_points", "RUN_FOLDER SCHEMATIC PICTURE NOTES SOURCE", (5,), arguments, report)
 
 
 if __name__ == "__main__":

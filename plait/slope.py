@@ -1,6 +1,6 @@
 import sys
 
-from plait.datasheet import write_sections
+from plait.datasheet import command, write_sections
 from plait.measure import MeasureError, available_power_dbm, read_twotone, twotone_figures
 from plait.runs import Runs
 
@@ -263,20 +263,15 @@ def section(amplitudes, starts, points, floor, source):
 
 
 # COMMAND LINE
-def main(arguments):
-    if len(arguments) != 4:
-        print("usage: python3 -m plait.slope RUN_FOLDER FLOOR_FOLDER DATASHEET SOURCE", file=sys.stderr)
-        return 2
-    folder, floor_folder, datasheet, source = arguments
-    try:
-        amplitudes, starts, points = collect(folder)
-        lines = section(amplitudes, starts, points, collect_floor(floor_folder), source)
-        write_sections(datasheet, {"slope": lines})
-    except (MeasureError, OSError) as error:
-        print(f"plait.slope: {error}", file=sys.stderr)
-        return 1
+def report(folder, floor_folder, datasheet, source):
+    amplitudes, starts, points = collect(folder)
+    lines = section(amplitudes, starts, points, collect_floor(floor_folder), source)
+    write_sections(datasheet, {"slope": lines})
     print("\n".join(lines))
-    return 0
+
+
+def main(arguments):
+    return command("plait.slope", "RUN_FOLDER FLOOR_FOLDER DATASHEET SOURCE", (4,), arguments, report)
 
 
 if __name__ == "__main__":

@@ -1,21 +1,15 @@
 import sys
 
 from plait import cascode, source_sweep
-from plait.measure import MeasureError
+from plait.datasheet import command
 
 HOOKS = {"post": source_sweep.post, "cascode": cascode.post}
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in HOOKS:
-        print(f"usage: python3 -m plait.sweetspot {{{'|'.join(HOOKS)}}}", file=sys.stderr)
-        return 2
-    try:
-        HOOKS[arguments[0]]()
-    except (MeasureError, OSError) as error:
-        print(f"plait.sweetspot {arguments[0]}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    if arguments and arguments[0] not in HOOKS:
+        arguments = []
+    return command("plait.sweetspot", "{" + "|".join(HOOKS) + "}", (1,), arguments, lambda hook: HOOKS[hook]())
 
 
 if __name__ == "__main__":

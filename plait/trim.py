@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from plait import volterra
-from plait.datasheet import write_sections
+from plait.datasheet import pyplot, write_sections
 from plait.measure import MeasureError, headroom_figures, noise_figures, read_columns, read_twotone, twotone_figures
 from plait.runs import Runs, complete, corner_list
 from plait.source_sweep import read_run, sweep_point, write_case
@@ -217,10 +217,7 @@ def trim_table(points, sweeps, corners, codes):
 
 # PLOTS
 def plot_sweet_spot(points, summaries, picture, codes, irefs):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     figure, axes = plt.subplots(2, 2, figsize=(9, 7), dpi=100)
     for axis, summary in zip(axes.flat, summaries):
@@ -250,10 +247,7 @@ def plot_sweet_spot(points, summaries, picture, codes, irefs):
 
 
 def plot_trim(points, picture, corners, codes):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     figure, axes = plt.subplots(2, 2, figsize=(8, 6), dpi=100, sharex=True)
     panels = (

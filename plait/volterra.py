@@ -1,5 +1,4 @@
 import itertools
-import math
 import sys
 from pathlib import Path
 

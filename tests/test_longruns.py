@@ -1,3 +1,4 @@
+import json
 import math
 
 import numpy as np
@@ -111,7 +112,7 @@ def test_p1db_needs_rising_levels():
 def test_compression_table_reads_back(tmp_path):
     levels, gains, _ = sweep(compressing(-7.4))
     figures = {"model_bench_p1db_dbm": -7.2, "p1db_dbm": longruns.p1db(levels, gains)}
-    path = tmp_path / "compression.txt"
+    path = tmp_path / "compression.json"
     path.write_text(longruns.compression_text("tt", levels, gains, quiet(levels), figures))
     table = longruns.read_compression(path)
     assert table["corner"] == "tt"
@@ -123,7 +124,7 @@ def test_compression_table_reads_back(tmp_path):
 
 def test_failed_compression_table_keeps_its_rows(tmp_path):
     levels, gains, _ = sweep(lambda level: 15.7)
-    path = tmp_path / "compression.txt"
+    path = tmp_path / "compression.json"
     path.write_text(longruns.compression_text("ss_hot", levels, gains, quiet(levels), {}, "no 1 dB compression by +10 dBm"))
     table = longruns.read_compression(path)
     assert table["failed"] == "no 1 dB compression by +10 dBm"
@@ -133,16 +134,18 @@ def test_failed_compression_table_keeps_its_rows(tmp_path):
 @pytest.mark.parametrize(
     "text, message",
     [
-        ("corner tt\nlevel_dbm gain_db drop_db off_harmonics\n-45 15 0 0.02\n-44 14.9 0.1 0.02\n", "no p1db_dbm"),
-        ("corner tt\nlevel_dbm gain_db drop_db off_harmonics\n-45 15 0 0.02\n-44 fifteen 0.1 0.02\np1db_dbm -44\n", "unread line"),
-        ("level_dbm gain_db drop_db off_harmonics\n-45 15 0 0.02\n-44 13 2 0.02\np1db_dbm -44.5\n", "no corner"),
-        ("corner tt\nlevel_dbm gain_db drop_db off_harmonics\n-45 15 0 0.02\n-44 13 2 0.02\np1db_dbm -44.0\n", "against -44.5000"),
-        ("corner tt\nlevel_dbm gain_db drop_db off_harmonics\n-45 15 0 0.02\n-44 13 2 0.5\np1db_dbm -44.5\n", "not periodic"),
-        ("corner tt\nlevel_dbm gain_db drop_db\n-45 15 0\n", "unread line"),
+        ('{"corner": "tt", "rows": [[-45, 15, 0.02], [-44, 14.9, 0.02]], "figures": {}, "failed": null}', "no p1db_dbm"),
+        ('{"corner": "tt", "rows": [[-45, 15, 0.02], [-44, "fifteen", 0.02]], "figures": {"p1db_dbm": -44}, "failed": null}', "unread row 2"),
+        ('{"rows": [[-45, 15, 0.02], [-44, 13, 0.02]], "figures": {"p1db_dbm": -44.5}, "failed": null}', "no corner"),
+        ('{"corner": "tt", "rows": [[-45, 15, 0.02], [-44, 13, 0.02]], "figures": {"p1db_dbm": -44.0}, "failed": null}', "against -44.5000"),
+        ('{"corner": "tt", "rows": [[-45, 15, 0.02], [-44, 13, 0.5]], "figures": {"p1db_dbm": -44.5}, "failed": null}', "not periodic"),
+        ('{"corner": "tt", "rows": [[-45, 15]], "figures": {}, "failed": null}', "unread row 1"),
+        ('{"corner": "tt", "rows": [[-45, NaN, 0.02]], "figures": {}, "failed": null}', "unread row 1"),
+        ('corner tt\n-45 15 0.02\n', "unread table"),
     ],
 )
 def test_compression_table_faults(tmp_path, text, message):
-    path = tmp_path / "compression.txt"
+    path = tmp_path / "compression.json"
     path.write_text(text)
     with pytest.raises(MeasureError, match=message):
         longruns.read_compression(path)
@@ -174,7 +177,7 @@ def test_off_harmonics_needs_whole_periods():
 
 def test_failed_sweep_records_the_broken_levels(tmp_path):
     levels = [-17.0, -16.0, -15.0]
-    path = tmp_path / "compression.txt"
+    path = tmp_path / "compression.json"
     path.write_text(longruns.compression_text("ss_cold", levels, [16.0, 15.9, 15.5], [0.02, 4.6, 4.7], {}, "RFOUT is not periodic"))
     table = longruns.read_compression(path)
     assert table["residues"] == [0.02, 4.6, 4.7]
@@ -183,7 +186,7 @@ def test_failed_sweep_records_the_broken_levels(tmp_path):
 
 def test_missing_compression_table(tmp_path):
     with pytest.raises(MeasureError, match="no table"):
-        longruns.read_compression(tmp_path / "compression.txt")
+        longruns.read_compression(tmp_path / "compression.json")
 
 
 # SPECTRUM
@@ -222,7 +225,7 @@ def test_off_grid_bins_of_the_long_window():
 def test_spectrum_table_needs_the_off_grid_line(tmp_path):
     time, source, output = two_tones(200e-9)
     rows, _ = longruns.spectrum(time, source, output)
-    path = tmp_path / "spectrum.txt"
+    path = tmp_path / "spectrum.json"
     path.write_text(longruns.spectrum_text("tt", rows, rows, [0.0] * len(rows)))
     with pytest.raises(MeasureError, match="no model_off_grid_dbc"):
         longruns.read_spectrum(path)
@@ -249,7 +252,7 @@ def test_spectrum_needs_whole_periods():
 def test_spectrum_table_reads_back(tmp_path):
     time, source, output = two_tones(200e-9, products={905e6: 60e-6, 920e6: 60e-6, 5e6: 1e-3})
     rows, _ = longruns.spectrum(time, source, output)
-    path = tmp_path / "spectrum.txt"
+    path = tmp_path / "spectrum.json"
     path.write_text(longruns.spectrum_text("tt", rows, rows, [0.0] * len(rows), -150.0))
     table = longruns.read_spectrum(path)
     assert table["failed"] is None
@@ -262,9 +265,10 @@ def test_spectrum_table_reads_back(tmp_path):
 def test_spectrum_table_with_a_product_missing_fails(tmp_path):
     time, source, output = two_tones(200e-9, products={905e6: 60e-6})
     rows, _ = longruns.spectrum(time, source, output)
-    text = longruns.spectrum_text("tt", rows, rows, [0.0] * len(rows), -150.0).splitlines()
-    path = tmp_path / "spectrum.txt"
-    path.write_text("\n".join(line for line in text if not line.startswith("IM5 900")) + "\n")
+    table = json.loads(longruns.spectrum_text("tt", rows, rows, [0.0] * len(rows), -150.0))
+    table["rows"] = [row for row in table["rows"] if row[:2] != ["IM5", 900]]
+    path = tmp_path / "spectrum.json"
+    path.write_text(json.dumps(table))
     with pytest.raises(MeasureError, match="the products are"):
         longruns.read_spectrum(path)
 
@@ -295,10 +299,10 @@ def test_compression_report_keeps_failed_corners(tmp_path):
         levels, gains, _ = sweep(compressing(knee))
         figures = {"model_bench_p1db_dbm": knee + 0.2, "model_bench_iip3_error_db": 0.3, "p1db_dbm": longruns.p1db(levels, gains)}
         (folder / "spec" / "compression" / corner).mkdir(parents=True)
-        (folder / "spec" / "compression" / corner / "compression.txt").write_text(longruns.compression_text(corner, levels, gains, quiet(levels), figures))
+        (folder / "spec" / "compression" / corner / "compression.json").write_text(longruns.compression_text(corner, levels, gains, quiet(levels), figures))
     levels, gains, _ = sweep(lambda level: 15.0)
     (folder / "spec" / "compression" / "ss_hot").mkdir(parents=True)
-    (folder / "spec" / "compression" / "ss_hot" / "compression.txt").write_text(
+    (folder / "spec" / "compression" / "ss_hot" / "compression.json").write_text(
         longruns.compression_text(
             "ss_hot", levels, gains, quiet(levels), {}, "no 1 dB compression by +10 dBm, the gain fell 0.00 dB at +10 dBm"
         )
@@ -321,7 +325,7 @@ def test_spectrum_report_names_the_run(tmp_path):
     time, source, output = two_tones(200e-9, products={905e6: 60e-6, 920e6: 60e-6})
     rows, _ = longruns.spectrum(time, source, output)
     (folder / "spec" / "spectrum" / "tt").mkdir(parents=True)
-    (folder / "spec" / "spectrum" / "tt" / "spectrum.txt").write_text(longruns.spectrum_text("tt", rows, rows, [0.0] * len(rows), -150.0))
+    (folder / "spec" / "spectrum" / "tt" / "spectrum.json").write_text(longruns.spectrum_text("tt", rows, rows, [0.0] * len(rows), -150.0))
     sheet = datasheet(tmp_path / "datasheet.md")
     longruns.report("spectrum", folder, sheet, "From `make spectrum` on abc1234.", ("tt",))
     text = sheet.read_text()
@@ -336,7 +340,7 @@ def test_report_of_a_corner_in_the_wrong_folder_fails(tmp_path):
     folder = tmp_path / "run"
     levels, gains, _ = sweep(compressing(-7.4))
     (folder / "spec" / "compression" / "tt").mkdir(parents=True)
-    (folder / "spec" / "compression" / "tt" / "compression.txt").write_text(
+    (folder / "spec" / "compression" / "tt" / "compression.json").write_text(
         longruns.compression_text("ss_cold", levels, gains, quiet(levels), {"p1db_dbm": longruns.p1db(levels, gains)})
     )
     sheet = datasheet(tmp_path / "datasheet.md")
