@@ -139,8 +139,8 @@ R26 to R28 and R32 stay open until the whole macro is drawn.
      - serious
      - Step the trim code at IREF of 96, 100 and 104 uA and fail where M1's VDS or RFOUT moves more
        than 30 mV from code 4.
-     - `make sweep` (then `make sweetspot`) on fc38050 steps codes 0 to 7 at IREF of 96, 100 and 104 uA at the four
-       corners. M1's VDS moves at most 14.3 mV from code 4 and RFOUT at most 21.4 mV, so every
+     - `make sweetspot` on fc38050, whose sweep `make sweep` now runs, steps codes 0 to 7 at IREF
+       of 96, 100 and 104 uA at the four corners. M1's VDS moves at most 14.3 mV from code 4 and RFOUT at most 21.4 mV, so every
        point is in the peaks. On 498d22a M1's VDS moved 30.3 to 37.2 mV at code 0 with 104 uA,
        since VCAS held while M2's gate-source voltage fell with the code. bias_gen now feeds a part
        of the VCAS replica's current from the trimmed leg (MQ4).

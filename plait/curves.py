@@ -105,7 +105,7 @@ def section(curves, source, picture, corners):
 
 
 # PLOT
-def plot(curves, picture, corners):
+def plot(curves, picture, corners, caption):
     plt = pyplot()
 
     figure, axes = plt.subplots(1, 3, figsize=(10, 3.2), dpi=90, sharex=True)
@@ -129,7 +129,7 @@ def plot(curves, picture, corners):
     axes[2].axvline(CENTER / 1e6, color="grey", linestyle=":", linewidth=1)
     axes[0].legend(fontsize=7, loc="center right")
     axes[2].legend(fontsize=7)
-    figure.suptitle("Frequency response at code 4, cg_stage extracted", fontsize=9)
+    figure.suptitle(f"Frequency response at code 4\n{caption}", fontsize=9)
     figure.tight_layout()
     figure.savefig(picture)
     plt.close(figure)
@@ -141,7 +141,7 @@ def report(folder, picture, datasheet, source, corners):
     curves = collect(folder, corners)
     lines = section(curves, source, os.path.relpath(picture, Path(datasheet).parent), corners)
     write_sections(datasheet, {"curves": lines})
-    plot(curves, picture, corners)
+    plot(curves, picture, corners, source)
     print("\n".join(lines))
 
 

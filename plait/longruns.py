@@ -297,7 +297,7 @@ def rise_after_least(gains):
 def compression_section(tables, source, picture):
     lines = [
         f"{source} Code 4, IREF 100 uA. Each corner fits the Verilog-A model to its transistors "
-        "(cg_stage extracted) as the model bench does, then runs one 915 MHz tone on the model from -45 dBm "
+        "as the model bench does, then runs one 915 MHz tone on the model from -45 dBm "
         "in 1 dB steps until the gain has fallen more than 1 dB, and three steps past.",
         "Gain in dB from the available port voltage to RFOUT over 300 to 500 ns. P1dB is the input level, "
         "interpolated, where the gain is 1 dB under its value at -45 dBm. The rise is the gain at the last level "
@@ -333,7 +333,7 @@ def compression_section(tables, source, picture):
 def spectrum_section(tables, source):
     lines = [
         f"{source} Code 4, IREF 100 uA, 910 and 915 MHz at {SPECTRUM_LEVEL_DBM:g} dBm per tone. "
-        "Each corner fits the Verilog-A model to its transistors (cg_stage extracted) as the model bench does.",
+        "Each corner fits the Verilog-A model to its transistors as the model bench does.",
         f"The model runs a window of {nanoseconds(SPECTRUM_LENGTH):.0f} ns from {nanoseconds(SPECTRUM_START):.0f} ns "
         "(500 kHz resolution), the transistors' own twotone deck a window of "
         f"{nanoseconds(TRANSISTOR_WINDOW[1]):.0f} ns from {nanoseconds(TRANSISTOR_WINDOW[0]):.0f} ns "

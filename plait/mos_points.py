@@ -219,7 +219,7 @@ def section(exponential, device, source, picture):
 
 
 # PLOT
-def plot(device, picture):
+def plot(device, picture, caption):
     plt = pyplot()
 
     table = device["table"]
@@ -240,7 +240,7 @@ def plot(device, picture):
         axis.grid(True, alpha=0.3)
         axis.tick_params(labelsize=7)
         axis.legend(fontsize=7)
-    figure.suptitle("M1 at tt, cg_stage extracted", fontsize=9)
+    figure.suptitle(f"M1 at tt\n{caption}", fontsize=9)
     figure.tight_layout()
     figure.savefig(picture)
     plt.close(figure)
@@ -254,7 +254,7 @@ def report(folder, schematic, picture, notes, source):
     device = device_points(sweep, ac, schematic)
     lines = section([exponential_point(beta) for beta in BETAS], device, source, os.path.relpath(picture, Path(notes).parent))
     write_sections(notes, {"mos": lines})
-    plot(device, picture)
+    plot(device, picture, source)
     print("\n".join(lines))
 
 

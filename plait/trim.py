@@ -216,7 +216,7 @@ def trim_table(points, sweeps, corners, codes):
 
 
 # PLOTS
-def plot_sweet_spot(points, summaries, picture, codes, irefs):
+def plot_sweet_spot(points, summaries, picture, codes, irefs, caption):
     plt = pyplot()
 
     figure, axes = plt.subplots(2, 2, figsize=(9, 7), dpi=100)
@@ -240,13 +240,13 @@ def plot_sweet_spot(points, summaries, picture, codes, irefs):
         axis.grid(True, alpha=0.3)
         axis.tick_params(labelsize=7)
     axes[0][0].legend(fontsize=7)
-    figure.suptitle("Stage IIP3 against I1, trim codes 0 to 7 at IREF 96, 100, 104 uA, cg_stage extracted", fontsize=9)
+    figure.suptitle(f"Stage IIP3 against I1 over the trim codes and IREF\n{caption}", fontsize=9)
     figure.tight_layout()
     figure.savefig(picture)
     plt.close(figure)
 
 
-def plot_trim(points, picture, corners, codes):
+def plot_trim(points, picture, corners, codes, caption):
     plt = pyplot()
 
     figure, axes = plt.subplots(2, 2, figsize=(8, 6), dpi=100, sharex=True)
@@ -270,7 +270,7 @@ def plot_trim(points, picture, corners, codes):
     for axis in axes[1]:
         axis.set_xlabel("trim code", fontsize=8)
     axes[0][0].legend(fontsize=7)
-    figure.suptitle("Trim sweep of the two-tone and noise benches, cg_stage extracted", fontsize=9)
+    figure.suptitle(f"Trim sweep of the two-tone and noise benches\n{caption}", fontsize=9)
     figure.tight_layout()
     figure.savefig(picture)
     plt.close(figure)
@@ -287,8 +287,8 @@ def report(options):
     source = [options.source, ""]
     write_sections(options.datasheet, {"trim": source + trim_table(points, sweeps, corners, codes)})
     write_sections(options.notes, {"sweetspot": source + summary_table(summaries) + [""] + remarks(summaries)})
-    plot_sweet_spot(points, summaries, options.sweet_spot_picture, codes, irefs)
-    plot_trim(points, options.trim_picture, corners, codes)
+    plot_sweet_spot(points, summaries, options.sweet_spot_picture, codes, irefs, options.source)
+    plot_trim(points, options.trim_picture, corners, codes, options.source)
     tables = "\n".join("\n".join(point_table(points, corner, codes, irefs)) + "\n" for corner in corners)
     Path(options.folder, "points.md").write_text(tables)
     print(tables)

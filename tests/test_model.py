@@ -204,3 +204,59 @@ def test_outs_charge_missing_level_fails(tmp_path):
     tmp_path.joinpath("outs_charge_3.dat").unlink()
     with pytest.raises(MeasureError):
         model.outs_charge(tmp_path)
+
+
+# COMPARED RUN
+class FakeBench:
+    """Writes each model run's data from the parameter file, as the model would."""
+
+    def __init__(self, directory):
+        self.directory = directory
+        self.twotone_clips = {}
+
+    def parameter(self, name):
+        return float((self.directory / "model_parameters.spice").read_text().split(f"{name}=")[1].split()[0])
+
+    def write(self, name, file, columns):
+        (self.directory / name).mkdir()
+        table = np.column_stack([vector for _, vector in columns])
+        np.savetxt(self.directory / name / file, table, fmt="% .10e", header=" ".join(n for n, _ in columns), comments=" ")
+
+    def model(self, bench, name, parameters=()):
+        time, clip = np.linspace(0, 200e-9, 12501), self.parameter("clip_current")
+        tones = np.cos(2 * np.pi * 910e6 * time) + np.cos(2 * np.pi * 915e6 * time)
+        if bench == "model_noise":
+            density = np.full(3, np.sqrt(1e-18 + 1e3 * self.parameter("drain_noise")))
+            self.write(name, "noise.dat", [("frequency", np.array([905e6, 915e6, 925e6])), ("inoise_spectrum", density)])
+        elif bench == "model_twotone":
+            self.twotone_clips[name] = clip
+            # The clip's fifth order adds to the IM3.
+            output = 10 ** (16.0 / 20) * 0.01 * tones + 50e-6 * (1 + 1e-3 / clip) * np.cos(2 * np.pi * 905e6 * time)
+            self.write(name, "twotone.dat", [("time", time), ("v(src)", 0.02 * tones), ("v(rfout)", output), ("v(xlna.outs)", output)])
+        else:
+            amplitude = float(dict(parameters)["tone_amplitude"])
+            drop_db = (1e-3 * amplitude / model.tone_amplitude_for(model.COMPRESSION_LEVEL_DBM) / clip) ** 4
+            source = amplitude * np.cos(2 * np.pi * 915e6 * time)
+            self.write(name, "compression.dat", [("time", time), ("v(src)", source), ("v(rfout)", 10 ** ((16.0 - drop_db) / 20) * source / 2)])
+
+
+def test_compared_two_tone_runs_on_the_delivered_clip(tmp_path):
+    names = model.CG_PARAMETERS + model.FOLLOWER_PARAMETERS
+    parameters = dict.fromkeys(names, 1.0) | {"bias_current": 1.3e-3, "clip_current": model.NO_CLIP, "drain_noise": 0.0}
+    transistor = {"iip3_dbm": 0.0, "gain_db": 16.0}
+    measured = {
+        "transistor": transistor,
+        "transistor_stage": transistor,
+        "transistor_noise": (np.array([905e6, 915e6, 925e6]), np.full(3, 2e-9)),
+        "transistor_nf": 4.0,
+        "transistor_compression": 0.45,
+        "residues": {},
+    }
+    bench = FakeBench(tmp_path)
+    figures = model.model_runs(bench, parameters, measured)
+    delivered = bench.parameter("clip_current")
+    assert figures["clip_current_ma"] == pytest.approx(1e3 * delivered)
+    assert delivered == pytest.approx(1e-3 / 0.45**0.25, rel=0.02)
+    assert bench.twotone_clips == {"model_twotone_unclipped": model.NO_CLIP, "model_twotone": delivered}
+    # The compared IM3 carries the clip's share, 1 + 1e-3/clip over 1 + 1e-3 at no clip.
+    assert figures["model_iip3_dbm"] < -0.5
