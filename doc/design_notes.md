@@ -487,8 +487,6 @@ The missing term grew with frequency and needed OUTS to swing. It was charge at 
 
 The calculator (plait/volterra.py) takes g1 to g3 of M1 against its current from the source sweep of M1 at each corner, with the coil, the port and the node at w, 2w and w1 - w2, and returns the current of the highest interior peak of IIP3. `make sweep` steps the trim code at three values of IREF and reads the stage's IIP3 at OUTS at -30 and -40 dBm per tone. The figure shows both per corner, with the calculator's null and the swept peak dotted. The run was `make sweetspot` on fc38050 (106 min wall with JOBS=5, beside other runs on the three cores left), whose sweep `make sweep` now runs.
 
-The calculator (plait/volterra.py) takes g1 to g3 of M1 against its current from the source sweep of M1 at each corner, with the coil, the port and the node at w, 2w and w1 - w2, and returns the current of the highest interior peak of IIP3. The bias sweep steps the trim code at three values of IREF and reads the stage's IIP3 at OUTS at -30 and -40 dBm per tone. The figure shows both per corner, with the calculator's null and the swept peak dotted.
-
 ![Stage IIP3 against I1 at the four corners, swept and from the calculator](sweet_spot.png)
 
 <!-- sweetspot:begin -->
