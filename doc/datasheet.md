@@ -50,7 +50,7 @@ M1's source returns through the coil to the board's ground, while its replica M3
 - Winding alone: 7 % / 2.4 % per ohm allows 2.9 ohm more than the 1 ohm winding, so at most 3.9 ohm.
 - Offset alone: 7 % / 1.9 % per mV allows 3.7 mV either way.
 - Both: 2.4 % per ohm over 1 ohm plus 1.9 % per mV must stay within 7 %. A winding of at most 2 ohm (2.4 %) leaves 4.6 %, so at most 2.4 mV of offset.
-- A design run at tt on the schematic reads the same slopes a little lower: 2.3 % for the 1 ohm winding against 1 mohm, and 1.7 % for each mV of offset (plain ngspice on copies of the idle run folder of `signoff sim signoff/plait.toml idle --corner tt --schematic --samples 0` on a05691f, the coil's RS edited and a source put in its ground return, I1 as the coil's and the port's current). We derive the limits from the reading's larger figures.
+- A design run at tt on the schematic reads the same slopes a little lower: 2.3 % for the 1 ohm winding against 1 mohm, and 1.7 % for each mV of offset (plain ngspice on copies of the idle run folder of `signoff sim signoff/plait.toml idle --corner tt --schematic --samples 0` on d6cafbc, the coil's RS edited and a source put in its ground return, I1 as the coil's and the port's current). We derive the limits from the reading's larger figures.
 
 ## Modes
 
