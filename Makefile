@@ -81,7 +81,7 @@ sweep: netlists layout
 	-$(SIM) twotone --corner $(CORNERS) --samples 0 --at trim_code=$(CODES) --at iref=$(IREFS) --at tone_amplitude=20m --at window_start=300n -j $(JOBS) --out build/sweep/twotone_30dbm
 	-$(SIM) twotone --corner $(CORNERS) --samples 0 --at trim_code=$(CODES) --at iref=$(IREFS) --at tone_amplitude=6.3246m --at window_start=600n -j $(JOBS) --out build/sweep/twotone_40dbm
 	-$(SIM) noise --corner $(CORNERS) --samples 0 --at trim_code=$(CODES) -j $(JOBS) --out build/sweep/noise
-	$(PYTHON) -m plait.trim build/sweep $(DATASHEET) $(NOTES) $(PICTURES)/sweet_spot.png $(PICTURES)/trim_sweep.png "$(SOURCE)" --corners $(CORNERS) --codes $(CODES) --irefs $(IREFS)
+	$(PYTHON) -m plait.trim build/sweep $(DATASHEET) $(NOTES) $(PICTURES)/sweet_spot.png $(PICTURES)/trim_sweep.png "$(SOURCE)" $(CORNERS) $(CODES) $(IREFS)
 
 curves: netlists layout
 	@rm -rf build/curves

@@ -1,11 +1,10 @@
-import argparse
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from plait import volterra
-from plait.datasheet import pyplot, write_sections
+from plait.datasheet import command, pyplot, write_sections
 from plait.measure import MeasureError, headroom_figures, noise_figures, read_columns, read_twotone, twotone_figures
 from plait.runs import Runs, complete, corner_list
 from plait.source_sweep import read_run, sweep_point, write_case
@@ -277,20 +276,18 @@ def plot_trim(points, picture, corners, codes, caption):
 
 
 # COMMAND LINE
-def report(options):
-    corners, irefs = corner_list(options.corners), tuple(options.irefs.split(","))
-    codes = tuple(int(code) for code in options.codes.split(","))
+def report(folder, datasheet, notes, sweet_spot_picture, trim_picture, source, corners, codes, irefs):
+    corners, irefs, codes = corner_list(corners), tuple(irefs.split(",")), tuple(int(code) for code in codes.split(","))
     if MID_CODE not in codes or MID_IREF not in irefs:
         raise MeasureError(f"the sweep needs code {MID_CODE} at IREF {MID_IREF}A, its reference")
-    points, sweeps = collect(options.folder, corners, codes, irefs)
-    summaries = [corner_summary(points, sweeps, corner, options.folder, codes, irefs) for corner in corners]
-    source = [options.source, ""]
-    write_sections(options.datasheet, {"trim": source + trim_table(points, sweeps, corners, codes)})
-    write_sections(options.notes, {"sweetspot": source + summary_table(summaries) + [""] + remarks(summaries)})
-    plot_sweet_spot(points, summaries, options.sweet_spot_picture, codes, irefs, options.source)
-    plot_trim(points, options.trim_picture, corners, codes, options.source)
+    points, sweeps = collect(folder, corners, codes, irefs)
+    summaries = [corner_summary(points, sweeps, corner, folder, codes, irefs) for corner in corners]
+    write_sections(datasheet, {"trim": [source, ""] + trim_table(points, sweeps, corners, codes)})
+    write_sections(notes, {"sweetspot": [source, ""] + summary_table(summaries) + [""] + remarks(summaries)})
+    plot_sweet_spot(points, summaries, sweet_spot_picture, codes, irefs, source)
+    plot_trim(points, trim_picture, corners, codes, source)
     tables = "\n".join("\n".join(point_table(points, corner, codes, irefs)) + "\n" for corner in corners)
-    Path(options.folder, "points.md").write_text(tables)
+    Path(folder, "points.md").write_text(tables)
     print(tables)
     failed = [summary["corner"] for summary in summaries if summary["moved"]]
     if failed:
@@ -298,18 +295,8 @@ def report(options):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(prog="python3 -m plait.trim")
-    for name in ("folder", "datasheet", "notes", "sweet_spot_picture", "trim_picture", "source"):
-        parser.add_argument(name)
-    parser.add_argument("--corners", required=True)
-    parser.add_argument("--codes", default="0,1,2,3,4,5,6,7")
-    parser.add_argument("--irefs", default="96u,100u,104u")
-    try:
-        report(parser.parse_args(arguments))
-    except (MeasureError, OSError) as error:
-        print(f"plait.trim: {error}", file=sys.stderr)
-        return 1
-    return 0
+    usage = "RUN_FOLDER DATASHEET NOTES SWEET_SPOT_PICTURE TRIM_PICTURE SOURCE CORNERS CODES IREFS"
+    return command("plait.trim", usage, (9,), arguments, report)
 
 
 if __name__ == "__main__":

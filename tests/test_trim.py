@@ -133,7 +133,7 @@ def arguments(tmp_path, folder):
     for name in ("datasheet.md", "notes.md"):
         (tmp_path / name).write_text("head\n<!-- trim:begin -->\n<!-- trim:end -->\n<!-- sweetspot:begin -->\n<!-- sweetspot:end -->\ntail\n")
     pictures = [str(tmp_path / "sweet_spot.png"), str(tmp_path / "trim_sweep.png")]
-    return [str(folder), str(tmp_path / "datasheet.md"), str(tmp_path / "notes.md"), *pictures, "From a test.", "--corners", ",".join(CORNERS), "--codes", ",".join(map(str, CODES)), "--irefs", "100u"]
+    return [str(folder), str(tmp_path / "datasheet.md"), str(tmp_path / "notes.md"), *pictures, "From a test.", ",".join(CORNERS), ",".join(map(str, CODES)), "100u"]
 
 
 def test_main_without_data_fails(tmp_path, capsys):
@@ -159,6 +159,6 @@ def test_main_writes_both_blocks_and_pictures(tmp_path, trim_folder, monkeypatch
 
 def test_main_needs_the_reference_code(tmp_path, capsys):
     options = arguments(tmp_path, tmp_path)
-    options[options.index("--codes") + 1] = "0,1,2"
+    options[7] = "0,1,2"
     assert trim.main(options) == 1
     assert "needs code 4" in capsys.readouterr().err
