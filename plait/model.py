@@ -9,7 +9,6 @@ import numpy as np
 
 from plait.measure import (
     MeasureError,
-    available_power_dbm,
     function_figures,
     noise_figures,
     print_figures,
@@ -30,8 +29,12 @@ DIFFERENCE = 5e6
 # The transistors compress 0.4 dB here at tt, enough to read and still short of the clipping that no fifth order holds.
 COMPRESSION_LEVEL_DBM = -13.0
 P1DB_START_DBM = -30.0
-P1DB_STOP_DBM = 10.0
-P1DB_STEP_DB = 1.0
+# The long compression run starts lower, and steps past P1dB.
+START_DBM = -45.0
+STOP_DBM = 10.0
+STEP_DB = 1.0
+COMPRESSION_DB = 1.0
+PAST_STEPS = 3
 NOISE_PROBE = 1e-22
 NO_CLIP = 1.0
 CLIP_DOUBLINGS = 24
@@ -209,6 +212,42 @@ def linear_parts(stage, follower, ac, port_admittance, difference, coupling, fre
     }
 
 
+# COMPRESSION
+def compression_sweep(gain_at, start=START_DBM, stop=STOP_DBM, step=STEP_DB, past=PAST_STEPS):
+    """Gain at each level until it has fallen more than 1 dB under the first, then past more levels."""
+    levels, gains = [], []
+    crossed = None
+    count = 0
+    while True:
+        level = start + count * step
+        if crossed is None and level > stop + 1e-9:
+            break
+        if crossed is not None and count > crossed + past:
+            break
+        levels.append(level)
+        gains.append(gain_at(level))
+        if crossed is None and gains[0] - gains[-1] > COMPRESSION_DB:
+            crossed = count
+        count += 1
+    return levels, gains
+
+
+def p1db(levels, gains, stop=STOP_DBM):
+    levels = np.asarray(levels, dtype=float)
+    drops = gains[0] - np.asarray(gains, dtype=float)
+    if levels.size < 2 or np.any(np.diff(levels) <= 0):
+        raise MeasureError("the compression needs at least two levels that rise")
+    over = np.flatnonzero(drops > COMPRESSION_DB)
+    if over.size == 0 or levels[over[0]] > stop + 1e-9:
+        reached = levels[levels <= stop + 1e-9][-1]
+        drop = drops[levels <= stop + 1e-9][-1]
+        raise MeasureError(f"no 1 dB compression by {stop:+.0f} dBm, the gain fell {drop:.2f} dB at {reached:+.0f} dBm")
+    high = over[0]
+    low = high - 1
+    share = (COMPRESSION_DB - drops[low]) / (drops[high] - drops[low])
+    return float(levels[low] + share * (levels[high] - levels[low]))
+
+
 # MODEL CARDS
 CG_PARAMETERS = (
     "bias_current", "control_voltage", "drain_voltage", "outs_voltage",
@@ -244,7 +283,8 @@ def tone_amplitude_for(power_dbm):
 
 # RUNNER
 class Bench:
-    def __init__(self, root, directory, header, netlist):
+    def __init__(self, root, directory, header, netlist, corner=""):
+        self.corner = corner
         self.root = Path(root)
         self.directory = Path(directory)
         self.header = header
@@ -381,14 +421,15 @@ def model_runs(bench, parameters, measured):
     model_noise = read_columns(directory / "model_noise" / "noise.dat", ("frequency", "inoise_spectrum"))
     model_nf = noise_figures(*model_noise)["nf_db"]
 
-    bench.model("model_twotone", "model_twotone")
-    model, model_stage = twotone_of(directory / "model_twotone")
+    # The clip search takes its small-signal gain at no clip; the compared two-tone runs after it.
+    bench.model("model_twotone", "model_twotone_unclipped")
+    reference_gain = twotone_of(directory / "model_twotone_unclipped")[0]["gain_db"]
 
     def model_compression(strength, name):
         parameters["clip_current"] = clip_current(strength)
         write()
         bench.model("model_compression", name, level)
-        return model["gain_db"] - compression_gain(directory / name)
+        return reference_gain - compression_gain(directory / name)
 
     # CLIP
     # The compression grows with 1/clip^4, so bracket the transistors' figure by doubling it, then halve the bracket.
@@ -419,27 +460,17 @@ def model_runs(bench, parameters, measured):
     parameters["clip_current"] = clip_current(high)
     write()
 
+    # COMPARED RUN
+    bench.model("model_twotone", "model_twotone")
+    model, model_stage = twotone_of(directory / "model_twotone")
+
     # P1DB
-    power = P1DB_START_DBM
-    previous = None
-    p1db = None
-    reference = None
-    while power <= P1DB_STOP_DBM + 1e-9:
-        amplitude = [("tone_amplitude", f"{tone_amplitude_for(power):.9g}")]
+    def gain_at(power):
         name = f"p1db_{power:+.0f}"
-        bench.model("model_compression", name, amplitude)
-        gain = compression_gain(directory / name)
-        if reference is None:
-            reference = gain
-        drop = reference - gain
-        if drop >= 1.0:
-            low_power, low_drop = previous
-            p1db = low_power + (1.0 - low_drop) * (power - low_power) / (drop - low_drop)
-            break
-        previous = (power, drop)
-        power += P1DB_STEP_DB
-    if p1db is None:
-        raise MeasureError(f"no 1 dB compression of the model between {P1DB_START_DBM} and {P1DB_STOP_DBM} dBm")
+        bench.model("model_compression", name, [("tone_amplitude", f"{tone_amplitude_for(power):.9g}")])
+        return compression_gain(directory / name)
+
+    p1db_dbm = p1db(*compression_sweep(gain_at, start=P1DB_START_DBM, past=0))
 
     figures = {
         "transistor_iip3_dbm": transistor["iip3_dbm"],
@@ -453,7 +484,7 @@ def model_runs(bench, parameters, measured):
         "model_nf_db": model_nf,
         "transistor_compression_db": transistor_compression,
         "clip_current_ma": 1e3 * parameters["clip_current"],
-        "p1db_dbm": p1db,
+        "p1db_dbm": p1db_dbm,
     }
     figures.update(measured["residues"])
     return figures
@@ -463,15 +494,17 @@ def run(bench):
     return model_runs(bench, *transistor_runs(bench))
 
 
+def environment_bench():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    directory, header, netlist, corner = (os.environ.get(name, "") for name in names)
+    if not header or not netlist or not corner or not directory or not Path(directory).is_dir():
+        raise MeasureError(f"{', '.join(names[:-1])} and {names[-1]} must be set")
+    return Bench(Path.cwd(), directory, header, netlist, corner)
+
+
 def main():
     try:
-        directory = Path(os.environ.get("SIGNOFF_DIR", ""))
-        header = os.environ.get("SIGNOFF_HEADER", "")
-        netlist = os.environ.get("SIGNOFF_NETLIST", "")
-        if not header or not netlist or not directory.is_dir():
-            raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        bench = Bench(Path.cwd(), directory, header, netlist)
-        print_figures(run(bench).items())
+        print_figures(run(environment_bench()).items())
     except MeasureError as error:
         print(f"plait.model: {error}", file=sys.stderr)
         return 1
