@@ -21,8 +21,8 @@ set island_gap 1.0
 set row_gap 1.8
 set plane_strap 6.0
 set step_width 2.85
-set step_length 0.8
-set switch_fingers 8
+set step_length 0.55
+set switch_fingers 9
 set step_cap_side 14
 
 # GENERATOR GEOMETRY

@@ -10,8 +10,8 @@ T {RL: two 5.73 um strips in parallel, 550 ohm, wide for 1 mA and low 4 Rs/RL no
 T {CG1: 10.8 pF, 16 ohm at 915 MHz, holds the gate of M1 at AC ground} 440 -20 0 0 0.2 0.2 {}
 T {CG2: 3.6 pF bypass at the cascode gate} 440 -200 0 0 0.2 0.2 {}
 T {M3, M4: replica of M1 and M2, 4 fingers of the same 5 um and L, drawn in their rows, so M1 runs at 16 times IREP} 840 -260 0 0 0.2 0.2 {}
-T {RS: 2.85 by 0.8 um, 0.44 RL, and 0.62 RL with MS on at tt, sized from the gain at 915 MHz for a 6 dB step at every corner. Short and narrow to keep its body off OUTS} 440 -620 0 0 0.2 0.2 {}
-T {MS: GAIN low joins RS to OUTS. At the VDD end for full overdrive. Off, its drain costs about 0.2 dB of full gain, so no wider} 440 -580 0 0 0.2 0.2 {}
+T {RS: 2.85 by 0.55 um, 0.39 RL, and 0.55 RL with MS on at tt, sized from the gain at 915 MHz for a 6 dB step at every corner. Short and narrow to keep its body off OUTS} 440 -620 0 0 0.2 0.2 {}
+T {MS: 9 fingers of 5 um. GAIN low joins RS to OUTS. At the VDD end for full overdrive. Off, its drain costs about 0.25 dB of full gain, so no wider} 440 -580 0 0 0.2 0.2 {}
 T {CS: 0.4 pF across RS gives the low-gain branch the time constant of OUTS, so the step holds from ss to ff, 1.5 dB apart without it} 440 -540 0 0 0.2 0.2 {}
 T {RFG: 5.2 kohm, with CG1 a 3 MHz low-pass that keeps the replica's noise off the gate of M1} 840 -20 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
@@ -55,11 +55,11 @@ C {sky130_fd_pr/res_high_po.sym} 800 -40 0 0 {name=RFG W=0.69 L=10 model=res_hig
 C {lab_pin.sym} 800 -70 0 1 {name=l24 lab=IREP}
 C {lab_pin.sym} 800 -10 0 1 {name=l25 lab=VG}
 C {lab_pin.sym} 780 -40 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 560 -340 0 0 {name=RS W=2.85 L=0.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 -340 0 0 {name=RS W=2.85 L=0.55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 -370 0 1 {name=l27 lab=SW}
 C {lab_pin.sym} 560 -310 0 1 {name=l28 lab=OUTS}
 C {lab_pin.sym} 540 -340 0 0 {name=l29 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -460 0 0 {name=MS L=0.15 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -460 0 0 {name=MS L=0.15 W=45 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -490 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 540 -460 0 0 {name=l31 lab=GAIN}
 C {lab_pin.sym} 580 -430 0 1 {name=l32 lab=SW}
