@@ -244,6 +244,8 @@ NF at ss_hot is 5.19 dB and misses the 5.0 dB target. M1 carries two thirds of t
 
 ## Layout of cg_stage
 
+This section describes the landed core. The section "Redrawn cg_stage" at the end of these notes replaces its floorplan, wiring and figures.
+
 `make layout` runs layout/cg_stage.tcl in Magic and writes build/gds/cg_stage.gds in a few seconds. The script draws every device with the kit's generators and every wire and via by hand. All sizes stand at its top. It draws the sizes kept by the width trial (M1 and M2 at 320 um, M3 and M4 at 20 um). The figures below come from the second pass, which redrew the RF wiring to cut the capacitance of D1, RFIN and OUTS. The devices, rows and floorplan did not move.
 
 ### Floorplan
@@ -633,3 +635,79 @@ M1 (320 um) at tt against the exponential device:
 
 - The calculator holds only M1's DC law, the source admittance and the node capacitance. The stage's own IIP3 peak in the two-tone bench lies below code 0 (datasheet, section Trim), and the start of this section compares the two.
 - Above code 4 M1's ratio from the sweep ripples about the need up to about 1.8 mA (right of the plot), so the calculator's IIP3 has a broad top there rather than one sharp null.
+
+## Redrawn cg_stage
+
+The core was redrawn for the review's findings R17, R19, R20, R24, R26 and R32. Figures come from the tree at 525718d, with `make netlists layout merged osdi` first. The cell is 131.04 by 105.23 um (the script's last line in build/gds/cg_stage.log), 13,789 um2 by the lvs figure. `signoff run signoff/cg_stage.toml` ends SIGNOFF PASS: no DRC error from KLayout or Magic, LVS matched, the unvia fault caught, and the s11 and nf rows met on the rc extraction.
+
+### Drawing
+
+- VG runs from the three VG capacitor columns on a metal-4 sheet over the rows, through via-3 arrays to metal-3 straps over both gate bars of M1, then via-2 and via-1 arrays to a metal-2 strap along the lower bar and to pads between the D1 straps on the upper bar. Every gate finger of M1 and M3 keeps its poly contacts at both ends.
+- VCAS has metal-3 straps over both gate bars of M2, fed from both ends of row B, and a wide metal-3 plate under the load to its capacitor and to the bottom edge. Neither covers the OUTS bus.
+- RFIN has a metal-3 strap over its metal-2 bus and leaves through a gap in the VG strap. M1's RFIN columns carry metal 1 over 90 % of their height.
+- The capacitors' metal-3 plane comes down a 6 um strap beside the ring to the VSS bar on the bottom edge, with via-1 and via-2 arrays into the ring's left side next to M1. A tap strip between the rows shortens the substrate path from M1's body.
+- M3 and M4 are halves of 2 fingers at both ends of the 64 fingers, inside the dummies, on the same pitch. LVS merges the halves, so the schematic keeps M3 and M4 at W=20 nf=4. N34 joins the halves on metal 3 between the rows, IREP on metal 2 above the ring. Each half of M3 has its own metal-2 strap down to the VSS bar.
+- RL, RS, MS and CS stand right of the ring, toward the follower.
+
+| Port | Edge | Metal |
+|---|---|---|
+| RFIN | bottom | metal 2 |
+| VSS | bottom and left | metal 3 |
+| IREP | bottom | metal 2 |
+| VCAS | bottom | metal 3 |
+| OUTS | right | metal 2 |
+| GAIN | right | metal 2 |
+| VDD | right | metal 2 |
+
+![cg_stage layout](layout_cg_stage.png)
+
+### Wire resistance
+
+From `make wires` (the rc extraction of signoff/cg_stage.toml read by layout/net_resistance.py). Each end is joined: all capacitor plates of the net, all gate terminals of the device. "To the fingers" stops at the wire nodes next to the device terminals. "To the terminals" adds the generator's own contact columns and gate poly as the extraction lumps them. The landed core's column is the same script on the rc extraction of the landed drawing.
+
+| Net | Landed core, to the terminals (ohm) | Redrawn, to the fingers (ohm) | Redrawn, to the terminals (ohm) |
+|---|---|---|---|
+| VG, capacitor plates to M1's gates | 27.7 | 0.14 | 8.17 |
+| VCAS, capacitor plates to M2's gates | 37.4 | 1.07 | 9.11 |
+| RFIN, port to M1's sources | 1.10 | 0.12 | 0.84 |
+| Capacitor plane to the VSS port | 8.1 | | 0.22 |
+
+- The 8.0 ohm between the wire next to M1's fingers and their gate terminals is gate poly. The extraction lumps each finger at about 512 ohm, a quarter of the finger's 1.6 kohm, where a finger contacted at both ends has a noise resistance of a twelfth. So the rc figures below already hold M1's gate poly, about four times over.
+- With capacitance only, the gate poly is in no simulation. It stays a line of the noise budget (R31): 2.1 ohm, about 0.07 dB at ss_hot, to add to the c figures.
+
+### Noise figure, rc against c
+
+`signoff sim signoff/cg_stage.toml noise --corner tt,ss_cold,ss_hot,ff_hot` (rc), and the same command on a copy of signoff/cg_stage.toml with parasitics = "c". GAIN high, code 4.
+
+| Corner | Landed, rc (dB) | Landed, c (dB) | Redrawn, rc (dB) | Redrawn, c (dB) | rc minus c (dB) |
+|---|---|---|---|---|---|
+| tt | 5.07 | 4.12 | 4.49 | 4.18 | 0.31 |
+| ss_cold | 4.07 | 3.15 | 3.51 | 3.20 | 0.31 |
+| ss_hot | 6.01 | 5.05 | 5.46 | 5.13 | 0.34 |
+| ff_hot | 5.84 | 4.94 | 5.30 | 5.00 | 0.30 |
+
+The landed columns are the design review's (R17). The nf row (at most 5.5 dB) holds at ss_hot by 0.04 dB. The target of 0.15 dB between rc and c at ss_hot is missed by 0.19 dB. Shorting one net's resistors at a time in the rc netlist at ss_hot (design runs through the configuration's extracted key): VG 5.28 dB, RFIN 5.37, VSS 5.40 (M1's body terminals alone 5.39), VCAS 5.46. What remains sits inside the devices' terminals: the lumped gate poly above, the contact columns of M1's sources (0.72 of RFIN's 0.84 ohm) and 12 ohm from M1's body terminals to the ring.
+
+### Gain step
+
+GAIN low joins RS (res_high_po 2.85 by 0.55 um) to OUTS through MS (pfet_01v8, 9 fingers of 5 um, source and well on VDD, gate on GAIN). CS (cap_mim_m3_1, 14 by 14 um) spans RS. We sized them from the 915 MHz gain on the extracted cell, not from the resistor ratio. With MS on, RS and MS come to 0.55 RL at tt, a DC ratio of 9.0 dB. The step at 915 MHz is smaller, since the pole at OUTS costs more in full gain than in low gain. Without CS, the step at 915 MHz on the schematic spread 1.5 dB from ss to ff (5.32 to 6.86 dB with RS 5.73 by 2.4 um and a switch of 60 um). CS gives the low-gain branch the time constant of OUTS. On the schematic it took the spread to 0.6 dB (RS 5.73 by 3.6 um, a switch of 40 um), and on the extracted cell the spread is 1.05 dB.
+
+The step row is the project's gain_step in signoff/plait.toml, `signoff sim signoff/plait.toml ac_low --corner tt,ss_cold,ss_hot,ff_hot` on the merged capacitance extraction. The rc column is benches/ac_low.sp on a copy of signoff/cg_stage.toml. The cost of the off switch compares full gain and NF with a copy of the drawing without its GAIN STEP section, against the schematic of 4f07dd1, on the same copies of signoff/cg_stage.toml.
+
+| Corner | Step, c merged (dB) | Step, rc (dB) | S11 at GAIN low (dB) | Full-gain cost, c (dB) | Full-gain cost, rc (dB) | NF cost, c (dB) | NF cost, rc (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 6.35 | 5.65 | -17.9 | 0.45 | 0.45 | 0.03 | 0.03 |
+| ss_cold | 5.73 | 5.11 | -13.7 | 0.48 | 0.48 | 0.02 | 0.02 |
+| ss_hot | 5.72 | 5.12 | -21.8 | 0.50 | 0.49 | 0.03 | 0.03 |
+| ff_hot | 6.77 | 5.98 | -24.7 | 0.40 | 0.40 | 0.03 | 0.03 |
+
+- The step holds 5 to 7 dB at every corner on both extractions, with 0.11 dB to spare at ss on rc. Wire resistance in the low-gain branch takes 0.6 to 0.8 dB off the step (in an earlier sizing, about 11 ohm in RS's contact heads and 13 ohm in MS's source columns).
+- The full-gain cost misses its budget of 0.4 dB by up to 0.1 dB. On the schematic it is 0.18 to 0.25 dB, mostly MS's drain. The drawn SW node and CS's bottom plate add the rest: in an earlier sizing, taking SW's wiring capacitors out of the extraction gave back 0.13 dB at tt. A smaller switch or CS widens the spread past the 5 to 7 dB window on rc.
+- NF at GAIN low (the nf_low stretch row) read 5.59, 4.27, 6.46 and 6.69 dB in the same run of signoff/plait.toml.
+
+tests/faults/switch_gate_on_vdd.patch puts MS's gate on VDD in the schematic and the drawing alike. On a copy with it applied, LVS matched and the step at tt read 0 dB.
+
+### Not run
+
+- The mismatch row and the replica's spread on the split replica (R19), and I1 over IREP at four corners.
+- The whole of signoff/plait.toml.
