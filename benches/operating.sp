@@ -15,7 +15,7 @@ vsrc src 0 dc 0
 set num_threads=1
 * The probes name devices of cg_stage, so run this deck with --schematic only. No row uses it.
 op
-print v(xlna.xstage.d1) v(xlna.outs) v(rfout) v(xlna.vcas) v(xlna.vfg) v(xlna.vbf)
+print v(xlna.xstage.d1) v(xlna.outs) v(rfout) v(xlna.vcas) v(xlna.vfg) v(xlna.vbf) v(xlna.xbias.nfr) v(iref) v(xlna.xbias.irefi)
 let g1_ms = 1e3*(@m.xlna.xstage.xm1.msky130_fd_pr__nfet_01v8[gm] + @m.xlna.xstage.xm1.msky130_fd_pr__nfet_01v8[gmbs])
 let m1_id_ma = 1e3*@m.xlna.xstage.xm1.msky130_fd_pr__nfet_01v8[id]
 let m1_vds_v = @m.xlna.xstage.xm1.msky130_fd_pr__nfet_01v8[vds]
@@ -34,5 +34,19 @@ let m6_vds_v = @m.xlna.xfollower.xm6.msky130_fd_pr__nfet_01v8[vds]
 let m6_vdsat_v = @m.xlna.xfollower.xm6.msky130_fd_pr__nfet_01v8[vdsat]
 print g1_ms m1_id_ma m1_vds_v m1_vdsat_v m1_vgs_v m2_vds_v m2_vdsat_v m3_id_ua replica_ratio
 print m5_id_ma m5_gm_ms m5_vdsat_v m6_id_ma m6_gm_ms m6_vds_v m6_vdsat_v
+
+* BIAS_GEN PFETS
+* The model gives VDS and VDSAT of a pfet as positive numbers, so the margin is VSD minus VDSAT.
+let mp0_margin_v = @m.xlna.xbias.xmp0.msky130_fd_pr__pfet_01v8[vds] - @m.xlna.xbias.xmp0.msky130_fd_pr__pfet_01v8[vdsat]
+let mp1_margin_v = @m.xlna.xbias.xmp1.msky130_fd_pr__pfet_01v8[vds] - @m.xlna.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
+let mq0_margin_v = @m.xlna.xbias.xmq0.msky130_fd_pr__pfet_01v8[vds] - @m.xlna.xbias.xmq0.msky130_fd_pr__pfet_01v8[vdsat]
+let mq1_margin_v = @m.xlna.xbias.xmq1.msky130_fd_pr__pfet_01v8[vds] - @m.xlna.xbias.xmq1.msky130_fd_pr__pfet_01v8[vdsat]
+let mq2_margin_v = @m.xlna.xbias.xmq2.msky130_fd_pr__pfet_01v8[vds] - @m.xlna.xbias.xmq2.msky130_fd_pr__pfet_01v8[vdsat]
+let mq3_margin_v = @m.xlna.xbias.xmq3.msky130_fd_pr__pfet_01v8[vds] - @m.xlna.xbias.xmq3.msky130_fd_pr__pfet_01v8[vdsat]
+let mq4_margin_v = @m.xlna.xbias.xmq4.msky130_fd_pr__pfet_01v8[vds] - @m.xlna.xbias.xmq4.msky130_fd_pr__pfet_01v8[vdsat]
+let mq2_vsd_v = @m.xlna.xbias.xmq2.msky130_fd_pr__pfet_01v8[vds]
+let mq2_vdsat_v = @m.xlna.xbias.xmq2.msky130_fd_pr__pfet_01v8[vdsat]
+let mq5_margin_v = @m.xlna.xbias.xmq5.msky130_fd_pr__pfet_01v8[vds] - @m.xlna.xbias.xmq5.msky130_fd_pr__pfet_01v8[vdsat]
+print mp0_margin_v mp1_margin_v mq0_margin_v mq1_margin_v mq2_margin_v mq3_margin_v mq4_margin_v mq5_margin_v mq2_vsd_v mq2_vdsat_v
 .endc
 .end
