@@ -221,7 +221,7 @@ C {lab_pin.sym} 1770 -570 0 1 {name=l218 lab=VDD}
 C {lab_pin.sym} 1730 -540 0 0 {name=l219 lab=PV}
 C {lab_pin.sym} 1770 -510 0 1 {name=l220 lab=PV}
 C {lab_pin.sym} 1770 -540 0 1 {name=l221 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -1300 0 0 {name=MEI L=0.15 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -1300 0 0 {name=MEI L=0.5 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -1330 0 1 {name=l301 lab=IREF}
 C {lab_pin.sym} 580 -1300 0 0 {name=l302 lab=ENB}
 C {lab_pin.sym} 620 -1270 0 1 {name=l303 lab=IREFI}

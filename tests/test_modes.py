@@ -1,0 +1,162 @@
+import math
+
+import numpy as np
+import pytest
+
+from plait import modes
+from plait.measure import MeasureError
+
+STEP = 20e-12
+VDD = 1.8
+SOURCE = 0.02
+GAIN_ON_DB = 16.0
+GAIN_LOW_DB = 10.0
+EDGES = (40e-9, 240e-9, 640e-9, 1040e-9)
+STOP = 1440e-9
+
+
+def amplitude(gain_db):
+    return SOURCE / 2 * 10 ** (gain_db / 20)
+
+
+def pin(time, fall, rise):
+    return np.interp(time, [0, fall, fall + 1e-9, rise, rise + 1e-9, STOP], [VDD, VDD, 0, 0, VDD, VDD])
+
+
+def sequence(gain_low_db=GAIN_LOW_DB, turnon_delay=100e-9, off_tau=20e-9):
+    off, on, low, high = EDGES
+    time = np.arange(0, STOP + STEP / 2, STEP)
+    envelope = np.full(time.size, amplitude(GAIN_ON_DB))
+    envelope[(time >= off) & (time < on + turnon_delay)] = 0
+    envelope[(time >= low + 50e-9) & (time < high + 30e-9)] = amplitude(gain_low_db)
+    source = SOURCE * np.sin(2 * np.pi * modes.TONE * time)
+    output = 0.5 + envelope * np.sin(2 * np.pi * modes.TONE * time + 0.3)
+    current = np.where(time < off, 6e-3, 6e-3 * np.exp(-(time - off) / off_tau))
+    current[time >= on] = 6e-3
+    current_iref = np.where((time < off) | (time >= on), 100e-6, 0.0)
+    return time, source, output, pin(time, off, on), pin(time, low, high), -current, current_iref
+
+
+# SLEEP
+def test_sleep_adds_both_currents():
+    figures = modes.sleep_figures([-0.2e-6, -0.4e-6], [0.5e-6, 0.7e-6])
+    assert figures["sleep_ua"] == pytest.approx(0.9)
+    assert figures["sleep_vdd_ua"] == pytest.approx(0.3)
+    assert figures["sleep_iref_ua"] == pytest.approx(0.6)
+
+
+def test_sleep_counts_a_current_taken_back_by_its_size():
+    assert modes.sleep_figures([0.3e-6], [0.6e-6])["sleep_ua"] == pytest.approx(0.9)
+    assert modes.sleep_figures([-0.3e-6], [-0.6e-6])["sleep_ua"] == pytest.approx(0.9)
+
+
+def test_sleep_file_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        list(modes._sleep(tmp_path))
+    (tmp_path / "sleep.dat").write_text("time i_vdd i_iref\n0 1e-9 oops\n1e-9 1e-9 1e-9\n")
+    with pytest.raises(MeasureError):
+        list(modes._sleep(tmp_path))
+    (tmp_path / "sleep.dat").write_text("time i_vdd\n0 1e-9\n1e-9 1e-9\n")
+    with pytest.raises(MeasureError):
+        list(modes._sleep(tmp_path))
+
+
+# WINDOWS
+def test_window_gain_known_answer_with_a_drifting_bias():
+    time = np.arange(0, 200e-9, STEP)
+    source = SOURCE * np.sin(2 * np.pi * modes.TONE * time)
+    output = 0.4 + 2e6 * time + amplitude(20.0) * np.cos(2 * np.pi * modes.TONE * time)
+    gains = modes.window_gains(time, source, output, 0.0, 200e-9)
+    assert len(gains) == 10
+    assert gains == pytest.approx(np.full(10, 20.0), abs=0.05)
+
+
+def test_window_gain_needs_two_windows():
+    time = np.arange(0, 30e-9, STEP)
+    with pytest.raises(MeasureError):
+        modes.window_gains(time, np.sin(time), np.sin(time), 0.0, 30e-9)
+
+
+def test_settling_time_reads_the_last_window_outside_the_band():
+    window = modes.WINDOW
+    assert modes.settling_time([-30.0, 10.0, 15.8, 16.0, 16.0], 16.0) == pytest.approx(3 * window)
+    assert modes.settling_time([16.0, 16.0, 16.0], 16.0) == pytest.approx(window)
+    # an overshoot after a window in the band counts, in either order of the two misses
+    assert modes.settling_time([15.0, 16.0, 16.7, 16.1, 16.0], 16.0) == pytest.approx(4 * window)
+    assert modes.settling_time([17.0, 16.0, 15.3, 16.1, 16.0], 16.0) == pytest.approx(4 * window)
+
+
+def test_settled_gain_must_have_stopped_moving():
+    assert modes.settled_gain(np.array([10.0, 16.0, 16.05])) == pytest.approx(16.05)
+    with pytest.raises(MeasureError):
+        modes.settled_gain(np.array([10.0, 15.6, 16.0]))
+
+
+# EDGES AND TURN-OFF
+def test_edges_in_order():
+    time, _, _, enable, gain, _, _ = sequence()
+    edges = modes.mode_edges(time, enable, gain)
+    assert edges == pytest.approx([edge + 0.5e-9 for edge in EDGES], abs=STEP)
+
+
+def test_edges_out_of_order_or_missing_fail():
+    time, _, _, enable, gain, _, _ = sequence()
+    with pytest.raises(MeasureError):
+        modes.mode_edges(time, gain, enable)
+    with pytest.raises(MeasureError):
+        modes.mode_edges(time, np.full(time.size, VDD), gain)
+    with pytest.raises(MeasureError):
+        modes.mode_edges(time, VDD - enable, gain)
+
+
+def test_turnoff_known_answer():
+    time = np.arange(0, 400e-9, STEP)
+    current = 6000 * np.exp(-time / 20e-9)
+    expected = 20e-9 * math.log(600)
+    assert modes.turnoff_time(time, current, 0.0, 400e-9) == pytest.approx(expected, abs=2 * STEP)
+
+
+def test_turnoff_still_on_at_the_end_fails():
+    time = np.arange(0, 100e-9, STEP)
+    with pytest.raises(MeasureError):
+        modes.turnoff_time(time, np.full(time.size, 50.0), 0.0, 100e-9)
+
+
+# WHOLE SEQUENCE
+def test_mode_known_answer():
+    figures = dict(modes.mode_figures(*sequence()))
+    window = modes.WINDOW
+    assert figures["gain_on_db"] == pytest.approx(GAIN_ON_DB, abs=0.01)
+    assert figures["gain_turnon_db"] == pytest.approx(GAIN_ON_DB, abs=0.01)
+    # the decay starts at the edge, half a nanosecond before the pin crosses half the supply
+    assert figures["turnoff_ns"] == pytest.approx(1e9 * 20e-9 * math.log(600) - 0.5, abs=0.1)
+    assert figures["off_current_ua"] < 10
+    # the tone returns 100 ns after EN, inside the sixth window
+    assert figures["turnon_ns"] == pytest.approx(1e9 * 7 * window, abs=0.01)
+    assert figures["gain_step_db"] == pytest.approx(GAIN_ON_DB - GAIN_LOW_DB, abs=0.01)
+    assert figures["gain_fall_settle_ns"] == pytest.approx(1e9 * 4 * window, abs=0.01)
+    assert figures["gain_rise_settle_ns"] == pytest.approx(1e9 * 3 * window, abs=0.01)
+
+
+def test_mode_without_a_gain_step_fails():
+    with pytest.raises(MeasureError):
+        dict(modes.mode_figures(*sequence(gain_low_db=GAIN_ON_DB)))
+
+
+def test_mode_not_settled_at_the_end_fails():
+    with pytest.raises(MeasureError):
+        dict(modes.mode_figures(*sequence(turnon_delay=395e-9)))
+
+
+def test_mode_still_drawing_current_fails():
+    with pytest.raises(MeasureError):
+        dict(modes.mode_figures(*sequence(off_tau=200e-9)))
+
+
+def test_mode_file_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        list(modes._mode(tmp_path))
+    header = " ".join(modes.MODE_COLUMNS)
+    (tmp_path / "mode.dat").write_text(header + "\n0 0 0 1.8 1.8 0 nan\n1e-9 0 0 1.8 1.8 0 0\n")
+    with pytest.raises(MeasureError):
+        list(modes._mode(tmp_path))
