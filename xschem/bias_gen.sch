@@ -31,13 +31,14 @@ RC FILTERS
 RFC, RFF, RFB: 5.2 kohm each, with the MIM at each gate the corners are 1 to 10 MHz} 0 -280 0 0 0.2 0.2 {}
 T {POWER-DOWN
 MIP, MIN: the inverter that makes ENB from EN
-MEI: series switch of the IREF path, 4 fingers of 5 um, L=0.15, its well on IREF so the pin needs no body effect to turn it on.
+MEI: series switch of the IREF path, 8 fingers of 5 um at L=0.5, its well on IREF so the pin needs no body effect to turn it on.
+L=0.5 keeps its leakage in power-down under 10 nA at ff_hot, and the pin sits at 1.05 to 1.27 V over the corners
 With EN low it opens, so no bench current flows, and the pin rises to what its source allows
 MEN: holds NB at VSS, so every nfet leg stops
 MUT, MUF, MUV: pull PT, PF and PV to VDD, so every pfet mirror stops
 MDR, MDC, MDF, MDB: pull IREP, VCAS, VFG and VBF to VSS, so M1, M2, M5 and M6 have their gates at VSS. RFOUT floats
 MER: opens RFV, which would draw 11 uA through RFR in power-down
-Every switch is minimum length and 1 or 2 um wide, since each only charges a gate or a filter MIM within 1 us,
+The other switches are minimum length and 1 or 2 um wide, since each only charges a gate or a filter MIM within 1 us,
 and none is in the signal path} 0 -1500 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -1200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -1170 0 0 {name=p2 lab=VSS}
