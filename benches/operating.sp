@@ -48,5 +48,17 @@ let mq2_vsd_v = @m.xlna.xbias.xmq2.msky130_fd_pr__pfet_01v8[vds]
 let mq2_vdsat_v = @m.xlna.xbias.xmq2.msky130_fd_pr__pfet_01v8[vdsat]
 let mq5_margin_v = @m.xlna.xbias.xmq5.msky130_fd_pr__pfet_01v8[vds] - @m.xlna.xbias.xmq5.msky130_fd_pr__pfet_01v8[vdsat]
 print mp0_margin_v mp1_margin_v mq0_margin_v mq1_margin_v mq2_margin_v mq3_margin_v mq4_margin_v mq5_margin_v mq2_vsd_v mq2_vdsat_v
+
+* MIRROR RATIOS
+let mbr_id_ua = 1e6*@m.xlna.xbias.xmbr.msky130_fd_pr__nfet_01v8[id]
+let m6_over_mbr = m6_id_ma*1e3/mbr_id_ua
+let mp1_over_mp0 = @m.xlna.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]/@m.xlna.xbias.xmp0.msky130_fd_pr__pfet_01v8[id]
+let mq4_over_mp0 = @m.xlna.xbias.xmq4.msky130_fd_pr__pfet_01v8[id]/@m.xlna.xbias.xmp0.msky130_fd_pr__pfet_01v8[id]
+let mq1_over_mq0 = @m.xlna.xbias.xmq1.msky130_fd_pr__pfet_01v8[id]/@m.xlna.xbias.xmq0.msky130_fd_pr__pfet_01v8[id]
+let mq3_over_mq0 = @m.xlna.xbias.xmq3.msky130_fd_pr__pfet_01v8[id]/@m.xlna.xbias.xmq0.msky130_fd_pr__pfet_01v8[id]
+let mq2_over_mq5 = @m.xlna.xbias.xmq2.msky130_fd_pr__pfet_01v8[id]/@m.xlna.xbias.xmq5.msky130_fd_pr__pfet_01v8[id]
+let mcr_id_ua = 1e6*@m.xlna.xbias.xmcr.msky130_fd_pr__nfet_01v8[id]
+let mfr_id_ua = 1e6*@m.xlna.xbias.xmfr.msky130_fd_pr__nfet_01v8[id]
+print mbr_id_ua m6_over_mbr mp1_over_mp0 mq4_over_mp0 mq1_over_mq0 mq3_over_mq0 mq2_over_mq5 mcr_id_ua mfr_id_ua
 .endc
 .end
