@@ -511,3 +511,134 @@ The missing term grew with frequency and needed OUTS to swing. It was charge at 
 - The term it leaves out is the cascode, shown by `make cascode` (datasheet, "The term the calculator leaves out").
 - The sweep's own check passes, and every point is in the peaks. M1's mean VDS stays within 14.3 mV of code 4 (ff_hot, code 0 at 104 uA) and RFOUT within 21.4 mV (tt, code 0 at 96 uA), against 30 mV.
 - The first run, on 498d22a (113 min wall with JOBS=4), failed that check. M1's VDS moved 30.3 to 37.2 mV from code 4 at code 0 with 104 uA at every corner, and at code 1 with 104 uA at ss_hot. Its peaks and the calculator's nulls were the same as above within 0.1 %, since the lowest point of each sweep, code 0 at 96 uA, was in both. The fix is in bias_gen (design failures above).
+
+## Follower bias headroom, matching and power-down in bias_gen
+
+At 1.62 V and the slow corners the follower replica ran MQ2 out of saturation (R18), four mirror devices were single fingers against 17 to 100 (R21), and the macro had no power-down (R25). All three are repaired in bias_gen alone. cg_stage and the follower are unchanged. Figures in this section are on the schematic (`--schematic`, since the drawn cg_stage has no GAIN port yet) at code 4, from commit d0e11eb unless a line names another. "Before" is the same bench on the schematic of 03c2b69.
+
+### Changes
+
+| Device | Before | Now | Reason |
+|---|---|---|---|
+| MQ2 | 16 fingers of 4 um, L=1, gate on PF | 128 fingers of 2 um, L=2, gate on its own diode MQ5 | VDSAT at ss_hot from 0.167 to 0.098 V, and less output conductance near saturation |
+| MQ5, MNV, MCV | | diode of 64 fingers of 2 um at L=2, fed 25 uA by a 4-unit nfet leg | reference of MQ2 alone |
+| RFR | 26.5 um | 20.7 um | lower follower replica |
+| RFV, MER | | 273 um from VDD to NFR through the switch MER | 7 % of NFR comes from VDD, which is lowest at the slow corners, so the res_high_po spread moves RFOUT less |
+| MFR | 1 finger of 5 um | 4 fingers of 5 um | R21 |
+| MCR, RCR | 1 finger of 5 um, 25.4 um | 4 fingers of 5 um, 30.8 um | R21, VCAS within 15 mV of before at the four corners |
+| MBR, MQ3 | 1 finger of 5 um at 50 uA, 16 fingers of 4 um | 4 fingers of 5 um at 200 uA, 128 fingers of 2 um | R21, the sink keeps 4.8 mA |
+| MP0, MP1, MQ4 | 17, 16 and 1 fingers of 4 um | 68, 64 and 4 fingers of 2 um | R21 with the same 17 to 16 ratio |
+| MQ0, MQ1 | 16 and 6 fingers of 4 um | 32 and 12 fingers of 2 um | R21 |
+
+Every matched device is now a multiple of 4 fingers of its group's finger width (2 um for the pfet and nfet mirrors, 5 um for the replicas of M2, M5 and M6). The supply current at tt rises from 6.63 to 6.78 mA (idle bench), mostly the 150 uA more in MBR.
+
+### Pfet margins at 1.62 V
+
+VSD minus VDSAT of every pfet of bias_gen from `signoff sim signoff/plait.toml operating --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic -j 2`. The switches MUT, MUF, MUV and MER are off or carry no current, so they have no margin to keep.
+
+| Pfet | ss_cold before (V) | ss_cold now (V) | ss_hot before (V) | ss_hot now (V) |
+|---|---|---|---|---|
+| MP0 (diode) | 1.116 | 1.083 | 0.908 | 0.866 |
+| MP1 | 0.660 | 0.699 | 0.683 | 0.733 |
+| MQ0 (diode) | 1.107 | 1.087 | 0.894 | 0.872 |
+| MQ1 | 0.338 | 0.322 | 0.337 | 0.338 |
+| MQ2 | -0.018 (VSD 0.112, VDSAT 0.130) | 0.085 (VSD 0.158, VDSAT 0.074) | -0.036 (VSD 0.130, VDSAT 0.167) | 0.090 (VSD 0.189, VDSAT 0.098) |
+| MQ3 | 0.596 | 0.592 | 0.573 | 0.572 |
+| MQ4 | 0.306 | 0.333 | 0.298 | 0.351 |
+| MQ5 (diode) | | 1.077 | | 0.844 |
+
+Every pfet keeps at least 85 mV at both slow corners. VFG is 1.462 V at ss_cold and 1.431 V at ss_hot, 0.144 and 0.176 V under the old replica's own level (1.606 V at both, read at 1.98 V where MQ2 was out of its clamp), and 0.046 and 0.058 V under the clamped level at 1.62 V.
+
+### RFOUT over the corners and the supply
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| RFOUT before (V) | 0.580 | 0.546 (clamped) | 0.561 (clamped) | 0.542 | 0.45 to 0.6 |
+| RFOUT now (V) | 0.488 | 0.507 | 0.512 | 0.463 | 0.45 to 0.6 |
+| RFOUT shift for +100 mV of VDD, now (mV) | 11.9 | 16.0 | 15.2 | 11.6 | at most 20 (rfout_supply_shift) |
+| M6 VDS minus VDSAT, DC (V) | 0.253 | 0.317 | 0.235 | 0.191 | |
+
+The shift comes from `signoff sim signoff/plait.toml supply --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic -j 2` (benches/supply.sp, both operating points in one run). Of the 16 mV at ss_cold about 7 mV is RFV's share of VDD, about 6 mV MQ2's current rising with its VSD, and about 3 mV M5's drain. R18 measured 56.5 mV.
+
+- Lowering RFR alone cannot meet both ends. The old replica's NFR is 27 % higher at ss_hot than at ff_hot (res_high_po corner and +514 ppm/K), so an RFOUT that leaves MQ2 50 mV at ss_hot puts ff_hot near 0.37 V (design run with RFR scaled).
+- The VDD share (RFV) is bounded by the supply row. With 10 % the shift at ss_cold read 20 mV (design run), and with 7 % and RFOUT 30 mV higher (RFR 22 um, MQ2 at 54 mV) 20.9 mV. The margin at the slow corners and the supply shift therefore trade against each other through MQ2's output conductance near saturation.
+
+### Mirror ratios
+
+From the same operating run. Nominal is the finger ratio.
+
+| Ratio | Nominal | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| M6 over MBR | 25 | 24.34 | 24.38 | 24.41 | 24.24 |
+| MP1 over MP0 | 0.941 | 0.941 | 0.932 | 0.938 | 0.948 |
+| MQ4 over MP0 | 0.0588 | 0.0582 | 0.0571 | 0.0576 | 0.0591 |
+| MQ1 over MQ0 | 0.375 | 0.371 | 0.365 | 0.368 | 0.376 |
+| MQ3 over MQ0 | 4 | 3.98 | 3.95 | 3.97 | 4.01 |
+| MQ2 over MQ5 | 2 | 1.98 | 1.94 | 1.95 | 1.99 |
+| M1 over M3 (cg_stage) | 16 | 15.93 | 15.74 | 15.81 | 16.83 |
+
+M6 runs 2.7 % under its finger ratio because its VDS (0.46 to 0.51 V) is below the diode's VGS (0.84 to 0.89 V). R21 measured 98.5 against 100 with the 1-finger MBR. I1 at code 4 is 1.311 mA at tt (1.308 before) and the follower 4.80 to 4.87 mA. Over codes 0, 4 and 7 M1's VDS moves by at most 3 mV at any corner (operating bench with `--at trim_code=0,4,7`, design run), since MCR's 4 fingers track M2 better than one.
+
+### What the repair costs
+
+From `signoff sim signoff/plait.toml ac noise idle stability twotone function --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic -j 2` on d0e11eb and on 03c2b69.
+
+| Figure | tt before, now | ss_cold before, now | ss_hot before, now | ff_hot before, now |
+|---|---|---|---|---|
+| Macro IIP3 (dBm) | 0.15, -1.72 | -2.48, -1.96 | -3.20, -3.36 | -0.28, -4.35 |
+| Stage IIP3 at OUTS (dBm) | 2.02, 1.39 | 0.10, -0.06 | -0.51, -0.65 | 2.25, 1.27 |
+| RFOUT at the two-tone trough (V) | 0.446, 0.356 | 0.401, 0.363 | 0.430, 0.382 | 0.422, 0.345 |
+| Gain, ac (dB) | 16.14, 16.11 | 16.89, 16.83 | 15.99, 15.90 | 15.30, 15.27 |
+| NF (dB) | 4.105, 4.101 | 3.130, 3.126 | 4.993, 4.988 | 4.940, 4.943 |
+| mu | 1.86, 1.81 | 1.83, 1.81 | 1.91, 1.88 | 1.85, 1.81 |
+
+Every row still holds on the schematic, but the lower RFOUT costs the macro 1.9 dB of IIP3 at tt and 4.1 dB at ff_hot, where M6 keeps only 76 mV above its VDSAT at the trough. This is the follower effect of the section on the follower: M6's VDS sets most of the follower's IM3.
+
+### Power-down on EN
+
+With EN low the inverter MIP and MIN raises ENB. MEI, a pfet in its own well on the IREF pin, opens the IREF path ahead of RR, so the bench current stops and the pin rises to its source's compliance. MEN holds NB at VSS, MUT, MUF and MUV pull the pfet mirror gates to VDD, MDR, MDC, MDF and MDB pull IREP, VCAS, VFG and VBF to VSS, and MER opens RFV. VG then falls through the gate filter, so M1, M2, M5 and M6 have their gates at VSS. In normal operation MEI carries the 100 uA with its gate at VSS and puts the pin at 1.05 to 1.27 V (ff_hot to ss_cold), which leaves 0.35 V to an on-chip source at 1.62 V.
+
+Sleep current, VDD and IREF together, from `signoff sim signoff/plait.toml sleep --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic -j 2` (benches/sleep.sp, EN low from the start, IREF from a pfet mirror on its own supply):
+
+| Corner | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| Sleep current (uA) | 0.0007 | 0.00007 | 0.0024 | 0.097 | 1 at tt, 5 at every corner, target 0.1 at tt |
+
+The switches add no noise in band. NF at tt reads 4.101 dB against 4.105 dB before and 4.988 against 4.993 dB at ss_hot (noise bench), and in the contributor list at tt (`python3 -m plait.contributors` on that run) every switch of bias_gen lies below 1e-4 of the added noise.
+
+For the datasheet: with EN low RFOUT is left floating, since M5 and M6 are both off. At turn-off OUTS rises to VDD through RL, Cc carries the step to the follower's gate, and M5 lifts RFOUT to about 1.0 V before it floats (mode bench at tt). The IREF pin rises to whatever its source allows, up to VDD.
+
+### Mode bench
+
+benches/mode.sp drives EN and GAIN itself and feeds IREF from the same pfet mirror. A 915 MHz tone at -30 dBm runs throughout. EN falls at 40 ns, rises at 440 ns, GAIN falls at 1340 ns and rises at 1940 ns, all with 1 ns edges, and the run stops at 2540 ns. plait/modes.py reads the gain in windows of 18 periods (19.7 ns) with each window's bias line taken off, the turn-off as the time to VDD plus IREF current under 10 uA, and every settling time at the end of the first window from which the gain stays within 0.5 dB of the segment's settled value. The settled value must agree over the last two windows within 0.1 dB, or the run fails. A figure is read up to its segment's length less two windows, so the bench reads turn-off up to 400 ns and turn-on up to 860 ns, and fails above that.
+
+Figures at code 4 from `signoff sim signoff/plait.toml mode --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic -j 2`, and at codes 0 and 7 at ss_cold from `signoff sim signoff/plait.toml mode --corner ss_cold --at trim_code=0,7 --samples 0 --schematic -j 2` (design runs, R29):
+
+| Run | Turn-off (ns) | Current 300 to 400 ns after EN falls (uA) | Turn-on (ns) | Gain before, after (dB) |
+|---|---|---|---|---|
+| tt, code 4 | 184 | 1.38 | 511 | 15.96, 15.95 |
+| ss_cold, code 4 | 222 | 2.81 | 570 | 16.63, 16.59 |
+| ss_hot, code 4 | 235 | 3.51 | 570 | 15.71, 15.68 |
+| ff_hot, code 4 | 150 | 0.68 | 492 | 15.15, 15.14 |
+| ss_cold, code 0 | 213 | 2.56 | 630 | 15.75, 15.69 |
+| ss_cold, code 7 | 228 | 2.98 | 590 | 16.98, 16.95 |
+| Limit | at most 1000 | | at most 1000 (tt), 2000 | |
+
+- The gain steps cannot be read yet. cg_stage has no gain switch, GAIN moves the gain by 0.000 dB, and the measurement fails the run at every corner, so the mode rows stand in signoff/pending until the core's switch lands. The EN figures above are those the measurement printed before it stopped.
+- Turn-off is set by M5. After the bias is gone M5 keeps charging the floating RFOUT through its subthreshold tail, which falls below 10 uA after 150 to 235 ns and to 0.1 uA after about 600 ns (a longer run at tt).
+- Turn-on is set by the follower, not by VCAS. At tt VCAS, VG and IREP are up within 200 ns of EN, but IREP overshoots to 1.13 V while M4 waits for VCAS, VG reaches 0.89 V against 0.73 V, OUTS dips to 0.35 V, and Cc carries the dip to M5's gate, which reaches -0.84 V. M5 is off until that recovers through RFG and VFG charges CFF, and the gain enters its band near 500 ns (a plain ngspice rerun of the tt run folder with the inner nodes written). Code 0 at ss_cold is the slowest case, 630 ns, well inside both rows.
+- The mode bench takes 19 s at tt, the sleep and supply benches about 1 s each (`signoff sim` at tt, one core). Steps of 40 ps read the gain about 0.1 dB under steps of 20 ps and every settling time the same in half the time.
+
+### Planted fault
+
+tests/faults/iref_switch_gate_to_vss.patch ties MEI's gate to VSS, so the IREF switch never opens. On a copy of the tree with the patch applied and the netlists rebuilt, the sleep bench read 96.5 to 99.4 uA at the four corners against 0.00007 to 0.097 uA without it, so the sleep row fails at every corner. It stands in signoff/plait.toml as a [[fault]] with `fails = "spec:sleep"`.
+
+### Design failures
+
+| What failed | Cause | Fix |
+|---|---|---|
+| MQ2 at 0.112 and 0.130 V of VSD against VDSAT of 0.130 and 0.167 V at ss_cold and ss_hot, RFOUT following VDD at 0.56 V/V (R18) | VFGR = VGS(MFR) + I RFR rose with the high-R corner and its temperature coefficient | MQ2 at L=2 on its own diode, RFR shorter and RFV from VDD. At least 85 mV at both slow corners, 16 mV of shift for 100 mV |
+| RFOUT 0.37 V at ff_hot with RFR alone scaled for MQ2's margin (design run) | NFR spreads 27 % between ss_hot and ff_hot | 7 % of NFR from VDD through RFV |
+| RFOUT shift 20 mV at ss_cold for 100 mV with RFV at 10 % (design run) | RFV's share and MQ2's rising current add | RFV at 7 %, MQ2 at L=2 with VDSAT 0.074 to 0.098 V |
+| Sleep current 0.72 uA at ff_hot, 0.62 uA of it into IREF (sleep bench on the working tree before ad70ef4) | subthreshold leakage of MEI at 20 um, L=0.15 with VSG of 0 | MEI 40 um at L=0.5, 0.007 nA into IREF and 0.097 uA in all |
+| Macro IIP3 1.9 dB lower at tt and 4.1 dB lower at ff_hot than before (table above) | RFOUT 0.46 to 0.51 V instead of 0.54 to 0.58 V lowers M6's VDS | not fixed. The rows hold. A higher RFOUT at tt and ff_hot needs a larger VDD share, which the supply row allows only if MQ2's current rises less with its VSD |
