@@ -560,7 +560,7 @@ Every pfet keeps at least 85 mV at both slow corners. VFG is 1.462 V at ss_cold 
 
 The shift comes from `signoff sim signoff/plait.toml supply --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic -j 2` (benches/supply.sp, both operating points in one run). Of the 16 mV at ss_cold about 7 mV is RFV's share of VDD, about 6 mV MQ2's current rising with its VSD, and about 3 mV M5's drain. R18 measured 56.5 mV.
 
-- Lowering RFR alone cannot meet both ends. The old replica's NFR is 27 % higher at ss_hot than at ff_hot (res_high_po corner and +514 ppm/K), so an RFOUT that leaves MQ2 50 mV at ss_hot puts ff_hot near 0.37 V (design run with RFR scaled).
+- Lowering RFR alone cannot meet both ends. The old replica's NFR is 27 % higher at ss_hot than at ff_hot (res_high_po corner and +514 ppm/K), so an RFOUT that leaves MQ2 50 mV at ss_hot would put ff_hot near 0.37 V (estimate from the operating points with RFR scaled).
 - The VDD share (RFV) is bounded by the supply row. With 10 % the shift at ss_cold read 20 mV (design run), and with 7 % and RFOUT 30 mV higher (RFR 22 um, MQ2 at 54 mV) 20.9 mV. The margin at the slow corners and the supply shift therefore trade against each other through MQ2's output conductance near saturation.
 
 ### Mirror ratios
@@ -577,7 +577,7 @@ From the same operating run. Nominal is the finger ratio.
 | MQ2 over MQ5 | 2 | 1.98 | 1.94 | 1.95 | 1.99 |
 | M1 over M3 (cg_stage) | 16 | 15.93 | 15.74 | 15.81 | 16.83 |
 
-M6 runs 2.7 % under its finger ratio because its VDS (0.46 to 0.51 V) is below the diode's VGS (0.84 to 0.89 V). R21 measured 98.5 against 100 with the 1-finger MBR. I1 at code 4 is 1.311 mA at tt (1.308 before) and the follower 4.80 to 4.87 mA. Over codes 0, 4 and 7 M1's VDS moves by at most 3 mV at any corner (operating bench with `--at trim_code=0,4,7`, design run), since MCR's 4 fingers track M2 better than one.
+M6 runs 2.7 % under its finger ratio because its VDS (0.46 to 0.51 V) is below the diode's VGS (0.84 to 0.89 V). R21 measured 98.5 against 100 with the 1-finger MBR. I1 at code 4 is 1.311 mA at tt (1.308 before) and the follower 4.80 to 4.87 mA. At codes 0 and 7 M1's VDS stays within 3 mV of code 4 at every corner (operating bench with `--at trim_code=0,4,7`, design run), since MCR's 4 fingers track M2 better than one.
 
 ### What the repair costs
 
@@ -592,7 +592,7 @@ From `signoff sim signoff/plait.toml ac noise idle stability twotone function --
 | NF (dB) | 4.105, 4.101 | 3.130, 3.126 | 4.993, 4.988 | 4.940, 4.943 |
 | mu | 1.86, 1.81 | 1.83, 1.81 | 1.91, 1.88 | 1.85, 1.81 |
 
-Every row still holds on the schematic, but the lower RFOUT costs the macro 1.9 dB of IIP3 at tt and 4.1 dB at ff_hot, where M6 keeps only 76 mV above its VDSAT at the trough. This is the follower effect of the section on the follower: M6's VDS sets most of the follower's IM3.
+Every row still holds on the schematic, but the lower RFOUT costs the macro 1.9 dB of IIP3 at tt and 4.1 dB at ff_hot, where M6 keeps only 75 mV above its VDSAT at the trough. This is the follower effect of the section on the follower: M6's VDS sets most of the follower's IM3.
 
 ### Power-down on EN
 
@@ -626,7 +626,7 @@ Figures at code 4 from `signoff sim signoff/plait.toml mode --corner tt,ss_cold,
 
 - The gain steps cannot be read yet. cg_stage has no gain switch, GAIN moves the gain by 0.000 dB, and the measurement fails the run at every corner, so the mode rows stand in signoff/pending until the core's switch lands. The EN figures above are those the measurement printed before it stopped.
 - Turn-off is set by M5. After the bias is gone M5 keeps charging the floating RFOUT through its subthreshold tail, which falls below 10 uA after 150 to 235 ns and to 0.1 uA after about 600 ns (a longer run at tt).
-- Turn-on is set by the follower, not by VCAS. At tt VCAS, VG and IREP are up within 200 ns of EN, but IREP overshoots to 1.13 V while M4 waits for VCAS, VG reaches 0.89 V against 0.73 V, OUTS dips to 0.35 V, and Cc carries the dip to M5's gate, which reaches -0.84 V. M5 is off until that recovers through RFG and VFG charges CFF, and the gain enters its band near 500 ns (a plain ngspice rerun of the tt run folder with the inner nodes written). Code 0 at ss_cold is the slowest case, 630 ns, well inside both rows.
+- Turn-on runs through VCAS into the follower. At tt the bias starts about 30 ns after EN. VCAS reaches 95 % of its level after about 360 ns, and until then M4 holds IREP up, so IREP overshoots to 1.13 V, VG reaches 0.89 V against 0.73 V, OUTS dips to 0.35 V, and Cc carries the dip to M5's gate, which reaches -0.84 V. M5 stays off until its gate recovers through RFG while VFG charges CFF, and the gain enters its band 511 ns after EN (a plain ngspice rerun of the tt run folder with the inner nodes written). Code 0 at ss_cold is the slowest case, 630 ns, well inside both rows.
 - The mode bench takes 19 s at tt, the sleep and supply benches about 1 s each (`signoff sim` at tt, one core). Steps of 40 ps read the gain about 0.1 dB under steps of 20 ps and every settling time the same in half the time.
 
 ### Planted fault
@@ -638,7 +638,7 @@ tests/faults/iref_switch_gate_to_vss.patch ties MEI's gate to VSS, so the IREF s
 | What failed | Cause | Fix |
 |---|---|---|
 | MQ2 at 0.112 and 0.130 V of VSD against VDSAT of 0.130 and 0.167 V at ss_cold and ss_hot, RFOUT following VDD at 0.56 V/V (R18) | VFGR = VGS(MFR) + I RFR rose with the high-R corner and its temperature coefficient | MQ2 at L=2 on its own diode, RFR shorter and RFV from VDD. At least 85 mV at both slow corners, 16 mV of shift for 100 mV |
-| RFOUT 0.37 V at ff_hot with RFR alone scaled for MQ2's margin (design run) | NFR spreads 27 % between ss_hot and ff_hot | 7 % of NFR from VDD through RFV |
+| RFOUT near 0.37 V at ff_hot with RFR alone scaled for MQ2's margin (estimate from the operating points) | NFR spreads 27 % between ss_hot and ff_hot | 7 % of NFR from VDD through RFV |
 | RFOUT shift 20 mV at ss_cold for 100 mV with RFV at 10 % (design run) | RFV's share and MQ2's rising current add | RFV at 7 %, MQ2 at L=2 with VDSAT 0.074 to 0.098 V |
 | Sleep current 0.72 uA at ff_hot, 0.62 uA of it into IREF (sleep bench on the working tree before ad70ef4) | subthreshold leakage of MEI at 20 um, L=0.15 with VSG of 0 | MEI 40 um at L=0.5, 0.007 nA into IREF and 0.097 uA in all |
 | Macro IIP3 1.9 dB lower at tt and 4.1 dB lower at ff_hot than before (table above) | RFOUT 0.46 to 0.51 V instead of 0.54 to 0.58 V lowers M6's VDS | not fixed. The rows hold. A higher RFOUT at tt and ff_hot needs a larger VDD share, which the supply row allows only if MQ2's current rises less with its VSD |
