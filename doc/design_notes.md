@@ -626,7 +626,7 @@ Figures at code 4 from `signoff sim signoff/plait.toml mode --corner tt,ss_cold,
 
 - The gain steps cannot be read yet. cg_stage has no gain switch, GAIN moves the gain by 0.000 dB, and the measurement fails the run at every corner, so the mode rows stand in signoff/pending until the core's switch lands. The EN figures above are those the measurement printed before it stopped.
 - Turn-off is set by M5. After the bias is gone M5 keeps charging the floating RFOUT through its subthreshold tail, which falls below 10 uA after 150 to 235 ns and to 0.1 uA after about 600 ns (a longer run at tt).
-- Turn-on runs through VCAS into the follower. At tt the bias starts about 30 ns after EN. VCAS reaches 95 % of its level after about 360 ns, and until then M4 holds IREP up, so IREP overshoots to 1.13 V, VG reaches 0.89 V against 0.73 V, OUTS dips to 0.35 V, and Cc carries the dip to M5's gate, which reaches -0.84 V. M5 stays off until its gate recovers through RFG while VFG charges CFF, and the gain enters its band 511 ns after EN (a plain ngspice rerun of the tt run folder with the inner nodes written). Code 0 at ss_cold is the slowest case, 630 ns, well inside both rows.
+- Turn-on runs through VCAS into the follower. At tt the bias starts about 30 ns after EN. VCAS reaches 95 % of its level after about 360 ns, and until then M4 conducts little, so MP1 drives IREP to 1.13 V, VG reaches 0.89 V against 0.73 V, OUTS dips to 0.35 V, and Cc carries the dip to M5's gate, which reaches -0.84 V. M5 stays off until its gate recovers through RFG while VFG charges CFF, and the gain enters its band 511 ns after EN (a plain ngspice rerun of the tt run folder with the inner nodes written). Code 0 at ss_cold is the slowest case, 630 ns, well inside both rows.
 - The mode bench takes 19 s at tt, the sleep and supply benches about 1 s each (`signoff sim` at tt, one core). Steps of 40 ps read the gain about 0.1 dB under steps of 20 ps and every settling time the same in half the time.
 
 ### Planted fault
