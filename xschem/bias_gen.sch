@@ -10,7 +10,7 @@ MN0, MC0: 16 units of 4 fingers of 2 um, L=2 for matching, carry IREF of 100 uA}
 T {TRIMMED LEGS
 Unit of 4 fingers of 2 um at 6.25 uA. The base leg of 10 units and legs of 1, 2 and 4 units give 10 + code units,
 7 % steps about code 4, which sets M1 to 1.31 mA at tt, where NF at ss_hot is 5.0 dB.
-Code 7 (1.56 mA at ss_hot) keeps M2 about 57 mV above its VDSAT at the two-tone trough at ss_hot.
+Code 7 (1.57 mA at ss_hot) bounds the step, M2 keeping about 40 mV above its VDSAT at the two-tone trough at ss_hot on the schematic.
 Multi-finger devices are used from 4 fingers up, where the models scale with the finger count.
 MS1, MS2, MS4: trim switches in the drains, as wide as their legs} 0 -900 0 0 0.2 0.2 {}
 T {REPLICA FEED

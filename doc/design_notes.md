@@ -577,7 +577,7 @@ From the same operating run. Nominal is the finger ratio.
 | MQ2 over MQ5 | 2 | 1.98 | 1.94 | 1.95 | 1.99 |
 | M1 over M3 (cg_stage) | 16 | 15.93 | 15.74 | 15.81 | 16.83 |
 
-M6 runs 2.7 % under its finger ratio because its VDS (0.46 to 0.51 V) is below the diode's VGS (0.84 to 0.89 V). R21 measured 98.5 against 100 with the 1-finger MBR. I1 at code 4 is 1.311 mA at tt (1.308 before) and the follower 4.80 to 4.87 mA. At codes 0 and 7 M1's VDS stays within 3 mV of code 4 at every corner (operating bench with `--at trim_code=0,4,7`, design run), since MCR's 4 fingers track M2 better than one.
+M6 runs 2.7 % under its finger ratio because its VDS (0.46 to 0.51 V) is below the diode's VGS (0.84 to 0.89 V). R21 measured 98.5 against 100 with the 1-finger MBR. I1 at code 4 is 1.311 mA at tt (1.308 before) and the follower 4.80 to 4.87 mA. At codes 0 and 7 M1's VDS stays within 3 mV of code 4 at every corner (operating bench with `--at trim_code=0,4,7`, design run), since MCR's 4 fingers track M2 better than one. The tighter tracking raises VCAS a little more at code 7, and M2's least VDS at the two-tone trough at ss_hot and code 7 reads 0.132 V against 0.134 V before, 40 and 42 mV above its VDSAT of 0.092 V (`signoff sim signoff/plait.toml twotone operating --corner ss_hot --at trim_code=7 --samples 0 --schematic` on both commits). The 57 mV of the trim law is the extracted core's figure.
 
 ### What the repair costs
 
