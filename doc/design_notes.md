@@ -592,6 +592,8 @@ From `signoff sim signoff/plait.toml ac noise idle stability twotone function --
 | NF (dB) | 4.105, 4.101 | 3.130, 3.126 | 4.993, 4.988 | 4.940, 4.943 |
 | mu | 1.86, 1.81 | 1.83, 1.81 | 1.91, 1.88 | 1.85, 1.81 |
 
+At the crossings of signoff/crossings.toml RFOUT reads 0.389 V (ss, 1.62 V, 85 C, low R and C), 0.418 V (ff, 1.62 V, 85 C, low R and C) and 0.598 V (ff, 1.98 V, -40 C, high R and C), with M6 0.113, 0.148 and 0.410 V above its VDSAT at DC and MQ2 at least 0.234 V above its own (`signoff sim signoff/crossings.toml operating --samples 0 --schematic -j 2`). The low-R crossings fall under 0.45 V, where M6 nears its VDSAT at the two-tone trough. Their rows still hold: `signoff sim signoff/crossings.toml ac noise function --samples 0 --schematic -j 2` gives S11 of at most -14.6 dB, gain of at least 14.47 dB and NF of at most 5.20 dB.
+
 Every row still holds on the schematic, but the lower RFOUT costs the macro 1.9 dB of IIP3 at tt and 4.1 dB at ff_hot, where M6 keeps only 75 mV above its VDSAT at the trough. This is the follower effect of the section on the follower: M6's VDS sets most of the follower's IM3.
 
 ### Power-down on EN
