@@ -62,7 +62,7 @@ build/gds/cg_stage.gds: layout/cg_stage.tcl
 
 # The macro's rows run on Magic's capacitance extraction with the parallel fingers of each device merged, which signoff matches against the schematic.
 build/merged/cg_stage.spice: build/gds/cg_stage.gds build/netlist/cg_stage.spice plait/fingers.py
-	signoff extract signoff/plait.toml cg_stage
+	signoff extract layout/extract_c.toml cg_stage
 	$(PYTHON) -m plait.fingers build/extracted/cg_stage.spice $@
 
 # Wire resistance of VG, VCAS and RFIN and of the capacitors' plane, from the rc extraction that signoff/cg_stage.toml signs off on.
