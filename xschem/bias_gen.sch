@@ -28,7 +28,7 @@ RFV: 273 um from VDD to NFR, 7 % of NFR from VDD and a smaller share of RFOUT fr
 0.46 to 0.51 V over the corners with MQ2 at least 85 mV above VDSAT at 1.62 V. RFOUT moves 11 to 16 mV for 100 mV of VDD
 MQ3 into MBR: 128 fingers of 2 um, 200 uA into 4 fingers of M6's 5 um at L=1, so M6 carries 4.8 mA
 RC FILTERS
-RFC, RFF, RFB: 5.2 kohm each, with the MIM at each gate the corners are 1 to 10 MHz} 0 -280 0 0 0.2 0.2 {}
+RFC, RFF, RFB: 5.2 kohm each, with the MIM at each gate the corners are about 8.5 MHz at VCAS and VBF and 17 MHz at VFG} 0 -280 0 0 0.2 0.2 {}
 T {POWER-DOWN
 MIP, MIN: the inverter that makes ENB from EN
 MEI: series switch of the IREF path, 8 fingers of 5 um at L=0.5, its well on IREF so the pin needs no body effect to turn it on.

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {M1: 64 fingers of 5 um, L=0.15, g1 of 24 mS at 1.2 mA. Kept at 320 um after a trial at 480 and 640 um, where the null is shallow and NF worse} 40 -140 0 0 0.2 0.2 {}
+T {M1: 64 fingers of 5 um, L=0.15, g1 of 26 mS at 1.31 mA at tt, code 4. Kept at 320 um after a trial at 480 and 640 um, where the null is shallow and NF worse} 40 -140 0 0 0.2 0.2 {}
 T {M2: same fingers as M1, a cascode that shields the drain of M1 from the load swing} 40 -260 0 0 0.2 0.2 {}
 T {RL: two 5.73 um strips in parallel, 550 ohm, wide for 1 mA and low 4 Rs/RL noise} 440 -360 0 0 0.2 0.2 {}
 T {CG1: 10.8 pF, 16 ohm at 915 MHz, holds the gate of M1 at AC ground} 440 -20 0 0 0.2 0.2 {}
