@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MODELS := plait_cg plait_follower
 OSDI := $(MODELS:%=build/osdi/%.osdi)
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(CONFIGS))
 PYTHON ?= python3
 JOBS ?= 4
 DATASHEET ?= doc/datasheet.md
