@@ -840,7 +840,55 @@ The step row is the project's gain_step in signoff/plait.toml, `signoff sim sign
 
 tests/faults/switch_gate_on_vdd.patch puts MS's gate on VDD in the schematic and the drawing alike. On a copy with it applied, LVS matched and the step at tt read 0 dB.
 
-### Not run
+### Replica and mismatch
 
-- The mismatch row and the replica's spread on the split replica (R19), and I1 over IREP at four corners.
-- The whole of signoff/plait.toml.
+- The replica's ratio on the schematic, from `signoff sim signoff/plait.toml operating --corner tt,ss_cold,ss_hot,ff_hot --schematic` on 31d219f: I1 over M3's current is 15.93, 15.74, 15.81 and 16.83 at tt, ss_cold, ss_hot and ff_hot, against 16 by the finger count.
+- On the extracted core, I1 from the two-tone bench (the DC level of RFIN over the coil) is 1.325, 1.298, 1.310 and 1.410 mA at the same corners (the run on 9354ac6 below), 16.10, 15.95, 15.98 and 16.97 times M3's current from the operating bench.
+- No simulation here holds a gradient across the die, so the split replica is judged by its drawing (halves on the same pitch at both ends of M1's row) and by the random mismatch rows, which the whole CI run reports (README, results).
+
+## Low-gain rows and the merged netlist
+
+### Low-gain rows
+
+The gain step is read by benches/ac_low.sp, which runs the ac analysis at GAIN high, sets gain_level to 0 with alterparam, and runs it again, so both modes see one mismatch draw. The low-gain IIP3 and NF rows rerun the specification's own twotone and noise decks with gain_level at 0 through the rows' `at` key, each as a run of its own. From `signoff sim signoff/plait.toml ac ac_low noise twotone function idle stability mode sleep supply model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 6` on 9354ac6:
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Gain step at 915 MHz (dB) | 5 to 7 | 6.35 | 5.72 | 5.70 | 6.76 |
+| S11 at GAIN low (dB) | at most -9 | -17.9 | -13.6 | -21.7 | -24.6 |
+| IIP3 at GAIN low (dBm) | at least 3 (tt), 0 | 5.83 | 3.87 | 5.43 | 5.74 |
+| Stage IIP3 at GAIN low, at OUTS (dBm) | | 7.77 | 7.89 | 6.03 | 9.77 |
+| NF at GAIN low (dB), stretch | at most 7 | 5.58 | 4.27 | 6.46 | 6.68 |
+| IIP3 at GAIN high (dBm) | at least -8 (tt), -11 | -1.16 | -1.87 | -2.74 | -3.46 |
+
+- At GAIN low the stage sees a smaller swing at OUTS and the follower's share, referred to RFIN, falls by the step, so the macro's IIP3 rises by 5.7 to 9.2 dB.
+- The macro's IIP3 at GAIN high fell by 1.2 to 3.2 dB against the landed core, since RFOUT now sits at 0.46 to 0.51 V (bias_gen's repair of R18) and M6 has less VDS.
+
+### Merged netlist
+
+A flat extraction keeps every finger of M1 and M2 as a device, and ngspice's time grows with device evaluations. The macro's rows therefore run on build/merged/cg_stage.spice, which plait/fingers.py writes from Magic's capacitance extraction (layout/extract_c.toml). It merges fingers that share gate, bulk, length and their pair of diffusion nets into one device of summed width, finger count and junction areas. signoff matches it against the schematic through the `extracted` key. No `m` is used, so each merged device keeps the mismatch of its whole area.
+
+| Figure at tt | Finger by finger | Merged | Merged minus finger by finger |
+|---|---|---|---|
+| Gain, ac (dB) | 14.946 | 14.896 | -0.050 |
+| S11 (dB) | -18.771 | -18.774 | -0.003 |
+| NF (dB) | 4.176 | 4.228 | +0.052 |
+| IIP3 (dBm) | -1.188 | -1.160 | +0.028 |
+
+- Finger by finger is `signoff sim` of a copy of signoff/plait.toml without the `extracted` key on 31d219f. Merged is the run on 9354ac6 above (same circuit).
+- The gain and NF differ because the kit's nfet model gives each device its own body network of 50 ohm resistors (rbodymod = 1, with rbdb, rbsb and rbpb in the model card, not instance parameters). 64 fingers carry 64 networks in parallel, and the merged device one, as the schematic's device does. The junction capacitances, gm and gds of M1 agree within 0.1 % (ngspice `show` of M1 against one finger times 64). The merged netlist is the pessimistic side by 0.05 dB.
+- The function bench at tt took 88 s finger by finger and 17 s merged (767b881 with the merge added), and the whole of signoff/plait.toml on that tree took 12 min with `-j 4`.
+
+### Crossings on the rc extraction
+
+signoff/crossings_rc.toml runs the S11, gain and NF rows at the three crossings on the core's rc extraction. From `signoff sim signoff/crossings_rc.toml ac noise --corner ss_hot_low_rc,ff_hot_low_vdd,ff_cold_high_rc` on 31d219f:
+
+| Crossing | S11 (dB) | Gain (dB) | NF, rc (dB) | NF, c (dB) |
+|---|---|---|---|---|
+| ss, 1.62 V, 85 C, low R and C | -24.7 | 13.44 | 5.65 | 5.38 |
+| ff, 1.62 V, 85 C, low R and C | -41.9 | 13.33 | 5.48 | 5.25 |
+| ff, 1.98 V, -40 C, high R and C | -15.3 | 16.35 | 3.00 | 2.75 |
+
+- The c column is signoff/crossings.toml on the merged netlist, same tree.
+- NF on rc misses 5.5 dB at the slow-device, low-R, hot crossing by 0.15 dB, and it stays on the pending list. The resistance inside M1's terminals (the lumped gate poly, source contacts and body) adds about 0.3 dB on rc. Shorter fingers of M1 would cut the gate poly, at the cost of a redraw of the core.
+- The function row at the crossings stays on the capacitance extraction: a transient on the rc netlist ran for over 10 minutes at one crossing before we stopped it.
