@@ -66,14 +66,14 @@ def figures(directory):
     order = np.argsort(v1)
     table = fit_coefficients(v1[order], i1[order])
     frequency, port = read_columns(directory / "node_ac.dat", ("frequency", "v(rfin)"), complex_names=("v(rfin)",))
-    coil = volterra.coil_admittance(frequency, volterra.COIL_INDUCTANCE, volterra.COIL_SERIES_RESISTANCE, volterra.COIL_PARALLEL_RESISTANCE)
+    coil = volterra.coil_admittance(frequency)
     node = node_at(frequency, 1 / port - 1 / volterra.PORT_RESISTANCE - coil, directory / "node_ac.dat")
     time, *signals = read_columns(directory / "twotone_cascode.dat", ("time", "v(src)", "i(vm1)", "i(vouts)"))
     time, source, m1, m2 = resample(time, signals, TWOTONE_STEP)
     # the coil's 1 ohm lifts RFIN, so take the coefficients at the two-tone run's own current
     operating = float(np.mean(m1))
     g1, g2, g3 = (sweep_point(table, operating, name) for name in ("g1", "g2", "g3"))
-    ys = volterra.source_admittances(node["capacitance_w"], node_capacitance_2w=node["capacitance_2w"])
+    ys = volterra.source_admittances(node["capacitance_w"], node["capacitance_2w"])
     found = [
         ("i1_ma", operating * 1e3),
         ("g1_ms", g1 * 1e3),

@@ -105,7 +105,7 @@ def device_points(sweep_folder, ac_folder, schematic):
     v1, i1, _ = read_sweep(sweep_folder / "sweep_m1.dat")
     table = local_coefficients(v1, i1)
     node = node_figures(sweep_folder / "sweep_m1_ac.dat")
-    ys = volterra.source_admittances(node["capacitance_w"], node_capacitance_2w=node["capacitance_2w"])
+    ys = volterra.source_admittances(node["capacitance_w"], node["capacitance_2w"])
     port_alone = port_alone_at_difference(ys)
 
     current = operating_current(v1, i1)

@@ -7,7 +7,7 @@ from plait import volterra
 from plait.datasheet import command, pyplot, write_sections
 from plait.measure import MeasureError, headroom_figures, noise_figures, read_columns, read_twotone, twotone_figures
 from plait.runs import Runs, complete, corner_list
-from plait.source_sweep import read_run, sweep_point, write_case
+from plait.source_sweep import read_run, sweep_point
 
 MID_CODE = 4
 MID_IREF = "100u"
@@ -96,7 +96,7 @@ def slope(point):
     return (high["stage_im3_db"] - low["stage_im3_db"]) / step
 
 
-def corner_summary(points, sweeps, corner, case_folder, codes, irefs):
+def corner_summary(points, sweeps, corner, codes, irefs):
     failed = moved(points, corner, codes, irefs)
     bad = {(code, iref) for code, iref, _, _, _ in failed}
     keys = [(code, iref) for code in codes for iref in irefs if (code, iref) not in bad]
@@ -112,12 +112,7 @@ def corner_summary(points, sweeps, corner, case_folder, codes, irefs):
     peak_key = min(keys, key=lambda key: abs(points[(corner,) + key][COMPARED_LEVEL]["i1_ma"] * 1e-3 - summary[COMPARED_LEVEL]["current"]))
     summary["slope"] = slope(points[(corner,) + peak_key])
 
-    case = Path(case_folder) / f"{corner}_coefficients.txt"
-    write_case(case, sweeps[corner]["table"], sweeps[corner]["node"])
-    try:
-        prediction = volterra.predict(case)
-    except volterra.VolterraError as error:
-        raise MeasureError(str(error)) from None
+    prediction = volterra.predict(sweeps[corner]["table"], sweeps[corner]["node"])
     summary["prediction"] = prediction
     summary["null_current"] = prediction["null_current"]
     summary["null_code"] = nearest_code(code_currents, summary["null_current"])
@@ -281,7 +276,7 @@ def report(folder, datasheet, notes, sweet_spot_picture, trim_picture, source, c
     if MID_CODE not in codes or MID_IREF not in irefs:
         raise MeasureError(f"the sweep needs code {MID_CODE} at IREF {MID_IREF}A, its reference")
     points, sweeps = collect(folder, corners, codes, irefs)
-    summaries = [corner_summary(points, sweeps, corner, folder, codes, irefs) for corner in corners]
+    summaries = [corner_summary(points, sweeps, corner, codes, irefs) for corner in corners]
     write_sections(datasheet, {"trim": [source, ""] + trim_table(points, sweeps, corners, codes)})
     write_sections(notes, {"sweetspot": [source, ""] + summary_table(summaries) + [""] + remarks(summaries)})
     plot_sweet_spot(points, summaries, sweet_spot_picture, codes, irefs, source)

@@ -1,46 +1,14 @@
 import itertools
-import sys
-from pathlib import Path
 
 import numpy as np
 
 from plait.measure import CENTER as TONE
-from plait.measure import COIL_INDUCTANCE, COIL_PARALLEL_RESISTANCE, finite_number
+from plait.measure import COIL_INDUCTANCE, COIL_PARALLEL_RESISTANCE, MeasureError
 from plait.measure import COIL_RESISTANCE as COIL_SERIES_RESISTANCE
 from plait.measure import SOURCE_RESISTANCE as PORT_RESISTANCE
 from plait.measure import TONE_SPACING as SPACING
 
 MILLIWATT = 1e-3
-
-# INPUT UNITS
-UNITS = {
-    "ohm": ("resistance", 1.0), "kohm": ("resistance", 1e3),
-    "nh": ("inductance", 1e-9), "uh": ("inductance", 1e-6),
-    "pf": ("capacitance", 1e-12), "ff": ("capacitance", 1e-15),
-    "hz": ("frequency", 1.0), "khz": ("frequency", 1e3), "mhz": ("frequency", 1e6), "ghz": ("frequency", 1e9),
-    "s": ("conductance", 1.0), "ms": ("conductance", 1e-3), "us": ("conductance", 1e-6),
-    "a": ("current", 1.0), "ma": ("current", 1e-3), "ua": ("current", 1e-6),
-    "a/v^2": ("second order", 1.0), "ma/v^2": ("second order", 1e-3),
-    "a/v^3": ("third order", 1.0), "ma/v^3": ("third order", 1e-3),
-    "v": ("voltage", 1.0), "mv": ("voltage", 1e-3),
-}
-SETTINGS = {
-    "port_resistance": "resistance",
-    "coil_inductance": "inductance",
-    "coil_series_resistance": "resistance",
-    "coil_parallel_resistance": "resistance",
-    "node_capacitance": "capacitance",
-    "node_capacitance_2w": "capacitance",
-    "control_conductance": "conductance",
-    "tone": "frequency",
-    "spacing": "frequency",
-}
-COLUMNS = {"current": "current", "g1": "conductance", "g2": "second order", "g3": "third order"}
-RESISTANCES = ("port_resistance", "coil_series_resistance", "coil_parallel_resistance")
-
-
-class VolterraError(ValueError):
-    pass
 
 
 # KERNELS
@@ -84,15 +52,13 @@ def _products(g1, g2, g3, ys, rs, gc):
     return h1, upper, lower
 
 
-def iip3_watts(g1, g2, g3, ys, rs, gc=0.0):
-    h1, upper, lower = _products(g1, g2, g3, ys, rs, gc)
-    with np.errstate(divide="ignore"):
-        return np.abs(h1) / np.maximum(np.abs(upper), np.abs(lower)) / (6 * rs)
-
-
 def iip3_dbm(g1, g2, g3, ys, rs, gc=0.0):
+    return intercept_dbm(*_products(g1, g2, g3, ys, rs, gc), rs)
+
+
+def intercept_dbm(h1, upper, lower, rs):
     with np.errstate(divide="ignore"):
-        return 10 * np.log10(iip3_watts(g1, g2, g3, ys, rs, gc) / MILLIWATT)
+        return 10 * np.log10(np.abs(h1) / np.maximum(np.abs(upper), np.abs(lower)) / (6 * rs) / MILLIWATT)
 
 
 def null_ratio(g1, ys, gc=0.0):
@@ -209,154 +175,28 @@ def network_kernels(impedances, currents, input_node, output_node, rs, lower=Fal
 
 def network_iip3_dbm(impedances, currents, input_node, output_node, rs):
     h1, _, _, upper = network_kernels(impedances, currents, input_node, output_node, rs)
-    _, _, _, lower = network_kernels(impedances, currents, input_node, output_node, rs, lower=True)
-    with np.errstate(divide="ignore"):
-        return float(10 * np.log10(abs(h1) / max(abs(upper), abs(lower)) / (6 * rs) / MILLIWATT))
+    lower = network_kernels(impedances, currents, input_node, output_node, rs, lower=True)[3]
+    return float(intercept_dbm(h1, upper, lower, rs))
 
 
 # SOURCE ADMITTANCE
-def coil_admittance(frequency, inductance, series_resistance, parallel_resistance):
+def coil_admittance(frequency):
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-    return 1 / (series_resistance + 1j * omega * inductance) + 1 / parallel_resistance
+    return 1 / (COIL_SERIES_RESISTANCE + 1j * omega * COIL_INDUCTANCE) + 1 / COIL_PARALLEL_RESISTANCE
 
 
-def source_admittances(
-    node_capacitance,
-    port_resistance=PORT_RESISTANCE,
-    inductance=COIL_INDUCTANCE,
-    series_resistance=COIL_SERIES_RESISTANCE,
-    parallel_resistance=COIL_PARALLEL_RESISTANCE,
-    tone=TONE,
-    spacing=SPACING,
-    node_capacitance_2w=None,
-):
+def source_admittances(node_capacitance, node_capacitance_2w=None):
     """Ys at w, 2w and w1 - w2; the node capacitance at 2w may differ, and at w1 - w2 it is that at w."""
-    frequency = np.array([tone, 2 * tone, spacing])
-    coil = coil_admittance(frequency, inductance, series_resistance, parallel_resistance)
+    frequency = np.array([TONE, 2 * TONE, SPACING])
     capacitance = np.array([node_capacitance, node_capacitance if node_capacitance_2w is None else node_capacitance_2w, node_capacitance])
-    return 1 / port_resistance + coil + 2j * np.pi * frequency * capacitance
+    return 1 / PORT_RESISTANCE + coil_admittance(frequency) + 2j * np.pi * frequency * capacitance
 
 
-# INPUT FILE
-def _number(text, where):
-    return finite_number(text, where, VolterraError)
-
-
-def _scale(unit, dimension, where):
-    found = UNITS.get(unit.lower())
-    if found is None:
-        raise VolterraError(f"{where}: unknown unit {unit!r}")
-    if found[0] != dimension:
-        raise VolterraError(f"{where}: unit {unit!r} is a {found[0]}, expected a {dimension}")
-    return found[1]
-
-
-def read_case(path):
-    """Settings as 'name value unit' lines, then a table whose header names columns as name(unit)."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise VolterraError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise VolterraError(f"{path}: cannot read ({error})") from None
-    settings = {}
-    header = None
-    rows = []
-    for number, line in enumerate(lines, start=1):
-        where = f"{path}: line {number}"
-        text = line.split("#", 1)[0].strip()
-        if not text:
-            continue
-        fields = text.split()
-        if header is None and "(" not in text:
-            if len(fields) != 3:
-                raise VolterraError(f"{where}: expected 'name value unit', got {text!r}")
-            name, value, unit = fields
-            if name not in SETTINGS:
-                raise VolterraError(f"{where}: unknown setting {name!r}")
-            if name in settings:
-                raise VolterraError(f"{where}: {name} is set twice")
-            settings[name] = (_number(value, where) * _scale(unit, SETTINGS[name], where), where)
-        elif header is None:
-            header = [_column(field, where) for field in fields]
-            names = [name for name, _, _ in header]
-            missing = [name for name in COLUMNS if name not in names]
-            if missing:
-                raise VolterraError(f"{where}: missing column {', '.join(missing)}; found {', '.join(names)}")
-        else:
-            if len(fields) != len(header):
-                raise VolterraError(f"{where}: {len(fields)} entries, the header names {len(header)}")
-            rows.append((number, [_number(field, f"{where}, column {name}") * scale for field, (name, scale, _) in zip(fields, header)]))
-    if header is None:
-        raise VolterraError(f"{path}: no table of {', '.join(COLUMNS)}")
-    if len(rows) < 3:
-        raise VolterraError(f"{path}: {len(rows)} table rows, at least 3 needed")
-    for name in RESISTANCES:
-        if name in settings and not settings[name][0] > 0:
-            raise VolterraError(f"{settings[name][1]}: {name} is {settings[name][0]:g} ohm, it must be positive")
-    for name in ("coil_inductance", "node_capacitance", "node_capacitance_2w", "tone", "spacing"):
-        if name in settings and settings[name][0] < 0:
-            raise VolterraError(f"{settings[name][1]}: {name} is negative")
-    if "node_capacitance" not in settings:
-        raise VolterraError(f"{path}: node_capacitance is not set")
-
-    names = [name for name, _, _ in header]
-    table = {name: np.array([values[names.index(name)] for _, values in rows]) for name in COLUMNS}
-    for (number, _), step in zip(rows[1:], np.diff(table["current"])):
-        if step <= 0:
-            raise VolterraError(f"{path}: line {number}: current does not rise from the row before")
-    return {name: value for name, (value, _) in settings.items()}, table
-
-
-def _column(field, where):
-    if not field.endswith(")") or "(" not in field:
-        raise VolterraError(f"{where}: column {field!r} needs its unit, as name(unit)")
-    name, unit = field[:-1].split("(", 1)
-    if name not in COLUMNS:
-        return name, 1.0, unit
-    return name, _scale(unit, COLUMNS[name], where), unit
-
-
-def predict(path):
-    settings, table = read_case(path)
-    rs = settings.get("port_resistance", PORT_RESISTANCE)
-    ys = source_admittances(
-        settings["node_capacitance"],
-        rs,
-        settings.get("coil_inductance", COIL_INDUCTANCE),
-        settings.get("coil_series_resistance", COIL_SERIES_RESISTANCE),
-        settings.get("coil_parallel_resistance", COIL_PARALLEL_RESISTANCE),
-        settings.get("tone", TONE),
-        settings.get("spacing", SPACING),
-        settings.get("node_capacitance_2w"),
-    )
-    gc = settings.get("control_conductance", 0.0)
-    arguments = (table["g1"], table["g2"], table["g3"], ys, rs, gc)
-    iip3 = iip3_dbm(*arguments)
+def predict(table, node):
+    """IIP3 over a fitted source sweep and the current of its null, with the port, the coil and the node at w and 2w."""
+    arguments = (table["g1"], table["g2"], table["g3"], source_admittances(node["capacitance_w"], node["capacitance_2w"]), PORT_RESISTANCE)
     try:
         null = sweet_spot(table["current"], *arguments)
     except ValueError as error:
-        raise VolterraError(f"{path}: {error}") from None
-    return {"current": table["current"], "iip3_dbm": iip3, "null_current": null, "ys": ys}
-
-
-# COMMAND LINE
-def main(arguments):
-    if len(arguments) != 1:
-        print("usage: python3 -m plait.volterra CASE_FILE", file=sys.stderr)
-        return 2
-    try:
-        result = predict(arguments[0])
-    except VolterraError as error:
-        print(f"plait.volterra: {error}", file=sys.stderr)
-        return 1
-    print("current(mA) iip3(dBm)")
-    for current, iip3 in zip(result["current"], result["iip3_dbm"]):
-        print(f"{1e3 * current:.4f} {iip3:.2f}")
-    print(f"null_current_ma = {1e3 * result['null_current']:.4f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+        raise MeasureError(str(error)) from None
+    return {"current": table["current"], "iip3_dbm": iip3_dbm(*arguments), "null_current": null}

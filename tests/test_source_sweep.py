@@ -76,17 +76,6 @@ def test_node_figures_known_answer(tmp_path):
     assert figures["conductance_w"] == pytest.approx(25e-3, rel=1e-6)
 
 
-def test_case_file_round_trip(tmp_path):
-    write_sweep(tmp_path / "sweep_m1.dat")
-    write_ac(tmp_path / "sweep_m1_ac.dat")
-    run = source_sweep.read_run(tmp_path)
-    source_sweep.write_case(tmp_path / "case.txt", run["table"], run["node"])
-    settings, read = volterra.read_case(tmp_path / "case.txt")
-    assert settings["node_capacitance_2w"] == pytest.approx(0.45e-12, rel=1e-4)
-    assert settings["coil_inductance"] == pytest.approx(60e-9)
-    assert read["g3"][np.argmin(np.abs(read["current"] - 1.3e-3))] == pytest.approx(G3, rel=1e-3)
-
-
 # HOOK
 def test_post_prints_the_operating_point(tmp_path, monkeypatch, capsys):
     write_sweep(tmp_path / "sweep_m1.dat")

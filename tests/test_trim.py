@@ -145,7 +145,7 @@ def test_main_without_data_fails(tmp_path, capsys):
 def test_main_writes_both_blocks_and_pictures(tmp_path, trim_folder, monkeypatch):
     # The calculator has its own tests; here it gives a fixed null.
     prediction = {"current": np.array([1e-3, 1.2e-3, 1.4e-3]), "iip3_dbm": np.array([1.0, 2.0, 1.0]), "null_current": 1.2e-3}
-    monkeypatch.setattr(trim.volterra, "predict", lambda case: prediction)
+    monkeypatch.setattr(trim.volterra, "predict", lambda table, node: prediction)
     assert trim.main(arguments(tmp_path, trim_folder)) == 0
     sheet = (tmp_path / "datasheet.md").read_text()
     assert "<!-- trim:begin -->\nFrom a test.\n" in sheet

@@ -1,12 +1,11 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from plait import volterra
+from plait.measure import MeasureError
 
-CASES = Path(__file__).resolve().parent / "cases"
 THERMAL_VOLTAGE = 0.02585
 RS = 50.0
 TYPICAL = (26.2e-3, 0.2175, 0.786)
@@ -106,41 +105,28 @@ def test_sweet_spot_needs_rising_current():
         volterra.sweet_spot(current, *exponential(current), np.full(3, 1 / RS, dtype=complex), RS)
 
 
-# INPUT FILES
-def test_case_file_known_answer():
-    result = volterra.predict(CASES / "volterra_typical.txt")
+# PREDICTION
+def typical_table(g3_offset=0.0):
+    """A typical corner near 1.3 mA, from the source sweep of M1."""
+    return {
+        "current": np.array([1.10, 1.20, 1.30, 1.40, 1.50]) * 1e-3,
+        "g1": np.array([23.0, 24.6, 26.2, 27.7, 29.1]) * 1e-3,
+        "g2": np.array([0.2050, 0.2110, 0.2175, 0.2235, 0.2290]),
+        "g3": np.array([0.560, 0.670, 0.786, 0.905, 1.025]) + g3_offset,
+    }
+
+
+def test_prediction_known_answer():
+    result = volterra.predict(typical_table(), {"capacitance_w": 0.5e-12, "capacitance_2w": 0.5e-12})
     ys = volterra.source_admittances(0.5e-12)
     index = int(np.argmin(np.abs(result["current"] - 1.3e-3)))
     assert result["iip3_dbm"][index] == pytest.approx(float(volterra.iip3_dbm(*TYPICAL, ys, RS)), abs=1e-9)
     assert 1.2e-3 < result["null_current"] < 1.4e-3
 
 
-@pytest.mark.parametrize(
-    "name, message",
-    [
-        ("missing_column", r"line \d+: missing column g3"),
-        ("not_a_number", r"line \d+, column g2: '0.2l75' is not a number"),
-        ("current_falls", r"line \d+: current does not rise"),
-        ("negative_resistance", r"line \d+: coil_series_resistance is -1 ohm, it must be positive"),
-        ("no_unit", r"line \d+: column 'g1' needs its unit"),
-        ("no_interior_peak", r"no interior peak of IIP3"),
-    ],
-)
-def test_bad_case_file_fails(name, message):
-    path = CASES / f"volterra_{name}.txt"
-    with pytest.raises(volterra.VolterraError, match=message) as error:
-        volterra.predict(path)
-    assert str(path) in str(error.value)
-
-
-def test_missing_case_file_fails(tmp_path):
-    with pytest.raises(volterra.VolterraError, match="file not found"):
-        volterra.predict(tmp_path / "none.txt")
-
-
-def test_command_line_reports_error(capsys):
-    assert volterra.main([str(CASES / "volterra_current_falls.txt")]) == 1
-    assert "current does not rise" in capsys.readouterr().err
+def test_prediction_without_interior_peak_fails():
+    with pytest.raises(MeasureError, match="no interior peak of IIP3"):
+        volterra.predict(typical_table(g3_offset=2.0), {"capacitance_w": 0.5e-12, "capacitance_2w": 0.5e-12})
 
 
 # NETWORK OF SEVERAL NODES
