@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from plait import volterra
-from plait.datasheet import command, write_sections
-from plait.measure import TWOTONE_STEP, MeasureError, finite_number, print_figures, read_columns, resample, twotone_figures
+from plait.datasheet import write_sections
+from plait.measure import TWOTONE_STEP, MeasureError, command, finite_number, print_figures, read_columns, resample, twotone_figures
 from plait.runs import Runs, corner_list
 from plait.source_sweep import fit_coefficients, node_at, sweep_point
 from plait.trim import swept_peak
@@ -150,9 +150,9 @@ def pair_tables(groups):
     return lines
 
 
-def report(notes, source, corners, *folders):
+def report(notes, source, corners, run_folder, *run_folders):
     lines = [source, "The twotone_cascode bench at -40 dBm per tone.", ""]
-    for folder in folders:
+    for folder in (run_folder, *run_folders):
         groups = pair_groups(folder, corner_list(corners))
         lines += [f"Run folder {folder}, peaks:", "", *(f"- {line}" for line in pair_peaks(groups)), "", *pair_tables(groups)]
     write_sections(notes, {"cascode": lines[:-1]})
@@ -160,7 +160,7 @@ def report(notes, source, corners, *folders):
 
 
 def main(arguments):
-    return command("plait.cascode", "NOTES SOURCE CORNERS RUN_FOLDER...", range(4, 100), arguments, report)
+    return command("plait.cascode", arguments, report)
 
 
 if __name__ == "__main__":

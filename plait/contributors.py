@@ -2,7 +2,7 @@ import re
 import sys
 from pathlib import Path
 
-from plait.measure import MeasureError
+from plait.measure import MeasureError, command
 
 TOTAL = re.compile(r"^inoise_total = (\S+)$")
 ENTRY = re.compile(r"^inoise_total[._](\S+) = (\S+)$")
@@ -47,22 +47,17 @@ def device_shares(text):
     return {name: power / total**2 for name, power in devices.items()}
 
 
-def main(arguments):
-    if len(arguments) not in (2, 3):
-        print("usage: python3 -m plait.contributors RUN_LOG NOISE_FIGURE_DB [COUNT]", file=sys.stderr)
-        return 2
-    try:
-        shares = device_shares(Path(arguments[0]).read_text())
-        noise_factor = 10 ** (float(arguments[1]) / 10)
-    except (MeasureError, OSError, ValueError) as error:
-        print(f"plait.contributors: {error}", file=sys.stderr)
-        return 1
-    count = int(arguments[2]) if len(arguments) == 3 else 12
+def report(run_log, noise_figure_db, count="12"):
+    shares = device_shares(Path(run_log).read_text())
+    noise_factor = 10 ** (float(noise_figure_db) / 10)
     print("| Device | Share of added noise | Share of F |")
     print("|---|---|---|")
-    for name, share in sorted(shares.items(), key=lambda item: -item[1])[:count]:
+    for name, share in sorted(shares.items(), key=lambda item: -item[1])[: int(count)]:
         print(f"| {name} | {share:.3f} | {share * (noise_factor - 1) / noise_factor:.3f} |")
-    return 0
+
+
+def main(arguments):
+    return command("plait.contributors", arguments, report)
 
 
 if __name__ == "__main__":

@@ -4,17 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from plait.datasheet import command, pyplot, write_sections
-from plait.measure import (
-    BAND_HIGH,
-    BAND_LOW,
-    CENTER,
-    FREQUENCY_TOLERANCE,
-    MeasureError,
-    noise_figure_db,
-    read_columns,
-    reflection_coefficient,
-)
+from plait.datasheet import pyplot, write_sections
+from plait.measure import BAND_HIGH, BAND_LOW, CENTER, FREQUENCY_TOLERANCE, MeasureError, command, noise_figure_db, read_columns, reflection_coefficient
 from plait.runs import Runs, complete, corner_list
 
 TABLE_FREQUENCIES = (BAND_LOW, CENTER, BAND_HIGH)
@@ -136,9 +127,9 @@ def plot(curves, picture, corners, caption):
 
 
 # COMMAND LINE
-def report(folder, picture, datasheet, source, corners):
+def report(run_folder, picture, datasheet, source, corners):
     corners = corner_list(corners)
-    curves = collect(folder, corners)
+    curves = collect(run_folder, corners)
     lines = section(curves, source, os.path.relpath(picture, Path(datasheet).parent), corners)
     write_sections(datasheet, {"curves": lines})
     plot(curves, picture, corners, source)
@@ -146,7 +137,7 @@ def report(folder, picture, datasheet, source, corners):
 
 
 def main(arguments):
-    return command("plait.curves", "RUN_FOLDER PICTURE DATASHEET SOURCE CORNERS", (5,), arguments, report)
+    return command("plait.curves", arguments, report)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import sys
 from pathlib import Path
 
 from plait.measure import MeasureError
@@ -33,16 +32,3 @@ def pyplot():
     import matplotlib.pyplot
 
     return matplotlib.pyplot
-
-
-def command(program, usage, counts, arguments, report):
-    """Run a report on its arguments. Wrong arguments print the usage and give 2, a failure one line and 1."""
-    if len(arguments) not in counts:
-        print(f"usage: python3 -m {program} {usage}", file=sys.stderr)
-        return 2
-    try:
-        report(*arguments)
-    except (MeasureError, OSError, ValueError) as error:
-        print(f"{program}: {error}", file=sys.stderr)
-        return 1
-    return 0

@@ -7,19 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from plait.datasheet import pyplot, write_sections
-from plait.measure import (
-    spice_number,
-    CENTER,
-    MeasureError,
-    TONE_SPACING,
-    TONES,
-    available_power_dbm,
-    periodic_window,
-    read_columns,
-    read_twotone,
-    resample,
-    tone_amplitude,
-)
+from plait.measure import CENTER, TONE_SPACING, TONES, MeasureError, available_power_dbm, command, periodic_window, read_columns, read_twotone, resample, spice_number, tone_amplitude
 from plait.model import COMPRESSION_DB, compression_gain, compression_sweep, environment_bench, p1db, read_twotone_model, run, tone_amplitude_for
 from plait.runs import Runs, corner_list
 
@@ -395,12 +383,6 @@ def failed_corners(tables):
     return [corner for corner, table in tables.items() if table["failed"]]
 
 
-USAGE = """usage: python3 -m plait.longruns compression
-       python3 -m plait.longruns spectrum
-       python3 -m plait.longruns report compression RUN_FOLDER DATASHEET SOURCE CORNERS PICTURE
-       python3 -m plait.longruns report spectrum RUN_FOLDER DATASHEET SOURCE CORNERS"""
-
-
 def report(kind, folder, datasheet, source, corners, picture=None):
     if kind == "compression":
         tables = corner_tables(folder, "compression", COMPRESSION_TABLE, read_compression, corners)
@@ -417,23 +399,18 @@ def report(kind, folder, datasheet, source, corners, picture=None):
         raise MeasureError(f"{kind} failed at {', '.join(failed)}")
 
 
+def report_compression(run_folder, datasheet, source, corners, picture):
+    report("compression", run_folder, datasheet, source, corner_list(corners), picture)
+
+
+def report_spectrum(run_folder, datasheet, source, corners):
+    report("spectrum", run_folder, datasheet, source, corner_list(corners))
+
+
 # COMMAND LINE
 def main(arguments):
-    counts = {"compression": 7, "spectrum": 6}
-    try:
-        if arguments == ["compression"]:
-            run_compression()
-        elif arguments == ["spectrum"]:
-            run_spectrum()
-        elif arguments[:1] == ["report"] and len(arguments) > 1 and len(arguments) == counts.get(arguments[1]):
-            report(*arguments[1:5], corner_list(arguments[5]), *arguments[6:])
-        else:
-            print(USAGE, file=sys.stderr)
-            return 2
-    except (MeasureError, OSError) as error:
-        print(f"plait.longruns: {error}", file=sys.stderr)
-        return 1
-    return 0
+    reports = {"compression": report_compression, "spectrum": report_spectrum}
+    return command("plait.longruns", arguments, {"compression": run_compression, "spectrum": run_spectrum, "report": reports})
 
 
 if __name__ == "__main__":

@@ -1,8 +1,10 @@
+import inspect
 import math
 import os
 import re
 import sys
 from decimal import Decimal
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -510,19 +512,42 @@ BENCHES = {
 }
 
 
-def main(arguments=None):
-    arguments = sys.argv[1:] if arguments is None else arguments
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m plait.measure {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    bench = arguments[0]
+def post(bench):
+    print_figures(BENCHES[bench](_run_directory()))
+
+
+def main(arguments):
+    return command("plait.measure", arguments, {bench: partial(post, bench) for bench in BENCHES})
+
+
+def command(program, arguments, report):
+    """Run report, or the choice of it that the first arguments name. Wrong arguments print the usage and give 2, a failure one line and 1."""
+    arguments, words = list(arguments), [program]
+    while isinstance(report, dict) and arguments[:1] and arguments[0] in report:
+        words.append(arguments.pop(0))
+        report = report[words[-1]]
     try:
-        print_figures(BENCHES[bench](_run_directory()))
-    except MeasureError as error:
-        print(f"plait.measure {bench}: {error}", file=sys.stderr)
+        inspect.signature(report).bind(*arguments)
+    except TypeError:
+        print("usage: " + "\n       ".join(f"python3 -m {line}" for line in usage(report, words)), file=sys.stderr)
+        return 2
+    try:
+        report(*arguments)
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"{' '.join(words)}: {error}", file=sys.stderr)
         return 1
     return 0
 
 
+def usage(report, words):
+    if isinstance(report, dict):
+        return [line for name, choice in report.items() for line in usage(choice, words + [name])]
+    names = []
+    for parameter in inspect.signature(report).parameters.values():
+        name = parameter.name.upper()
+        names.append(f"[{name}...]" if parameter.kind == parameter.VAR_POSITIONAL else name if parameter.default is parameter.empty else f"[{name}]")
+    return [" ".join(words + names)]
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -7,16 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from plait.measure import (
-    MeasureError,
-    function_figures,
-    noise_figures,
-    print_figures,
-    read_columns,
-    read_twotone,
-    resample,
-    twotone_figures,
-)
+from plait.measure import MeasureError, command, function_figures, noise_figures, print_figures, read_columns, read_twotone, resample, twotone_figures
 
 # CONSTANTS
 CENTER = 915e6
@@ -502,14 +493,9 @@ def environment_bench():
     return Bench(Path.cwd(), directory, header, netlist, corner)
 
 
-def main():
-    try:
-        print_figures(run(environment_bench()).items())
-    except MeasureError as error:
-        print(f"plait.model: {error}", file=sys.stderr)
-        return 1
-    return 0
+def main(arguments):
+    return command("plait.model", arguments, lambda: print_figures(run(environment_bench()).items()))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from plait import volterra
-from plait.datasheet import command, pyplot, write_sections
-from plait.measure import BOLTZMANN, CENTER, MeasureError, read_columns, reflection_coefficient
+from plait.datasheet import pyplot, write_sections
+from plait.measure import BOLTZMANN, CENTER, MeasureError, command, read_columns, reflection_coefficient
 from plait.runs import Runs, complete
 from plait.source_sweep import SWEEP_RESISTANCE, fit_coefficients, node_figures, read_sweep, sweep_point
 
@@ -247,10 +247,10 @@ def plot(device, picture, caption):
 
 
 # COMMAND LINE
-def report(folder, schematic, picture, notes, source):
+def report(run_folder, schematic, picture, notes, source):
     missing = []
-    sweep, ac = Runs(folder, "sweep_m1", ("tt",), missing).at("tt"), Runs(folder, "ac", ("tt",), missing).at("tt")
-    complete(folder, missing)
+    sweep, ac = Runs(run_folder, "sweep_m1", ("tt",), missing).at("tt"), Runs(run_folder, "ac", ("tt",), missing).at("tt")
+    complete(run_folder, missing)
     device = device_points(sweep, ac, schematic)
     lines = section([exponential_point(beta) for beta in BETAS], device, source, os.path.relpath(picture, Path(notes).parent))
     write_sections(notes, {"mos": lines})
@@ -259,7 +259,7 @@ def report(folder, schematic, picture, notes, source):
 
 
 def main(arguments):
-    return command("plait.mos_points", "RUN_FOLDER SCHEMATIC PICTURE NOTES SOURCE", (5,), arguments, report)
+    return command("plait.mos_points", arguments, report)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import sys
 
-from plait.datasheet import command, write_sections
-from plait.measure import MeasureError, available_power_dbm, read_twotone, twotone_figures
+from plait.datasheet import write_sections
+from plait.measure import MeasureError, available_power_dbm, command, read_twotone, twotone_figures
 from plait.runs import Runs
 
 SETTLED_DB = 0.2
@@ -263,15 +263,15 @@ def section(amplitudes, starts, points, floor, source):
 
 
 # COMMAND LINE
-def report(folder, floor_folder, datasheet, source):
-    amplitudes, starts, points = collect(folder)
+def report(run_folder, floor_folder, datasheet, source):
+    amplitudes, starts, points = collect(run_folder)
     lines = section(amplitudes, starts, points, collect_floor(floor_folder), source)
     write_sections(datasheet, {"slope": lines})
     print("\n".join(lines))
 
 
 def main(arguments):
-    return command("plait.slope", "RUN_FOLDER FLOOR_FOLDER DATASHEET SOURCE", (4,), arguments, report)
+    return command("plait.slope", arguments, report)
 
 
 if __name__ == "__main__":

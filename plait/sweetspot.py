@@ -1,15 +1,11 @@
 import sys
 
 from plait import cascode, source_sweep
-from plait.datasheet import command
-
-HOOKS = {"post": source_sweep.post, "cascode": cascode.post}
+from plait.measure import command
 
 
 def main(arguments):
-    if arguments and arguments[0] not in HOOKS:
-        arguments = []
-    return command("plait.sweetspot", "{" + "|".join(HOOKS) + "}", (1,), arguments, lambda hook: HOOKS[hook]())
+    return command("plait.sweetspot", arguments, {"post": source_sweep.post, "cascode": cascode.post})
 
 
 if __name__ == "__main__":

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 
 from plait import volterra
-from plait.datasheet import command, pyplot, write_sections
-from plait.measure import MeasureError, headroom_figures, noise_figures, read_columns, read_twotone, twotone_figures
+from plait.datasheet import pyplot, write_sections
+from plait.measure import MeasureError, command, headroom_figures, noise_figures, read_columns, read_twotone, twotone_figures
 from plait.runs import Runs, complete, corner_list
 from plait.source_sweep import read_run, sweep_point
 
@@ -271,18 +271,18 @@ def plot_trim(points, picture, corners, codes, caption):
 
 
 # COMMAND LINE
-def report(folder, datasheet, notes, sweet_spot_picture, trim_picture, source, corners, codes, irefs):
+def report(run_folder, datasheet, notes, sweet_spot_picture, trim_picture, source, corners, codes, irefs):
     corners, irefs, codes = corner_list(corners), tuple(irefs.split(",")), tuple(int(code) for code in codes.split(","))
     if MID_CODE not in codes or MID_IREF not in irefs:
         raise MeasureError(f"the sweep needs code {MID_CODE} at IREF {MID_IREF}A, its reference")
-    points, sweeps = collect(folder, corners, codes, irefs)
+    points, sweeps = collect(run_folder, corners, codes, irefs)
     summaries = [corner_summary(points, sweeps, corner, codes, irefs) for corner in corners]
     write_sections(datasheet, {"trim": [source, ""] + trim_table(points, sweeps, corners, codes)})
     write_sections(notes, {"sweetspot": [source, ""] + summary_table(summaries) + [""] + remarks(summaries)})
     plot_sweet_spot(points, summaries, sweet_spot_picture, codes, irefs, source)
     plot_trim(points, trim_picture, corners, codes, source)
     tables = "\n".join("\n".join(point_table(points, corner, codes, irefs)) + "\n" for corner in corners)
-    Path(folder, "points.md").write_text(tables)
+    Path(run_folder, "points.md").write_text(tables)
     print(tables)
     failed = [summary["corner"] for summary in summaries if summary["moved"]]
     if failed:
@@ -290,8 +290,7 @@ def report(folder, datasheet, notes, sweet_spot_picture, trim_picture, source, c
 
 
 def main(arguments):
-    usage = "RUN_FOLDER DATASHEET NOTES SWEET_SPOT_PICTURE TRIM_PICTURE SOURCE CORNERS CODES IREFS"
-    return command("plait.trim", usage, (9,), arguments, report)
+    return command("plait.trim", arguments, report)
 
 
 if __name__ == "__main__":
