@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -6,7 +5,7 @@ import numpy as np
 
 from plait import volterra
 from plait.datasheet import write_sections
-from plait.measure import TWOTONE_STEP, MeasureError, command, finite_number, print_figures, read_columns, resample, twotone_figures
+from plait.measure import TWOTONE_STEP, MeasureError, command, finite_number, point_at, print_figures, read_columns, resample, run_directory, twotone_figures
 from plait.runs import Runs, corner_list
 from plait.source_sweep import fit_coefficients, node_at, sweep_point
 from plait.trim import swept_peak
@@ -52,10 +51,7 @@ def impedance_matrices(directory):
     matrices = np.stack(columns, axis=-1)
     found = {}
     for name, target in (("w", volterra.TONE), ("2w", 2 * volterra.TONE), ("difference", volterra.SPACING)):
-        index = int(np.argmin(np.abs(frequency - target)))
-        if abs(frequency[index] - target) > 1.0:
-            raise MeasureError(f"{directory}: no ac point at {target / 1e6:g} MHz")
-        found[name] = matrices[index]
+        found[name] = matrices[point_at(frequency, target, str(directory))]
     return found
 
 
@@ -97,7 +93,7 @@ def figures(directory):
 
 
 def post():
-    print_figures(figures(os.environ.get("SIGNOFF_DIR", "")))
+    print_figures(figures(run_directory()))
 
 
 # REPORT

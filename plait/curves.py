@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from plait.datasheet import pyplot, write_sections
-from plait.measure import BAND_HIGH, BAND_LOW, CENTER, FREQUENCY_TOLERANCE, MeasureError, command, noise_figure_db, read_columns, reflection_coefficient
+from plait.measure import BAND_HIGH, BAND_LOW, CENTER, MeasureError, command, in_band, noise_figure_db, point_at, read_columns, reflection_coefficient
 from plait.runs import Runs, complete, corner_list
 
 TABLE_FREQUENCIES = (BAND_LOW, CENTER, BAND_HIGH)
@@ -18,24 +18,16 @@ NF_MAX_DB = 5.5
 
 
 # ONE CORNER
-def in_band(frequency, values, bench):
+def band_curves(frequency, values, bench):
     frequency = np.asarray(frequency, dtype=float)
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasureError(f"{bench}: frequency does not increase from row to row")
-    band = (frequency >= BAND_LOW - FREQUENCY_TOLERANCE) & (frequency <= BAND_HIGH + FREQUENCY_TOLERANCE)
-    if np.count_nonzero(band) < MIN_BAND_POINTS:
-        raise MeasureError(
-            f"{bench}: {np.count_nonzero(band)} points in {BAND_LOW / 1e6:g} to {BAND_HIGH / 1e6:g} MHz, "
-            f"need {MIN_BAND_POINTS}"
-        )
+    band = in_band(frequency, BAND_LOW, BAND_HIGH, MIN_BAND_POINTS, bench)
     for target in TABLE_FREQUENCIES:
-        if np.min(np.abs(frequency - target)) > FREQUENCY_TOLERANCE:
-            raise MeasureError(f"{bench}: no point at {target / 1e6:g} MHz")
+        point_at(frequency, target, bench)
     return frequency[band], [np.asarray(value)[band] for value in values]
 
 
 def ac_curves(frequency, source, port, output):
-    frequency, (source, port, output) = in_band(frequency, (source, port, output), "ac")
+    frequency, (source, port, output) = band_curves(frequency, (source, port, output), "ac")
     reflection = np.abs(reflection_coefficient(source, port))
     gain = np.abs(output) / (np.abs(source) / 2)
     if np.any(reflection <= 0) or np.any(gain <= 0):
@@ -44,7 +36,7 @@ def ac_curves(frequency, source, port, output):
 
 
 def noise_curve(frequency, inoise):
-    frequency, (inoise,) = in_band(frequency, (inoise,), "noise")
+    frequency, (inoise,) = band_curves(frequency, (inoise,), "noise")
     if np.any(inoise < 0):
         raise MeasureError("noise: spectrum holds a negative density")
     return frequency, noise_figure_db(inoise)
@@ -64,8 +56,7 @@ def collect(folder, corners):
 
 # TABLE
 def value_at(frequency, values, target):
-    index = int(np.argmin(np.abs(frequency - target)))
-    return float(values[index])
+    return float(values[point_at(frequency, target)])
 
 
 def table(curves, corners):

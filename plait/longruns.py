@@ -7,14 +7,13 @@ from pathlib import Path
 import numpy as np
 
 from plait.datasheet import pyplot, write_sections
-from plait.measure import CENTER, TONE_SPACING, TONES, MeasureError, available_power_dbm, command, periodic_window, read_columns, read_twotone, resample, spice_number, tone_amplitude
-from plait.model import COMPRESSION_DB, compression_gain, compression_sweep, environment_bench, p1db, read_twotone_model, run, tone_amplitude_for
+from plait.measure import CENTER, TONE_SPACING, TONES, TWOTONE_COLUMNS, MeasureError, available_power_dbm, command, periodic_window, read_twotone, spice_number, tone_amplitude
+from plait.model import COMPRESSION_DB, compression_gain, compression_sweep, environment_bench, p1db, run, tone_amplitude_for
 from plait.runs import Runs, corner_list
 
 # CONSTANTS
 # Periodic runs of the model held at most 0.013 of the tone off its harmonics, and the least subharmonic seen 0.31.
 OFF_HARMONIC_LIMIT = 0.1
-COMPRESSION_STEP = 10e-12
 SPECTRUM_LEVEL_DBM = -30.0
 # The long window starts at 1000 ns because the model's IM5 at tt still moved 0.8 dB between 200 ns windows from 500 and 900 ns.
 SPECTRUM_START = "1000n"
@@ -192,8 +191,7 @@ def run_compression():
             name = f"level_{level:+03.0f}"
             bench.model("model_compression", name, [("tone_amplitude", f"{tone_amplitude_for(level):.9g}")])
             gain = compression_gain(bench.directory / name)
-            columns = read_columns(bench.directory / name / "compression.dat", ("time", "v(rfout)"))
-            residue = off_harmonics(*resample(columns[0], columns[1:], COMPRESSION_STEP))
+            residue = off_harmonics(*read_twotone(bench.directory / name / "compression.dat", ("time", "v(rfout)")))
             levels.append(level)
             gains.append(gain)
             residues.append(residue)
@@ -220,13 +218,13 @@ def run_spectrum():
         level = f"{tone_amplitude_for(SPECTRUM_LEVEL_DBM):.9g}"
         window = [("tone_amplitude", level), ("window_start", SPECTRUM_START), ("window_length", SPECTRUM_LENGTH)]
         bench.model("model_twotone", "spectrum_twotone", window)
-        time, source, rfout, _ = read_twotone_model(bench.directory / "spectrum_twotone" / "twotone.dat")
+        time, source, rfout = read_twotone(bench.directory / "spectrum_twotone" / "twotone.dat", TWOTONE_COLUMNS[:3])
         model, window = spectrum(time, source, rfout)
         check_window(window, (SPECTRUM_START, SPECTRUM_LENGTH), "model")
         model_off_grid = window["off_grid_dbc"]
         moved = settling(time, source, rfout)
         # The transistor twotone of transistor_runs keeps its deck's own level and window, so check them.
-        time, source, rfout, *_ = read_twotone(bench.directory / "twotone" / "twotone.dat")
+        time, source, rfout = read_twotone(bench.directory / "twotone" / "twotone.dat", TWOTONE_COLUMNS[:3])
         transistor, window = spectrum(time, source, rfout)
         check_window(window, TRANSISTOR_WINDOW, "transistor")
     except MeasureError as error:

@@ -167,20 +167,22 @@ def _require_positive(value, label):
     return value
 
 
-def _check_increasing(frequency):
+def in_band(frequency, low, high, need, where=""):
+    """Points from low to high on a rising frequency axis, at least need of them."""
+    prefix = f"{where}: " if where else ""
     if np.any(np.diff(frequency) <= 0):
-        raise MeasureError("frequency does not increase from row to row")
+        raise MeasureError(f"{prefix}frequency does not increase from row to row")
+    band = (frequency >= low - FREQUENCY_TOLERANCE) & (frequency <= high + FREQUENCY_TOLERANCE)
+    if np.count_nonzero(band) < need:
+        raise MeasureError(f"{prefix}{np.count_nonzero(band)} points in {low / 1e6:g} to {high / 1e6:g} MHz, need {need}")
+    return band
 
 
-def _point_at(frequency, target):
-    index = int(np.argmin(np.abs(frequency - target)))
+def point_at(frequency, target, where=""):
+    index = int(np.argmin(np.abs(np.asarray(frequency) - target)))
     if abs(frequency[index] - target) > FREQUENCY_TOLERANCE:
-        raise MeasureError(f"no point within {FREQUENCY_TOLERANCE:g} Hz of {target / 1e6:.6g} MHz")
+        raise MeasureError(f"{where}{': ' if where else ''}no point at {target / 1e6:g} MHz")
     return index
-
-
-def _band(frequency, low, high):
-    return (frequency >= low - FREQUENCY_TOLERANCE) & (frequency <= high + FREQUENCY_TOLERANCE)
 
 
 # TIME DOMAIN
@@ -217,9 +219,9 @@ def resample(time, signals, step):
     return [grid] + [sum(weights[j] * signal[first + j] for j in range(4)) for signal in signals]
 
 
-def read_twotone(path):
+def read_twotone(path, columns=TWOTONE_COLUMNS):
     # ngspice's linearize interpolates linearly, which near the null is larger than the IM3, so the deck writes its own time points.
-    time, *signals = read_columns(path, TWOTONE_COLUMNS)
+    time, *signals = read_columns(path, columns)
     return resample(time, signals, TWOTONE_STEP)
 
 
@@ -340,18 +342,15 @@ def ac_figures(frequency, source, port, output):
     frequency = np.asarray(frequency, dtype=float)
     source = np.asarray(source, dtype=complex)
     output = np.asarray(output, dtype=complex)
-    _check_increasing(frequency)
-    band = _band(frequency, BAND_LOW, BAND_HIGH)
-    if np.count_nonzero(band) < 2:
-        raise MeasureError(f"{np.count_nonzero(band)} points in {BAND_LOW:.6g} to {BAND_HIGH:.6g} Hz, need 2")
-    _point_at(frequency, BAND_LOW)
-    _point_at(frequency, BAND_HIGH)
+    band = in_band(frequency, BAND_LOW, BAND_HIGH, 2)
+    point_at(frequency, BAND_LOW)
+    point_at(frequency, BAND_HIGH)
     reflection = np.abs(reflection_coefficient(source[band], np.asarray(port)[band]))
     worst = _require_positive(float(reflection.max()), "largest reflection in band")
 
     gain = np.abs(output[band]) / (np.abs(source[band]) / 2)
     _require_positive(float(gain.min()), "least gain in band")
-    center = _point_at(frequency, CENTER)
+    center = point_at(frequency, CENTER)
     center_gain = abs(output[center]) / (abs(source[center]) / 2)
     return {
         "s11_db": _decibels(worst),
@@ -372,10 +371,10 @@ def gain_step_figures(full, low):
 def noise_figures(frequency, inoise):
     frequency = np.asarray(frequency, dtype=float)
     inoise = np.asarray(inoise, dtype=float)
-    _check_increasing(frequency)
+    in_band(frequency, CENTER, CENTER, 0)
     if np.any(inoise < 0):
         raise MeasureError("noise spectrum holds a negative density")
-    return {"nf_db": float(noise_figure_db(inoise[_point_at(frequency, CENTER)]))}
+    return {"nf_db": float(noise_figure_db(inoise[point_at(frequency, CENTER)]))}
 
 
 def noise_figure_db(density):
@@ -395,13 +394,7 @@ def edwards_sinsky_mu(s11, s21, s12, s22):
 
 def stability_figures(frequency, s11, s21, s12, s22):
     frequency = np.asarray(frequency, dtype=float)
-    _check_increasing(frequency)
-    band = _band(frequency, STABILITY_LOW, STABILITY_HIGH)
-    if np.count_nonzero(band) < STABILITY_MIN_POINTS:
-        raise MeasureError(
-            f"{np.count_nonzero(band)} points in {STABILITY_LOW:.6g} to {STABILITY_HIGH:.6g} Hz, "
-            f"need {STABILITY_MIN_POINTS}"
-        )
+    band = in_band(frequency, STABILITY_LOW, STABILITY_HIGH, STABILITY_MIN_POINTS)
     mu = edwards_sinsky_mu(s11, s21, s12, s22)[band]
     undefined = np.isnan(mu)
     if np.any(undefined):
@@ -430,27 +423,23 @@ def check_port_dc(figures):
 
 
 # COMMAND LINE
-def environment_bar(name, environment=None):
-    environment = os.environ if environment is None else environment
-    text = environment.get(name, "").strip()
+def environment(name):
+    text = os.environ.get(name, "").strip()
     if not text:
         raise MeasureError(f"environment variable {name} is not set")
-    return finite_number(text, f"environment variable {name}")
+    return text
 
 
-def _run_directory():
-    text = os.environ.get("SIGNOFF_DIR", "")
-    if not text:
-        raise MeasureError("environment variable SIGNOFF_DIR is not set")
-    directory = Path(text)
+def run_directory():
+    directory = Path(environment("SIGNOFF_DIR"))
     if not directory.is_dir():
         raise MeasureError(f"SIGNOFF_DIR {directory} is not a directory")
     return directory
 
 
 def _twotone(directory):
-    gain_min_db = environment_bar("SIGNOFF_MC_GAIN_MIN_DB")
-    iip3_min_dbm = environment_bar("SIGNOFF_MC_IIP3_MIN_DBM")
+    gain_min_db = finite_number(environment("SIGNOFF_MC_GAIN_MIN_DB"), "SIGNOFF_MC_GAIN_MIN_DB")
+    iip3_min_dbm = finite_number(environment("SIGNOFF_MC_IIP3_MIN_DBM"), "SIGNOFF_MC_IIP3_MIN_DBM")
     time, source, rfout, outs, drain, rfin = read_twotone(directory / "twotone.dat")
     yield from twotone_figures(time, source, rfout, gain_min_db, iip3_min_dbm).items()
 
@@ -513,7 +502,7 @@ BENCHES = {
 
 
 def post(bench):
-    print_figures(BENCHES[bench](_run_directory()))
+    print_figures(BENCHES[bench](run_directory()))
 
 
 def main(arguments):

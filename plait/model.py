@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import subprocess
 import sys
@@ -7,10 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from plait.measure import MeasureError, command, function_figures, noise_figures, print_figures, read_columns, read_twotone, resample, twotone_figures
+from plait.measure import CENTER, TWOTONE_COLUMNS, MeasureError, command, environment, function_figures, noise_figures, point_at, print_figures, read_columns, read_twotone, run_directory, twotone_figures
 
 # CONSTANTS
-CENTER = 915e6
 M1_FIT_SPAN = 0.04
 FOLLOWER_GATE_SPAN = 0.10
 FOLLOWER_OUTPUT_SPAN = 0.15
@@ -87,15 +85,6 @@ def printed(log, name):
 
 
 # FITS
-def local_polynomial(x, y, center, span, degree=FIT_DEGREE):
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    window = np.abs(x - center) <= span
-    if np.count_nonzero(window) < 2 * degree + 2:
-        raise MeasureError(f"{np.count_nonzero(window)} sweep points within {span} V of {center:.6g} V")
-    return np.polynomial.polynomial.polyfit(x[window] - center, y[window], degree)
-
-
 def plane_polynomial(x, y, z, degree=FIT_DEGREE):
     """Least-squares z = sum c[m, n] x^m y^n over m + n <= degree."""
     terms = [(m, n) for m in range(degree + 1) for n in range(degree + 1 - m)]
@@ -301,21 +290,13 @@ class Bench:
 
 
 def compression_gain(directory):
-    columns = read_columns(directory / "compression.dat", ("time", "v(src)", "v(rfout)"))
-    time, source, rfout = resample(columns[0], columns[1:], 10e-12)
-    return function_figures(time, source, rfout)["gain_db"]
+    return function_figures(*read_twotone(directory / "compression.dat", TWOTONE_COLUMNS[:3]))["gain_db"]
 
 
 def twotone_of(directory):
-    time, source, rfout, outs, *rest = read_twotone_model(directory / "twotone.dat")
-    macro = twotone_figures(time, source, rfout, -math.inf, -math.inf)
-    stage = twotone_figures(time, source, outs, -math.inf, -math.inf)
-    return macro, stage
-
-
-def read_twotone_model(path):
-    columns = read_columns(path, ("time", "v(src)", "v(rfout)", "v(xlna.outs)"))
-    return resample(columns[0], columns[1:], 10e-12)
+    """Macro and stage figures of a two-tone run, on the model or on the transistors."""
+    time, source, rfout, outs = read_twotone(directory / "twotone.dat", TWOTONE_COLUMNS[:4])
+    return tuple(twotone_figures(time, source, output, -math.inf, -math.inf) for output in (rfout, outs))
 
 
 def outs_charge(folder):
@@ -360,9 +341,7 @@ def transistor_runs(bench):
     transistor_nf = noise_figures(*transistor_noise)["nf_db"]
 
     bench.transistors("twotone")
-    time, source, rfout, outs, *_ = read_twotone(directory / "twotone" / "twotone.dat")
-    transistor = twotone_figures(time, source, rfout, -math.inf, -math.inf)
-    transistor_stage = twotone_figures(time, source, outs, -math.inf, -math.inf)
+    transistor, transistor_stage = twotone_of(directory / "twotone")
 
     level = [("tone_amplitude", f"{tone_amplitude_for(COMPRESSION_LEVEL_DBM):.9g}")]
     bench.transistors("compression", parameters=level)
@@ -401,7 +380,7 @@ def model_runs(bench, parameters, measured):
     write()
     bench.model("model_noise", "model_noise_1")
     probe = read_columns(directory / "model_noise_1" / "noise.dat", ("frequency", "inoise_spectrum"))
-    at = int(np.argmin(np.abs(quiet[0] - CENTER)))
+    at = point_at(quiet[0], CENTER)
     wanted = transistor_noise[1][at] ** 2 - quiet[1][at] ** 2
     step = probe[1][at] ** 2 - quiet[1][at] ** 2
     if not wanted > 0 or not step > 0:
@@ -486,11 +465,7 @@ def run(bench):
 
 
 def environment_bench():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
-    directory, header, netlist, corner = (os.environ.get(name, "") for name in names)
-    if not header or not netlist or not corner or not directory or not Path(directory).is_dir():
-        raise MeasureError(f"{', '.join(names[:-1])} and {names[-1]} must be set")
-    return Bench(Path.cwd(), directory, header, netlist, corner)
+    return Bench(Path.cwd(), run_directory(), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), environment("SIGNOFF_CORNER"))
 
 
 def main(arguments):

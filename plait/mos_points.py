@@ -8,7 +8,7 @@ import numpy as np
 
 from plait import volterra
 from plait.datasheet import pyplot, write_sections
-from plait.measure import BOLTZMANN, CENTER, MeasureError, command, read_columns, reflection_coefficient
+from plait.measure import BOLTZMANN, CENTER, MeasureError, command, point_at, read_columns, reflection_coefficient
 from plait.runs import Runs, complete
 from plait.source_sweep import SWEEP_RESISTANCE, fit_coefficients, node_figures, read_sweep, sweep_point
 
@@ -94,9 +94,7 @@ def device_width(schematic):
 
 def s11_at_center(path):
     frequency, source, port, _ = read_columns(path, AC_COLUMNS, complex_names=AC_COLUMNS[1:])
-    index = int(np.argmin(np.abs(frequency - CENTER)))
-    if abs(frequency[index] - CENTER) > 1.0:
-        raise MeasureError(f"{path}: no point at {CENTER / 1e6:g} MHz")
+    index = point_at(frequency, CENTER, str(path))
     return 20 * math.log10(abs(reflection_coefficient(source[index : index + 1], port[index : index + 1])[0]))
 
 

@@ -1,10 +1,9 @@
-import os
 from pathlib import Path
 
 import numpy as np
 
 from plait import volterra
-from plait.measure import MeasureError, print_figures, read_columns
+from plait.measure import MeasureError, point_at, print_figures, read_columns, run_directory
 
 SWEEP_RESISTANCE = 0.98
 SWEEP_COLUMNS = ("v1", "i1", "v(xstage.d1)", "v(outs)")
@@ -57,9 +56,7 @@ def node_at(frequency, admittance, path):
     """Capacitance and conductance of a node admittance at w and 2w."""
     figures = {}
     for name, target in (("w", volterra.TONE), ("2w", 2 * volterra.TONE)):
-        index = int(np.argmin(np.abs(frequency - target)))
-        if abs(frequency[index] - target) > 1.0:
-            raise MeasureError(f"{path}: no point at {target / 1e6:g} MHz")
+        index = point_at(frequency, target, str(path))
         figures[f"capacitance_{name}"] = admittance[index].imag / (2 * np.pi * target)
         figures[f"conductance_{name}"] = admittance[index].real
     return figures
@@ -80,7 +77,7 @@ def read_run(folder):
 
 # HOOK
 def post():
-    directory = Path(os.environ.get("SIGNOFF_DIR", ""))
+    directory = run_directory()
     v1, i1, _ = read_sweep(directory / "sweep_m1.dat")
     table = fit_coefficients(v1, i1)
     node = node_figures(directory / "sweep_m1_ac.dat")

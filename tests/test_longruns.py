@@ -354,7 +354,7 @@ def test_commands_need_the_signoff_environment(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
     assert longruns.main(["compression"]) == 1
-    assert "must be set" in capsys.readouterr().err
+    assert "is not set" in capsys.readouterr().err
 
 
 def test_unknown_arguments_print_the_usage(capsys):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from plait import source_sweep, volterra
+from plait import source_sweep
 from plait.measure import MeasureError
 
 G1, G2, G3 = 26e-3, 0.22, 0.78
