@@ -293,6 +293,17 @@ def twotone_figures(time, source, output, gain_min_db, iip3_min_dbm):
     }
 
 
+def twotone_outputs(time, source, outputs):
+    """Gain, IIP3, the worse IM3 and the input level per tone of each named output."""
+    point = {}
+    for name, output in outputs.items():
+        figures = twotone_figures(time, source, output, 0, 0)
+        worst = max(figures["im3_low_dbc"], figures["im3_high_dbc"])
+        point.update({f"{name}_gain_db": figures["gain_db"], f"{name}_iip3_dbm": figures["iip3_dbm"], f"{name}_im3_dbc": worst})
+        point[f"{name}_input_dbm"] = figures["iip3_dbm"] + worst / 2
+    return point
+
+
 def source_current_ma(rfin):
     # M1's source current returns through the coil's winding, its parallel loss resistor and the port.
     level = float(np.mean(np.asarray(rfin, dtype=float)))

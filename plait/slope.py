@@ -1,7 +1,7 @@
 import sys
 
 from plait.datasheet import write_sections
-from plait.measure import MeasureError, available_power_dbm, command, read_twotone, twotone_figures
+from plait.measure import TWOTONE_COLUMNS, MeasureError, available_power_dbm, command, read_twotone, twotone_outputs
 from plait.runs import Runs
 
 SETTLED_DB = 0.2
@@ -25,17 +25,9 @@ def run_folders(folder, corner):
 
 # ONE RUN
 def run_point(path):
-    time, source, rfout, outs, _, _ = read_twotone(path)
-    point = {}
-    for name, output in (("macro", rfout), ("stage", outs)):
-        figures = twotone_figures(time, source, output, 0, 0)
-        point[f"{name}_iip3_dbm"] = figures["iip3_dbm"]
-        point[f"{name}_gain_db"] = figures["gain_db"]
-        point[f"{name}_im3_dbc"] = max(figures["im3_low_dbc"], figures["im3_high_dbc"])
+    time, source, rfout, outs = read_twotone(path, TWOTONE_COLUMNS[:4])
     # The source holds no distortion, so what the measurement reads on it is the floor of the resampling and window alone.
-    resampling = twotone_figures(time, source, source, 0, 0)
-    point["resampling_im3_dbc"] = max(resampling["im3_low_dbc"], resampling["im3_high_dbc"])
-    return point
+    return twotone_outputs(time, source, {"macro": rfout, "stage": outs, "resampling": source})
 
 
 def collect(folder, corner="tt"):

@@ -5,7 +5,7 @@ import numpy as np
 
 from plait import volterra
 from plait.datasheet import pyplot, write_sections
-from plait.measure import MeasureError, command, headroom_figures, noise_figures, read_columns, read_twotone, twotone_figures
+from plait.measure import MeasureError, command, headroom_figures, noise_figures, read_columns, read_twotone, twotone_outputs
 from plait.runs import Runs, complete, corner_list
 from plait.source_sweep import read_run, sweep_point
 
@@ -21,15 +21,7 @@ SLOPE_TOLERANCE = 0.1
 # RUN FOLDERS
 def twotone_point(path):
     time, source, rfout, outs, drain, rfin = read_twotone(path)
-    point = headroom_figures(time, outs, drain, rfout, rfin)
-    for name, output in (("stage", outs), ("macro", rfout)):
-        figures = twotone_figures(time, source, output, 0, 0)
-        worst = max(figures["im3_low_dbc"], figures["im3_high_dbc"])
-        input_dbm = figures["iip3_dbm"] + worst / 2
-        point[f"{name}_iip3_dbm"] = figures["iip3_dbm"]
-        point[f"{name}_input_dbm"] = input_dbm
-        point[f"{name}_im3_db"] = figures["gain_db"] + input_dbm + worst
-    return point
+    return headroom_figures(time, outs, drain, rfout, rfin) | twotone_outputs(time, source, {"stage": outs, "macro": rfout})
 
 
 def collect(folder, corners, codes, irefs):
@@ -93,7 +85,8 @@ def slope(point):
     step = high["stage_input_dbm"] - low["stage_input_dbm"]
     if abs(step) < 1.0:
         raise MeasureError(f"the two tone levels lie {step:.2f} dB apart, too close for an IM3 slope")
-    return (high["stage_im3_db"] - low["stage_im3_db"]) / step
+    # IM3 at the output in dB is its level in dBc plus the fundamental's.
+    return 1 + (high["stage_im3_dbc"] - low["stage_im3_dbc"] + high["stage_gain_db"] - low["stage_gain_db"]) / step
 
 
 def corner_summary(points, sweeps, corner, codes, irefs):

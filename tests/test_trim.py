@@ -104,13 +104,13 @@ def test_collect_garbled_data_fails(tmp_path):
 
 # ANALYSIS
 def test_slope_of_close_levels_fails():
-    point = {level: {"stage_im3_db": -80.0, "stage_input_dbm": -40.0} for level in trim.LEVELS}
+    point = {level: {"stage_im3_dbc": -40.0, "stage_gain_db": 0.0, "stage_input_dbm": -40.0} for level in trim.LEVELS}
     with pytest.raises(MeasureError, match="too close"):
         trim.slope(point)
 
 
 def test_slope_known_answer():
-    point = {trim.SPECIFICATION_LEVEL: {"stage_im3_db": -60.0, "stage_input_dbm": -30.0}, trim.COMPARED_LEVEL: {"stage_im3_db": -90.0, "stage_input_dbm": -40.0}}
+    point = {trim.SPECIFICATION_LEVEL: {"stage_im3_dbc": -31.0, "stage_gain_db": 1.0, "stage_input_dbm": -30.0}, trim.COMPARED_LEVEL: {"stage_im3_dbc": -50.0, "stage_gain_db": 0.0, "stage_input_dbm": -40.0}}
     assert trim.slope(point) == pytest.approx(3.0)
 
 
