@@ -61,14 +61,6 @@ COIL_INDUCTANCE, COIL_RESISTANCE, COIL_PARALLEL_RESISTANCE = coil_values()
 
 
 # READER
-def _is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
-
-
 def print_figures(figures):
     for name, value in figures:
         if not math.isfinite(value):
@@ -87,23 +79,21 @@ def finite_number(text, where, error=MeasureError):
 
 
 def read_wrdata(path, complex_names=(), min_rows=2):
+    """Vectors of an ngspice wrdata file by lower-case name, those in complex_names from two adjacent columns."""
     path = Path(path)
     try:
-        text = path.read_text()
+        lines = path.read_text().rstrip().splitlines()
     except FileNotFoundError:
         raise MeasureError(f"{path}: file not found") from None
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path}: not a text file") from None
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-    lines = text.rstrip().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
     if not lines:
         raise MeasureError(f"{path}: empty file")
     header = [name.lower() for name in lines[0].split()]
     if not header:
         raise MeasureError(f"{path}: first line is blank, expected vector names")
     for name in header:
-        if _is_number(name):
+        if SPICE_NUMBER.fullmatch(name):
             raise MeasureError(f"{path}: header holds the number {name}; write the file with wr_vecnames set")
 
     positions = {}
@@ -116,9 +106,7 @@ def read_wrdata(path, complex_names=(), min_rows=2):
             raise MeasureError(f"{path}: complex vector {name} is missing from the header")
         if len(found) != 2 or found[1] != found[0] + 1:
             columns = ", ".join(str(index + 1) for index in found)
-            raise MeasureError(
-                f"{path}: complex vector {name} must fill two adjacent columns, header has it in column {columns}"
-            )
+            raise MeasureError(f"{path}: complex vector {name} must fill two adjacent columns, header has it in column {columns}")
     for name, found in positions.items():
         if len(found) > 1 and name not in wanted:
             raise MeasureError(f"{path}: {name} appears {len(found)} times in the header")
@@ -128,32 +116,19 @@ def read_wrdata(path, complex_names=(), min_rows=2):
         fields = line.split()
         if len(fields) != len(header):
             raise MeasureError(f"{path}: line {number} has {len(fields)} entries, the header names {len(header)}")
-        values = []
-        for name, field in zip(header, fields):
-            values.append(finite_number(field, f"{path}: line {number}, column {name}"))
-        rows.append(values)
+        rows.append([finite_number(field, f"{path}: line {number}, column {name}") for name, field in zip(header, fields)])
     if len(rows) < min_rows:
         raise MeasureError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
-
     table = np.array(rows)
-    data = {}
-    for name, found in positions.items():
-        if name in wanted:
-            data[name] = table[:, found[0]] + 1j * table[:, found[1]]
-        else:
-            data[name] = table[:, found[0]]
-    return data
+    return {name: table[:, found[0]] + 1j * table[:, found[1]] if name in wanted else table[:, found[0]] for name, found in positions.items()}
 
 
-def require_columns(path, data, names):
+def read_columns(path, names, complex_names=(), min_rows=2):
+    data = read_wrdata(path, complex_names, min_rows)
     missing = [name for name in names if name.lower() not in data]
     if missing:
         raise MeasureError(f"{path}: missing column {', '.join(missing)}; found {', '.join(data)}")
     return [data[name.lower()] for name in names]
-
-
-def read_columns(path, names, complex_names=(), min_rows=2):
-    return require_columns(path, read_wrdata(path, complex_names, min_rows), names)
 
 
 # HELPERS
