@@ -6,6 +6,7 @@ import numpy as np
 from plait import volterra
 from plait.datasheet import write_sections
 from plait.measure import TWOTONE_STEP, MeasureError, command, finite_number, point_at, print_figures, read_columns, resample, run_directory, twotone_figures
+from plait.model import plane_polynomial
 from plait.runs import Runs, corner_list
 from plait.source_sweep import fit_coefficients, node_at, sweep_point
 from plait.trim import swept_peak
@@ -28,17 +29,12 @@ PAIR_HEADINGS = {
 def fit_surface(x, y, current, degree=SURFACE_DEGREE):
     """Taylor coefficients up to third order of the current about the centre of a square grid of x and y."""
     x, y, current = (np.asarray(vector, dtype=float) for vector in (x, y, current))
-    if x.size < (degree + 1) * (degree + 2):
-        raise MeasureError(f"{x.size} surface points, a fit of degree {degree} needs {(degree + 1) * (degree + 2)}")
     centre_x, centre_y = (float(np.min(v) + np.max(v)) / 2 for v in (x, y))
     scale = float(max(np.ptp(x), np.ptp(y))) / 2
     if not scale > 0:
         raise MeasureError("the surface spans no voltage")
-    u, v = (x - centre_x) / scale, (y - centre_y) / scale
-    exponents = [(j, k) for j in range(degree + 1) for k in range(degree + 1 - j)]
-    matrix = np.stack([u**j * v**k for j, k in exponents], axis=1)
-    solution, *_ = np.linalg.lstsq(matrix, current, rcond=None)
-    return {(j, k): value / scale ** (j + k) for (j, k), value in zip(exponents, solution) if j + k <= 3}
+    fit = plane_polynomial((x - centre_x) / scale, (y - centre_y) / scale, current, degree)
+    return {(j, k): value / scale ** (j + k) for (j, k), value in fit.items() if j + k <= 3}
 
 
 def impedance_matrices(directory):

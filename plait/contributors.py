@@ -2,20 +2,13 @@ import re
 import sys
 from pathlib import Path
 
-from plait.measure import MeasureError, command
+from plait.measure import MeasureError, command, finite_number
 
 TOTAL = re.compile(r"^inoise_total = (\S+)$")
 ENTRY = re.compile(r"^inoise_total[._](\S+) = (\S+)$")
 # Parts of one device that ngspice lists beside the device's own total.
 MOS_PART = re.compile(r"\.msky130_fd_pr__\w+\.\w+$")
 RESISTOR_PART = re.compile(r"_(thermal|1overf)$")
-
-
-def _number(text, line):
-    try:
-        return float(text)
-    except ValueError:
-        raise MeasureError(f"unreadable value in: {line}") from None
 
 
 def device_shares(text):
@@ -25,12 +18,12 @@ def device_shares(text):
         line = line.strip()
         match = TOTAL.match(line)
         if match:
-            total = _number(match.group(1), line)
+            total = finite_number(match.group(1), line)
             continue
         match = ENTRY.match(line)
         if not match:
             continue
-        name, value = match.group(1), _number(match.group(2), line)
+        name, value = match.group(1), finite_number(match.group(2), line)
         if MOS_PART.search(name) or RESISTOR_PART.search(name):
             continue
         name = re.sub(r"\.msky130_fd_pr__\w+$", "", name)

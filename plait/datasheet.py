@@ -3,12 +3,8 @@ from pathlib import Path
 from plait.measure import MeasureError
 
 
-def markers(name):
-    return f"<!-- {name}:begin -->", f"<!-- {name}:end -->"
-
-
 def replace_section(text, name, lines):
-    begin, end = markers(name)
+    begin, end = f"<!-- {name}:begin -->", f"<!-- {name}:end -->"
     if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
         raise MeasureError(f"the document needs one line {begin} followed by one line {end}")
     head, rest = text.split(begin, 1)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from plait.datasheet import pyplot, write_sections
-from plait.measure import CENTER, TONE_SPACING, TONES, TWOTONE_COLUMNS, MeasureError, available_power_dbm, command, periodic_window, read_twotone, spice_number, tone_amplitude
+from plait.measure import CENTER, TONE_SPACING, TONES, TWOTONE_COLUMNS, MeasureError, available_power_dbm, command, decibels, periodic_window, read_twotone, spice_number, tone_amplitude
 from plait.model import COMPRESSION_DB, compression_gain, compression_sweep, environment_bench, p1db, run, tone_amplitude_for
 from plait.runs import Runs, corner_list
 
@@ -147,10 +147,6 @@ def settling(time, source, output, length=SETTLING_WINDOW):
     first, _ = spectrum(time[:count], source[:count], output[:count])
     last, _ = spectrum(time[-count:], source[-count:], output[-count:])
     return [early[1] - late[1] for early, late in zip(first, last)]
-
-
-def decibels(ratio):
-    return 20 * math.log10(ratio) if ratio > 0 else -math.inf
 
 
 def spectrum_text(corner, model, transistor, moved=None, off_grid_dbc=None, failure=None):
@@ -377,10 +373,6 @@ def plot_compression(tables, picture, caption):
     plt.close(figure)
 
 
-def failed_corners(tables):
-    return [corner for corner, table in tables.items() if table["failed"]]
-
-
 def report(kind, folder, datasheet, source, corners, picture=None):
     if kind == "compression":
         tables = corner_tables(folder, "compression", COMPRESSION_TABLE, read_compression, corners)
@@ -392,7 +384,7 @@ def report(kind, folder, datasheet, source, corners, picture=None):
     if picture:
         plot_compression(tables, picture, source.rstrip("."))
     print("\n".join(lines))
-    failed = failed_corners(tables)
+    failed = [corner for corner, table in tables.items() if table["failed"]]
     if failed:
         raise MeasureError(f"{kind} failed at {', '.join(failed)}")
 

@@ -132,8 +132,8 @@ def read_columns(path, names, complex_names=(), min_rows=2):
 
 
 # HELPERS
-def _decibels(ratio):
-    return 20 * math.log10(ratio)
+def decibels(ratio):
+    return 20 * math.log10(ratio) if ratio > 0 else -math.inf
 
 
 def _require_positive(value, label):
@@ -257,14 +257,14 @@ def twotone_figures(time, source, output, gain_min_db, iip3_min_dbm):
 
     source_amplitude = float(np.mean(source_tones))
     fundamental = float(np.mean(output_tones))
-    gain_db = _decibels(fundamental / (source_amplitude / 2))
-    iip3_dbm = available_power_dbm(source_amplitude) + _decibels(fundamental / max(im3_low, im3_high)) / 2
+    gain_db = decibels(fundamental / (source_amplitude / 2))
+    iip3_dbm = available_power_dbm(source_amplitude) + decibels(fundamental / max(im3_low, im3_high)) / 2
     return {
         "gain_db": gain_db,
         "iip3_dbm": iip3_dbm,
         "mc_pass": mismatch_pass(gain_db, iip3_dbm, gain_min_db, iip3_min_dbm),
-        "im3_low_dbc": _decibels(im3_low / fundamental),
-        "im3_high_dbc": _decibels(im3_high / fundamental),
+        "im3_low_dbc": decibels(im3_low / fundamental),
+        "im3_high_dbc": decibels(im3_high / fundamental),
     }
 
 
@@ -304,7 +304,7 @@ def function_figures(time, source, output):
     time, source, output = (np.asarray(vector, dtype=float)[:count] for vector in (time, source, output))
     source_amplitude = _require_positive(tone_amplitude(time, source, CENTER), "source tone")
     output_amplitude = _require_positive(tone_amplitude(time, output, CENTER), "output tone")
-    return {"gain_db": _decibels(output_amplitude / (source_amplitude / 2))}
+    return {"gain_db": decibels(output_amplitude / (source_amplitude / 2))}
 
 
 def idle_figures(current_vdd, current_iref):
@@ -339,9 +339,9 @@ def ac_figures(frequency, source, port, output):
     center = point_at(frequency, CENTER)
     center_gain = abs(output[center]) / (abs(source[center]) / 2)
     return {
-        "s11_db": _decibels(worst),
-        "gain_db": _decibels(center_gain),
-        "gain_min_db": _decibels(float(gain.min())),
+        "s11_db": decibels(worst),
+        "gain_db": decibels(center_gain),
+        "gain_min_db": decibels(float(gain.min())),
     }
 
 

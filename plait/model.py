@@ -89,7 +89,7 @@ def plane_polynomial(x, y, z, degree=FIT_DEGREE):
     """Least-squares z = sum c[m, n] x^m y^n over m + n <= degree."""
     terms = [(m, n) for m in range(degree + 1) for n in range(degree + 1 - m)]
     if x.size < 2 * len(terms):
-        raise MeasureError(f"{x.size} sweep points for {len(terms)} terms")
+        raise MeasureError(f"{x.size} points for a fit of {len(terms)} terms")
     matrix = np.stack([x**m * y**n for m, n in terms], axis=1)
     solution, *_ = np.linalg.lstsq(matrix, z, rcond=None)
     return dict(zip(terms, solution))

@@ -124,10 +124,7 @@ class NonlinearCurrent:
 
     def second(self, a, b):
         a, b = a[list(self.controls)], b[list(self.controls)]
-        return sum(value * (a[p] * b[q] + a[q] * b[p]) / 2 for (p, q), value in self._order(2))
-
-    def _order(self, order):
-        return [(factors, value) for factors, value in self.terms if len(factors) == order]
+        return sum(value * (a[p] * b[q] + a[q] * b[p]) / 2 for (p, q), value in (term for term in self.terms if len(term[0]) == 2))
 
     def third(self, first, second):
         """Current at (fa, fb, fc) from the first-order voltages at each and the second-order ones at fb+fc, fa+fc, fa+fb."""

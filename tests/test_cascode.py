@@ -24,7 +24,7 @@ def test_fit_surface_known_answer():
 
 
 def test_fit_surface_too_few_points_fails():
-    with pytest.raises(MeasureError, match="surface points"):
+    with pytest.raises(MeasureError, match="points for a fit of 21 terms"):
         cascode.fit_surface(np.arange(5.0), np.arange(5.0), np.arange(5.0))
 
 
