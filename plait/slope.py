@@ -182,27 +182,19 @@ def offset_text(difference):
     return f"{abs(difference):.2f} dB {'above' if difference >= 0 else 'below'}"
 
 
-def remarks(starts, points, analysis, specification):
-    chosen, floor = analysis["chosen"], analysis["floor"]
-    small = analysis["small_signal"]
-    top = analysis["used"][0]
+def remarks(points, analysis):
+    chosen, floor, small, top = analysis["chosen"], analysis["floor"], analysis["small_signal"], analysis["used"][0]
     levels = sorted(floor.values(), key=lambda point: point["level_dbm"], reverse=True)
     line_slopes = {output: floor_line(floor, output, 0.0)[1] for output in OUTPUTS}
-    lines = []
-    settled = ", ".join(
-        f"{available_power_dbm(amplitude):.0f} dBm from {chosen[amplitude][1] * 1e9:.0f} ns" for amplitude in chosen
-    )
-    lines.append(
-        f"- Every level is settled from the start given here, since its stage and macro IIP3 move by less than "
-        f"{SETTLED_DB} dB to the next start ({settled})."
-    )
+    settled = ", ".join(f"{available_power_dbm(amplitude):.0f} dBm from {chosen[amplitude][1] * 1e9:.0f} ns" for amplitude in chosen)
     floor_levels = " and ".join(f"{point['level_dbm']:.0f}" for point in levels)
-    lines.append(
+    lines = [
+        f"- Every level is settled from the start given here, since its stage and macro IIP3 move by less than {SETTLED_DB} dB to the next start ({settled}).",
         f"- The bench's floor is what it reads at {floor_levels} dBm per tone, "
         f"where the third-order IM3 lies at least {FLOOR_CLEARANCE_DB:g} dB lower. It falls with a slope of "
         f"{line_slopes['stage']:.2f} at OUTS and {line_slopes['macro']:.2f} at RFOUT, where a third-order product falls with 3, "
-        "so it is the simulator's and not the device's."
-    )
+        "so it is the simulator's and not the device's.",
+    ]
     for index, point in enumerate(analysis["used"][analysis["third_order"] :], start=analysis["third_order"]):
         slope = analysis["slopes"][index - 1]
         line = {output: floor_line(floor, output, point["level_dbm"])[0] for output in OUTPUTS}
@@ -215,7 +207,7 @@ def remarks(starts, points, analysis, specification):
     lines.append(
         f"- {small['level_dbm']:.0f} dBm keeps a slope of 3 within {THIRD_ORDER_TOLERANCE} to {top['level_dbm']:.0f} dBm, "
         f"so its IIP3 is the small-signal figure, {small['stage_iip3_dbm']:.2f} dBm at OUTS and {small['macro_iip3_dbm']:.2f} dBm at RFOUT. "
-        f"The {specification:.0f} dBm figure ({top['stage_iip3_dbm']:.2f} and {top['macro_iip3_dbm']:.2f} dBm) lies "
+        f"The {top['level_dbm']:.0f} dBm figure ({top['stage_iip3_dbm']:.2f} and {top['macro_iip3_dbm']:.2f} dBm) lies "
         f"{offset_text(top['stage_iip3_dbm'] - small['stage_iip3_dbm'])} it at OUTS and "
         f"{offset_text(top['macro_iip3_dbm'] - small['macro_iip3_dbm'])} it at RFOUT."
     )
@@ -229,29 +221,22 @@ def remarks(starts, points, analysis, specification):
 
 def section(amplitudes, starts, points, floor, source):
     analysis = analyse(amplitudes, starts, points, floor)
-    head = [
+    return [
         source,
         "tt, code 4, 910 and 915 MHz.",
         f"Each level ran with the window starting at {', '.join(f'{s * 1e9:.0f}' for s in starts)} ns. "
         f"We use the later of the first two starts whose stage and macro IIP3 agree within {SETTLED_DB} dB.",
         "",
-    ]
-    floor_head = [
+        *level_table(amplitudes, starts, points, analysis["chosen"]),
+        "",
+        *slope_table(analysis),
         "",
         "The floor levels ran once each, at the window below.",
         "",
+        *floor_table(analysis),
+        "",
+        *remarks(points, analysis),
     ]
-    specification = analysis["used"][0]["level_dbm"]
-    return (
-        head
-        + level_table(amplitudes, starts, points, analysis["chosen"])
-        + [""]
-        + slope_table(analysis)
-        + floor_head
-        + floor_table(analysis)
-        + [""]
-        + remarks(starts, points, analysis, specification)
-    )
 
 
 # COMMAND LINE

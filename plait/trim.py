@@ -1,3 +1,4 @@
+import itertools
 import sys
 from pathlib import Path
 
@@ -33,34 +34,24 @@ def collect(folder, corners, codes, irefs):
     paths = {}
     for corner in corners:
         for code in codes:
-            for iref in irefs:
-                for level in LEVELS:
-                    paths[(corner, code, iref, level)] = twotone[level].at(corner, iref=iref, trim_code=code)
+            paths.update({(corner, code, iref, level): twotone[level].at(corner, iref=iref, trim_code=code) for iref in irefs for level in LEVELS})
             paths[(corner, code, "noise")] = noise.at(corner, trim_code=code)
         paths[corner] = sweep.at(corner)
     complete(folder, missing)
     points = {}
-    for corner in corners:
-        for code in codes:
-            for iref in irefs:
-                points[(corner, code, iref)] = {level: twotone_point(paths[(corner, code, iref, level)] / "twotone.dat") for level in LEVELS}
-            columns = read_columns(paths[(corner, code, "noise")] / "noise.dat", ("frequency", "inoise_spectrum"))
-            points[(corner, code, MID_IREF)]["nf_db"] = noise_figures(*columns)["nf_db"]
+    for corner, code in itertools.product(corners, codes):
+        points.update({(corner, code, iref): {level: twotone_point(paths[(corner, code, iref, level)] / "twotone.dat") for level in LEVELS} for iref in irefs})
+        columns = read_columns(paths[(corner, code, "noise")] / "noise.dat", ("frequency", "inoise_spectrum"))
+        points[(corner, code, MID_IREF)]["nf_db"] = noise_figures(*columns)["nf_db"]
     return points, {corner: read_run(paths[corner]) for corner in corners}
 
 
 # ANALYSIS
 def moved(points, corner, codes, irefs):
     reference = points[(corner, MID_CODE, MID_IREF)]
-    failed = []
-    for code in codes:
-        for iref in irefs:
-            for level in LEVELS:
-                point, base = points[(corner, code, iref)][level], reference[level]
-                for name in ("m1_vds_mean_v", "rfout_mean_v"):
-                    if abs(point[name] - base[name]) > MOVE_LIMIT:
-                        failed.append((code, iref, level, name, point[name] - base[name]))
-    return failed
+    keys = itertools.product(codes, irefs, LEVELS, ("m1_vds_mean_v", "rfout_mean_v"))
+    changes = [(code, iref, level, name, points[(corner, code, iref)][level][name] - reference[level][name]) for code, iref, level, name in keys]
+    return [change for change in changes if abs(change[-1]) > MOVE_LIMIT]
 
 
 def swept_peak(currents, values):
@@ -106,12 +97,8 @@ def corner_summary(points, sweeps, corner, codes, irefs):
     summary["slope"] = slope(points[(corner,) + peak_key])
 
     prediction = volterra.predict(sweeps[corner]["table"], sweeps[corner]["node"])
-    summary["prediction"] = prediction
-    summary["null_current"] = prediction["null_current"]
-    summary["null_code"] = nearest_code(code_currents, summary["null_current"])
-    swept = summary[COMPARED_LEVEL]["current"]
-    summary["difference"] = (summary["null_current"] - swept) / swept
-    summary["code_currents"] = code_currents
+    null, swept = prediction["null_current"], summary[COMPARED_LEVEL]["current"]
+    summary.update(prediction=prediction, null_current=null, null_code=nearest_code(code_currents, null), difference=(null - swept) / swept, code_currents=code_currents)
     return summary
 
 
