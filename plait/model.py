@@ -274,19 +274,12 @@ class Bench:
             if not path.is_file():
                 raise MeasureError(f"{path} is missing; run make osdi")
 
-    def deck(self, name):
-        return self.root / "benches" / f"{name}.sp"
-
-    def transistors(self, bench, name=None, parameters=()):
-        name = name or bench
-        text = deck_text(self.deck(bench), self.header, self.netlist, parameters)
-        return simulate(self.directory / name, bench, text)
+    def transistors(self, bench, parameters=()):
+        return simulate(self.directory / bench, bench, deck_text(self.root / "benches" / f"{bench}.sp", self.header, self.netlist, parameters))
 
     def model(self, bench, name, parameters=()):
-        text = deck_text(
-            self.deck(bench), self.header, self.netlist, parameters, self.osdi, [self.directory / "model_parameters.spice"]
-        )
-        return simulate(self.directory / name, bench, text)
+        cards = [self.directory / "model_parameters.spice"]
+        return simulate(self.directory / name, bench, deck_text(self.root / "benches" / f"{bench}.sp", self.header, self.netlist, parameters, self.osdi, cards))
 
 
 def compression_gain(directory):
