@@ -5,10 +5,10 @@ import numpy as np
 
 from plait import volterra
 from plait.datasheet import write_sections
-from plait.measure import TWOTONE_STEP, MeasureError, command, finite_number, point_at, print_figures, read_columns, resample, run_directory, twotone_figures
+from plait.measure import MeasureError, command, finite_number, point_at, print_figures, read_columns, read_twotone, run_directory, twotone_figures
 from plait.model import plane_polynomial
 from plait.runs import Runs, corner_list
-from plait.source_sweep import fit_coefficients, node_at, sweep_point
+from plait.source_sweep import fit_coefficients, node_at, point_figures, sweep_point
 from plait.trim import swept_peak
 
 NODES = ("rfin", "d1", "outs")
@@ -60,20 +60,14 @@ def figures(directory):
     frequency, port = read_columns(directory / "node_ac.dat", ("frequency", "v(rfin)"), complex_names=("v(rfin)",))
     coil = volterra.coil_admittance(frequency)
     node = node_at(frequency, 1 / port - 1 / volterra.PORT_RESISTANCE - coil, directory / "node_ac.dat")
-    time, *signals = read_columns(directory / "twotone_cascode.dat", ("time", "v(src)", "i(vm1)", "i(vouts)"))
-    time, source, m1, m2 = resample(time, signals, TWOTONE_STEP)
+    time, source, m1, m2 = read_twotone(directory / "twotone_cascode.dat", ("time", "v(src)", "i(vm1)", "i(vouts)"))
     # the coil's 1 ohm lifts RFIN, so take the coefficients at the two-tone run's own current
     operating = float(np.mean(m1))
     g1, g2, g3 = (sweep_point(table, operating, name) for name in ("g1", "g2", "g3"))
     ys = volterra.source_admittances(node["capacitance_w"], node["capacitance_2w"])
     found = [
         ("i1_ma", operating * 1e3),
-        ("g1_ms", g1 * 1e3),
-        ("g2_a_per_v2", g2),
-        ("g3_a_per_v3", g3),
-        ("node_capacitance_pf", node["capacitance_w"] * 1e12),
-        ("node_capacitance_2w_pf", node["capacitance_2w"] * 1e12),
-        ("input_conductance_ms", node["conductance_w"] * 1e3),
+        *point_figures(table, operating, node),
         ("calculator_iip3_dbm", float(volterra.iip3_dbm(g1, g2, g3, ys, volterra.PORT_RESISTANCE))),
         ("m1_iip3_dbm", twotone_figures(time, source, m1, 0, 0)["iip3_dbm"]),
         ("m2_iip3_dbm", twotone_figures(time, source, m2, 0, 0)["iip3_dbm"]),

@@ -82,12 +82,17 @@ def post():
     table = fit_coefficients(v1, i1)
     node = node_figures(directory / "sweep_m1_ac.dat")
     operating = i1[int(np.argmin(np.abs(v1)))]
-    print_figures([
-        ("i1_fit_ma", operating * 1e3),
-        ("g1_ms", sweep_point(table, operating, "g1") * 1e3),
-        ("g2_a_per_v2", sweep_point(table, operating, "g2")),
-        ("g3_a_per_v3", sweep_point(table, operating, "g3")),
+    print_figures([("i1_fit_ma", operating * 1e3), *point_figures(table, operating, node)])
+
+
+def point_figures(table, current, node):
+    """The fitted coefficients at a current, and the node's capacitance and conductance."""
+    g1, g2, g3 = (sweep_point(table, current, name) for name in ("g1", "g2", "g3"))
+    return [
+        ("g1_ms", g1 * 1e3),
+        ("g2_a_per_v2", g2),
+        ("g3_a_per_v3", g3),
         ("node_capacitance_pf", node["capacitance_w"] * 1e12),
         ("node_capacitance_2w_pf", node["capacitance_2w"] * 1e12),
         ("input_conductance_ms", node["conductance_w"] * 1e3),
-    ])
+    ]
