@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from plait.datasheet import pyplot, write_sections
-from plait.measure import CENTER, TONE_SPACING, TONES, TWOTONE_COLUMNS, MeasureError, available_power_dbm, command, decibels, periodic_window, read_twotone, spice_number, tone_amplitude
+from plait.measure import CENTER, TONE_SPACING, TONES, TWOTONE_COLUMNS, MeasureError, available_power_dbm, command, decibels, read_twotone, spice_number, tone_amplitude, whole_periods
 from plait.model import COMPRESSION_DB, compression_gain, compression_sweep, environment_bench, p1db, run, tone_amplitude_for
 from plait.runs import Runs, corner_list
 
@@ -41,12 +41,11 @@ SHOWN_LEVELS_DBM = (-45.0, -30.0, -20.0, -10.0)
 # COMPRESSION
 def off_harmonics(time, output, frequency=CENTER):
     """RMS of the output off the harmonics of the tone, less its mean and linear drift, over the tone's amplitude."""
-    count = periodic_window(time, 1 / TONE_SPACING, frequency)
-    time = np.asarray(time, dtype=float)[:count] - time[0]
-    output = np.asarray(output, dtype=float)[:count]
+    time, output = whole_periods(time, frequency, output)
+    time = time - time[0]
     output = output - np.polyval(np.polyfit(time, output, 1), time)
     spectrum = np.fft.rfft(output)
-    periods = frequency * count * (time[1] - time[0])
+    periods = frequency * time.size * (time[1] - time[0])
     tone = int(round(periods))
     if tone < 1 or abs(periods - tone) > 1e-6:
         raise MeasureError(f"the window holds {periods:.6g} periods of {frequency / 1e6:g} MHz, not a whole number")
@@ -106,8 +105,8 @@ def read_compression(path):
 # SPECTRUM
 def spectrum(time, source, output):
     highest = max(frequency for _, frequency in PRODUCTS)
-    count = periodic_window(time, 1 / TONE_SPACING, highest)
-    time, source, output = (np.asarray(vector, dtype=float)[:count] for vector in (time, source, output))
+    time, source, output = whole_periods(time, highest, source, output)
+    count = time.size
     tones = [tone_amplitude(time, output, frequency) for frequency in TONES]
     source_tones = [tone_amplitude(time, source, frequency) for frequency in TONES]
     if not min(tones) > 0 or not min(source_tones) > 0:

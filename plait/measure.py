@@ -224,6 +224,12 @@ def periodic_window(time, period, highest_frequency):
     return count
 
 
+def whole_periods(time, highest_frequency, *signals):
+    """The time and the signals cut to a whole number of periods of the tone spacing."""
+    count = periodic_window(time, 1 / TONE_SPACING, highest_frequency)
+    return [np.asarray(vector, dtype=float)[:count] for vector in (time, *signals)]
+
+
 def tone_amplitude(time, signal, frequency):
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
@@ -242,8 +248,7 @@ def mismatch_pass(gain_db, iip3_dbm, gain_min_db, iip3_min_dbm):
 
 
 def twotone_figures(time, source, output, gain_min_db, iip3_min_dbm):
-    count = periodic_window(time, 1 / TONE_SPACING, IM3_HIGH)
-    time, source, output = (np.asarray(vector, dtype=float)[:count] for vector in (time, source, output))
+    time, source, output = whole_periods(time, IM3_HIGH, source, output)
     source_tones = [tone_amplitude(time, source, frequency) for frequency in TONES]
     output_tones = [tone_amplitude(time, output, frequency) for frequency in TONES]
     for frequency, amplitude in zip(TONES, source_tones):
@@ -287,8 +292,7 @@ def source_current_ma(rfin):
 
 
 def headroom_figures(time, outs, drain, rfout, rfin):
-    count = periodic_window(time, 1 / TONE_SPACING, IM3_HIGH)
-    outs, drain, rfout, rfin = (np.asarray(vector, dtype=float)[:count] for vector in (outs, drain, rfout, rfin))
+    _, outs, drain, rfout, rfin = whole_periods(time, IM3_HIGH, outs, drain, rfout, rfin)
     current_ma = _require_positive(source_current_ma(rfin), "M1 current in mA from the level of RFIN")
     return {
         "m2_vds_min_v": float(np.min(outs - drain)),
@@ -300,8 +304,7 @@ def headroom_figures(time, outs, drain, rfout, rfin):
 
 
 def function_figures(time, source, output):
-    count = periodic_window(time, 1 / TONE_SPACING, CENTER)
-    time, source, output = (np.asarray(vector, dtype=float)[:count] for vector in (time, source, output))
+    time, source, output = whole_periods(time, CENTER, source, output)
     source_amplitude = _require_positive(tone_amplitude(time, source, CENTER), "source tone")
     output_amplitude = _require_positive(tone_amplitude(time, output, CENTER), "output tone")
     return {"gain_db": decibels(output_amplitude / (source_amplitude / 2))}
