@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from plait.datasheet import pyplot, write_sections
+from plait.datasheet import pyplot, save, style, write_sections
 from plait.measure import BAND_HIGH, BAND_LOW, CENTER, MeasureError, command, in_band, noise_figure_db, point_at, read_columns, reflection_coefficient
 from plait.runs import Runs, complete, corner_list
 
@@ -104,17 +104,11 @@ def plot(curves, picture, corners, caption):
         axes[2].plot(noise_frequency / 1e6, nf, color=line[0].get_color())
     for axis, label, limit, limit_label in panels:
         axis.axhline(limit, color="red", linestyle="--", linewidth=1, label=limit_label)
-        axis.set_ylabel(label, fontsize=8)
-        axis.set_xlabel("frequency (MHz)", fontsize=8)
-        axis.grid(True, alpha=0.3)
-        axis.tick_params(labelsize=7)
+        style(axis, "frequency (MHz)", label)
     axes[2].axvline(CENTER / 1e6, color="grey", linestyle=":", linewidth=1)
     axes[0].legend(fontsize=7, loc="center right")
     axes[2].legend(fontsize=7)
-    figure.suptitle(f"Frequency response at code 4\n{caption}", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(picture)
-    plt.close(figure)
+    save(figure, picture, f"Frequency response at code 4\n{caption}")
 
 
 # COMMAND LINE

@@ -28,3 +28,22 @@ def pyplot():
     import matplotlib.pyplot
 
     return matplotlib.pyplot
+
+
+def style(axis, xlabel="", ylabel=""):
+    """Labels, grid and ticks of a report's plot."""
+    if xlabel:
+        axis.set_xlabel(xlabel, fontsize=8)
+    if ylabel:
+        axis.set_ylabel(ylabel, fontsize=8)
+    axis.grid(True, alpha=0.3)
+    axis.tick_params(labelsize=7)
+
+
+def save(figure, picture, title=None):
+    """Title, lay out, write and close a report's figure."""
+    if title:
+        figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(picture)
+    pyplot().close(figure)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from plait.datasheet import pyplot, write_sections
+from plait.datasheet import pyplot, save, style, write_sections
 from plait.measure import CENTER, TONE_SPACING, TONES, TWOTONE_COLUMNS, MeasureError, available_power_dbm, command, decibels, read_twotone, spice_number, tone_amplitude, whole_periods
 from plait.model import COMPRESSION_DB, compression_gain, compression_sweep, environment_bench, p1db, run, tone_amplitude_for
 from plait.runs import Runs, corner_list
@@ -360,16 +360,11 @@ def plot_compression(tables, picture, caption):
         if not table["failed"]:
             at = table["figures"]["p1db_dbm"]
             axis.plot([at], [table["gains"][0] - COMPRESSION_DB], marker="o", color=line[0].get_color(), fillstyle="none")
-    axis.set_xlabel("input level, available (dBm)", fontsize=8)
-    axis.set_ylabel("gain to RFOUT (dB)", fontsize=8)
-    axis.tick_params(labelsize=7)
-    axis.grid(True, alpha=0.3)
+    style(axis, "input level, available (dBm)", "gain to RFOUT (dB)")
     if axis.lines:
         axis.legend(fontsize=7)
     axis.set_title(f"Model gain at 915 MHz, P1dB circled, not periodic crossed\n{caption}", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(picture)
-    plt.close(figure)
+    save(figure, picture)
 
 
 def report(kind, folder, datasheet, source, corners, picture=None):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from plait import volterra
-from plait.datasheet import pyplot, write_sections
+from plait.datasheet import pyplot, save, style, write_sections
 from plait.measure import BOLTZMANN, CENTER, MeasureError, command, point_at, read_columns, reflection_coefficient
 from plait.runs import Runs, complete
 from plait.source_sweep import SWEEP_RESISTANCE, fit_coefficients, node_figures, read_sweep, sweep_point
@@ -234,14 +234,9 @@ def plot(device, picture, caption):
     axes[1].set_ylim(-0.2, 1.2)
     for axis in axes:
         axis.axvline(device["current"] * 1e3, color="black", linestyle=":", linewidth=1)
-        axis.set_xlabel("I1 (mA), code 4 dotted", fontsize=8)
-        axis.grid(True, alpha=0.3)
-        axis.tick_params(labelsize=7)
+        style(axis, "I1 (mA), code 4 dotted")
         axis.legend(fontsize=7)
-    figure.suptitle(f"M1 at tt\n{caption}", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(picture)
-    plt.close(figure)
+    save(figure, picture, f"M1 at tt\n{caption}")
 
 
 # COMMAND LINE

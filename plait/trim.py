@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from plait import volterra
-from plait.datasheet import pyplot, write_sections
+from plait.datasheet import pyplot, save, style, write_sections
 from plait.measure import MeasureError, command, headroom_figures, noise_figures, read_columns, read_twotone, twotone_outputs
 from plait.runs import Runs, complete, corner_list
 from plait.source_sweep import read_run, sweep_point
@@ -209,15 +209,9 @@ def plot_sweet_spot(points, summaries, picture, codes, irefs, caption):
         high = max(summary["code_currents"].values()) * 1e3
         axis.set_xlim(min(low, summary["null_current"] * 1e3) - 0.15, max(high, summary["null_current"] * 1e3) + 0.15)
         axis.set_title(corner, fontsize=9)
-        axis.set_xlabel("I1 (mA)", fontsize=8)
-        axis.set_ylabel("stage IIP3 (dBm)", fontsize=8)
-        axis.grid(True, alpha=0.3)
-        axis.tick_params(labelsize=7)
+        style(axis, "I1 (mA)", "stage IIP3 (dBm)")
     axes[0][0].legend(fontsize=7)
-    figure.suptitle(f"Stage IIP3 against I1 over the trim codes and IREF\n{caption}", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(picture)
-    plt.close(figure)
+    save(figure, picture, f"Stage IIP3 against I1 over the trim codes and IREF\n{caption}")
 
 
 def plot_trim(points, picture, corners, codes, caption):
@@ -237,17 +231,10 @@ def plot_trim(points, picture, corners, codes, caption):
             if name == "stage_iip3_dbm":
                 axis.plot(codes, [value["macro_iip3_dbm"] for value in point], "s--", ms=3, color=line[0].get_color())
     for axis, _, label in panels:
-        axis.set_ylabel(label, fontsize=8)
-        axis.grid(True, alpha=0.3)
+        style(axis, "trim code" if axis in axes[1] else "", label)
         axis.set_xticks(codes)
-        axis.tick_params(labelsize=7)
-    for axis in axes[1]:
-        axis.set_xlabel("trim code", fontsize=8)
     axes[0][0].legend(fontsize=7)
-    figure.suptitle(f"Trim sweep of the two-tone and noise benches\n{caption}", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(picture)
-    plt.close(figure)
+    save(figure, picture, f"Trim sweep of the two-tone and noise benches\n{caption}")
 
 
 # COMMAND LINE
