@@ -145,9 +145,7 @@ def report(notes, source, corners, run_folder, *run_folders):
     print("\n".join(lines))
 
 
-def main(arguments):
-    return command("plait.cascode", arguments, report)
-
+main = command("plait.cascode", report)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

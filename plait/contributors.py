@@ -49,9 +49,7 @@ def report(run_log, noise_figure_db, count="12"):
         print(f"| {name} | {share:.3f} | {share * (noise_factor - 1) / noise_factor:.3f} |")
 
 
-def main(arguments):
-    return command("plait.contributors", arguments, report)
-
+main = command("plait.contributors", report)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

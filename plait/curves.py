@@ -121,9 +121,7 @@ def report(run_folder, picture, datasheet, source, corners):
     print("\n".join(lines))
 
 
-def main(arguments):
-    return command("plait.curves", arguments, report)
-
+main = command("plait.curves", report)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

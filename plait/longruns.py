@@ -392,10 +392,7 @@ def report_spectrum(run_folder, datasheet, source, corners):
 
 
 # COMMAND LINE
-def main(arguments):
-    reports = {"compression": report_compression, "spectrum": report_spectrum}
-    return command("plait.longruns", arguments, {"compression": run_compression, "spectrum": run_spectrum, "report": reports})
-
+main = command("plait.longruns", {"compression": run_compression, "spectrum": run_spectrum, "report": {"compression": report_compression, "spectrum": report_spectrum}})
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

@@ -494,27 +494,27 @@ def post(bench):
     print_figures(BENCHES[bench](run_directory()))
 
 
-def main(arguments):
-    return command("plait.measure", arguments, {bench: partial(post, bench) for bench in BENCHES})
+def command(program, choices):
+    """A module's command line, which runs the report the first arguments choose. Wrong arguments give 2 and the usage, a failure 1 and one line."""
 
+    def main(arguments):
+        arguments, words, report = list(arguments), [program], choices
+        while isinstance(report, dict) and arguments[:1] and arguments[0] in report:
+            words.append(arguments.pop(0))
+            report = report[words[-1]]
+        try:
+            inspect.signature(report).bind(*arguments)
+        except TypeError:
+            print("usage: " + "\n       ".join(f"python3 -m {line}" for line in usage(report, words)), file=sys.stderr)
+            return 2
+        try:
+            report(*arguments)
+        except (MeasureError, OSError, ValueError) as error:
+            print(f"{' '.join(words)}: {error}", file=sys.stderr)
+            return 1
+        return 0
 
-def command(program, arguments, report):
-    """Run report, or the choice of it that the first arguments name. Wrong arguments print the usage and give 2, a failure one line and 1."""
-    arguments, words = list(arguments), [program]
-    while isinstance(report, dict) and arguments[:1] and arguments[0] in report:
-        words.append(arguments.pop(0))
-        report = report[words[-1]]
-    try:
-        inspect.signature(report).bind(*arguments)
-    except TypeError:
-        print("usage: " + "\n       ".join(f"python3 -m {line}" for line in usage(report, words)), file=sys.stderr)
-        return 2
-    try:
-        report(*arguments)
-    except (MeasureError, OSError, ValueError) as error:
-        print(f"{' '.join(words)}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return main
 
 
 def usage(report, words):
@@ -526,6 +526,8 @@ def usage(report, words):
         names.append(f"[{name}...]" if parameter.kind == parameter.VAR_POSITIONAL else name if parameter.default is parameter.empty else f"[{name}]")
     return [" ".join(words + names)]
 
+
+main = command("plait.measure", {bench: partial(post, bench) for bench in BENCHES})
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

@@ -461,9 +461,7 @@ def environment_bench():
     return Bench(Path.cwd(), run_directory(), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), environment("SIGNOFF_CORNER"))
 
 
-def main(arguments):
-    return command("plait.model", arguments, lambda: print_figures(run(environment_bench()).items()))
-
+main = command("plait.model", lambda: print_figures(run(environment_bench()).items()))
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

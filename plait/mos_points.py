@@ -251,9 +251,7 @@ def report(run_folder, schematic, picture, notes, source):
     print("\n".join(lines))
 
 
-def main(arguments):
-    return command("plait.mos_points", arguments, report)
-
+main = command("plait.mos_points", report)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

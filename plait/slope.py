@@ -247,9 +247,7 @@ def report(run_folder, floor_folder, datasheet, source):
     print("\n".join(lines))
 
 
-def main(arguments):
-    return command("plait.slope", arguments, report)
-
+main = command("plait.slope", report)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

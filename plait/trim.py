@@ -256,9 +256,7 @@ def report(run_folder, datasheet, notes, sweet_spot_picture, trim_picture, sourc
         raise MeasureError(f"M1's VDS or RFOUT moves more than {MOVE_LIMIT * 1e3:g} mV at {', '.join(failed)}")
 
 
-def main(arguments):
-    return command("plait.trim", arguments, report)
-
+main = command("plait.trim", report)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))
