@@ -61,10 +61,7 @@ def value_at(frequency, values, target):
 
 def table(curves, corners):
     heads = [f"{name} {target / 1e6:g}" for name in ("S11", "Gain", "NF") for target in TABLE_FREQUENCIES]
-    lines = [
-        "| Corner | " + " | ".join(heads) + " |",
-        "|---" * (len(heads) + 1) + "|",
-    ]
+    lines = ["| Corner | " + " | ".join(heads) + " |", "|---" * (len(heads) + 1) + "|"]
     for corner in corners:
         frequency, s11, gain = curves[corner]["ac"]
         noise_frequency, nf = curves[corner]["noise"]
@@ -76,11 +73,7 @@ def table(curves, corners):
 
 
 def section(curves, source, picture, corners):
-    lines = [
-        source,
-        "Code 4, IREF 100 uA. S11 and gain in dB from the ac bench, NF in dB from the noise bench, at 863, 915 and 928 MHz.",
-        "",
-    ]
+    lines = [source, "Code 4, IREF 100 uA. S11 and gain in dB from the ac bench, NF in dB from the noise bench, at 863, 915 and 928 MHz.", ""]
     lines += table(curves, corners)
     lines += ["", f"![S11, gain and NF over the band at the four corners]({picture})"]
     return lines

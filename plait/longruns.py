@@ -336,9 +336,7 @@ def spectrum_section(tables, source):
             if name == "tone":
                 cells = [f"{1e3 * model_v:.2f} mV", f"{1e3 * transistor_v:.2f} mV", "", "", f"{move:.2f}"]
             else:
-                cells = [
-                    f"{model_dbc:.1f}", f"{transistor_dbc:.1f}", f"{model_floor:.1f}", f"{transistor_floor:.1f}", f"{move:.2f}"
-                ]
+                cells = [f"{model_dbc:.1f}", f"{transistor_dbc:.1f}", f"{model_floor:.1f}", f"{transistor_floor:.1f}", f"{move:.2f}"]
             lines.append(f"| {name} | {frequency:g} | " + " | ".join(cells) + " |")
         lines += ["", f"The largest bin of the model's window off the 5 MHz grid is {table['model_off_grid_dbc']:.1f} dBc."]
     return lines

@@ -218,9 +218,7 @@ def periodic_window(time, period, highest_frequency):
     if _whole_periods((count - 1) * step, period, step):
         count -= 1
     if not _whole_periods(count * step, period, step):
-        raise MeasureError(
-            f"window of {count} steps of {step:.6g} s is not a whole number of {period:.6g} s periods"
-        )
+        raise MeasureError(f"window of {count} steps of {step:.6g} s is not a whole number of {period:.6g} s periods")
     return count
 
 
@@ -341,11 +339,7 @@ def ac_figures(frequency, source, port, output):
     _require_positive(float(gain.min()), "least gain in band")
     center = point_at(frequency, CENTER)
     center_gain = abs(output[center]) / (abs(source[center]) / 2)
-    return {
-        "s11_db": decibels(worst),
-        "gain_db": decibels(center_gain),
-        "gain_min_db": decibels(float(gain.min())),
-    }
+    return {"s11_db": decibels(worst), "gain_db": decibels(center_gain), "gain_min_db": decibels(float(gain.min()))}
 
 
 def gain_step_figures(full, low):
@@ -405,10 +399,7 @@ def port_dc_figures(current_port1, current_port2):
 def check_port_dc(figures):
     for name, value in figures.items():
         if abs(value) > PORT_DC_LIMIT_UA:
-            raise MeasureError(
-                f"{name} = {value:.6g} exceeds {PORT_DC_LIMIT_UA:g} uA, "
-                "so the S-parameters describe a different operating point"
-            )
+            raise MeasureError(f"{name} = {value:.6g} exceeds {PORT_DC_LIMIT_UA:g} uA, so the S-parameters describe a different operating point")
 
 
 # COMMAND LINE
@@ -453,10 +444,7 @@ def _ac(directory):
 
 def _ac_low(directory):
     names = ("frequency", "v(src)", "v(rfin)", "v(rfout)")
-    full, low = (
-        ac_figures(*read_columns(directory / name, names, complex_names=names[1:]))
-        for name in ("ac_full.dat", "ac_low.dat")
-    )
+    full, low = (ac_figures(*read_columns(directory / name, names, complex_names=names[1:])) for name in ("ac_full.dat", "ac_low.dat"))
     yield from gain_step_figures(full, low).items()
 
 

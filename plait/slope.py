@@ -60,15 +60,10 @@ def collect_floor(folder, corner="tt"):
 # SETTLED WINDOW
 def settled_start(points, amplitude, starts):
     for early, late in zip(starts, starts[1:]):
-        moves = [
-            abs(points[(amplitude, late)][name] - points[(amplitude, early)][name])
-            for name in ("stage_iip3_dbm", "macro_iip3_dbm")
-        ]
+        moves = [abs(points[(amplitude, late)][name] - points[(amplitude, early)][name]) for name in ("stage_iip3_dbm", "macro_iip3_dbm")]
         if max(moves) < SETTLED_DB:
             return late, early
-    raise MeasureError(
-        f"no two window starts at {available_power_dbm(amplitude):.1f} dBm agree within {SETTLED_DB} dB in IIP3"
-    )
+    raise MeasureError(f"no two window starts at {available_power_dbm(amplitude):.1f} dBm agree within {SETTLED_DB} dB in IIP3")
 
 
 # SLOPES AND FLOOR
@@ -118,14 +113,7 @@ def analyse(amplitudes, starts, points, floor):
                     f"from {small_signal['level_dbm']:.1f} dBm, so that level does not show the floor"
                 )
         floor_points[amplitude] = point
-    return {
-        "chosen": chosen,
-        "used": used,
-        "slopes": slopes,
-        "third_order": third_order,
-        "small_signal": small_signal,
-        "floor": floor_points,
-    }
+    return {"chosen": chosen, "used": used, "slopes": slopes, "third_order": third_order, "small_signal": small_signal, "floor": floor_points}
 
 
 # TABLES
@@ -150,15 +138,10 @@ def level_table(amplitudes, starts, points, chosen):
 
 
 def slope_table(analysis):
-    lines = [
-        "| Between (dBm per tone) | Stage slope (dB/dB) | Macro slope (dB/dB) | Lower level reads |",
-        "|---|---|---|---|",
-    ]
+    lines = ["| Between (dBm per tone) | Stage slope (dB/dB) | Macro slope (dB/dB) | Lower level reads |", "|---|---|---|---|"]
     for index, (high, low, slope) in enumerate(zip(analysis["used"], analysis["used"][1:], analysis["slopes"])):
         reads = "third order" if index + 1 < analysis["third_order"] else "the floor"
-        lines.append(
-            f"| {low['level_dbm']:.1f} to {high['level_dbm']:.1f} | {slope['stage']:.2f} | {slope['macro']:.2f} | {reads} |"
-        )
+        lines.append(f"| {low['level_dbm']:.1f} to {high['level_dbm']:.1f} | {slope['stage']:.2f} | {slope['macro']:.2f} | {reads} |")
     return lines
 
 

@@ -69,9 +69,7 @@ def null_ratio(g1, ys, gc=0.0):
 
 # SWEET SPOT
 def _quadratic(x, y, grid):
-    return sum(
-        y[j] * np.prod([(grid - x[k]) / (x[j] - x[k]) for k in range(3) if k != j], axis=0) for j in range(3)
-    )
+    return sum(y[j] * np.prod([(grid - x[k]) / (x[j] - x[k]) for k in range(3) if k != j], axis=0) for j in range(3))
 
 
 def sweet_spot(current, g1, g2, g3, ys, rs, gc=0.0):
@@ -94,10 +92,7 @@ def sweet_spot(current, g1, g2, g3, ys, rs, gc=0.0):
     # Interpolate each product's complex H3/H1, which passes through a real null, rather than IIP3 in dB, which is infinite there.
     near = slice(index - 1, index + 2)
     grid = np.linspace(current[index - 1], current[index + 1], 2001)
-    fine = np.maximum(
-        np.abs(_quadratic(current[near], (upper / h1)[near], grid)),
-        np.abs(_quadratic(current[near], (lower / h1)[near], grid)),
-    )
+    fine = np.maximum(np.abs(_quadratic(current[near], (upper / h1)[near], grid)), np.abs(_quadratic(current[near], (lower / h1)[near], grid)))
     return float(grid[np.argmin(fine)])
 
 
