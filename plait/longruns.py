@@ -264,10 +264,7 @@ def corner_tables(folder, bench, name, reader, corners):
 
 
 def gain_at_level(table, level):
-    for found, gain in zip(table["levels"], table["gains"]):
-        if abs(found - level) < 1e-6:
-            return f"{gain:.2f}"
-    return ""
+    return next((f"{gain:.2f}" for found, gain in zip(table.get("levels", []), table.get("gains", [])) if abs(found - level) < 1e-6), "")
 
 
 def rise_after_least(gains):
@@ -293,10 +290,7 @@ def compression_section(tables, source, picture):
         "|---" * (len(SHOWN_LEVELS_DBM) + 7) + "|",
     ]
     for corner, table in tables.items():
-        if table.get("levels"):
-            cells = [gain_at_level(table, level) for level in SHOWN_LEVELS_DBM]
-        else:
-            cells = [""] * len(SHOWN_LEVELS_DBM)
+        cells = [gain_at_level(table, level) for level in SHOWN_LEVELS_DBM]
         figures = table.get("figures", {})
         cells += [
             f"{figures['p1db_dbm']:.2f}" if "p1db_dbm" in figures and not table["failed"] else "",

@@ -1,3 +1,4 @@
+import itertools
 import math
 import re
 import subprocess
@@ -195,21 +196,15 @@ def linear_parts(stage, follower, ac, port_admittance, difference, coupling, fre
 # COMPRESSION
 def compression_sweep(gain_at, start=START_DBM, stop=STOP_DBM, step=STEP_DB, past=PAST_STEPS):
     """Gain at each level until it has fallen more than 1 dB under the first, then past more levels."""
-    levels, gains = [], []
-    crossed = None
-    count = 0
-    while True:
+    levels, gains, crossed = [], [], None
+    for count in itertools.count():
         level = start + count * step
-        if crossed is None and level > stop + 1e-9:
-            break
-        if crossed is not None and count > crossed + past:
-            break
+        if (level > stop + 1e-9) if crossed is None else (count > crossed + past):
+            return levels, gains
         levels.append(level)
         gains.append(gain_at(level))
         if crossed is None and gains[0] - gains[-1] > COMPRESSION_DB:
             crossed = count
-        count += 1
-    return levels, gains
 
 
 def p1db(levels, gains, stop=STOP_DBM):
