@@ -339,15 +339,8 @@ def transistor_runs(bench):
         raise MeasureError(f"parameters named twice: {', '.join(sorted(shared))}")
     parameters = dict(stage, **follower, **parts)
     parameters.update(clip_current=NO_CLIP, drain_noise=0.0)
-    measured = {
-        "transistor": transistor,
-        "transistor_stage": transistor_stage,
-        "transistor_noise": transistor_noise,
-        "transistor_nf": transistor_nf,
-        "transistor_compression": transistor_compression,
-        "residues": residues,
-    }
-    return parameters, measured
+    measured = dict(transistor=transistor, transistor_stage=transistor_stage, transistor_noise=transistor_noise, transistor_nf=transistor_nf)
+    return parameters, measured | {"transistor_compression": transistor_compression, "residues": residues}
 
 
 def model_runs(bench, parameters, measured):
@@ -361,23 +354,21 @@ def model_runs(bench, parameters, measured):
     def write():
         cards.write_text(model_cards(parameters))
 
-    write()
-    bench.model("model_noise", "model_noise_0")
-    quiet = read_columns(directory / "model_noise_0" / "noise.dat", ("frequency", "inoise_spectrum"))
+    def model_noise(name):
+        write()
+        bench.model("model_noise", name)
+        return read_columns(directory / name / "noise.dat", ("frequency", "inoise_spectrum"))
+
+    quiet = model_noise("model_noise_0")
     parameters["drain_noise"] = NOISE_PROBE
-    write()
-    bench.model("model_noise", "model_noise_1")
-    probe = read_columns(directory / "model_noise_1" / "noise.dat", ("frequency", "inoise_spectrum"))
+    probe = model_noise("model_noise_1")
     at = point_at(quiet[0], CENTER)
     wanted = transistor_noise[1][at] ** 2 - quiet[1][at] ** 2
     step = probe[1][at] ** 2 - quiet[1][at] ** 2
     if not wanted > 0 or not step > 0:
         raise MeasureError("the model without M1's noise is already as noisy as the transistors")
     parameters["drain_noise"] = NOISE_PROBE * wanted / step
-    write()
-    bench.model("model_noise", "model_noise")
-    model_noise = read_columns(directory / "model_noise" / "noise.dat", ("frequency", "inoise_spectrum"))
-    model_nf = noise_figures(*model_noise)["nf_db"]
+    model_nf = noise_figures(*model_noise("model_noise"))["nf_db"]
 
     # The clip search takes its small-signal gain at no clip; the compared two-tone runs after it.
     bench.model("model_twotone", "model_twotone_unclipped")
