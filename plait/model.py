@@ -339,8 +339,9 @@ def transistor_runs(bench):
         raise MeasureError(f"parameters named twice: {', '.join(sorted(shared))}")
     parameters = dict(stage, **follower, **parts)
     parameters.update(clip_current=NO_CLIP, drain_noise=0.0)
-    measured = dict(transistor=transistor, transistor_stage=transistor_stage, transistor_noise=transistor_noise, transistor_nf=transistor_nf)
-    return parameters, measured | {"transistor_compression": transistor_compression, "residues": residues}
+    measured = dict(transistor=transistor, transistor_stage=transistor_stage, transistor_noise=transistor_noise, transistor_nf=transistor_nf,
+                    transistor_compression=transistor_compression, residues=residues)
+    return parameters, measured
 
 
 def model_runs(bench, parameters, measured):
