@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from plait.datasheet import pyplot, save, style, write_sections
+from plait.datasheet import save, style, subplots, write_sections
 from plait.measure import BAND_HIGH, BAND_LOW, CENTER, MeasureError, command, in_band, noise_figure_db, point_at, read_columns, reflection_coefficient
 from plait.runs import Runs, complete, corner_list
 
@@ -81,9 +81,7 @@ def section(curves, source, picture, corners):
 
 # PLOT
 def plot(curves, picture, corners, caption):
-    plt = pyplot()
-
-    figure, axes = plt.subplots(1, 3, figsize=(10, 3.2), dpi=90, sharex=True)
+    figure, axes = subplots(1, 3, figsize=(10, 3.2), dpi=90, sharex=True)
     panels = (
         (axes[0], "S11 (dB)", S11_MAX_DB, "limit"),
         (axes[1], "gain (dB)", GAIN_MIN_DB, "limit"),

@@ -30,6 +30,10 @@ def pyplot():
     return matplotlib.pyplot
 
 
+def subplots(*arguments, **options):
+    return pyplot().subplots(*arguments, **options)
+
+
 def style(axis, xlabel="", ylabel=""):
     """Labels, grid and ticks of a report's plot."""
     if xlabel:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from plait.datasheet import pyplot, save, style, write_sections
+from plait.datasheet import save, style, subplots, write_sections
 from plait.measure import CENTER, TONE_SPACING, TONES, TWOTONE_COLUMNS, MeasureError, available_power_dbm, command, decibels, read_twotone, spice_number, tone_amplitude, whole_periods
 from plait.model import COMPRESSION_DB, compression_gain, compression_sweep, environment_bench, p1db, run, tone_amplitude_for
 from plait.runs import Runs, corner_list
@@ -337,9 +337,7 @@ def spectrum_section(tables, source):
 
 
 def plot_compression(tables, picture, caption):
-    plt = pyplot()
-
-    figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=90)
+    figure, axis = subplots(figsize=(5.5, 3.4), dpi=90)
     for corner, table in tables.items():
         if not table.get("levels"):
             continue

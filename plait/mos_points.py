@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from plait import volterra
-from plait.datasheet import pyplot, save, style, write_sections
+from plait.datasheet import save, style, subplots, write_sections
 from plait.measure import BOLTZMANN, CENTER, MeasureError, command, point_at, read_columns, reflection_coefficient
 from plait.runs import Runs, complete
 from plait.source_sweep import SWEEP_RESISTANCE, fit_coefficients, node_figures, read_sweep, sweep_point
@@ -218,11 +218,9 @@ def section(exponential, device, source, picture):
 
 # PLOT
 def plot(device, picture, caption):
-    plt = pyplot()
-
     table = device["table"]
     current = table["current"] * 1e3
-    figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), dpi=90)
+    figure, axes = subplots(1, 2, figsize=(9, 3.4), dpi=90)
     axes[0].semilogx(current, table["current"] / table["g1"] * 1e3, label="M1, source sweep")
     axes[0].axhline(THERMAL_VOLTAGE * 1e3, color="grey", linestyle="--", linewidth=1, label="VT")
     axes[0].set_ylabel("I1/g1 (mV)", fontsize=8)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from plait import volterra
-from plait.datasheet import pyplot, save, style, write_sections
+from plait.datasheet import save, style, subplots, write_sections
 from plait.measure import MeasureError, command, headroom_figures, noise_figures, read_columns, read_twotone, twotone_outputs
 from plait.runs import Runs, complete, corner_list
 from plait.source_sweep import read_run, sweep_point
@@ -191,9 +191,7 @@ def trim_table(points, sweeps, corners, codes):
 
 # PLOTS
 def plot_sweet_spot(points, summaries, picture, codes, irefs, caption):
-    plt = pyplot()
-
-    figure, axes = plt.subplots(2, 2, figsize=(9, 7), dpi=100)
+    figure, axes = subplots(2, 2, figsize=(9, 7), dpi=100)
     for axis, summary in zip(axes.flat, summaries):
         corner = summary["corner"]
         for level, marker, label in ((SPECIFICATION_LEVEL, "o", "swept, -30 dBm"), (COMPARED_LEVEL, "s", "swept, -40 dBm")):
@@ -215,9 +213,7 @@ def plot_sweet_spot(points, summaries, picture, codes, irefs, caption):
 
 
 def plot_trim(points, picture, corners, codes, caption):
-    plt = pyplot()
-
-    figure, axes = plt.subplots(2, 2, figsize=(8, 6), dpi=100, sharex=True)
+    figure, axes = subplots(2, 2, figsize=(8, 6), dpi=100, sharex=True)
     panels = (
         (axes[0][0], "stage_iip3_dbm", "IIP3 (dBm), stage solid, macro dashed"),
         (axes[0][1], "nf_db", "NF at 915 MHz (dB)"),
