@@ -5,13 +5,11 @@ from pathlib import Path
 import numpy as np
 
 from plait.datasheet import save, style, subplots, write_sections
-from plait.measure import BAND_HIGH, BAND_LOW, CENTER, MeasureError, command, in_band, noise_figure_db, point_at, read_columns, reflection_coefficient
+from plait.measure import BAND_HIGH, BAND_LOW, CENTER, NOISE_COLUMNS, MeasureError, command, in_band, noise_figure_db, point_at, read_ac, read_columns, reflection_coefficient
 from plait.runs import Runs, complete, corner_list
 
 TABLE_FREQUENCIES = (BAND_LOW, CENTER, BAND_HIGH)
 MIN_BAND_POINTS = 10
-AC_COLUMNS = ("frequency", "v(src)", "v(rfin)", "v(rfout)")
-NOISE_COLUMNS = ("frequency", "inoise_spectrum")
 S11_MAX_DB = -9.0
 GAIN_MIN_DB = 10.0
 NF_MAX_DB = 5.5
@@ -49,7 +47,7 @@ def collect(folder, corners):
     complete(folder, missing)
     curves = {}
     for corner, (ac_run, noise_run) in paths.items():
-        frequency, s11, gain = ac_curves(*read_columns(ac_run / "ac.dat", AC_COLUMNS, complex_names=AC_COLUMNS[1:]))
+        frequency, s11, gain = ac_curves(*read_ac(ac_run / "ac.dat"))
         curves[corner] = {"ac": (frequency, s11, gain), "noise": noise_curve(*read_columns(noise_run / "noise.dat", NOISE_COLUMNS))}
     return curves
 

@@ -30,6 +30,8 @@ STABILITY_HIGH = 10e9
 STABILITY_MIN_POINTS = 10
 PORT_DC_LIMIT_UA = 1.0
 SPARAMETERS = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
+AC_COLUMNS = ("frequency", "v(src)", "v(rfin)", "v(rfout)")
+NOISE_COLUMNS = ("frequency", "inoise_spectrum")
 
 
 SUFFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9}
@@ -431,26 +433,24 @@ def _twotone(directory):
     yield from headroom_figures(time, outs, drain, rfout, rfin).items()
 
 
+def read_ac(path):
+    return read_columns(path, AC_COLUMNS, complex_names=AC_COLUMNS[1:])
+
+
 def _function(directory):
-    columns = read_columns(directory / "function.dat", ("time", "v(src)", "v(rfout)"))
-    yield from function_figures(*columns).items()
+    return function_figures(*read_columns(directory / "function.dat", ("time", "v(src)", "v(rfout)"))).items()
 
 
 def _ac(directory):
-    names = ("frequency", "v(src)", "v(rfin)", "v(rfout)")
-    columns = read_columns(directory / "ac.dat", names, complex_names=names[1:])
-    yield from ac_figures(*columns).items()
+    return ac_figures(*read_ac(directory / "ac.dat")).items()
 
 
 def _ac_low(directory):
-    names = ("frequency", "v(src)", "v(rfin)", "v(rfout)")
-    full, low = (ac_figures(*read_columns(directory / name, names, complex_names=names[1:])) for name in ("ac_full.dat", "ac_low.dat"))
-    yield from gain_step_figures(full, low).items()
+    return gain_step_figures(*(ac_figures(*read_ac(directory / name)) for name in ("ac_full.dat", "ac_low.dat"))).items()
 
 
 def _noise(directory):
-    columns = read_columns(directory / "noise.dat", ("frequency", "inoise_spectrum"))
-    yield from noise_figures(*columns).items()
+    return noise_figures(*read_columns(directory / "noise.dat", NOISE_COLUMNS)).items()
 
 
 def _stability(directory):
@@ -463,8 +463,7 @@ def _stability(directory):
 
 
 def _idle(directory):
-    columns = read_columns(directory / "idle.dat", ("i_vdd", "i_iref"))
-    yield from idle_figures(*columns).items()
+    return idle_figures(*read_columns(directory / "idle.dat", ("i_vdd", "i_iref"))).items()
 
 
 BENCHES = {

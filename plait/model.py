@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from plait.measure import CENTER, TWOTONE_COLUMNS, MeasureError, command, environment, function_figures, noise_figures, point_at, print_figures, read_columns, read_twotone, run_directory, twotone_figures
+from plait.measure import CENTER, NOISE_COLUMNS, TWOTONE_COLUMNS, MeasureError, command, environment, function_figures, noise_figures, point_at, print_figures, read_columns, read_twotone, run_directory, twotone_figures
 
 # CONSTANTS
 M1_FIT_SPAN = 0.04
@@ -325,7 +325,7 @@ def transistor_runs(bench):
     parts, residues = linear_parts(stage, follower, ac, port[0], difference, coupling)
 
     bench.transistors("noise")
-    transistor_noise = read_columns(directory / "noise" / "noise.dat", ("frequency", "inoise_spectrum"))
+    transistor_noise = read_columns(directory / "noise" / "noise.dat", NOISE_COLUMNS)
     transistor_nf = noise_figures(*transistor_noise)["nf_db"]
 
     bench.transistors("twotone")
@@ -358,7 +358,7 @@ def model_runs(bench, parameters, measured):
     def model_noise(name):
         write()
         bench.model("model_noise", name)
-        return read_columns(directory / name / "noise.dat", ("frequency", "inoise_spectrum"))
+        return read_columns(directory / name / "noise.dat", NOISE_COLUMNS)
 
     quiet = model_noise("model_noise_0")
     parameters["drain_noise"] = NOISE_PROBE

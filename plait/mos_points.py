@@ -8,7 +8,7 @@ import numpy as np
 
 from plait import volterra
 from plait.datasheet import save, style, subplots, write_sections
-from plait.measure import BOLTZMANN, CENTER, MeasureError, command, point_at, read_columns, reflection_coefficient
+from plait.measure import BOLTZMANN, CENTER, MeasureError, command, point_at, read_ac, reflection_coefficient
 from plait.runs import Runs, complete
 from plait.source_sweep import SWEEP_RESISTANCE, fit_coefficients, node_figures, read_sweep, sweep_point
 
@@ -17,7 +17,6 @@ THERMAL_VOLTAGE = BOLTZMANN * 300.15 / CHARGE
 PORT_RESISTANCE = volterra.PORT_RESISTANCE
 BETAS = (5.0, 100.0, math.inf)
 EXPONENTIAL_CURRENTS = np.linspace(0.05e-3, 1.0e-3, 400)
-AC_COLUMNS = ("frequency", "v(src)", "v(rfin)", "v(rfout)")
 DEVICE = "M1"
 
 
@@ -93,7 +92,7 @@ def device_width(schematic):
 
 
 def s11_at_center(path):
-    frequency, source, port, _ = read_columns(path, AC_COLUMNS, complex_names=AC_COLUMNS[1:])
+    frequency, source, port, _ = read_ac(path)
     index = point_at(frequency, CENTER, str(path))
     return 20 * math.log10(abs(reflection_coefficient(source[index : index + 1], port[index : index + 1])[0]))
 

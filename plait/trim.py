@@ -6,7 +6,7 @@ import numpy as np
 
 from plait import volterra
 from plait.datasheet import save, style, subplots, write_sections
-from plait.measure import MeasureError, command, headroom_figures, noise_figures, read_columns, read_twotone, twotone_outputs
+from plait.measure import NOISE_COLUMNS, MeasureError, command, headroom_figures, noise_figures, read_columns, read_twotone, twotone_outputs
 from plait.runs import Runs, complete, corner_list
 from plait.source_sweep import read_run, sweep_point
 
@@ -41,7 +41,7 @@ def collect(folder, corners, codes, irefs):
     points = {}
     for corner, code in itertools.product(corners, codes):
         points.update({(corner, code, iref): {level: twotone_point(paths[(corner, code, iref, level)] / "twotone.dat") for level in LEVELS} for iref in irefs})
-        columns = read_columns(paths[(corner, code, "noise")] / "noise.dat", ("frequency", "inoise_spectrum"))
+        columns = read_columns(paths[(corner, code, "noise")] / "noise.dat", NOISE_COLUMNS)
         points[(corner, code, MID_IREF)]["nf_db"] = noise_figures(*columns)["nf_db"]
     return points, {corner: read_run(paths[corner]) for corner in corners}
 
