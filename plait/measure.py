@@ -284,6 +284,15 @@ def twotone_outputs(time, source, outputs):
     return point
 
 
+def im3_slope(high, low, output):
+    """IM3 slope at an output between two levels, each a point of twotone_outputs."""
+    step = high[f"{output}_input_dbm"] - low[f"{output}_input_dbm"]
+    if step < 1.0:
+        raise MeasureError(f"the two tone levels lie {step:.2f} dB apart, too close for an IM3 slope")
+    # IM3 at the output in dB is its level in dBc plus the fundamental's.
+    return 1 + (high[f"{output}_im3_dbc"] - low[f"{output}_im3_dbc"] + high[f"{output}_gain_db"] - low[f"{output}_gain_db"]) / step
+
+
 def source_current_ma(rfin):
     # M1's source current returns through the coil's winding, its parallel loss resistor and the port.
     level = float(np.mean(np.asarray(rfin, dtype=float)))

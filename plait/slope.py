@@ -1,7 +1,7 @@
 import sys
 
 from plait.datasheet import write_sections
-from plait.measure import TWOTONE_COLUMNS, MeasureError, available_power_dbm, command, read_twotone, twotone_outputs
+from plait.measure import TWOTONE_COLUMNS, MeasureError, available_power_dbm, command, im3_slope, read_twotone, twotone_outputs
 from plait.runs import Runs
 
 SETTLED_DB = 0.2
@@ -67,15 +67,6 @@ def settled_start(points, amplitude, starts):
 
 
 # SLOPES AND FLOOR
-def im3_slope(high, low, output):
-    # IM3 at the output in dB is its level in dBc plus the fundamental's, so the slope follows from dBc and gain.
-    delta_power = high["level_dbm"] - low["level_dbm"]
-    if delta_power <= 0:
-        raise MeasureError("the tone levels of a slope must differ")
-    delta_im3 = (high[f"{output}_im3_dbc"] - low[f"{output}_im3_dbc"]) + (high[f"{output}_gain_db"] - low[f"{output}_gain_db"])
-    return 1 + delta_im3 / delta_power
-
-
 def third_order_dbc(reference, level_dbm, output):
     return reference[f"{output}_im3_dbc"] - 2 * (reference["level_dbm"] - level_dbm)
 

@@ -6,7 +6,7 @@ import numpy as np
 
 from plait import volterra
 from plait.datasheet import save, style, subplots, write_sections
-from plait.measure import NOISE_COLUMNS, MeasureError, command, headroom_figures, noise_figures, read_columns, read_twotone, twotone_outputs
+from plait.measure import NOISE_COLUMNS, MeasureError, command, headroom_figures, im3_slope, noise_figures, read_columns, read_twotone, twotone_outputs
 from plait.runs import Runs, complete, corner_list
 from plait.source_sweep import read_run, sweep_point
 
@@ -72,12 +72,7 @@ def nearest_code(code_currents, current):
 
 
 def slope(point):
-    high, low = point[SPECIFICATION_LEVEL], point[COMPARED_LEVEL]
-    step = high["stage_input_dbm"] - low["stage_input_dbm"]
-    if abs(step) < 1.0:
-        raise MeasureError(f"the two tone levels lie {step:.2f} dB apart, too close for an IM3 slope")
-    # IM3 at the output in dB is its level in dBc plus the fundamental's.
-    return 1 + (high["stage_im3_dbc"] - low["stage_im3_dbc"] + high["stage_gain_db"] - low["stage_gain_db"]) / step
+    return im3_slope(point[SPECIFICATION_LEVEL], point[COMPARED_LEVEL], "stage")
 
 
 def corner_summary(points, sweeps, corner, codes, irefs):
