@@ -70,13 +70,13 @@ def print_figures(figures):
         print("%s = %.6g" % (name, value), flush=True)
 
 
-def finite_number(text, where, error=MeasureError):
+def finite_number(text, where):
     try:
         value = float(text)
     except ValueError:
-        raise error(f"{where}: {text!r} is not a number") from None
+        raise MeasureError(f"{where}: {text!r} is not a number") from None
     if not math.isfinite(value):
-        raise error(f"{where}: {text!r} is not finite")
+        raise MeasureError(f"{where}: {text!r} is not finite")
     return value
 
 
@@ -158,7 +158,7 @@ def in_band(frequency, low, high, need, where=""):
 def point_at(frequency, target, where=""):
     index = int(np.argmin(np.abs(np.asarray(frequency) - target)))
     if abs(frequency[index] - target) > FREQUENCY_TOLERANCE:
-        raise MeasureError(f"{where}{': ' if where else ''}no point at {target / 1e6:g} MHz")
+        raise MeasureError(f"{where}: no point at {target / 1e6:g} MHz" if where else f"no point at {target / 1e6:g} MHz")
     return index
 
 

@@ -81,11 +81,9 @@ def analyse(amplitudes, starts, points, floor):
     chosen = {amplitude: settled_start(points, amplitude, starts) for amplitude in amplitudes}
     used = [dict(points[(amplitude, chosen[amplitude][0])], level_dbm=available_power_dbm(amplitude)) for amplitude in amplitudes]
     slopes = [{output: im3_slope(high, low, output) for output in OUTPUTS} for high, low in zip(used, used[1:])]
-    third_order = 1
-    for slope in slopes:
-        if max(abs(value - 3) for value in slope.values()) > THIRD_ORDER_TOLERANCE:
-            break
-        third_order += 1
+    cubic = [max(abs(value - 3) for value in slope.values()) <= THIRD_ORDER_TOLERANCE for slope in slopes]
+    # levels from the top that read third order
+    third_order = 1 + (cubic + [False]).index(False)
     if third_order < 2:
         raise MeasureError(
             f"the IM3 slope from {used[0]['level_dbm']:.1f} to {used[1]['level_dbm']:.1f} dBm is not 3 within "
