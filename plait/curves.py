@@ -63,18 +63,15 @@ def table(curves, corners):
     for corner in corners:
         frequency, s11, gain = curves[corner]["ac"]
         noise_frequency, nf = curves[corner]["noise"]
-        cells = [f"{value_at(frequency, s11, target):.1f}" for target in TABLE_FREQUENCIES]
-        cells += [f"{value_at(frequency, gain, target):.2f}" for target in TABLE_FREQUENCIES]
-        cells += [f"{value_at(noise_frequency, nf, target):.2f}" for target in TABLE_FREQUENCIES]
+        shown = ((frequency, s11, ".1f"), (frequency, gain, ".2f"), (noise_frequency, nf, ".2f"))
+        cells = [f"{value_at(axis, values, target):{form}}" for axis, values, form in shown for target in TABLE_FREQUENCIES]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return lines
 
 
 def section(curves, source, picture, corners):
-    lines = [source, "Code 4, IREF 100 uA. S11 and gain in dB from the ac bench, NF in dB from the noise bench, at 863, 915 and 928 MHz.", ""]
-    lines += table(curves, corners)
-    lines += ["", f"![S11, gain and NF over the band at the four corners]({picture})"]
-    return lines
+    head = "Code 4, IREF 100 uA. S11 and gain in dB from the ac bench, NF in dB from the noise bench, at 863, 915 and 928 MHz."
+    return [source, head, "", *table(curves, corners), "", f"![S11, gain and NF over the band at the four corners]({picture})"]
 
 
 # PLOT

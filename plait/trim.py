@@ -190,10 +190,8 @@ def plot_sweet_spot(points, summaries, picture, codes, irefs, caption):
     for axis, summary in zip(axes.flat, summaries):
         corner = summary["corner"]
         for level, marker, label in ((SPECIFICATION_LEVEL, "o", "swept, -30 dBm"), (COMPARED_LEVEL, "s", "swept, -40 dBm")):
-            pairs = sorted(
-                (points[(corner, code, iref)][level]["i1_ma"], points[(corner, code, iref)][level]["stage_iip3_dbm"]) for code in codes for iref in irefs
-            )
-            axis.plot(*zip(*pairs), marker + "-", ms=3, label=label)
+            swept = [points[(corner, code, iref)][level] for code in codes for iref in irefs]
+            axis.plot(*zip(*sorted((point["i1_ma"], point["stage_iip3_dbm"]) for point in swept)), marker + "-", ms=3, label=label)
         prediction = summary["prediction"]
         axis.plot(prediction["current"] * 1e3, prediction["iip3_dbm"], "k-", lw=1, label="calculator, DC polynomial")
         axis.axvline(summary["null_current"] * 1e3, color="k", ls=":", lw=1)
