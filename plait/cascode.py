@@ -1,14 +1,14 @@
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from plait import volterra
-from plait.datasheet import command, write_sections
-from plait.measure import TWOTONE_STEP, MeasureError, finite_number, print_figures, read_columns, resample, twotone_figures
+from plait.datasheet import write_sections
+from plait.measure import MeasureError, command, finite_number, point_at, print_figures, read_columns, read_twotone, run_directory, twotone_figures
+from plait.model import plane_polynomial
 from plait.runs import Runs, corner_list
-from plait.source_sweep import fit_coefficients, node_at, sweep_point
+from plait.source_sweep import fit_coefficients, node_at, point_figures, sweep_point
 from plait.trim import swept_peak
 
 NODES = ("rfin", "d1", "outs")
@@ -29,17 +29,12 @@ PAIR_HEADINGS = {
 def fit_surface(x, y, current, degree=SURFACE_DEGREE):
     """Taylor coefficients up to third order of the current about the centre of a square grid of x and y."""
     x, y, current = (np.asarray(vector, dtype=float) for vector in (x, y, current))
-    if x.size < (degree + 1) * (degree + 2):
-        raise MeasureError(f"{x.size} surface points, a fit of degree {degree} needs {(degree + 1) * (degree + 2)}")
     centre_x, centre_y = (float(np.min(v) + np.max(v)) / 2 for v in (x, y))
     scale = float(max(np.ptp(x), np.ptp(y))) / 2
     if not scale > 0:
         raise MeasureError("the surface spans no voltage")
-    u, v = (x - centre_x) / scale, (y - centre_y) / scale
-    exponents = [(j, k) for j in range(degree + 1) for k in range(degree + 1 - j)]
-    matrix = np.stack([u**j * v**k for j, k in exponents], axis=1)
-    solution, *_ = np.linalg.lstsq(matrix, current, rcond=None)
-    return {(j, k): value / scale ** (j + k) for (j, k), value in zip(exponents, solution) if j + k <= 3}
+    fit = plane_polynomial((x - centre_x) / scale, (y - centre_y) / scale, current, degree)
+    return {(j, k): value / scale ** (j + k) for (j, k), value in fit.items() if j + k <= 3}
 
 
 def impedance_matrices(directory):
@@ -52,10 +47,7 @@ def impedance_matrices(directory):
     matrices = np.stack(columns, axis=-1)
     found = {}
     for name, target in (("w", volterra.TONE), ("2w", 2 * volterra.TONE), ("difference", volterra.SPACING)):
-        index = int(np.argmin(np.abs(frequency - target)))
-        if abs(frequency[index] - target) > 1.0:
-            raise MeasureError(f"{directory}: no ac point at {target / 1e6:g} MHz")
-        found[name] = matrices[index]
+        found[name] = matrices[point_at(frequency, target, str(directory))]
     return found
 
 
@@ -66,22 +58,16 @@ def figures(directory):
     order = np.argsort(v1)
     table = fit_coefficients(v1[order], i1[order])
     frequency, port = read_columns(directory / "node_ac.dat", ("frequency", "v(rfin)"), complex_names=("v(rfin)",))
-    coil = volterra.coil_admittance(frequency, volterra.COIL_INDUCTANCE, volterra.COIL_SERIES_RESISTANCE, volterra.COIL_PARALLEL_RESISTANCE)
+    coil = volterra.coil_admittance(frequency)
     node = node_at(frequency, 1 / port - 1 / volterra.PORT_RESISTANCE - coil, directory / "node_ac.dat")
-    time, *signals = read_columns(directory / "twotone_cascode.dat", ("time", "v(src)", "i(vm1)", "i(vouts)"))
-    time, source, m1, m2 = resample(time, signals, TWOTONE_STEP)
+    time, source, m1, m2 = read_twotone(directory / "twotone_cascode.dat", ("time", "v(src)", "i(vm1)", "i(vouts)"))
     # the coil's 1 ohm lifts RFIN, so take the coefficients at the two-tone run's own current
     operating = float(np.mean(m1))
     g1, g2, g3 = (sweep_point(table, operating, name) for name in ("g1", "g2", "g3"))
-    ys = volterra.source_admittances(node["capacitance_w"], node_capacitance_2w=node["capacitance_2w"])
+    ys = volterra.source_admittances(node["capacitance_w"], node["capacitance_2w"])
     found = [
         ("i1_ma", operating * 1e3),
-        ("g1_ms", g1 * 1e3),
-        ("g2_a_per_v2", g2),
-        ("g3_a_per_v3", g3),
-        ("node_capacitance_pf", node["capacitance_w"] * 1e12),
-        ("node_capacitance_2w_pf", node["capacitance_2w"] * 1e12),
-        ("input_conductance_ms", node["conductance_w"] * 1e3),
+        *point_figures(table, operating, node),
         ("calculator_iip3_dbm", float(volterra.iip3_dbm(g1, g2, g3, ys, volterra.PORT_RESISTANCE))),
         ("m1_iip3_dbm", twotone_figures(time, source, m1, 0, 0)["iip3_dbm"]),
         ("m2_iip3_dbm", twotone_figures(time, source, m2, 0, 0)["iip3_dbm"]),
@@ -97,7 +83,7 @@ def figures(directory):
 
 
 def post():
-    print_figures(figures(os.environ.get("SIGNOFF_DIR", "")))
+    print_figures(figures(run_directory()))
 
 
 # REPORT
@@ -150,18 +136,16 @@ def pair_tables(groups):
     return lines
 
 
-def report(notes, source, corners, *folders):
+def report(notes, source, corners, run_folder, *run_folders):
     lines = [source, "The twotone_cascode bench at -40 dBm per tone.", ""]
-    for folder in folders:
+    for folder in (run_folder, *run_folders):
         groups = pair_groups(folder, corner_list(corners))
         lines += [f"Run folder {folder}, peaks:", "", *(f"- {line}" for line in pair_peaks(groups)), "", *pair_tables(groups)]
     write_sections(notes, {"cascode": lines[:-1]})
     print("\n".join(lines))
 
 
-def main(arguments):
-    return command("plait.cascode", "NOTES SOURCE CORNERS RUN_FOLDER...", range(4, 100), arguments, report)
-
+main = command("plait.cascode", report)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

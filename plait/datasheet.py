@@ -1,15 +1,10 @@
-import sys
 from pathlib import Path
 
 from plait.measure import MeasureError
 
 
-def markers(name):
-    return f"<!-- {name}:begin -->", f"<!-- {name}:end -->"
-
-
 def replace_section(text, name, lines):
-    begin, end = markers(name)
+    begin, end = f"<!-- {name}:begin -->", f"<!-- {name}:end -->"
     if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
         raise MeasureError(f"the document needs one line {begin} followed by one line {end}")
     head, rest = text.split(begin, 1)
@@ -35,14 +30,24 @@ def pyplot():
     return matplotlib.pyplot
 
 
-def command(program, usage, counts, arguments, report):
-    """Run a report on its arguments. Wrong arguments print the usage and give 2, a failure one line and 1."""
-    if len(arguments) not in counts:
-        print(f"usage: python3 -m {program} {usage}", file=sys.stderr)
-        return 2
-    try:
-        report(*arguments)
-    except (MeasureError, OSError, ValueError) as error:
-        print(f"{program}: {error}", file=sys.stderr)
-        return 1
-    return 0
+def subplots(*arguments, **options):
+    return pyplot().subplots(*arguments, **options)
+
+
+def style(axis, xlabel="", ylabel=""):
+    """Labels, grid and ticks of a report's plot."""
+    if xlabel:
+        axis.set_xlabel(xlabel, fontsize=8)
+    if ylabel:
+        axis.set_ylabel(ylabel, fontsize=8)
+    axis.grid(True, alpha=0.3)
+    axis.tick_params(labelsize=7)
+
+
+def save(figure, picture, title=None):
+    """Title, lay out, write and close a report's figure."""
+    if title:
+        figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(picture)
+    pyplot().close(figure)

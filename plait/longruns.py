@@ -6,27 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
-from plait.datasheet import pyplot, write_sections
-from plait.measure import (
-    spice_number,
-    CENTER,
-    MeasureError,
-    TONE_SPACING,
-    TONES,
-    available_power_dbm,
-    periodic_window,
-    read_columns,
-    read_twotone,
-    resample,
-    tone_amplitude,
-)
-from plait.model import COMPRESSION_DB, compression_gain, compression_sweep, environment_bench, p1db, read_twotone_model, run, tone_amplitude_for
+from plait.datasheet import save, style, subplots, write_sections
+from plait.measure import CENTER, TONE_SPACING, TONES, TWOTONE_COLUMNS, MeasureError, available_power_dbm, command, decibels, read_twotone, spice_number, tone_amplitude, whole_periods
+from plait.model import COMPRESSION_DB, compression_gain, compression_sweep, environment_bench, p1db, run, tone_amplitude_for
 from plait.runs import Runs, corner_list
 
 # CONSTANTS
 # Periodic runs of the model held at most 0.013 of the tone off its harmonics, and the least subharmonic seen 0.31.
 OFF_HARMONIC_LIMIT = 0.1
-COMPRESSION_STEP = 10e-12
 SPECTRUM_LEVEL_DBM = -30.0
 # The long window starts at 1000 ns because the model's IM5 at tt still moved 0.8 dB between 200 ns windows from 500 and 900 ns.
 SPECTRUM_START = "1000n"
@@ -54,12 +41,11 @@ SHOWN_LEVELS_DBM = (-45.0, -30.0, -20.0, -10.0)
 # COMPRESSION
 def off_harmonics(time, output, frequency=CENTER):
     """RMS of the output off the harmonics of the tone, less its mean and linear drift, over the tone's amplitude."""
-    count = periodic_window(time, 1 / TONE_SPACING, frequency)
-    time = np.asarray(time, dtype=float)[:count] - time[0]
-    output = np.asarray(output, dtype=float)[:count]
+    time, output = whole_periods(time, frequency, output)
+    time = time - time[0]
     output = output - np.polyval(np.polyfit(time, output, 1), time)
     spectrum = np.fft.rfft(output)
-    periods = frequency * count * (time[1] - time[0])
+    periods = frequency * time.size * (time[1] - time[0])
     tone = int(round(periods))
     if tone < 1 or abs(periods - tone) > 1e-6:
         raise MeasureError(f"the window holds {periods:.6g} periods of {frequency / 1e6:g} MHz, not a whole number")
@@ -119,8 +105,8 @@ def read_compression(path):
 # SPECTRUM
 def spectrum(time, source, output):
     highest = max(frequency for _, frequency in PRODUCTS)
-    count = periodic_window(time, 1 / TONE_SPACING, highest)
-    time, source, output = (np.asarray(vector, dtype=float)[:count] for vector in (time, source, output))
+    time, source, output = whole_periods(time, highest, source, output)
+    count = time.size
     tones = [tone_amplitude(time, output, frequency) for frequency in TONES]
     source_tones = [tone_amplitude(time, source, frequency) for frequency in TONES]
     if not min(tones) > 0 or not min(source_tones) > 0:
@@ -162,10 +148,6 @@ def settling(time, source, output, length=SETTLING_WINDOW):
     return [early[1] - late[1] for early, late in zip(first, last)]
 
 
-def decibels(ratio):
-    return 20 * math.log10(ratio) if ratio > 0 else -math.inf
-
-
 def spectrum_text(corner, model, transistor, moved=None, off_grid_dbc=None, failure=None):
     table = {"corner": corner, "windows": {"model_window": [SPECTRUM_START, SPECTRUM_LENGTH], "transistor_window": list(TRANSISTOR_WINDOW)}}
     table.update(level_dbm=SPECTRUM_LEVEL_DBM, failed=failure, rows=[])
@@ -204,8 +186,7 @@ def run_compression():
             name = f"level_{level:+03.0f}"
             bench.model("model_compression", name, [("tone_amplitude", f"{tone_amplitude_for(level):.9g}")])
             gain = compression_gain(bench.directory / name)
-            columns = read_columns(bench.directory / name / "compression.dat", ("time", "v(rfout)"))
-            residue = off_harmonics(*resample(columns[0], columns[1:], COMPRESSION_STEP))
+            residue = off_harmonics(*read_twotone(bench.directory / name / "compression.dat", ("time", "v(rfout)")))
             levels.append(level)
             gains.append(gain)
             residues.append(residue)
@@ -232,13 +213,13 @@ def run_spectrum():
         level = f"{tone_amplitude_for(SPECTRUM_LEVEL_DBM):.9g}"
         window = [("tone_amplitude", level), ("window_start", SPECTRUM_START), ("window_length", SPECTRUM_LENGTH)]
         bench.model("model_twotone", "spectrum_twotone", window)
-        time, source, rfout, _ = read_twotone_model(bench.directory / "spectrum_twotone" / "twotone.dat")
+        time, source, rfout = read_twotone(bench.directory / "spectrum_twotone" / "twotone.dat", TWOTONE_COLUMNS[:3])
         model, window = spectrum(time, source, rfout)
         check_window(window, (SPECTRUM_START, SPECTRUM_LENGTH), "model")
         model_off_grid = window["off_grid_dbc"]
         moved = settling(time, source, rfout)
         # The transistor twotone of transistor_runs keeps its deck's own level and window, so check them.
-        time, source, rfout, *_ = read_twotone(bench.directory / "twotone" / "twotone.dat")
+        time, source, rfout = read_twotone(bench.directory / "twotone" / "twotone.dat", TWOTONE_COLUMNS[:3])
         transistor, window = spectrum(time, source, rfout)
         check_window(window, TRANSISTOR_WINDOW, "transistor")
     except MeasureError as error:
@@ -283,10 +264,7 @@ def corner_tables(folder, bench, name, reader, corners):
 
 
 def gain_at_level(table, level):
-    for found, gain in zip(table["levels"], table["gains"]):
-        if abs(found - level) < 1e-6:
-            return f"{gain:.2f}"
-    return ""
+    return next((f"{gain:.2f}" for found, gain in zip(table.get("levels", []), table.get("gains", [])) if abs(found - level) < 1e-6), "")
 
 
 def rise_after_least(gains):
@@ -312,10 +290,7 @@ def compression_section(tables, source, picture):
         "|---" * (len(SHOWN_LEVELS_DBM) + 7) + "|",
     ]
     for corner, table in tables.items():
-        if table.get("levels"):
-            cells = [gain_at_level(table, level) for level in SHOWN_LEVELS_DBM]
-        else:
-            cells = [""] * len(SHOWN_LEVELS_DBM)
+        cells = [gain_at_level(table, level) for level in SHOWN_LEVELS_DBM]
         figures = table.get("figures", {})
         cells += [
             f"{figures['p1db_dbm']:.2f}" if "p1db_dbm" in figures and not table["failed"] else "",
@@ -355,18 +330,14 @@ def spectrum_section(tables, source):
             if name == "tone":
                 cells = [f"{1e3 * model_v:.2f} mV", f"{1e3 * transistor_v:.2f} mV", "", "", f"{move:.2f}"]
             else:
-                cells = [
-                    f"{model_dbc:.1f}", f"{transistor_dbc:.1f}", f"{model_floor:.1f}", f"{transistor_floor:.1f}", f"{move:.2f}"
-                ]
+                cells = [f"{model_dbc:.1f}", f"{transistor_dbc:.1f}", f"{model_floor:.1f}", f"{transistor_floor:.1f}", f"{move:.2f}"]
             lines.append(f"| {name} | {frequency:g} | " + " | ".join(cells) + " |")
         lines += ["", f"The largest bin of the model's window off the 5 MHz grid is {table['model_off_grid_dbc']:.1f} dBc."]
     return lines
 
 
 def plot_compression(tables, picture, caption):
-    plt = pyplot()
-
-    figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=90)
+    figure, axis = subplots(figsize=(5.5, 3.4), dpi=90)
     for corner, table in tables.items():
         if not table.get("levels"):
             continue
@@ -379,26 +350,11 @@ def plot_compression(tables, picture, caption):
         if not table["failed"]:
             at = table["figures"]["p1db_dbm"]
             axis.plot([at], [table["gains"][0] - COMPRESSION_DB], marker="o", color=line[0].get_color(), fillstyle="none")
-    axis.set_xlabel("input level, available (dBm)", fontsize=8)
-    axis.set_ylabel("gain to RFOUT (dB)", fontsize=8)
-    axis.tick_params(labelsize=7)
-    axis.grid(True, alpha=0.3)
+    style(axis, "input level, available (dBm)", "gain to RFOUT (dB)")
     if axis.lines:
         axis.legend(fontsize=7)
     axis.set_title(f"Model gain at 915 MHz, P1dB circled, not periodic crossed\n{caption}", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(picture)
-    plt.close(figure)
-
-
-def failed_corners(tables):
-    return [corner for corner, table in tables.items() if table["failed"]]
-
-
-USAGE = """usage: python3 -m plait.longruns compression
-       python3 -m plait.longruns spectrum
-       python3 -m plait.longruns report compression RUN_FOLDER DATASHEET SOURCE CORNERS PICTURE
-       python3 -m plait.longruns report spectrum RUN_FOLDER DATASHEET SOURCE CORNERS"""
+    save(figure, picture)
 
 
 def report(kind, folder, datasheet, source, corners, picture=None):
@@ -412,29 +368,21 @@ def report(kind, folder, datasheet, source, corners, picture=None):
     if picture:
         plot_compression(tables, picture, source.rstrip("."))
     print("\n".join(lines))
-    failed = failed_corners(tables)
+    failed = [corner for corner, table in tables.items() if table["failed"]]
     if failed:
         raise MeasureError(f"{kind} failed at {', '.join(failed)}")
 
 
-# COMMAND LINE
-def main(arguments):
-    counts = {"compression": 7, "spectrum": 6}
-    try:
-        if arguments == ["compression"]:
-            run_compression()
-        elif arguments == ["spectrum"]:
-            run_spectrum()
-        elif arguments[:1] == ["report"] and len(arguments) > 1 and len(arguments) == counts.get(arguments[1]):
-            report(*arguments[1:5], corner_list(arguments[5]), *arguments[6:])
-        else:
-            print(USAGE, file=sys.stderr)
-            return 2
-    except (MeasureError, OSError) as error:
-        print(f"plait.longruns: {error}", file=sys.stderr)
-        return 1
-    return 0
+def report_compression(run_folder, datasheet, source, corners, picture):
+    report("compression", run_folder, datasheet, source, corner_list(corners), picture)
 
+
+def report_spectrum(run_folder, datasheet, source, corners):
+    report("spectrum", run_folder, datasheet, source, corner_list(corners))
+
+
+# COMMAND LINE
+main = command("plait.longruns", {"compression": run_compression, "spectrum": run_spectrum, "report": {"compression": report_compression, "spectrum": report_spectrum}})
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

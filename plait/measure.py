@@ -1,8 +1,10 @@
+import inspect
 import math
 import os
 import re
 import sys
 from decimal import Decimal
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +30,8 @@ STABILITY_HIGH = 10e9
 STABILITY_MIN_POINTS = 10
 PORT_DC_LIMIT_UA = 1.0
 SPARAMETERS = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
+AC_COLUMNS = ("frequency", "v(src)", "v(rfin)", "v(rfout)")
+NOISE_COLUMNS = ("frequency", "inoise_spectrum")
 
 
 SUFFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9}
@@ -59,14 +63,6 @@ COIL_INDUCTANCE, COIL_RESISTANCE, COIL_PARALLEL_RESISTANCE = coil_values()
 
 
 # READER
-def _is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
-
-
 def print_figures(figures):
     for name, value in figures:
         if not math.isfinite(value):
@@ -74,34 +70,32 @@ def print_figures(figures):
         print("%s = %.6g" % (name, value), flush=True)
 
 
-def finite_number(text, where, error=MeasureError):
+def finite_number(text, where):
     try:
         value = float(text)
     except ValueError:
-        raise error(f"{where}: {text!r} is not a number") from None
+        raise MeasureError(f"{where}: {text!r} is not a number") from None
     if not math.isfinite(value):
-        raise error(f"{where}: {text!r} is not finite")
+        raise MeasureError(f"{where}: {text!r} is not finite")
     return value
 
 
 def read_wrdata(path, complex_names=(), min_rows=2):
+    """Vectors of an ngspice wrdata file by lower-case name, those in complex_names from two adjacent columns."""
     path = Path(path)
     try:
-        text = path.read_text()
+        lines = path.read_text().rstrip().splitlines()
     except FileNotFoundError:
         raise MeasureError(f"{path}: file not found") from None
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path}: not a text file") from None
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-    lines = text.rstrip().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
     if not lines:
         raise MeasureError(f"{path}: empty file")
     header = [name.lower() for name in lines[0].split()]
     if not header:
         raise MeasureError(f"{path}: first line is blank, expected vector names")
     for name in header:
-        if _is_number(name):
+        if SPICE_NUMBER.fullmatch(name):
             raise MeasureError(f"{path}: header holds the number {name}; write the file with wr_vecnames set")
 
     positions = {}
@@ -114,9 +108,7 @@ def read_wrdata(path, complex_names=(), min_rows=2):
             raise MeasureError(f"{path}: complex vector {name} is missing from the header")
         if len(found) != 2 or found[1] != found[0] + 1:
             columns = ", ".join(str(index + 1) for index in found)
-            raise MeasureError(
-                f"{path}: complex vector {name} must fill two adjacent columns, header has it in column {columns}"
-            )
+            raise MeasureError(f"{path}: complex vector {name} must fill two adjacent columns, header has it in column {columns}")
     for name, found in positions.items():
         if len(found) > 1 and name not in wanted:
             raise MeasureError(f"{path}: {name} appears {len(found)} times in the header")
@@ -126,37 +118,24 @@ def read_wrdata(path, complex_names=(), min_rows=2):
         fields = line.split()
         if len(fields) != len(header):
             raise MeasureError(f"{path}: line {number} has {len(fields)} entries, the header names {len(header)}")
-        values = []
-        for name, field in zip(header, fields):
-            values.append(finite_number(field, f"{path}: line {number}, column {name}"))
-        rows.append(values)
+        rows.append([finite_number(field, f"{path}: line {number}, column {name}") for name, field in zip(header, fields)])
     if len(rows) < min_rows:
         raise MeasureError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
-
     table = np.array(rows)
-    data = {}
-    for name, found in positions.items():
-        if name in wanted:
-            data[name] = table[:, found[0]] + 1j * table[:, found[1]]
-        else:
-            data[name] = table[:, found[0]]
-    return data
+    return {name: table[:, found[0]] + 1j * table[:, found[1]] if name in wanted else table[:, found[0]] for name, found in positions.items()}
 
 
-def require_columns(path, data, names):
+def read_columns(path, names, complex_names=(), min_rows=2):
+    data = read_wrdata(path, complex_names, min_rows)
     missing = [name for name in names if name.lower() not in data]
     if missing:
         raise MeasureError(f"{path}: missing column {', '.join(missing)}; found {', '.join(data)}")
     return [data[name.lower()] for name in names]
 
 
-def read_columns(path, names, complex_names=(), min_rows=2):
-    return require_columns(path, read_wrdata(path, complex_names, min_rows), names)
-
-
 # HELPERS
-def _decibels(ratio):
-    return 20 * math.log10(ratio)
+def decibels(ratio):
+    return 20 * math.log10(ratio) if ratio > 0 else -math.inf
 
 
 def _require_positive(value, label):
@@ -165,20 +144,22 @@ def _require_positive(value, label):
     return value
 
 
-def _check_increasing(frequency):
+def in_band(frequency, low, high, need, where=""):
+    """Points from low to high on a rising frequency axis, at least need of them."""
+    prefix = f"{where}: " if where else ""
     if np.any(np.diff(frequency) <= 0):
-        raise MeasureError("frequency does not increase from row to row")
+        raise MeasureError(f"{prefix}frequency does not increase from row to row")
+    band = (frequency >= low - FREQUENCY_TOLERANCE) & (frequency <= high + FREQUENCY_TOLERANCE)
+    if np.count_nonzero(band) < need:
+        raise MeasureError(f"{prefix}{np.count_nonzero(band)} points in {low / 1e6:g} to {high / 1e6:g} MHz, need {need}")
+    return band
 
 
-def _point_at(frequency, target):
-    index = int(np.argmin(np.abs(frequency - target)))
+def point_at(frequency, target, where=""):
+    index = int(np.argmin(np.abs(np.asarray(frequency) - target)))
     if abs(frequency[index] - target) > FREQUENCY_TOLERANCE:
-        raise MeasureError(f"no point within {FREQUENCY_TOLERANCE:g} Hz of {target / 1e6:.6g} MHz")
+        raise MeasureError(f"{where}: no point at {target / 1e6:g} MHz" if where else f"no point at {target / 1e6:g} MHz")
     return index
-
-
-def _band(frequency, low, high):
-    return (frequency >= low - FREQUENCY_TOLERANCE) & (frequency <= high + FREQUENCY_TOLERANCE)
 
 
 # TIME DOMAIN
@@ -215,9 +196,9 @@ def resample(time, signals, step):
     return [grid] + [sum(weights[j] * signal[first + j] for j in range(4)) for signal in signals]
 
 
-def read_twotone(path):
+def read_twotone(path, columns=TWOTONE_COLUMNS):
     # ngspice's linearize interpolates linearly, which near the null is larger than the IM3, so the deck writes its own time points.
-    time, *signals = read_columns(path, TWOTONE_COLUMNS)
+    time, *signals = read_columns(path, columns)
     return resample(time, signals, TWOTONE_STEP)
 
 
@@ -239,10 +220,14 @@ def periodic_window(time, period, highest_frequency):
     if _whole_periods((count - 1) * step, period, step):
         count -= 1
     if not _whole_periods(count * step, period, step):
-        raise MeasureError(
-            f"window of {count} steps of {step:.6g} s is not a whole number of {period:.6g} s periods"
-        )
+        raise MeasureError(f"window of {count} steps of {step:.6g} s is not a whole number of {period:.6g} s periods")
     return count
+
+
+def whole_periods(time, highest_frequency, *signals):
+    """The time and the signals cut to a whole number of periods of the tone spacing."""
+    count = periodic_window(time, 1 / TONE_SPACING, highest_frequency)
+    return [np.asarray(vector, dtype=float)[:count] for vector in (time, *signals)]
 
 
 def tone_amplitude(time, signal, frequency):
@@ -263,8 +248,7 @@ def mismatch_pass(gain_db, iip3_dbm, gain_min_db, iip3_min_dbm):
 
 
 def twotone_figures(time, source, output, gain_min_db, iip3_min_dbm):
-    count = periodic_window(time, 1 / TONE_SPACING, IM3_HIGH)
-    time, source, output = (np.asarray(vector, dtype=float)[:count] for vector in (time, source, output))
+    time, source, output = whole_periods(time, IM3_HIGH, source, output)
     source_tones = [tone_amplitude(time, source, frequency) for frequency in TONES]
     output_tones = [tone_amplitude(time, output, frequency) for frequency in TONES]
     for frequency, amplitude in zip(TONES, source_tones):
@@ -278,15 +262,35 @@ def twotone_figures(time, source, output, gain_min_db, iip3_min_dbm):
 
     source_amplitude = float(np.mean(source_tones))
     fundamental = float(np.mean(output_tones))
-    gain_db = _decibels(fundamental / (source_amplitude / 2))
-    iip3_dbm = available_power_dbm(source_amplitude) + _decibels(fundamental / max(im3_low, im3_high)) / 2
+    gain_db = decibels(fundamental / (source_amplitude / 2))
+    iip3_dbm = available_power_dbm(source_amplitude) + decibels(fundamental / max(im3_low, im3_high)) / 2
     return {
         "gain_db": gain_db,
         "iip3_dbm": iip3_dbm,
         "mc_pass": mismatch_pass(gain_db, iip3_dbm, gain_min_db, iip3_min_dbm),
-        "im3_low_dbc": _decibels(im3_low / fundamental),
-        "im3_high_dbc": _decibels(im3_high / fundamental),
+        "im3_low_dbc": decibels(im3_low / fundamental),
+        "im3_high_dbc": decibels(im3_high / fundamental),
     }
+
+
+def twotone_outputs(time, source, outputs):
+    """Gain, IIP3, the worse IM3 and the input level per tone of each named output."""
+    point = {}
+    for name, output in outputs.items():
+        figures = twotone_figures(time, source, output, 0, 0)
+        worst = max(figures["im3_low_dbc"], figures["im3_high_dbc"])
+        point.update({f"{name}_gain_db": figures["gain_db"], f"{name}_iip3_dbm": figures["iip3_dbm"], f"{name}_im3_dbc": worst})
+        point[f"{name}_input_dbm"] = figures["iip3_dbm"] + worst / 2
+    return point
+
+
+def im3_slope(high, low, output):
+    """IM3 slope at an output between two levels, each a point of twotone_outputs."""
+    step = high[f"{output}_input_dbm"] - low[f"{output}_input_dbm"]
+    if step < 1.0:
+        raise MeasureError(f"the two tone levels lie {step:.2f} dB apart, too close for an IM3 slope")
+    # IM3 at the output in dB is its level in dBc plus the fundamental's.
+    return 1 + (high[f"{output}_im3_dbc"] - low[f"{output}_im3_dbc"] + high[f"{output}_gain_db"] - low[f"{output}_gain_db"]) / step
 
 
 def source_current_ma(rfin):
@@ -297,8 +301,7 @@ def source_current_ma(rfin):
 
 
 def headroom_figures(time, outs, drain, rfout, rfin):
-    count = periodic_window(time, 1 / TONE_SPACING, IM3_HIGH)
-    outs, drain, rfout, rfin = (np.asarray(vector, dtype=float)[:count] for vector in (outs, drain, rfout, rfin))
+    _, outs, drain, rfout, rfin = whole_periods(time, IM3_HIGH, outs, drain, rfout, rfin)
     current_ma = _require_positive(source_current_ma(rfin), "M1 current in mA from the level of RFIN")
     return {
         "m2_vds_min_v": float(np.min(outs - drain)),
@@ -310,11 +313,10 @@ def headroom_figures(time, outs, drain, rfout, rfin):
 
 
 def function_figures(time, source, output):
-    count = periodic_window(time, 1 / TONE_SPACING, CENTER)
-    time, source, output = (np.asarray(vector, dtype=float)[:count] for vector in (time, source, output))
+    time, source, output = whole_periods(time, CENTER, source, output)
     source_amplitude = _require_positive(tone_amplitude(time, source, CENTER), "source tone")
     output_amplitude = _require_positive(tone_amplitude(time, output, CENTER), "output tone")
-    return {"gain_db": _decibels(output_amplitude / (source_amplitude / 2))}
+    return {"gain_db": decibels(output_amplitude / (source_amplitude / 2))}
 
 
 def idle_figures(current_vdd, current_iref):
@@ -338,24 +340,17 @@ def ac_figures(frequency, source, port, output):
     frequency = np.asarray(frequency, dtype=float)
     source = np.asarray(source, dtype=complex)
     output = np.asarray(output, dtype=complex)
-    _check_increasing(frequency)
-    band = _band(frequency, BAND_LOW, BAND_HIGH)
-    if np.count_nonzero(band) < 2:
-        raise MeasureError(f"{np.count_nonzero(band)} points in {BAND_LOW:.6g} to {BAND_HIGH:.6g} Hz, need 2")
-    _point_at(frequency, BAND_LOW)
-    _point_at(frequency, BAND_HIGH)
+    band = in_band(frequency, BAND_LOW, BAND_HIGH, 2)
+    point_at(frequency, BAND_LOW)
+    point_at(frequency, BAND_HIGH)
     reflection = np.abs(reflection_coefficient(source[band], np.asarray(port)[band]))
     worst = _require_positive(float(reflection.max()), "largest reflection in band")
 
     gain = np.abs(output[band]) / (np.abs(source[band]) / 2)
     _require_positive(float(gain.min()), "least gain in band")
-    center = _point_at(frequency, CENTER)
+    center = point_at(frequency, CENTER)
     center_gain = abs(output[center]) / (abs(source[center]) / 2)
-    return {
-        "s11_db": _decibels(worst),
-        "gain_db": _decibels(center_gain),
-        "gain_min_db": _decibels(float(gain.min())),
-    }
+    return {"s11_db": decibels(worst), "gain_db": decibels(center_gain), "gain_min_db": decibels(float(gain.min()))}
 
 
 def gain_step_figures(full, low):
@@ -370,10 +365,10 @@ def gain_step_figures(full, low):
 def noise_figures(frequency, inoise):
     frequency = np.asarray(frequency, dtype=float)
     inoise = np.asarray(inoise, dtype=float)
-    _check_increasing(frequency)
+    in_band(frequency, CENTER, CENTER, 0)
     if np.any(inoise < 0):
         raise MeasureError("noise spectrum holds a negative density")
-    return {"nf_db": float(noise_figure_db(inoise[_point_at(frequency, CENTER)]))}
+    return {"nf_db": float(noise_figure_db(inoise[point_at(frequency, CENTER)]))}
 
 
 def noise_figure_db(density):
@@ -393,13 +388,7 @@ def edwards_sinsky_mu(s11, s21, s12, s22):
 
 def stability_figures(frequency, s11, s21, s12, s22):
     frequency = np.asarray(frequency, dtype=float)
-    _check_increasing(frequency)
-    band = _band(frequency, STABILITY_LOW, STABILITY_HIGH)
-    if np.count_nonzero(band) < STABILITY_MIN_POINTS:
-        raise MeasureError(
-            f"{np.count_nonzero(band)} points in {STABILITY_LOW:.6g} to {STABILITY_HIGH:.6g} Hz, "
-            f"need {STABILITY_MIN_POINTS}"
-        )
+    band = in_band(frequency, STABILITY_LOW, STABILITY_HIGH, STABILITY_MIN_POINTS)
     mu = edwards_sinsky_mu(s11, s21, s12, s22)[band]
     undefined = np.isnan(mu)
     if np.any(undefined):
@@ -421,34 +410,27 @@ def port_dc_figures(current_port1, current_port2):
 def check_port_dc(figures):
     for name, value in figures.items():
         if abs(value) > PORT_DC_LIMIT_UA:
-            raise MeasureError(
-                f"{name} = {value:.6g} exceeds {PORT_DC_LIMIT_UA:g} uA, "
-                "so the S-parameters describe a different operating point"
-            )
+            raise MeasureError(f"{name} = {value:.6g} exceeds {PORT_DC_LIMIT_UA:g} uA, so the S-parameters describe a different operating point")
 
 
 # COMMAND LINE
-def environment_bar(name, environment=None):
-    environment = os.environ if environment is None else environment
-    text = environment.get(name, "").strip()
+def environment(name):
+    text = os.environ.get(name, "").strip()
     if not text:
         raise MeasureError(f"environment variable {name} is not set")
-    return finite_number(text, f"environment variable {name}")
+    return text
 
 
-def _run_directory():
-    text = os.environ.get("SIGNOFF_DIR", "")
-    if not text:
-        raise MeasureError("environment variable SIGNOFF_DIR is not set")
-    directory = Path(text)
+def run_directory():
+    directory = Path(environment("SIGNOFF_DIR"))
     if not directory.is_dir():
         raise MeasureError(f"SIGNOFF_DIR {directory} is not a directory")
     return directory
 
 
 def _twotone(directory):
-    gain_min_db = environment_bar("SIGNOFF_MC_GAIN_MIN_DB")
-    iip3_min_dbm = environment_bar("SIGNOFF_MC_IIP3_MIN_DBM")
+    gain_min_db = finite_number(environment("SIGNOFF_MC_GAIN_MIN_DB"), "SIGNOFF_MC_GAIN_MIN_DB")
+    iip3_min_dbm = finite_number(environment("SIGNOFF_MC_IIP3_MIN_DBM"), "SIGNOFF_MC_IIP3_MIN_DBM")
     time, source, rfout, outs, drain, rfin = read_twotone(directory / "twotone.dat")
     yield from twotone_figures(time, source, rfout, gain_min_db, iip3_min_dbm).items()
 
@@ -460,29 +442,24 @@ def _twotone(directory):
     yield from headroom_figures(time, outs, drain, rfout, rfin).items()
 
 
+def read_ac(path):
+    return read_columns(path, AC_COLUMNS, complex_names=AC_COLUMNS[1:])
+
+
 def _function(directory):
-    columns = read_columns(directory / "function.dat", ("time", "v(src)", "v(rfout)"))
-    yield from function_figures(*columns).items()
+    return function_figures(*read_columns(directory / "function.dat", ("time", "v(src)", "v(rfout)"))).items()
 
 
 def _ac(directory):
-    names = ("frequency", "v(src)", "v(rfin)", "v(rfout)")
-    columns = read_columns(directory / "ac.dat", names, complex_names=names[1:])
-    yield from ac_figures(*columns).items()
+    return ac_figures(*read_ac(directory / "ac.dat")).items()
 
 
 def _ac_low(directory):
-    names = ("frequency", "v(src)", "v(rfin)", "v(rfout)")
-    full, low = (
-        ac_figures(*read_columns(directory / name, names, complex_names=names[1:]))
-        for name in ("ac_full.dat", "ac_low.dat")
-    )
-    yield from gain_step_figures(full, low).items()
+    return gain_step_figures(*(ac_figures(*read_ac(directory / name)) for name in ("ac_full.dat", "ac_low.dat"))).items()
 
 
 def _noise(directory):
-    columns = read_columns(directory / "noise.dat", ("frequency", "inoise_spectrum"))
-    yield from noise_figures(*columns).items()
+    return noise_figures(*read_columns(directory / "noise.dat", NOISE_COLUMNS)).items()
 
 
 def _stability(directory):
@@ -495,8 +472,7 @@ def _stability(directory):
 
 
 def _idle(directory):
-    columns = read_columns(directory / "idle.dat", ("i_vdd", "i_iref"))
-    yield from idle_figures(*columns).items()
+    return idle_figures(*read_columns(directory / "idle.dat", ("i_vdd", "i_iref"))).items()
 
 
 BENCHES = {
@@ -510,19 +486,44 @@ BENCHES = {
 }
 
 
-def main(arguments=None):
-    arguments = sys.argv[1:] if arguments is None else arguments
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m plait.measure {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    bench = arguments[0]
-    try:
-        print_figures(BENCHES[bench](_run_directory()))
-    except MeasureError as error:
-        print(f"plait.measure {bench}: {error}", file=sys.stderr)
-        return 1
-    return 0
+def post(bench):
+    print_figures(BENCHES[bench](run_directory()))
 
+
+def command(program, choices):
+    """A module's command line, which runs the report the first arguments choose. Wrong arguments give 2 and the usage, a failure 1 and one line."""
+
+    def main(arguments):
+        arguments, words, report = list(arguments), [program], choices
+        while isinstance(report, dict) and arguments[:1] and arguments[0] in report:
+            words.append(arguments.pop(0))
+            report = report[words[-1]]
+        try:
+            inspect.signature(report).bind(*arguments)
+        except TypeError:
+            print("usage: " + "\n       ".join(f"python3 -m {line}" for line in usage(report, words)), file=sys.stderr)
+            return 2
+        try:
+            report(*arguments)
+        except (MeasureError, OSError, ValueError) as error:
+            print(f"{' '.join(words)}: {error}", file=sys.stderr)
+            return 1
+        return 0
+
+    return main
+
+
+def usage(report, words):
+    if isinstance(report, dict):
+        return [line for name, choice in report.items() for line in usage(choice, words + [name])]
+    names = []
+    for parameter in inspect.signature(report).parameters.values():
+        name = parameter.name.upper()
+        names.append(f"[{name}...]" if parameter.kind == parameter.VAR_POSITIONAL else name if parameter.default is parameter.empty else f"[{name}]")
+    return [" ".join(words + names)]
+
+
+main = command("plait.measure", {bench: partial(post, bench) for bench in BENCHES})
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -1,5 +1,5 @@
+import itertools
 import math
-import os
 import re
 import subprocess
 import sys
@@ -7,19 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from plait.measure import (
-    MeasureError,
-    function_figures,
-    noise_figures,
-    print_figures,
-    read_columns,
-    read_twotone,
-    resample,
-    twotone_figures,
-)
+from plait.measure import CENTER, NOISE_COLUMNS, TWOTONE_COLUMNS, MeasureError, command, environment, function_figures, noise_figures, point_at, print_figures, read_columns, read_twotone, run_directory, twotone_figures
 
 # CONSTANTS
-CENTER = 915e6
 M1_FIT_SPAN = 0.04
 FOLLOWER_GATE_SPAN = 0.10
 FOLLOWER_OUTPUT_SPAN = 0.15
@@ -96,20 +86,11 @@ def printed(log, name):
 
 
 # FITS
-def local_polynomial(x, y, center, span, degree=FIT_DEGREE):
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    window = np.abs(x - center) <= span
-    if np.count_nonzero(window) < 2 * degree + 2:
-        raise MeasureError(f"{np.count_nonzero(window)} sweep points within {span} V of {center:.6g} V")
-    return np.polynomial.polynomial.polyfit(x[window] - center, y[window], degree)
-
-
 def plane_polynomial(x, y, z, degree=FIT_DEGREE):
     """Least-squares z = sum c[m, n] x^m y^n over m + n <= degree."""
     terms = [(m, n) for m in range(degree + 1) for n in range(degree + 1 - m)]
     if x.size < 2 * len(terms):
-        raise MeasureError(f"{x.size} sweep points for {len(terms)} terms")
+        raise MeasureError(f"{x.size} points for a fit of {len(terms)} terms")
     matrix = np.stack([x**m * y**n for m, n in terms], axis=1)
     solution, *_ = np.linalg.lstsq(matrix, z, rcond=None)
     return dict(zip(terms, solution))
@@ -215,21 +196,15 @@ def linear_parts(stage, follower, ac, port_admittance, difference, coupling, fre
 # COMPRESSION
 def compression_sweep(gain_at, start=START_DBM, stop=STOP_DBM, step=STEP_DB, past=PAST_STEPS):
     """Gain at each level until it has fallen more than 1 dB under the first, then past more levels."""
-    levels, gains = [], []
-    crossed = None
-    count = 0
-    while True:
+    levels, gains, crossed = [], [], None
+    for count in itertools.count():
         level = start + count * step
-        if crossed is None and level > stop + 1e-9:
-            break
-        if crossed is not None and count > crossed + past:
-            break
+        if (level > stop + 1e-9) if crossed is None else (count > crossed + past):
+            return levels, gains
         levels.append(level)
         gains.append(gain_at(level))
         if crossed is None and gains[0] - gains[-1] > COMPRESSION_DB:
             crossed = count
-        count += 1
-    return levels, gains
 
 
 def p1db(levels, gains, stop=STOP_DBM):
@@ -294,37 +269,22 @@ class Bench:
             if not path.is_file():
                 raise MeasureError(f"{path} is missing; run make osdi")
 
-    def deck(self, name):
-        return self.root / "benches" / f"{name}.sp"
-
-    def transistors(self, bench, name=None, parameters=()):
-        name = name or bench
-        text = deck_text(self.deck(bench), self.header, self.netlist, parameters)
-        return simulate(self.directory / name, bench, text)
+    def transistors(self, bench, parameters=()):
+        return simulate(self.directory / bench, bench, deck_text(self.root / "benches" / f"{bench}.sp", self.header, self.netlist, parameters))
 
     def model(self, bench, name, parameters=()):
-        text = deck_text(
-            self.deck(bench), self.header, self.netlist, parameters, self.osdi, [self.directory / "model_parameters.spice"]
-        )
-        return simulate(self.directory / name, bench, text)
+        cards = [self.directory / "model_parameters.spice"]
+        return simulate(self.directory / name, bench, deck_text(self.root / "benches" / f"{bench}.sp", self.header, self.netlist, parameters, self.osdi, cards))
 
 
 def compression_gain(directory):
-    columns = read_columns(directory / "compression.dat", ("time", "v(src)", "v(rfout)"))
-    time, source, rfout = resample(columns[0], columns[1:], 10e-12)
-    return function_figures(time, source, rfout)["gain_db"]
+    return function_figures(*read_twotone(directory / "compression.dat", TWOTONE_COLUMNS[:3]))["gain_db"]
 
 
 def twotone_of(directory):
-    time, source, rfout, outs, *rest = read_twotone_model(directory / "twotone.dat")
-    macro = twotone_figures(time, source, rfout, -math.inf, -math.inf)
-    stage = twotone_figures(time, source, outs, -math.inf, -math.inf)
-    return macro, stage
-
-
-def read_twotone_model(path):
-    columns = read_columns(path, ("time", "v(src)", "v(rfout)", "v(xlna.outs)"))
-    return resample(columns[0], columns[1:], 10e-12)
+    """Macro and stage figures of a two-tone run, on the model or on the transistors."""
+    time, source, rfout, outs = read_twotone(directory / "twotone.dat", TWOTONE_COLUMNS[:4])
+    return tuple(twotone_figures(time, source, output, -math.inf, -math.inf) for output in (rfout, outs))
 
 
 def outs_charge(folder):
@@ -365,13 +325,11 @@ def transistor_runs(bench):
     parts, residues = linear_parts(stage, follower, ac, port[0], difference, coupling)
 
     bench.transistors("noise")
-    transistor_noise = read_columns(directory / "noise" / "noise.dat", ("frequency", "inoise_spectrum"))
+    transistor_noise = read_columns(directory / "noise" / "noise.dat", NOISE_COLUMNS)
     transistor_nf = noise_figures(*transistor_noise)["nf_db"]
 
     bench.transistors("twotone")
-    time, source, rfout, outs, *_ = read_twotone(directory / "twotone" / "twotone.dat")
-    transistor = twotone_figures(time, source, rfout, -math.inf, -math.inf)
-    transistor_stage = twotone_figures(time, source, outs, -math.inf, -math.inf)
+    transistor, transistor_stage = twotone_of(directory / "twotone")
 
     level = [("tone_amplitude", f"{tone_amplitude_for(COMPRESSION_LEVEL_DBM):.9g}")]
     bench.transistors("compression", parameters=level)
@@ -381,14 +339,8 @@ def transistor_runs(bench):
         raise MeasureError(f"parameters named twice: {', '.join(sorted(shared))}")
     parameters = dict(stage, **follower, **parts)
     parameters.update(clip_current=NO_CLIP, drain_noise=0.0)
-    measured = {
-        "transistor": transistor,
-        "transistor_stage": transistor_stage,
-        "transistor_noise": transistor_noise,
-        "transistor_nf": transistor_nf,
-        "transistor_compression": transistor_compression,
-        "residues": residues,
-    }
+    measured = dict(transistor=transistor, transistor_stage=transistor_stage, transistor_noise=transistor_noise, transistor_nf=transistor_nf,
+                    transistor_compression=transistor_compression, residues=residues)
     return parameters, measured
 
 
@@ -403,23 +355,21 @@ def model_runs(bench, parameters, measured):
     def write():
         cards.write_text(model_cards(parameters))
 
-    write()
-    bench.model("model_noise", "model_noise_0")
-    quiet = read_columns(directory / "model_noise_0" / "noise.dat", ("frequency", "inoise_spectrum"))
+    def model_noise(name):
+        write()
+        bench.model("model_noise", name)
+        return read_columns(directory / name / "noise.dat", NOISE_COLUMNS)
+
+    quiet = model_noise("model_noise_0")
     parameters["drain_noise"] = NOISE_PROBE
-    write()
-    bench.model("model_noise", "model_noise_1")
-    probe = read_columns(directory / "model_noise_1" / "noise.dat", ("frequency", "inoise_spectrum"))
-    at = int(np.argmin(np.abs(quiet[0] - CENTER)))
+    probe = model_noise("model_noise_1")
+    at = point_at(quiet[0], CENTER)
     wanted = transistor_noise[1][at] ** 2 - quiet[1][at] ** 2
     step = probe[1][at] ** 2 - quiet[1][at] ** 2
     if not wanted > 0 or not step > 0:
         raise MeasureError("the model without M1's noise is already as noisy as the transistors")
     parameters["drain_noise"] = NOISE_PROBE * wanted / step
-    write()
-    bench.model("model_noise", "model_noise")
-    model_noise = read_columns(directory / "model_noise" / "noise.dat", ("frequency", "inoise_spectrum"))
-    model_nf = noise_figures(*model_noise)["nf_db"]
+    model_nf = noise_figures(*model_noise("model_noise"))["nf_db"]
 
     # The clip search takes its small-signal gain at no clip; the compared two-tone runs after it.
     bench.model("model_twotone", "model_twotone_unclipped")
@@ -495,21 +445,10 @@ def run(bench):
 
 
 def environment_bench():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
-    directory, header, netlist, corner = (os.environ.get(name, "") for name in names)
-    if not header or not netlist or not corner or not directory or not Path(directory).is_dir():
-        raise MeasureError(f"{', '.join(names[:-1])} and {names[-1]} must be set")
-    return Bench(Path.cwd(), directory, header, netlist, corner)
+    return Bench(Path.cwd(), run_directory(), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), environment("SIGNOFF_CORNER"))
 
 
-def main():
-    try:
-        print_figures(run(environment_bench()).items())
-    except MeasureError as error:
-        print(f"plait.model: {error}", file=sys.stderr)
-        return 1
-    return 0
-
+main = command("plait.model", lambda: print_figures(run(environment_bench()).items()))
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

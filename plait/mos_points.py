@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from plait import volterra
-from plait.datasheet import command, pyplot, write_sections
-from plait.measure import BOLTZMANN, CENTER, MeasureError, read_columns, reflection_coefficient
+from plait.datasheet import save, style, subplots, write_sections
+from plait.measure import BOLTZMANN, CENTER, MeasureError, command, point_at, read_ac, reflection_coefficient
 from plait.runs import Runs, complete
 from plait.source_sweep import SWEEP_RESISTANCE, fit_coefficients, node_figures, read_sweep, sweep_point
 
@@ -17,7 +17,6 @@ THERMAL_VOLTAGE = BOLTZMANN * 300.15 / CHARGE
 PORT_RESISTANCE = volterra.PORT_RESISTANCE
 BETAS = (5.0, 100.0, math.inf)
 EXPONENTIAL_CURRENTS = np.linspace(0.05e-3, 1.0e-3, 400)
-AC_COLUMNS = ("frequency", "v(src)", "v(rfin)", "v(rfout)")
 DEVICE = "M1"
 
 
@@ -93,10 +92,8 @@ def device_width(schematic):
 
 
 def s11_at_center(path):
-    frequency, source, port, _ = read_columns(path, AC_COLUMNS, complex_names=AC_COLUMNS[1:])
-    index = int(np.argmin(np.abs(frequency - CENTER)))
-    if abs(frequency[index] - CENTER) > 1.0:
-        raise MeasureError(f"{path}: no point at {CENTER / 1e6:g} MHz")
+    frequency, source, port, _ = read_ac(path)
+    index = point_at(frequency, CENTER, str(path))
     return 20 * math.log10(abs(reflection_coefficient(source[index : index + 1], port[index : index + 1])[0]))
 
 
@@ -105,7 +102,7 @@ def device_points(sweep_folder, ac_folder, schematic):
     v1, i1, _ = read_sweep(sweep_folder / "sweep_m1.dat")
     table = local_coefficients(v1, i1)
     node = node_figures(sweep_folder / "sweep_m1_ac.dat")
-    ys = volterra.source_admittances(node["capacitance_w"], node_capacitance_2w=node["capacitance_2w"])
+    ys = volterra.source_admittances(node["capacitance_w"], node["capacitance_2w"])
     port_alone = port_alone_at_difference(ys)
 
     current = operating_current(v1, i1)
@@ -220,11 +217,9 @@ def section(exponential, device, source, picture):
 
 # PLOT
 def plot(device, picture, caption):
-    plt = pyplot()
-
     table = device["table"]
     current = table["current"] * 1e3
-    figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), dpi=90)
+    figure, axes = subplots(1, 2, figsize=(9, 3.4), dpi=90)
     axes[0].semilogx(current, table["current"] / table["g1"] * 1e3, label="M1, source sweep")
     axes[0].axhline(THERMAL_VOLTAGE * 1e3, color="grey", linestyle="--", linewidth=1, label="VT")
     axes[0].set_ylabel("I1/g1 (mV)", fontsize=8)
@@ -236,21 +231,16 @@ def plot(device, picture, caption):
     axes[1].set_ylim(-0.2, 1.2)
     for axis in axes:
         axis.axvline(device["current"] * 1e3, color="black", linestyle=":", linewidth=1)
-        axis.set_xlabel("I1 (mA), code 4 dotted", fontsize=8)
-        axis.grid(True, alpha=0.3)
-        axis.tick_params(labelsize=7)
+        style(axis, "I1 (mA), code 4 dotted")
         axis.legend(fontsize=7)
-    figure.suptitle(f"M1 at tt\n{caption}", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(picture)
-    plt.close(figure)
+    save(figure, picture, f"M1 at tt\n{caption}")
 
 
 # COMMAND LINE
-def report(folder, schematic, picture, notes, source):
+def report(run_folder, schematic, picture, notes, source):
     missing = []
-    sweep, ac = Runs(folder, "sweep_m1", ("tt",), missing).at("tt"), Runs(folder, "ac", ("tt",), missing).at("tt")
-    complete(folder, missing)
+    sweep, ac = Runs(run_folder, "sweep_m1", ("tt",), missing).at("tt"), Runs(run_folder, "ac", ("tt",), missing).at("tt")
+    complete(run_folder, missing)
     device = device_points(sweep, ac, schematic)
     lines = section([exponential_point(beta) for beta in BETAS], device, source, os.path.relpath(picture, Path(notes).parent))
     write_sections(notes, {"mos": lines})
@@ -258,9 +248,7 @@ def report(folder, schematic, picture, notes, source):
     print("\n".join(lines))
 
 
-def main(arguments):
-    return command("plait.mos_points", "RUN_FOLDER SCHEMATIC PICTURE NOTES SOURCE", (5,), arguments, report)
-
+main = command("plait.mos_points", report)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

@@ -1,7 +1,7 @@
 import sys
 
-from plait.datasheet import command, write_sections
-from plait.measure import MeasureError, available_power_dbm, read_twotone, twotone_figures
+from plait.datasheet import write_sections
+from plait.measure import TWOTONE_COLUMNS, MeasureError, available_power_dbm, command, im3_slope, read_twotone, twotone_outputs
 from plait.runs import Runs
 
 SETTLED_DB = 0.2
@@ -25,17 +25,9 @@ def run_folders(folder, corner):
 
 # ONE RUN
 def run_point(path):
-    time, source, rfout, outs, _, _ = read_twotone(path)
-    point = {}
-    for name, output in (("macro", rfout), ("stage", outs)):
-        figures = twotone_figures(time, source, output, 0, 0)
-        point[f"{name}_iip3_dbm"] = figures["iip3_dbm"]
-        point[f"{name}_gain_db"] = figures["gain_db"]
-        point[f"{name}_im3_dbc"] = max(figures["im3_low_dbc"], figures["im3_high_dbc"])
+    time, source, rfout, outs = read_twotone(path, TWOTONE_COLUMNS[:4])
     # The source holds no distortion, so what the measurement reads on it is the floor of the resampling and window alone.
-    resampling = twotone_figures(time, source, source, 0, 0)
-    point["resampling_im3_dbc"] = max(resampling["im3_low_dbc"], resampling["im3_high_dbc"])
-    return point
+    return twotone_outputs(time, source, {"macro": rfout, "stage": outs, "resampling": source})
 
 
 def collect(folder, corner="tt"):
@@ -68,27 +60,13 @@ def collect_floor(folder, corner="tt"):
 # SETTLED WINDOW
 def settled_start(points, amplitude, starts):
     for early, late in zip(starts, starts[1:]):
-        moves = [
-            abs(points[(amplitude, late)][name] - points[(amplitude, early)][name])
-            for name in ("stage_iip3_dbm", "macro_iip3_dbm")
-        ]
+        moves = [abs(points[(amplitude, late)][name] - points[(amplitude, early)][name]) for name in ("stage_iip3_dbm", "macro_iip3_dbm")]
         if max(moves) < SETTLED_DB:
             return late, early
-    raise MeasureError(
-        f"no two window starts at {available_power_dbm(amplitude):.1f} dBm agree within {SETTLED_DB} dB in IIP3"
-    )
+    raise MeasureError(f"no two window starts at {available_power_dbm(amplitude):.1f} dBm agree within {SETTLED_DB} dB in IIP3")
 
 
 # SLOPES AND FLOOR
-def im3_slope(high, low, output):
-    # IM3 at the output in dB is its level in dBc plus the fundamental's, so the slope follows from dBc and gain.
-    delta_power = high["level_dbm"] - low["level_dbm"]
-    if delta_power <= 0:
-        raise MeasureError("the tone levels of a slope must differ")
-    delta_im3 = (high[f"{output}_im3_dbc"] - low[f"{output}_im3_dbc"]) + (high[f"{output}_gain_db"] - low[f"{output}_gain_db"])
-    return 1 + delta_im3 / delta_power
-
-
 def third_order_dbc(reference, level_dbm, output):
     return reference[f"{output}_im3_dbc"] - 2 * (reference["level_dbm"] - level_dbm)
 
@@ -103,11 +81,9 @@ def analyse(amplitudes, starts, points, floor):
     chosen = {amplitude: settled_start(points, amplitude, starts) for amplitude in amplitudes}
     used = [dict(points[(amplitude, chosen[amplitude][0])], level_dbm=available_power_dbm(amplitude)) for amplitude in amplitudes]
     slopes = [{output: im3_slope(high, low, output) for output in OUTPUTS} for high, low in zip(used, used[1:])]
-    third_order = 1
-    for slope in slopes:
-        if max(abs(value - 3) for value in slope.values()) > THIRD_ORDER_TOLERANCE:
-            break
-        third_order += 1
+    cubic = [max(abs(value - 3) for value in slope.values()) <= THIRD_ORDER_TOLERANCE for slope in slopes]
+    # levels from the top that read third order
+    third_order = 1 + (cubic + [False]).index(False)
     if third_order < 2:
         raise MeasureError(
             f"the IM3 slope from {used[0]['level_dbm']:.1f} to {used[1]['level_dbm']:.1f} dBm is not 3 within "
@@ -126,14 +102,7 @@ def analyse(amplitudes, starts, points, floor):
                     f"from {small_signal['level_dbm']:.1f} dBm, so that level does not show the floor"
                 )
         floor_points[amplitude] = point
-    return {
-        "chosen": chosen,
-        "used": used,
-        "slopes": slopes,
-        "third_order": third_order,
-        "small_signal": small_signal,
-        "floor": floor_points,
-    }
+    return {"chosen": chosen, "used": used, "slopes": slopes, "third_order": third_order, "small_signal": small_signal, "floor": floor_points}
 
 
 # TABLES
@@ -158,15 +127,10 @@ def level_table(amplitudes, starts, points, chosen):
 
 
 def slope_table(analysis):
-    lines = [
-        "| Between (dBm per tone) | Stage slope (dB/dB) | Macro slope (dB/dB) | Lower level reads |",
-        "|---|---|---|---|",
-    ]
+    lines = ["| Between (dBm per tone) | Stage slope (dB/dB) | Macro slope (dB/dB) | Lower level reads |", "|---|---|---|---|"]
     for index, (high, low, slope) in enumerate(zip(analysis["used"], analysis["used"][1:], analysis["slopes"])):
         reads = "third order" if index + 1 < analysis["third_order"] else "the floor"
-        lines.append(
-            f"| {low['level_dbm']:.1f} to {high['level_dbm']:.1f} | {slope['stage']:.2f} | {slope['macro']:.2f} | {reads} |"
-        )
+        lines.append(f"| {low['level_dbm']:.1f} to {high['level_dbm']:.1f} | {slope['stage']:.2f} | {slope['macro']:.2f} | {reads} |")
     return lines
 
 
@@ -190,27 +154,19 @@ def offset_text(difference):
     return f"{abs(difference):.2f} dB {'above' if difference >= 0 else 'below'}"
 
 
-def remarks(starts, points, analysis, specification):
-    chosen, floor = analysis["chosen"], analysis["floor"]
-    small = analysis["small_signal"]
-    top = analysis["used"][0]
+def remarks(points, analysis):
+    chosen, floor, small, top = analysis["chosen"], analysis["floor"], analysis["small_signal"], analysis["used"][0]
     levels = sorted(floor.values(), key=lambda point: point["level_dbm"], reverse=True)
     line_slopes = {output: floor_line(floor, output, 0.0)[1] for output in OUTPUTS}
-    lines = []
-    settled = ", ".join(
-        f"{available_power_dbm(amplitude):.0f} dBm from {chosen[amplitude][1] * 1e9:.0f} ns" for amplitude in chosen
-    )
-    lines.append(
-        f"- Every level is settled from the start given here, since its stage and macro IIP3 move by less than "
-        f"{SETTLED_DB} dB to the next start ({settled})."
-    )
+    settled = ", ".join(f"{available_power_dbm(amplitude):.0f} dBm from {chosen[amplitude][1] * 1e9:.0f} ns" for amplitude in chosen)
     floor_levels = " and ".join(f"{point['level_dbm']:.0f}" for point in levels)
-    lines.append(
+    lines = [
+        f"- Every level is settled from the start given here, since its stage and macro IIP3 move by less than {SETTLED_DB} dB to the next start ({settled}).",
         f"- The bench's floor is what it reads at {floor_levels} dBm per tone, "
         f"where the third-order IM3 lies at least {FLOOR_CLEARANCE_DB:g} dB lower. It falls with a slope of "
         f"{line_slopes['stage']:.2f} at OUTS and {line_slopes['macro']:.2f} at RFOUT, where a third-order product falls with 3, "
-        "so it is the simulator's and not the device's."
-    )
+        "so it is the simulator's and not the device's.",
+    ]
     for index, point in enumerate(analysis["used"][analysis["third_order"] :], start=analysis["third_order"]):
         slope = analysis["slopes"][index - 1]
         line = {output: floor_line(floor, output, point["level_dbm"])[0] for output in OUTPUTS}
@@ -223,7 +179,7 @@ def remarks(starts, points, analysis, specification):
     lines.append(
         f"- {small['level_dbm']:.0f} dBm keeps a slope of 3 within {THIRD_ORDER_TOLERANCE} to {top['level_dbm']:.0f} dBm, "
         f"so its IIP3 is the small-signal figure, {small['stage_iip3_dbm']:.2f} dBm at OUTS and {small['macro_iip3_dbm']:.2f} dBm at RFOUT. "
-        f"The {specification:.0f} dBm figure ({top['stage_iip3_dbm']:.2f} and {top['macro_iip3_dbm']:.2f} dBm) lies "
+        f"The {top['level_dbm']:.0f} dBm figure ({top['stage_iip3_dbm']:.2f} and {top['macro_iip3_dbm']:.2f} dBm) lies "
         f"{offset_text(top['stage_iip3_dbm'] - small['stage_iip3_dbm'])} it at OUTS and "
         f"{offset_text(top['macro_iip3_dbm'] - small['macro_iip3_dbm'])} it at RFOUT."
     )
@@ -237,42 +193,33 @@ def remarks(starts, points, analysis, specification):
 
 def section(amplitudes, starts, points, floor, source):
     analysis = analyse(amplitudes, starts, points, floor)
-    head = [
+    return [
         source,
         "tt, code 4, 910 and 915 MHz.",
         f"Each level ran with the window starting at {', '.join(f'{s * 1e9:.0f}' for s in starts)} ns. "
         f"We use the later of the first two starts whose stage and macro IIP3 agree within {SETTLED_DB} dB.",
         "",
-    ]
-    floor_head = [
+        *level_table(amplitudes, starts, points, analysis["chosen"]),
+        "",
+        *slope_table(analysis),
         "",
         "The floor levels ran once each, at the window below.",
         "",
+        *floor_table(analysis),
+        "",
+        *remarks(points, analysis),
     ]
-    specification = analysis["used"][0]["level_dbm"]
-    return (
-        head
-        + level_table(amplitudes, starts, points, analysis["chosen"])
-        + [""]
-        + slope_table(analysis)
-        + floor_head
-        + floor_table(analysis)
-        + [""]
-        + remarks(starts, points, analysis, specification)
-    )
 
 
 # COMMAND LINE
-def report(folder, floor_folder, datasheet, source):
-    amplitudes, starts, points = collect(folder)
+def report(run_folder, floor_folder, datasheet, source):
+    amplitudes, starts, points = collect(run_folder)
     lines = section(amplitudes, starts, points, collect_floor(floor_folder), source)
     write_sections(datasheet, {"slope": lines})
     print("\n".join(lines))
 
 
-def main(arguments):
-    return command("plait.slope", "RUN_FOLDER FLOOR_FOLDER DATASHEET SOURCE", (4,), arguments, report)
-
+main = command("plait.slope", report)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

@@ -1,13 +1,14 @@
+import itertools
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from plait import volterra
-from plait.datasheet import command, pyplot, write_sections
-from plait.measure import MeasureError, headroom_figures, noise_figures, read_columns, read_twotone, twotone_figures
+from plait.datasheet import save, style, subplots, write_sections
+from plait.measure import NOISE_COLUMNS, MeasureError, command, headroom_figures, im3_slope, noise_figures, read_columns, read_twotone, twotone_outputs
 from plait.runs import Runs, complete, corner_list
-from plait.source_sweep import read_run, sweep_point, write_case
+from plait.source_sweep import read_run, sweep_point
 
 MID_CODE = 4
 MID_IREF = "100u"
@@ -21,15 +22,7 @@ SLOPE_TOLERANCE = 0.1
 # RUN FOLDERS
 def twotone_point(path):
     time, source, rfout, outs, drain, rfin = read_twotone(path)
-    point = headroom_figures(time, outs, drain, rfout, rfin)
-    for name, output in (("stage", outs), ("macro", rfout)):
-        figures = twotone_figures(time, source, output, 0, 0)
-        worst = max(figures["im3_low_dbc"], figures["im3_high_dbc"])
-        input_dbm = figures["iip3_dbm"] + worst / 2
-        point[f"{name}_iip3_dbm"] = figures["iip3_dbm"]
-        point[f"{name}_input_dbm"] = input_dbm
-        point[f"{name}_im3_db"] = figures["gain_db"] + input_dbm + worst
-    return point
+    return headroom_figures(time, outs, drain, rfout, rfin) | twotone_outputs(time, source, {"stage": outs, "macro": rfout})
 
 
 def collect(folder, corners, codes, irefs):
@@ -41,34 +34,24 @@ def collect(folder, corners, codes, irefs):
     paths = {}
     for corner in corners:
         for code in codes:
-            for iref in irefs:
-                for level in LEVELS:
-                    paths[(corner, code, iref, level)] = twotone[level].at(corner, iref=iref, trim_code=code)
+            paths.update({(corner, code, iref, level): twotone[level].at(corner, iref=iref, trim_code=code) for iref in irefs for level in LEVELS})
             paths[(corner, code, "noise")] = noise.at(corner, trim_code=code)
         paths[corner] = sweep.at(corner)
     complete(folder, missing)
     points = {}
-    for corner in corners:
-        for code in codes:
-            for iref in irefs:
-                points[(corner, code, iref)] = {level: twotone_point(paths[(corner, code, iref, level)] / "twotone.dat") for level in LEVELS}
-            columns = read_columns(paths[(corner, code, "noise")] / "noise.dat", ("frequency", "inoise_spectrum"))
-            points[(corner, code, MID_IREF)]["nf_db"] = noise_figures(*columns)["nf_db"]
+    for corner, code in itertools.product(corners, codes):
+        points.update({(corner, code, iref): {level: twotone_point(paths[(corner, code, iref, level)] / "twotone.dat") for level in LEVELS} for iref in irefs})
+        columns = read_columns(paths[(corner, code, "noise")] / "noise.dat", NOISE_COLUMNS)
+        points[(corner, code, MID_IREF)]["nf_db"] = noise_figures(*columns)["nf_db"]
     return points, {corner: read_run(paths[corner]) for corner in corners}
 
 
 # ANALYSIS
 def moved(points, corner, codes, irefs):
     reference = points[(corner, MID_CODE, MID_IREF)]
-    failed = []
-    for code in codes:
-        for iref in irefs:
-            for level in LEVELS:
-                point, base = points[(corner, code, iref)][level], reference[level]
-                for name in ("m1_vds_mean_v", "rfout_mean_v"):
-                    if abs(point[name] - base[name]) > MOVE_LIMIT:
-                        failed.append((code, iref, level, name, point[name] - base[name]))
-    return failed
+    keys = itertools.product(codes, irefs, LEVELS, ("m1_vds_mean_v", "rfout_mean_v"))
+    changes = [(code, iref, level, name, points[(corner, code, iref)][level][name] - reference[level][name]) for code, iref, level, name in keys]
+    return [change for change in changes if abs(change[-1]) > MOVE_LIMIT]
 
 
 def swept_peak(currents, values):
@@ -89,14 +72,10 @@ def nearest_code(code_currents, current):
 
 
 def slope(point):
-    high, low = point[SPECIFICATION_LEVEL], point[COMPARED_LEVEL]
-    step = high["stage_input_dbm"] - low["stage_input_dbm"]
-    if abs(step) < 1.0:
-        raise MeasureError(f"the two tone levels lie {step:.2f} dB apart, too close for an IM3 slope")
-    return (high["stage_im3_db"] - low["stage_im3_db"]) / step
+    return im3_slope(point[SPECIFICATION_LEVEL], point[COMPARED_LEVEL], "stage")
 
 
-def corner_summary(points, sweeps, corner, case_folder, codes, irefs):
+def corner_summary(points, sweeps, corner, codes, irefs):
     failed = moved(points, corner, codes, irefs)
     bad = {(code, iref) for code, iref, _, _, _ in failed}
     keys = [(code, iref) for code in codes for iref in irefs if (code, iref) not in bad]
@@ -112,18 +91,9 @@ def corner_summary(points, sweeps, corner, case_folder, codes, irefs):
     peak_key = min(keys, key=lambda key: abs(points[(corner,) + key][COMPARED_LEVEL]["i1_ma"] * 1e-3 - summary[COMPARED_LEVEL]["current"]))
     summary["slope"] = slope(points[(corner,) + peak_key])
 
-    case = Path(case_folder) / f"{corner}_coefficients.txt"
-    write_case(case, sweeps[corner]["table"], sweeps[corner]["node"])
-    try:
-        prediction = volterra.predict(case)
-    except volterra.VolterraError as error:
-        raise MeasureError(str(error)) from None
-    summary["prediction"] = prediction
-    summary["null_current"] = prediction["null_current"]
-    summary["null_code"] = nearest_code(code_currents, summary["null_current"])
-    swept = summary[COMPARED_LEVEL]["current"]
-    summary["difference"] = (summary["null_current"] - swept) / swept
-    summary["code_currents"] = code_currents
+    prediction = volterra.predict(sweeps[corner]["table"], sweeps[corner]["node"])
+    null, swept = prediction["null_current"], summary[COMPARED_LEVEL]["current"]
+    summary.update(prediction=prediction, null_current=null, null_code=nearest_code(code_currents, null), difference=(null - swept) / swept, code_currents=code_currents)
     return summary
 
 
@@ -216,16 +186,12 @@ def trim_table(points, sweeps, corners, codes):
 
 # PLOTS
 def plot_sweet_spot(points, summaries, picture, codes, irefs, caption):
-    plt = pyplot()
-
-    figure, axes = plt.subplots(2, 2, figsize=(9, 7), dpi=100)
+    figure, axes = subplots(2, 2, figsize=(9, 7), dpi=100)
     for axis, summary in zip(axes.flat, summaries):
         corner = summary["corner"]
         for level, marker, label in ((SPECIFICATION_LEVEL, "o", "swept, -30 dBm"), (COMPARED_LEVEL, "s", "swept, -40 dBm")):
-            pairs = sorted(
-                (points[(corner, code, iref)][level]["i1_ma"], points[(corner, code, iref)][level]["stage_iip3_dbm"]) for code in codes for iref in irefs
-            )
-            axis.plot(*zip(*pairs), marker + "-", ms=3, label=label)
+            swept = [points[(corner, code, iref)][level] for code in codes for iref in irefs]
+            axis.plot(*zip(*sorted((point["i1_ma"], point["stage_iip3_dbm"]) for point in swept)), marker + "-", ms=3, label=label)
         prediction = summary["prediction"]
         axis.plot(prediction["current"] * 1e3, prediction["iip3_dbm"], "k-", lw=1, label="calculator, DC polynomial")
         axis.axvline(summary["null_current"] * 1e3, color="k", ls=":", lw=1)
@@ -234,21 +200,13 @@ def plot_sweet_spot(points, summaries, picture, codes, irefs, caption):
         high = max(summary["code_currents"].values()) * 1e3
         axis.set_xlim(min(low, summary["null_current"] * 1e3) - 0.15, max(high, summary["null_current"] * 1e3) + 0.15)
         axis.set_title(corner, fontsize=9)
-        axis.set_xlabel("I1 (mA)", fontsize=8)
-        axis.set_ylabel("stage IIP3 (dBm)", fontsize=8)
-        axis.grid(True, alpha=0.3)
-        axis.tick_params(labelsize=7)
+        style(axis, "I1 (mA)", "stage IIP3 (dBm)")
     axes[0][0].legend(fontsize=7)
-    figure.suptitle(f"Stage IIP3 against I1 over the trim codes and IREF\n{caption}", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(picture)
-    plt.close(figure)
+    save(figure, picture, f"Stage IIP3 against I1 over the trim codes and IREF\n{caption}")
 
 
 def plot_trim(points, picture, corners, codes, caption):
-    plt = pyplot()
-
-    figure, axes = plt.subplots(2, 2, figsize=(8, 6), dpi=100, sharex=True)
+    figure, axes = subplots(2, 2, figsize=(8, 6), dpi=100, sharex=True)
     panels = (
         (axes[0][0], "stage_iip3_dbm", "IIP3 (dBm), stage solid, macro dashed"),
         (axes[0][1], "nf_db", "NF at 915 MHz (dB)"),
@@ -262,42 +220,32 @@ def plot_trim(points, picture, corners, codes, caption):
             if name == "stage_iip3_dbm":
                 axis.plot(codes, [value["macro_iip3_dbm"] for value in point], "s--", ms=3, color=line[0].get_color())
     for axis, _, label in panels:
-        axis.set_ylabel(label, fontsize=8)
-        axis.grid(True, alpha=0.3)
+        style(axis, "trim code" if axis in axes[1] else "", label)
         axis.set_xticks(codes)
-        axis.tick_params(labelsize=7)
-    for axis in axes[1]:
-        axis.set_xlabel("trim code", fontsize=8)
     axes[0][0].legend(fontsize=7)
-    figure.suptitle(f"Trim sweep of the two-tone and noise benches\n{caption}", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(picture)
-    plt.close(figure)
+    save(figure, picture, f"Trim sweep of the two-tone and noise benches\n{caption}")
 
 
 # COMMAND LINE
-def report(folder, datasheet, notes, sweet_spot_picture, trim_picture, source, corners, codes, irefs):
+def report(run_folder, datasheet, notes, sweet_spot_picture, trim_picture, source, corners, codes, irefs):
     corners, irefs, codes = corner_list(corners), tuple(irefs.split(",")), tuple(int(code) for code in codes.split(","))
     if MID_CODE not in codes or MID_IREF not in irefs:
         raise MeasureError(f"the sweep needs code {MID_CODE} at IREF {MID_IREF}A, its reference")
-    points, sweeps = collect(folder, corners, codes, irefs)
-    summaries = [corner_summary(points, sweeps, corner, folder, codes, irefs) for corner in corners]
+    points, sweeps = collect(run_folder, corners, codes, irefs)
+    summaries = [corner_summary(points, sweeps, corner, codes, irefs) for corner in corners]
     write_sections(datasheet, {"trim": [source, ""] + trim_table(points, sweeps, corners, codes)})
     write_sections(notes, {"sweetspot": [source, ""] + summary_table(summaries) + [""] + remarks(summaries)})
     plot_sweet_spot(points, summaries, sweet_spot_picture, codes, irefs, source)
     plot_trim(points, trim_picture, corners, codes, source)
     tables = "\n".join("\n".join(point_table(points, corner, codes, irefs)) + "\n" for corner in corners)
-    Path(folder, "points.md").write_text(tables)
+    Path(run_folder, "points.md").write_text(tables)
     print(tables)
     failed = [summary["corner"] for summary in summaries if summary["moved"]]
     if failed:
         raise MeasureError(f"M1's VDS or RFOUT moves more than {MOVE_LIMIT * 1e3:g} mV at {', '.join(failed)}")
 
 
-def main(arguments):
-    usage = "RUN_FOLDER DATASHEET NOTES SWEET_SPOT_PICTURE TRIM_PICTURE SOURCE CORNERS CODES IREFS"
-    return command("plait.trim", usage, (9,), arguments, report)
-
+main = command("plait.trim", report)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))
