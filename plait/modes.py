@@ -1,9 +1,10 @@
 import math
 import sys
+from functools import partial
 
 import numpy as np
 
-from plait.measure import MeasureError, _run_directory, print_figures, read_columns
+from plait.measure import MeasureError, command, print_figures, read_columns, run_directory
 
 # CONSTANTS
 TONE = 915e6
@@ -170,19 +171,11 @@ def _sleep(directory):
 BENCHES = {"mode": _mode, "sleep": _sleep}
 
 
-def main(arguments=None):
-    arguments = sys.argv[1:] if arguments is None else arguments
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m plait.modes {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    bench = arguments[0]
-    try:
-        print_figures(BENCHES[bench](_run_directory()))
-    except MeasureError as error:
-        print(f"plait.modes {bench}: {error}", file=sys.stderr)
-        return 1
-    return 0
+def post(bench):
+    print_figures(BENCHES[bench](run_directory()))
 
+
+main = command("plait.modes", {bench: partial(post, bench) for bench in BENCHES})
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
