@@ -87,7 +87,9 @@ R26 to R28 and R32 stay open until the whole macro is drawn.
      - moderate
      - Crossings named in the plan, run before the corners close.
      - signoff/crossings.toml holds the three crossings with the rows of s11, gain, nf and function,
-       run in CI. Operating points from a design run with `--schematic` in the design notes.
+       run in CI, and signoff/crossings_rc.toml the s11, gain and nf rows on the core's rc
+       extraction, whose nf row misses at ss, 1.62 V, 85 C, low R and C (5.65 dB, pending).
+       Operating points from a design run with `--schematic` in the design notes.
    * - R9
      - The rows of the extracted circuit run in a configuration that judges schematics. Once
        cg_stage and bias_gen are drawn and their wire loads dropped, IIP3, S11, gain and NF would run
@@ -233,6 +235,8 @@ R26 to R28 and R32 stay open until the whole macro is drawn.
      - The second load sized from the 915 MHz step (load and switch about 0.8 RL), the switch placed
        where its off state costs least, at most 0.4 dB of full gain.
      - the gain_step row (5 to 7 dB) at every corner, and the full-gain rows with the switch drawn.
+       The off switch costs 0.40 to 0.50 dB of full gain, over its budget (pending,
+       gain_switch_off_cost).
    * - R25
      - With NB pulled to VSS in power-down, the 100 uA bench current still flows through the IREF
        diode's resistor to VSS, 20 times the sleep budget, and a row on VDD's current alone passes.
@@ -254,10 +258,11 @@ R26 to R28 and R32 stay open until the whole macro is drawn.
      - A flat extraction of the whole macro holds about 790 transistor fingers against 172 today, so
        the transient rows would take about 4.6 times as long, over two hours on 8 cores.
      - serious
-     - Open until the whole macro is drawn. Parallel fingers merged into one device of summed width
-       in the extracted netlists (never m), checked once against the unmerged netlist.
-     - open, for the drawn macro: the CI wall time in the README (at most 30 minutes on 8 cores),
-       and merged against unmerged figures at tt in the design notes.
+     - Parallel fingers merged into one device of summed width in the extracted netlists (never m),
+       checked once against the unmerged netlist. Done for the drawn core, whose rows run merged.
+       Open for bias_gen and the follower until they are drawn.
+     - the CI wall time in the README (at most 30 minutes on 8 cores), and merged against unmerged
+       figures at tt in the design notes (within 0.052 dB). The whole macro stays open.
    * - R28
      - Both circuit faults patch files that the rows stop simulating once the whole macro is drawn
        (spice/plait_lna.spice and xschem/follower.sch), so LVS fails in their place.
@@ -271,7 +276,8 @@ R26 to R28 and R32 stay open until the whole macro is drawn.
        settles.
      - moderate
      - Turn-on read at codes 0, 4 and 7, at the slow cold corner too.
-     - the turn-on row of the mode bench at codes 0 and 7 as well as 4.
+     - the turn-on rows of the mode bench at code 4 at every corner, and a design run of the same
+       bench at codes 0 and 7 at ss_cold (630 and 590 ns, design notes, mode bench).
    * - R30
      - A GAIN change steps OUTS by about 0.42 V at ss_hot, which Cc carries to the follower's gate,
        so M5 cuts off for about 90 ns on the way back to full gain.
@@ -283,11 +289,14 @@ R26 to R28 and R32 stay open until the whole macro is drawn.
        models have rgatemod = 0 (about 0.07 dB at ss_hot).
      - moderate
      - None in a simulation. It stays a line of the noise budget.
-     - the noise budget at ss_hot in the design notes (+0.06 dB from the R15 run).
+     - the noise budget at ss_hot in the design notes (+0.06 dB from the R15 run), to add to the
+       capacitance extraction. The rc extraction lumps the poly of each finger at a quarter of its
+       resistance, so the rc figures hold it about four times over (design notes, redrawn
+       cg_stage).
    * - R32
      - RL is drawn at cg_stage's left edge while the follower sits to its right, so OUTS would run
        about 110 um (about 10 fF, 0.13 dB of gain).
      - moderate
-     - Open until the whole macro is drawn. RL and the second load on the follower's side of the
-       core.
+     - RL and the second load are drawn on the right edge of the core, which will face the
+       follower. The strap itself waits for the whole macro.
      - open, for the drawn macro: the top's OUTS strap length in the design notes.

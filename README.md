@@ -4,9 +4,9 @@ PLAIT is a common-gate low-noise amplifier hard macro on SKY130 for an 863 to 92
 
 ```
  port 50R ──┬── RFIN ──[M1 CG]──[M2 cascode]──┬── OUTS ──||── [M5 follower] ── RFOUT ──[M7 ~100R]──┬── 1 pF MIM
-            │              │ VG       │ VCAS  RL                  Cc       │ VFG      │ VBF (M6 sink)      VSS
+            │              │ VG       │ VCAS  RL, RS on GAIN      Cc       │ VFG      │ VBF (M6 sink)      VSS
         input_coil     ┌───┴──────────┴──────────────────────────────────┴──────────┴──┐
-        60 nH, Q = 15  │                      bias_gen                                  │◄── IREF, TRIM2..0
+        60 nH, Q = 15  │                      bias_gen                                  │◄── IREF, TRIM2..0, EN
           to VSS       └────────────────────────────────────────────────────────────────┘
 ```
 
@@ -72,10 +72,12 @@ make test     # the tests: unit tests, then the same sign-off (CI runs this)
 | `make`, `make all` | the netlists and the Verilog-A model | build/netlist, build/osdi |
 | `make netlists` | xschem on every leaf cell | build/netlist/CELL.spice |
 | `make layout` | Magic on layout/cg_stage.tcl | build/gds/cg_stage.gds |
+| `make merged` | `signoff extract` of the drawn core on capacitance only, then plait/fingers.py | build/merged/cg_stage.spice, the netlist the macro's rows run on |
+| `make wires` | `signoff extract` of the core on rc, then layout/net_resistance.py | the resistance of VG, VCAS, RFIN and the capacitors' plane on the terminal |
 | `make osdi` | OpenVAF on model/*.va | build/osdi/*.osdi |
 | `make sim` | the function bench at tt | the bench's figures on the terminal |
 | `make unit` | `python3 -m pytest -q tests` | nothing |
-| `make signoff` | netlists, layout, osdi, then `signoff run` on every configuration in signoff/, after printing signoff/pending | build/signoff/NAME/report.json and each tool's log |
+| `make signoff` | netlists, layout, merged, osdi, then `signoff run` on every configuration in signoff/, after printing signoff/pending | build/signoff/NAME/report.json and each tool's log |
 | `make test` | netlists, the unit tests, then `make signoff`; CI runs this | as unit and signoff |
 | `make sweep` | the source sweep of M1, the two-tone bench at codes 0 to 7 and IREF of 96, 100 and 104 uA at -30 and -40 dBm per tone, and the noise bench at every code, at the four corners | the trim block of the datasheet, the sweet-spot block of the design notes, doc/trim_sweep.png, doc/sweet_spot.png, build/sweep/points.md |
 | `make curves` | the ac and noise benches at the four corners | the frequency response block of the datasheet, doc/frequency_response.png |
@@ -105,10 +107,10 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clea
 |---|---|
 | xschem | leaf cells: cg_stage, bias_gen, follower, mixer_port (bench load), input_coil (bench model) |
 | spice | plait_lna, the hand-written top level with the estimated wire loads |
-| layout | cg_stage.tcl, the Magic script of the drawn core, and the script of its picture |
+| layout | cg_stage.tcl, the Magic script of the drawn core, the script of its picture, net_resistance.py (wire resistance from the rc extraction, `make wires`) and extract_c.toml (the capacitance-only extraction that the merged netlist comes from) |
 | model | the Verilog-A model: plait_cg (input stage and cascode), plait_follower (M5 and its sink), and the macro that joins them |
-| benches | ngspice decks: function, ac, noise, twotone, stability, idle, the model bench's decks (sweep_stage, sweep_m5, model_ac, port_ac, compression and the model_ decks), and for design runs operating, sweep_m1 (source sweep of M1), trim_pins and twotone_cascode (M1 and M2 alone) |
-| plait | the measurements of the benches (measure.py) and the hooks of sweep_m1 and twotone_cascode (sweetspot.py), the model bench (model.py) and its long runs (longruns.py), the Volterra calculator (volterra.py), the reader of run folders (runs.py) and the writer of document blocks (datasheet.py), and one report module for each record target (trim.py, curves.py, slope.py, mos_points.py, cascode.py, with source_sweep.py for the fits of M1's source sweep) |
-| signoff | the configurations (plait, cg_stage, crossings), the locked limits and the pending list |
+| benches | ngspice decks: function, ac, ac_low (gain step), noise, twotone, stability, idle, mode (EN and GAIN under a tone), sleep, supply (RFOUT against VDD), the model bench's decks (sweep_stage, sweep_m5, model_ac, port_ac, compression and the model_ decks), and for design runs operating, sweep_m1 (source sweep of M1), trim_pins and twotone_cascode (M1 and M2 alone) |
+| plait | the measurements of the benches (measure.py, modes.py for the mode and sleep benches), the finger merge of the extracted core (fingers.py), the hooks of sweep_m1 and twotone_cascode (sweetspot.py), the model bench (model.py) and its long runs (longruns.py), the Volterra calculator (volterra.py), the reader of run folders (runs.py) and the writer of document blocks (datasheet.py), and one report module for each record target (trim.py, curves.py, slope.py, mos_points.py, cascode.py, with source_sweep.py for the fits of M1's source sweep) |
+| signoff | the configurations (plait, cg_stage, crossings on the capacitance extraction and crossings_rc on the core's rc extraction, which share crossings.corners.toml), the locked limits and the pending list |
 | tests | unit tests of the measurements and the calculator, their input cases (tests/cases), and the planted faults (tests/faults) |
 | doc | datasheet, design notes, design review, the plots of the record targets, layout picture |
