@@ -17,7 +17,7 @@ PLAIT is a common-gate low-noise amplifier hard macro on SKY130 for an 863 to 92
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground |
 | RFIN | input | source of M1, returned to VSS by the input coil |
-| RFOUT | output | follower output, 0.54 to 0.58 V DC over the corners when on, into the mixer's RF port |
+| RFOUT | output | follower output, 0.46 to 0.51 V DC over the corners when on, into the mixer's RF port |
 | IREF | input | bench current, 100 uA into the pin |
 | TRIM2, TRIM1, TRIM0 | input | static trim of the M1 current, 0.97 mA at code 0 plus 0.087 mA a code at tt, code 4 (100) is the mid code |
 | EN | input | high runs the macro, low powers it down with no bias current and RFOUT floating |
@@ -25,30 +25,49 @@ PLAIT is a common-gate low-noise amplifier hard macro on SKY130 for an 863 to 92
 
 ## Results
 
-Figures at code 4 and 100 uA from the whole `signoff run signoff/plait.toml` in `.ci/run` on a clean clone of 480e8ca, which ended SIGNOFF PASS, as did signoff/cg_stage.toml and signoff/crossings.toml. cg_stage (M1 to M4, RL and the bias filter) is drawn and every row runs on its extraction (capacitance only). bias_gen, the follower and the bench loads are simulated from their schematic netlists with the estimated wire loads between blocks. The command's notes word the stretch rows "met on the schematic" even so, while its other notes name bias_gen, the follower and the bench loads as the blocks simulated with no layout extracted.
+Figures at code 4 and 100 uA from the whole CI run (`.ci/run` on a clean clone of 25a0e71 with an empty HOME), in which signoff/plait.toml, signoff/cg_stage.toml and signoff/crossings.toml ended SIGNOFF PASS and signoff/crossings_rc.toml SIGNOFF OPEN on its pending NF row. cg_stage (M1 to M4, RL, the gain-step load and switch, and the bias filter of VG) is drawn. The macro's rows run on its capacitance extraction with parallel fingers merged, and signoff/cg_stage.toml judges it on its rc extraction. bias_gen, the follower and the bench loads are simulated from their schematic netlists with estimated wire loads between the blocks. The command's table words every row of signoff/plait.toml "met on the schematic" even so, while its notes name bias_gen, the follower and the bench loads as the blocks with no layout extracted.
+
+### Full gain (EN and GAIN high)
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst-corner margin |
 |---|---|---|---|---|---|---|
-| Gain, available port voltage to RFOUT, 915 MHz (dB) | at least 10 | 15.72 | 16.38 | 15.43 | 14.99 | 4.99 (ff_hot) |
-| S11, worst over 863 to 928 MHz (dB) | at most -9 | -18.8 | -14.2 | -23.1 | -28.6 | 5.19 (ss_cold) |
-| NF at 915 MHz (dB) | at most 5.5 | 4.12 | 3.15 | 5.05 | 4.94 | 0.45 (ss_hot) |
-| IIP3, 910 and 915 MHz at -30 dBm (dBm) | at least -8 (tt), -11 | 0.04 | -2.69 | -3.12 | -0.27 | 8.04 (tt), 7.88 (ss_hot) |
-| IIP3 stretch, tt (dBm) | at least -3 | 0.04 | | | | 3.04 |
-| Supply current with IREF (mA) | at most 8 | 6.63 | | | | 1.37 |
-| Stability factor mu, 0.1 to 10 GHz | at least 1 | 1.82 | 1.79 | 1.86 | 1.81 | 0.79 (ss_cold) |
-| Gain from power-up, transient (dB) | at least 10 | 15.73 | 16.49 | 15.52 | 14.98 | 4.98 (ff_hot) |
-| Mismatch yield, 30 samples (schematic rows, extracted core) | at least 0.9 | | 1.0 | | | 0.1 (30 of 30) |
-| Least VDS of M2 under two tones (V), project row | at least 0.25 | 0.63 | 0.37 | 0.31 | 0.88 | 0.06 (ss_hot) |
-| Model IIP3 against the transistors' (dB) | at most 1.5 | 0.04 | 0.17 | 0.38 | 0.02 | 1.12 (ss_hot) |
-| P1dB from the model, stretch (dBm) | at least -18 | -11.6 | -13.7 | -14.3 | -11.8 | 3.7 (ss_hot) |
+| Gain, available port voltage to RFOUT, 915 MHz (dB) | at least 10 | 14.90 | 15.51 | 14.49 | 14.24 | 4.24 (ff_hot) |
+| S11, worst over 863 to 928 MHz (dB) | at most -9 | -18.8 | -14.0 | -22.5 | -28.7 | 5.0 (ss_cold) |
+| S11 on the core's rc extraction (dB), cg_stage.toml | at most -9 | -20.1 | -15.1 | -24.6 | -33.4 | 6.1 (ss_cold) |
+| NF at 915 MHz (dB) | at most 5.5 | 4.23 | 3.24 | 5.17 | 5.06 | 0.33 (ss_hot) |
+| NF on the core's rc extraction (dB), cg_stage.toml | at most 5.5 | 4.49 | 3.51 | 5.46 | 5.30 | 0.04 (ss_hot) |
+| IIP3, 910 and 915 MHz at -30 dBm (dBm) | at least -8 (tt), -11 | -1.16 | -1.87 | -2.74 | -3.46 | 6.84 (tt), 7.54 (ff_hot) |
+| IIP3 stretch, tt (dBm) | at least -3 | -1.16 | | | | 1.84 |
+| Supply current with IREF (mA) | at most 8 | 6.78 | | | | 1.22 |
+| Stability factor mu, 0.1 to 10 GHz | at least 1 | 1.76 | 1.76 | 1.83 | 1.76 | 0.76 (ss_cold) |
+| Gain from power-up, transient (dB) | at least 10 | 14.92 | 15.61 | 14.57 | 14.23 | 4.23 (ff_hot) |
+| Mismatch yield, 30 samples | at least 0.9 | | 1.0 | | | 0.1 (30 of 30) |
+| Spread of I1 over the 30 samples, stretch | at most 0.05 | | 0.045 | | | 0.005 |
+| Least VDS of M2 under two tones (V), project row | at least 0.25 | 0.64 | 0.37 | 0.32 | 0.90 | 0.07 (ss_hot) |
+| RFOUT shift for 100 mV more supply (mV), project row | at most 20 | 11.9 | 16.0 | 15.2 | 11.6 | 4.0 (ss_cold) |
+| Model IIP3 against the transistors' (dB) | at most 1.5 | 0.03 | 0.47 | 0.39 | 0.01 | 1.03 (ss_cold) |
+| P1dB from the model, stretch (dBm) | at least -18 | -12.0 | -13.7 | -14.2 | -12.2 | 3.8 (ss_hot) |
 
-- The model's rows are the same in `signoff sim signoff/plait.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4` on 791548d. The fifth attempt, which adds the charge at OUTS against OUTS, met the row at every corner (doc/design_notes.md).
-- Those model figures compared a two-tone run made before the clip was fitted (design review R23). On the delivered parameters the model bench reads 0.70 dB at tt (`signoff sim signoff/plait.toml model --corner tt --samples 0 --schematic --out build/model` on d6cafbc, every block from its schematic). The final CI run gives the other corners.
-- The stage alone (IIP3 at OUTS) gives 1.81, -0.11, -0.39 and 2.09 dBm at tt, ss_cold, ss_hot and ff_hot in the same run. The follower takes 1.8 to 2.7 dB off it, which misses our target of 1.5 dB (see doc/design_notes.md).
-- The spread of M1's current over the 30 mismatch samples (sigma over mean, from the coil's DC drop at ss_cold) is 0.056, which misses its stretch row of 0.05. It gates nothing.
-- Code 4 sits above the third-order null of the input stage, not on it, for the noise figure at the hot corners. The null lies below code 0 at every corner (see doc/design_notes.md and signoff/pending).
-- signoff/crossings.toml holds the crossings of the specification's ranges (slow and fast devices against low and high R and C, low supply) with the rows of S11, gain, NF and the transient gain. It ends SIGNOFF PASS in CI, worst NF 5.26 dB at ss, 1.62 V, 85 C, low R and C.
-- signoff/cg_stage.toml judges the drawn core alone: zero DRC errors, an LVS match and the S11 row on the extracted cell at every corner. It ends SIGNOFF PASS.
+### Modes, project rows
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst-corner margin |
+|---|---|---|---|---|---|---|
+| Gain step, GAIN high against low, 915 MHz (dB) | 5 to 7 | 6.35 | 5.72 | 5.70 | 6.76 | 0.24 (ff_hot) |
+| S11 at GAIN low (dB) | at most -9 | -17.9 | -13.6 | -21.7 | -24.6 | 4.6 (ss_cold) |
+| IIP3 at GAIN low (dBm) | at least 3 (tt), 0 | 5.83 | 3.87 | 5.43 | 5.74 | 2.83 (tt), 3.87 (ss_cold) |
+| NF at GAIN low (dB), stretch | at most 7 | 5.58 | 4.27 | 6.46 | 6.68 | 0.32 (ff_hot) |
+| Supply current with EN low, VDD and IREF (uA) | at most 1 (tt), 5 | 0.0007 | 0.0001 | 0.0024 | 0.097 | 4.90 (ff_hot) |
+| Turn-on, EN rising, to gain within 0.5 dB (ns) | at most 1000 (tt), 2000 | 492 | 570 | 570 | 472 | 508 (tt) |
+| Turn-off, EN falling, to supply under 10 uA (ns) | at most 1000 | 184 | 223 | 236 | 151 | 764 (ss_hot) |
+| Settling after GAIN falls, gain within 0.5 dB (ns) | at most 1000 | 39 | 98 | 98 | 20 | 902 (ss_cold) |
+| Settling after GAIN rises, gain within 0.5 dB (ns) | at most 1000 | 98 | 98 | 177 | 138 | 823 (ss_hot) |
+
+- The stage alone (IIP3 at OUTS) gives 1.85, 0.12, 0.02 and 1.86 dBm at tt, ss_cold, ss_hot and ff_hot (`signoff sim signoff/plait.toml ... --samples 0` on 9354ac6, the same circuit). The follower takes 2.0 to 5.3 dB off it. Against the previous release the macro's IIP3 fell by 1.2 dB at tt and 3.2 dB at ff_hot and rose by 0.4 to 0.8 dB at the slow corners, since the repaired follower bias sets RFOUT 0.03 to 0.1 V lower at tt and ff_hot, where M6 keeps less VDS (design notes, bias_gen).
+- At GAIN low the follower's share of the IM3, referred to RFIN, falls by the step, so the macro's IIP3 rises by 5.7 to 9.2 dB.
+- The settling figures are read in 20 ns windows, so they come in steps of the window.
+- Code 4 sits above the third-order null of the input stage, not on it, for the noise figure at the hot corners. The null lies below code 0 at every corner (design notes and signoff/pending).
+- signoff/crossings.toml holds the crossings of the specification's ranges (slow and fast devices against low and high R and C, low supply) with the rows of S11, gain, NF and the transient gain on the capacitance extraction, worst NF 5.38 dB at ss, 1.62 V, 85 C, low R and C. signoff/crossings_rc.toml holds S11, gain and NF there on the core's rc extraction, where that NF reads 5.65 dB and misses (pending).
+- signoff/cg_stage.toml judges the drawn core alone on its rc extraction: zero DRC errors, an LVS match, the layout fault caught, and the S11 and NF rows at every corner.
 
 ## Open items
 
@@ -56,7 +75,11 @@ signoff/pending holds what is not met, and CI prints it before every run. As it 
 
 | Key | Why it is open |
 |---|---|
-| sweet_spot_at_mid_code | code 4 sits above the stage's third-order null for the noise figure at ss_hot, and the null lies below code 0 at every corner |
+| sweet_spot_at_mid_code | code 4 sits above the stage's third-order null for the noise figure at ss_hot, and the null lies below code 0 at every corner (three recorded attempts) |
+| crossings_rc:spec:nf | NF on the core's rc extraction reads 5.65 dB at ss, 1.62 V, 85 C, low R and C, against 5.5 dB. No attempt yet |
+| gain_switch_off_cost | the gain-step switch costs 0.40 to 0.50 dB of full gain against a budget of 0.4 dB |
+| core_rc_nf_gap | target: NF on rc is 0.34 dB above c at ss_hot, against 0.15 dB |
+| python_third_less | target: the Python that stood before the modes is 22 % smaller, against a third |
 
 The datasheet (doc/datasheet.md) holds the pins, the operating conditions, the modes, the results per mode and corner, the trim, the curves and the layout. The design notes (doc/design_notes.md) hold how each figure was reached, the sweet spot against the Volterra calculator and the step from the SiGe sweet spot to the MOS device, and the design review (doc/design_review.rst) every finding with the test or run that covers it.
 
@@ -91,7 +114,7 @@ make test     # the tests: unit tests, then the same sign-off (CI runs this)
 - The record targets (sweep to spectrum) call `signoff sim signoff/plait.toml` for their runs and then one report module of plait/, which reads the runs and rewrites its blocks between their `<!-- NAME:begin -->` and `<!-- NAME:end -->` lines. A run that gave no data fails the target, and a corner that fails is still written as failed before the target fails.
 - `CORNERS=`, `CODES=` and `IREFS=` narrow a record, `JOBS=` sets its parallel runs, `DATASHEET=`, `NOTES=` and `PICTURES=` send its blocks and plots to copies, and `SIM_OPTIONS=--schematic` runs every block from its schematic where a drawn block is not ready. Each block names the target, the commit and whether cg_stage ran extracted.
 
-CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone of 480e8ca with an empty HOME and the locked files beside it, it took 49 min 40 s wall on 8 cores, 2026-12-25, and every configuration ended SIGNOFF PASS with the lock check passed. The rows of signoff/plait.toml took 30 min of it and its faults 16 min, since the model's fault reruns the model bench at every corner. The same run on 46a1c10, with the same circuit, took 30 min 22 s. `make sweep` joins two runs that took 22 min with `JOBS=3` and 106 min with `JOBS=5` on fc38050, beside each other.
+CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone of 25a0e71 with an empty HOME and the locked files beside it, it took 12 min 45 s wall on 8 cores, and signoff/cg_stage.toml, signoff/crossings.toml and signoff/plait.toml ended SIGNOFF PASS with the lock check passed, signoff/crossings_rc.toml SIGNOFF OPEN. The rows of signoff/plait.toml took 4 min 7 s of it and its five faults 6 min 50 s. The previous release's CI took 49 min 40 s, most of it in transients on the core's finger-by-finger extraction, which the merged netlist removes.
 
 ## Tools
 

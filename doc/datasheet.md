@@ -2,7 +2,7 @@
 
 PLAIT is a common-gate low-noise amplifier hard macro on SKY130 for an 863 to 928 MHz receiver. The 50 ohm port drives the source of an nfet_01v8 input device (M1) through an off-chip coil. A cascode (M2) and a res_high_po load set the gain, and a MIM-coupled source follower (M5, with the sink M6) drives the RF port of a passive mixer. A replica bias generator copies the bench current on IREF, with a 3-bit static trim, into the current density of M1. Two static pins switch the macro off (EN) and its gain down by 6 dB (GAIN).
 
-The core (M1 to M4, the load and the bias filter of M1's gate) is drawn, and the full-gain figures below come from its extraction (capacitance only). bias_gen and the follower are simulated from their schematics with the estimated wire loads between blocks. The design notes hold how each figure was reached.
+The core (M1 to M4, the load, the gain-step load and switch, and the bias filter of M1's gate) is drawn, and the figures below come from its extraction. bias_gen and the follower are simulated from their schematics with the estimated wire loads between blocks. The design notes hold how each figure was reached.
 
 ## Pins
 
@@ -11,13 +11,13 @@ The core (M1 to M4, the load and the bias filter of M1's gate) is drawn, and the
 | VDD | supply | 1.62 to 1.98 V | supply of every block |
 | VSS | supply | 0 V | ground and substrate |
 | RFIN | input | DC near VSS (1.28 mV at tt) | source of M1, returned to VSS by the input coil, which carries M1's DC current |
-| RFOUT | output | DC 0.54 to 0.58 V over the corners when on | follower output, DC coupled into the mixer's RF port. Left floating when EN is low, with M5 and M6 off |
-| IREF | input | 0.87 V at tt with 100 uA | bench current, 100 uA into the pin. No current flows when EN is low |
+| RFOUT | output | DC 0.46 to 0.51 V over the corners when on | follower output, DC coupled into the mixer's RF port. Left floating when EN is low, with M5 and M6 off |
+| IREF | input | 1.15 V at tt with 100 uA | bench current, 100 uA into the pin. No current flows when EN is low |
 | TRIM2, TRIM1, TRIM0 | input | static CMOS, VSS or VDD (low below 0.43 V, high above 0.89 V at tt) | trim code of M1's current, TRIM2 the most significant bit |
 | EN | input | static CMOS, VSS or VDD | high runs the macro. Low powers it down with no bias current |
 | GAIN | input | static CMOS, VSS or VDD | high gives full gain. Low gives 6 dB less gain with the input match kept |
 
-The DC levels of RFIN and IREF at tt and the trim pin thresholds come from `signoff sim signoff/plait.toml trim_pins --corner tt --samples 0` on ea134b4, which prints the operating point at code 4 (RFOUT at 0.580 V) and then sweeps one trim pin at a time. The RFOUT range over the corners comes from the whole run of the results below.
+The DC levels of RFIN and IREF at tt and the trim pin thresholds come from `signoff sim signoff/plait.toml trim_pins --corner tt --samples 0` on 1b08f79, which prints the operating point at code 4 (RFOUT at 0.488 V) and then sweeps one trim pin at a time. The RFOUT range over the corners comes from the results below. IREF sits higher than before the power-down was added, since the pin now reaches the reference diode through the pfet switch that opens it with EN low. It leaves 0.35 V of compliance at 1.62 V.
 
 ## Operating conditions
 
@@ -69,53 +69,66 @@ EN and GAIN are static CMOS levels on VDD, like the trim pins, with no logic beh
 
 ## Results
 
-### Full gain
+Figures at code 4 and 100 uA from the whole CI run on a clean clone of 25a0e71 (signoff/plait.toml and signoff/cg_stage.toml ended SIGNOFF PASS). The core is drawn: the macro's rows run on its capacitance extraction with parallel fingers merged, and the rows marked rc on its rc extraction, which holds the wire resistance. bias_gen and the follower are simulated from their schematics with estimated wire loads between the blocks. Gain runs from the available port voltage to RFOUT. The two tones are 910 and 915 MHz at -30 dBm each.
 
-Figures at code 4 and 100 uA, EN and GAIN high, from the whole `signoff run signoff/plait.toml` in CI on 480e8ca (SIGNOFF PASS), with cg_stage extracted. That run predates the EN and GAIN pins, so the final CI run replaces this table. Gain runs from the available port voltage to RFOUT. The two tones are 910 and 915 MHz at -30 dBm each.
+### Full gain (EN and GAIN high)
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| Gain at 915 MHz (dB) | at least 10 | 15.72 | 16.38 | 15.43 | 14.99 |
-| S11, worst over 863 to 928 MHz (dB) | at most -9 | -18.8 | -14.2 | -23.1 | -28.6 |
-| NF at 915 MHz (dB) | at most 5.5 | 4.12 | 3.15 | 5.05 | 4.94 |
-| IIP3, macro at RFOUT (dBm) | at least -8 (tt), -11 | 0.04 | -2.69 | -3.12 | -0.27 |
-| IIP3, stage at OUTS (dBm) | | 1.81 | -0.11 | -0.39 | 2.09 |
-| Supply current, VDD and IREF (mA) | at most 8 | 6.63 | | | |
-| Stability factor mu, least over 0.1 to 10 GHz | at least 1 | 1.82 | 1.79 | 1.86 | 1.81 |
-| Mismatch yield, 30 samples | at least 0.9 | | 1.0 | | |
-| P1dB from the model, input-referred (dBm) | at least -18, stretch | -11.6 | -13.7 | -14.3 | -11.8 |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst-corner margin |
+|---|---|---|---|---|---|---|
+| Gain at 915 MHz (dB) | at least 10 | 14.90 | 15.51 | 14.49 | 14.24 | 4.24 (ff_hot) |
+| S11, worst over 863 to 928 MHz (dB) | at most -9 | -18.8 | -14.0 | -22.5 | -28.7 | 5.0 (ss_cold) |
+| S11, rc (dB) | at most -9 | -20.1 | -15.1 | -24.6 | -33.4 | 6.1 (ss_cold) |
+| NF at 915 MHz (dB) | at most 5.5 | 4.23 | 3.24 | 5.17 | 5.06 | 0.33 (ss_hot) |
+| NF at 915 MHz, rc (dB) | at most 5.5 | 4.49 | 3.51 | 5.46 | 5.30 | 0.04 (ss_hot) |
+| IIP3, macro at RFOUT (dBm) | at least -8 (tt), -11 | -1.16 | -1.87 | -2.74 | -3.46 | 6.84 (tt), 7.54 (ff_hot) |
+| IIP3, stage at OUTS (dBm) | | 1.85 | 0.12 | 0.02 | 1.86 |  |
+| Supply current, VDD and IREF (mA) | at most 8 | 6.78 | | | | 1.22 |
+| Stability factor mu, least over 0.1 to 10 GHz | at least 1 | 1.76 | 1.76 | 1.83 | 1.76 | 0.76 (ss_cold) |
+| Gain from power-up, transient (dB) | at least 10 | 14.92 | 15.61 | 14.57 | 14.23 | 4.23 (ff_hot) |
+| Mismatch yield, 30 samples | at least 0.9 | | 1.0 | | | 0.1 (30 of 30) |
+| RFOUT, DC (V) | 0.45 to 0.6 | 0.49 | 0.51 | 0.51 | 0.46 | 0.01 (ff_hot) |
+| RFOUT shift for 100 mV more supply (mV) | at most 20 | 11.9 | 16.0 | 15.2 | 11.6 | 4.0 (ss_cold) |
+| P1dB from the model, input-referred (dBm) | at least -18, stretch | -12.0 | -13.7 | -14.2 | -12.2 | 3.8 (ss_hot) |
 
-- The supply current is specified at tt only, and the mismatch yield at ss_cold only.
-- The stretch row of IIP3 at tt (at least -3 dBm) is met with 0.04 dBm.
-- NF at ss_hot is the closest figure to its limit, 0.45 dB inside.
-- signoff/crossings.toml holds the crossings of the specification's ranges with the rows of S11, gain, NF and the transient gain. Its worst NF is 5.26 dB at ss, 1.62 V, 85 C with low R and C (design notes, crossings).
+- The supply current is specified at tt only, and the mismatch yield at ss_cold only. The spread of I1 over the 30 samples is 0.045 (sigma over mean).
+- The stage's IIP3 and RFOUT's DC level come from `signoff sim signoff/plait.toml` of the same benches with `--samples 0` on 9354ac6, the same circuit.
+- NF on the rc extraction at ss_hot is the closest figure to its limit, 0.04 dB inside. The rc extraction lumps the gate poly of M1's fingers at about four times its noise resistance (design notes), so it reads high.
+- signoff/crossings.toml holds the crossings of the specification's ranges with the rows of S11, gain, NF and the transient gain. Its worst NF is 5.38 dB at ss, 1.62 V, 85 C with low R and C. On the core's rc extraction the same crossing reads 5.65 dB, which misses 5.5 dB (signoff/crossings_rc.toml, open).
 
 ### Modes
 
-To be filled from the final CI run. The limits are the project's own rows in signoff/plait.toml, at code 4 and every corner. No figure stands here until that run has made it.
+The limits are the project's own rows in signoff/plait.toml, at code 4 and every corner, from the same CI run.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| Gain step, GAIN low against high, 915 MHz (dB) | 5 to 7 | to fill | to fill | to fill | to fill |
-| S11 in low gain, worst in band (dB) | at most -9 | to fill | to fill | to fill | to fill |
-| IIP3 in low gain, macro (dBm) | at least 3 dB above full gain | to fill | to fill | to fill | to fill |
-| NF in low gain (dB) | printed | to fill | to fill | to fill | to fill |
-| Supply current with EN low, VDD and IREF (uA) | at most 1 (tt), 5 | to fill | to fill | to fill | to fill |
-| Turn-on, EN rising, gain within 0.5 dB, codes 0, 4 and 7 (us) | at most 1 (tt), 2 | to fill | to fill | to fill | to fill |
-| Turn-off, supply under 10 uA (us) | at most 1 | to fill | to fill | to fill | to fill |
-| Settling after a GAIN change, either way, gain within 0.5 dB (us) | at most 1 | to fill | to fill | to fill | to fill |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst-corner margin |
+|---|---|---|---|---|---|---|
+| Gain step, GAIN high against low, 915 MHz (dB) | 5 to 7 | 6.35 | 5.72 | 5.70 | 6.76 | 0.24 (ff_hot) |
+| Gain at GAIN low, 915 MHz (dB) | | 8.55 | 9.79 | 8.79 | 7.48 |  |
+| S11 at GAIN low, worst in band (dB) | at most -9 | -17.9 | -13.6 | -21.7 | -24.6 | 4.6 (ss_cold) |
+| IIP3 at GAIN low, macro (dBm) | at least 3 (tt), 0 | 5.83 | 3.87 | 5.43 | 5.74 | 2.83 (tt), 3.87 (ss_cold) |
+| NF at GAIN low (dB) | at most 7, stretch | 5.58 | 4.27 | 6.46 | 6.68 | 0.32 (ff_hot) |
+| Supply current with EN low, VDD and IREF (uA) | at most 1 (tt), 5 | 0.0007 | 0.0001 | 0.0024 | 0.097 | 4.90 (ff_hot) |
+| Turn-on, EN rising, to gain within 0.5 dB (ns) | at most 1000 (tt), 2000 | 492 | 570 | 570 | 472 | 508 (tt) |
+| Turn-off, EN falling, to supply under 10 uA (ns) | at most 1000 | 184 | 223 | 236 | 151 | 764 (ss_hot) |
+| Settling after GAIN falls, to gain within 0.5 dB (ns) | at most 1000 | 39 | 98 | 98 | 20 | 902 (ss_cold) |
+| Settling after GAIN rises, to gain within 0.5 dB (ns) | at most 1000 | 98 | 98 | 177 | 138 | 823 (ss_hot) |
+
+- The gain at GAIN low comes from the ac_low bench of the same run.
+- The IIP3 at GAIN low lies 5.7 to 9.2 dB above full gain, since the follower's share of the IM3, referred to RFIN, falls by the step.
+- Turn-on at codes 0 and 7 at ss_cold reads 630 and 590 ns (design run of the mode bench, design notes).
+- The switch of the gain step costs 0.40 to 0.50 dB of full gain and 0.02 to 0.03 dB of NF, against a budget of 0.4 dB (design notes, redrawn cg_stage).
+- Settling is read in 20 ns windows, so it comes in steps of the window.
 
 ### Model
 
-The Verilog-A model (model/) is delivered with the parameter file that the model bench writes for each corner. Its macro IIP3 lies within 1.5 dB of the transistors' (the specification's model_iip3 row).
+The Verilog-A model (model/) is delivered with the parameter file that the model bench writes for each corner. The compared two-tone runs on those final parameters, clip included.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Model IIP3 against the transistors, final parameters (dB) | at most 1.5 | 0.70 | | | |
-| Model IIP3 against the transistors, compared before the clip was fitted (dB) | at most 1.5 | 0.04 | 0.17 | 0.38 | 0.02 |
+| Model IIP3 against the transistors (dB) | at most 1.5 | 0.03 | 0.47 | 0.39 | 0.01 |
+| Model IIP3 (dBm) | | -1.13 | -2.35 | -3.13 | -3.46 |
+| Fitted clip of M1's AC current (mA) | | 1.84 | 1.56 | 1.30 | 1.72 |
 
-- The first row is the compared run on the delivered parameters, clip included: `signoff sim signoff/plait.toml model --corner tt --samples 0 --schematic --out build/model` on d6cafbc, with every block from its schematic since the drawn core has no GAIN pin yet. The transistors read 0.15 dBm and the model -0.54 dBm, with a fitted clip of 1.90 mA. The same run's two-tone on the model before the clip read -0.35 dBm, 0.51 dB from the transistors.
-- The second row is the whole CI run on 480e8ca, whose compared two-tone ran with the clip at 1 A before the clip was fitted. The final CI run replaces both rows.
+- The model's IIP3 and clip come from the model bench of `signoff sim signoff/plait.toml ... model --samples 0` on 9354ac6, the same circuit as the CI run.
 - Gain and NF of the model agree with the transistors within 0.1 dB. Its stage alone reads lower than the transistors' stage, so a user who takes OUTS from the model sees it pessimistic there.
 
 ## Trim
@@ -281,6 +294,6 @@ The largest bin of the model's window off the 5 MHz grid is -110.6 dBc.
 
 ## Layout
 
-The drawn core, cg_stage (M1 to M4, RL and the bias filter of VG), from layout/cg_stage.tcl. The design notes give its floorplan and extracted capacitances.
+The drawn core, cg_stage (M1 to M4, RL, the gain-step load RS with its switch MS and CS, the bias filter of VG and the VG and VCAS MIMs), from layout/cg_stage.tcl. It is 131.04 by 105.23 um. RFIN, IREP and VCAS leave on the bottom edge, VSS on the bottom and left, OUTS, GAIN and VDD on the right, which will face the follower. The design notes give its drawing, wire resistance and extracted figures.
 
 ![Layout of cg_stage](layout_cg_stage.png)

@@ -862,7 +862,7 @@ The gain step is read by benches/ac_low.sp, which runs the ac analysis at GAIN h
 | IIP3 at GAIN high (dBm) | at least -8 (tt), -11 | -1.16 | -1.87 | -2.74 | -3.46 |
 
 - At GAIN low the stage sees a smaller swing at OUTS and the follower's share, referred to RFIN, falls by the step, so the macro's IIP3 rises by 5.7 to 9.2 dB.
-- The macro's IIP3 at GAIN high fell by 1.2 to 3.2 dB against the landed core, since RFOUT now sits at 0.46 to 0.51 V (bias_gen's repair of R18) and M6 has less VDS.
+- Against the landed core the macro's IIP3 at GAIN high fell by 1.2 dB at tt and 3.2 dB at ff_hot and rose by 0.4 to 0.8 dB at the slow corners. RFOUT now sits at 0.46 to 0.51 V (bias_gen's repair of R18), and at tt and ff_hot M6 keeps less VDS.
 
 ### Merged netlist
 
