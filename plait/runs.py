@@ -28,7 +28,8 @@ class Runs:
         self.found = []
         for path in sorted(Path(folder, "spec", bench).glob("*")):
             parsed = run_settings(path.name, corners)
-            if parsed is not None and path.is_dir():
+            # The low-gain rows add runs with gain_level to every sim of their benches, and the records are at full gain.
+            if parsed is not None and path.is_dir() and "gain_level" not in parsed[1]:
                 self.found.append((*parsed, path))
 
     def at(self, corner, **settings):

@@ -71,6 +71,12 @@ def test_two_runs_that_fit_fail(tmp_path):
         runs.Runs(tmp_path, "twotone", CORNERS).at("tt", trim_code=3)
 
 
+def test_low_gain_runs_of_the_rows_are_left_out(tmp_path):
+    for name in ("tt_gain_level_0_iref_96u_trim_code_0.0", "tt_iref_96u_trim_code_0.0"):
+        (tmp_path / "spec" / "twotone" / name).mkdir(parents=True)
+    assert runs.Runs(tmp_path, "twotone", CORNERS).at("tt", iref="96u", trim_code=0).name == "tt_iref_96u_trim_code_0.0"
+
+
 def test_groups_in_the_order_of_the_swept_setting(tmp_path):
     for vg in ("0.71", "0.7", "0.72"):
         (tmp_path / "spec" / "twotone_cascode" / f"tt_load_549.0_vg_{vg}").mkdir(parents=True)
