@@ -135,63 +135,63 @@ The Verilog-A model (model/) is delivered with the parameter file that the model
 
 The trim pins are static CMOS inputs with no logic behind them. Each pin is the gate of an nfet_01v8 switch in one mirror leg of bias_gen (1, 2 and 4 units for TRIM0, TRIM1 and TRIM2) and draws no DC current. The code is 4 TRIM2 + 2 TRIM1 + TRIM0, and M1's current is linear in the code, 0.97 mA at code 0 and about 0.087 mA a code at tt. Tie each pin to VSS or VDD, or drive it from a static register on the same supply.
 
-The trim_pins bench sweeps TRIM2 (code 0 to 4) and then TRIM0 (code 0 to 1) from 0 V to VDD with the other two pins low, and reads the step of M1's current from the DC level of RFIN. At tt it gives:
+The trim_pins bench sweeps TRIM2 (code 0 to 4) and then TRIM0 (code 0 to 1) from 0 V to VDD with the other two pins low, and reads the step of M1's current from the DC level of RFIN. At tt (`signoff sim signoff/plait.toml trim_pins --corner tt --samples 0` on 1b08f79) it gives:
 
 | Pin | 1 % of the step (V) | 50 % (V) | 99 % (V) |
 |---|---|---|---|
-| TRIM2 | 0.431 | 0.649 | 0.886 |
-| TRIM0 | 0.431 | 0.649 | 0.885 |
+| TRIM2 | 0.427 | 0.645 | 0.882 |
+| TRIM0 | 0.428 | 0.646 | 0.881 |
 
 - A pin reads as low below 0.43 V and as high above 0.89 V at tt.
 - TRIM1 was not swept. Its switch has the same length and finger width as the other two.
 - The thresholds were not run at the other corners.
 
-Code 4 is the noise setting, and every figure of the results is at code 4. It runs M1 well above its third-order null, so NF at ss_hot stays near 5.0 dB. For linearity, step the code down. The stage's IIP3 rises with every step down (from 1.81 to 4.29 dBm at tt between codes 4 and 0), and the macro's IIP3 rises at tt, ss_hot and ff_hot and stays within 0.1 dB at ss_cold. Each step down costs 0.1 to 0.25 dB of NF.
+Code 4 is the noise setting, and every figure of the results is at code 4. It runs M1 well above its third-order null, so NF at ss_hot stays at 5.17 dB (5.46 dB on the core's rc extraction). For linearity, step the code down. The stage's IIP3 rises with every step down (from 1.85 to 3.73 dBm at tt between codes 4 and 0), and the macro's IIP3 rises at every corner, by 0.2 to 1.9 dB between codes 4 and 0. Each step down costs 0.1 to 0.25 dB of NF.
 
 Each code at IREF of 100 uA, with I1 from the coil's DC drop, g1 from the source sweep at that current, NF from the noise bench, IIP3 at -30 dBm per tone, and the least VDS of M2 over the two-tone window. The code of the highest stage IIP3 is marked as the linearity setting.
 
 <!-- trim:begin -->
-From `make sweetspot` and `make sweep` on fc38050, the two runs that `make sweep` now joins, cg_stage extracted.
+From `make sweep` on 1b08f79, cg_stage extracted.
 
 | Corner | Code | I1 (mA) | g1 (mS) | NF (dB) | Stage IIP3 (dBm) | Macro IIP3 (dBm) | Least VDS of M2 (V) | Setting |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0.970 | 20.4 | 4.77 | 4.29 | 1.47 | 0.834 | linearity, peak at or below code 0 |
-| tt | 1 | 1.059 | 21.9 | 4.57 | 3.32 | 0.85 | 0.781 |  |
-| tt | 2 | 1.148 | 23.5 | 4.40 | 2.59 | 0.46 | 0.729 |  |
-| tt | 3 | 1.236 | 25.0 | 4.25 | 2.12 | 0.21 | 0.679 |  |
-| tt | 4 | 1.323 | 26.4 | 4.12 | 1.81 | 0.04 | 0.628 | specification |
-| tt | 5 | 1.409 | 27.8 | 4.00 | 1.58 | -0.07 | 0.579 |  |
-| tt | 6 | 1.494 | 29.2 | 3.90 | 1.41 | -0.15 | 0.530 |  |
-| tt | 7 | 1.579 | 30.6 | 3.80 | 1.25 | -0.23 | 0.482 |  |
-| ss_cold | 0 | 0.938 | 24.0 | 3.67 | 1.49 | -2.76 | 0.595 | linearity, peak at or below code 0 |
-| ss_cold | 1 | 1.024 | 25.8 | 3.51 | 0.90 | -2.78 | 0.538 |  |
-| ss_cold | 2 | 1.110 | 27.6 | 3.37 | 0.51 | -2.76 | 0.483 |  |
-| ss_cold | 3 | 1.195 | 29.3 | 3.25 | 0.20 | -2.72 | 0.428 |  |
-| ss_cold | 4 | 1.281 | 31.0 | 3.15 | -0.11 | -2.69 | 0.373 | specification |
-| ss_cold | 5 | 1.364 | 32.6 | 3.06 | -0.51 | -2.72 | 0.320 |  |
-| ss_cold | 6 | 1.448 | 34.2 | 2.97 | -1.13 | -2.89 | 0.267 |  |
-| ss_cold | 7 | 1.531 | 35.7 | 2.90 | -2.18 | -3.38 | 0.216 |  |
-| ss_hot | 0 | 0.945 | 18.1 | 5.85 | 4.21 | -1.54 | 0.550 | linearity, peak at or below code 0 |
-| ss_hot | 1 | 1.033 | 19.6 | 5.60 | 2.85 | -2.03 | 0.490 |  |
-| ss_hot | 2 | 1.121 | 21.0 | 5.39 | 1.68 | -2.39 | 0.430 |  |
-| ss_hot | 3 | 1.208 | 22.4 | 5.21 | 0.67 | -2.72 | 0.371 |  |
-| ss_hot | 4 | 1.295 | 23.8 | 5.05 | -0.39 | -3.12 | 0.312 | specification |
-| ss_hot | 5 | 1.381 | 25.2 | 4.90 | -1.72 | -3.76 | 0.255 |  |
-| ss_hot | 6 | 1.467 | 26.5 | 4.77 | -3.70 | -4.97 | 0.200 |  |
-| ss_hot | 7 | 1.551 | 27.7 | 4.66 | -6.63 | -7.23 | 0.149 |  |
-| ff_hot | 0 | 1.045 | 17.9 | 5.65 | 4.39 | 1.14 | 1.065 | linearity, peak at or below code 0 |
-| ff_hot | 1 | 1.141 | 19.2 | 5.43 | 3.43 | 0.62 | 1.017 |  |
-| ff_hot | 2 | 1.234 | 20.5 | 5.24 | 2.83 | 0.24 | 0.969 |  |
-| ff_hot | 3 | 1.327 | 21.8 | 5.08 | 2.40 | -0.04 | 0.922 |  |
-| ff_hot | 4 | 1.417 | 23.0 | 4.94 | 2.09 | -0.27 | 0.877 | specification |
-| ff_hot | 5 | 1.508 | 24.1 | 4.81 | 1.84 | -0.45 | 0.832 |  |
-| ff_hot | 6 | 1.597 | 25.3 | 4.70 | 1.64 | -0.60 | 0.788 |  |
-| ff_hot | 7 | 1.685 | 26.4 | 4.60 | 1.47 | -0.72 | 0.745 |  |
+| tt | 0 | 0.972 | 20.4 | 4.90 | 3.73 | 0.08 | 0.849 | linearity, peak at or below code 0 |
+| tt | 1 | 1.061 | 22.0 | 4.69 | 3.10 | -0.42 | 0.796 |  |
+| tt | 2 | 1.150 | 23.5 | 4.51 | 2.55 | -0.76 | 0.743 |  |
+| tt | 3 | 1.238 | 25.0 | 4.36 | 2.15 | -0.99 | 0.692 |  |
+| tt | 4 | 1.325 | 26.5 | 4.23 | 1.85 | -1.16 | 0.641 | specification |
+| tt | 5 | 1.412 | 27.9 | 4.11 | 1.63 | -1.28 | 0.590 |  |
+| tt | 6 | 1.498 | 29.3 | 4.00 | 1.45 | -1.37 | 0.541 |  |
+| tt | 7 | 1.583 | 30.6 | 3.91 | 1.30 | -1.45 | 0.492 |  |
+| ss_cold | 0 | 0.951 | 24.3 | 3.77 | 1.57 | -1.66 | 0.591 | linearity, peak at or below code 0 |
+| ss_cold | 1 | 1.038 | 26.1 | 3.61 | 1.14 | -1.78 | 0.534 |  |
+| ss_cold | 2 | 1.125 | 27.9 | 3.47 | 0.78 | -1.83 | 0.477 |  |
+| ss_cold | 3 | 1.211 | 29.6 | 3.35 | 0.47 | -1.84 | 0.421 |  |
+| ss_cold | 4 | 1.298 | 31.3 | 3.24 | 0.12 | -1.87 | 0.365 | specification |
+| ss_cold | 5 | 1.383 | 32.9 | 3.15 | -0.34 | -1.99 | 0.311 |  |
+| ss_cold | 6 | 1.467 | 34.5 | 3.06 | -1.05 | -2.31 | 0.257 |  |
+| ss_cold | 7 | 1.551 | 36.0 | 2.99 | -2.27 | -3.15 | 0.205 |  |
+| ss_hot | 0 | 0.956 | 18.3 | 5.99 | 3.40 | -0.80 | 0.559 | linearity, peak at or below code 0 |
+| ss_hot | 1 | 1.045 | 19.8 | 5.74 | 2.90 | -1.44 | 0.498 |  |
+| ss_hot | 2 | 1.134 | 21.3 | 5.52 | 2.00 | -1.90 | 0.437 |  |
+| ss_hot | 3 | 1.222 | 22.7 | 5.34 | 1.06 | -2.29 | 0.377 |  |
+| ss_hot | 4 | 1.310 | 24.1 | 5.17 | 0.02 | -2.74 | 0.316 | specification |
+| ss_hot | 5 | 1.397 | 25.4 | 5.03 | -1.32 | -3.44 | 0.258 |  |
+| ss_hot | 6 | 1.483 | 26.7 | 4.90 | -3.36 | -4.74 | 0.202 |  |
+| ss_hot | 7 | 1.569 | 28.0 | 4.78 | -6.40 | -7.07 | 0.150 |  |
+| ff_hot | 0 | 1.040 | 17.8 | 5.79 | 4.02 | -2.04 | 1.094 | linearity, peak at or below code 0 |
+| ff_hot | 1 | 1.134 | 19.1 | 5.57 | 3.26 | -2.56 | 1.046 |  |
+| ff_hot | 2 | 1.228 | 20.4 | 5.37 | 2.66 | -2.94 | 0.998 |  |
+| ff_hot | 3 | 1.320 | 21.7 | 5.21 | 2.20 | -3.24 | 0.951 |  |
+| ff_hot | 4 | 1.410 | 22.9 | 5.06 | 1.86 | -3.46 | 0.905 | specification |
+| ff_hot | 5 | 1.500 | 24.0 | 4.93 | 1.60 | -3.64 | 0.859 |  |
+| ff_hot | 6 | 1.589 | 25.2 | 4.82 | 1.39 | -3.79 | 0.815 |  |
+| ff_hot | 7 | 1.676 | 26.3 | 4.71 | 1.23 | -3.91 | 0.771 |  |
 <!-- trim:end -->
 
-- VCAS follows the code, so M1's VDS stays within 14.3 mV of its value at code 4 over codes 0 to 7 and IREF of 96 to 104 uA (the same runs). M2 takes the rest of the change.
-- Codes 0 and 1 at ss_hot and code 0 at ff_hot give NF of 5.60 to 5.85 dB, over the 5.5 dB that holds at code 4.
-- Codes 6 and 7 at ss_hot and code 7 at ss_cold leave M2 less than 0.25 V of VDS at the two-tone trough. At code 7 and ss_hot M2 still keeps 57 mV above its VDSAT (0.149 V at the trough against 0.092 V from the operating bench, both in the trim extremes on f9b68b4 in the design notes).
+- VCAS follows the code, so M1's VDS stays within 16 mV of its value at code 4 over codes 0 to 7 and IREF of 96 to 104 uA, and RFOUT within 17 mV (the same runs, build/sweep/points.md). M2 takes the rest of the change.
+- Codes 0 to 2 at ss_hot and codes 0 and 1 at ff_hot give NF of 5.52 to 5.99 dB, over the 5.5 dB that holds at code 4.
+- Codes 6 and 7 at ss_hot and code 7 at ss_cold leave M2 less than 0.25 V of VDS at the two-tone trough. At code 7 and ss_hot M2 still keeps 58 mV above its VDSAT (0.150 V at the trough against 0.092 V from `signoff sim signoff/plait.toml operating --corner ss_hot --schematic --at trim_code=7` on 89dd0cd).
 
 ![Trim sweep at the four corners](trim_sweep.png)
 

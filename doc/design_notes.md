@@ -492,19 +492,17 @@ The calculator (plait/volterra.py) takes g1 to g3 of M1 against its current from
 ![Stage IIP3 against I1 at the four corners, swept and from the calculator](sweet_spot.png)
 
 <!-- sweetspot:begin -->
-From `make sweetspot` on fc38050, run folder build/sweetspot, cg_stage extracted. `make sweep` now writes this block.
+From `make sweep` on 1b08f79, cg_stage extracted.
 
 | Corner | Predicted null (mA) | Code nearest | Swept peak -40 dBm (mA) | Code nearest | Difference | Swept peak -30 dBm (mA) | IM3 slope at the peak |
 |---|---|---|---|---|---|---|---|
-| tt | 1.772 | 7 | at or below 0.919 | 0 | at least +92.9 % | at or below 0.934 | 2.81 |
-| ss_cold | 1.244 | 4 | at or below 0.885 | 0 | at least +40.6 % | at or below 0.903 | 3.03 |
-| ss_hot | 1.678 | 7 | at or below 0.895 | 0 | at least +87.5 % | at or below 0.909 | 3.01 |
-| ff_hot | 1.959 | 7 | at or below 0.996 | 0 | at least +96.6 % | at or below 1.007 | 2.93 |
+| tt | 1.774 | 7 | at or below 0.921 | 0 | at least +92.7 % | at or below 0.936 | 2.87 |
+| ss_cold | 1.243 | 4 | 0.952 | 0 | +30.6 % | at or below 0.916 | 3.00 |
+| ss_hot | 1.673 | 7 | 0.963 | 0 | +73.7 % | 0.974 | 2.99 |
+| ff_hot | 1.938 | 7 | at or below 0.991 | 0 | at least +95.6 % | 1.058 | 3.07 |
 
-- tt: the -40 dBm peak lies at or below the sweep's end, 0.919 mA.
-- ss_cold: the -40 dBm peak lies at or below the sweep's end, 0.885 mA.
-- ss_hot: the -40 dBm peak lies at or below the sweep's end, 0.895 mA.
-- ff_hot: the -40 dBm peak lies at or below the sweep's end, 0.996 mA.
+- tt: the -40 dBm peak lies at or below the sweep's end, 0.921 mA.
+- ff_hot: the -40 dBm peak lies at or below the sweep's end, 0.991 mA.
 <!-- sweetspot:end -->
 
 ### The term the calculator leaves out
