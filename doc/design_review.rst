@@ -56,7 +56,10 @@ R26 to R28 and R32 stay open until the whole macro is drawn.
        at 320, 480 and 640 um. The null lies at 0.72 to 0.88 mA, below code 0 (0.97 mA) at every
        corner, because code 4 stays at 1.32 mA for NF at ss_hot. The runs on fc38050 put the stage's
        peak at or below 0.885 to 0.996 mA and the calculator's null at 1.24 to 1.96 mA, and `make
-       cascode` shows the cascode as the term the calculator leaves out. This finding stays open, in signoff/pending as sweet_spot_at_mid_code.
+       cascode` shows the cascode as the term the calculator leaves out. `make sweep` on 1b08f79, after
+       the repairs of bias_gen and the redrawn core, puts the peak at code 0 at ss_cold and ss_hot
+       and below it at tt and ff_hot. This finding stays open, in signoff/pending as
+       sweet_spot_at_mid_code.
    * - R5
      - A port's z0 loads RFOUT in the operating point, so mu would describe a circuit at 10 mA in M5.
      - serious
@@ -143,7 +146,7 @@ R26 to R28 and R32 stay open until the whole macro is drawn.
        than 30 mV from code 4.
      - `make sweetspot` on fc38050, whose sweep `make sweep` now runs, steps codes 0 to 7 at IREF
        of 96, 100 and 104 uA at the four corners. M1's VDS moves at most 14.3 mV from code 4 and RFOUT at most 21.4 mV, so every
-       point is in the peaks. On 498d22a M1's VDS moved 30.3 to 37.2 mV at code 0 with 104 uA,
+       point is in the peaks. `make sweep` on 1b08f79 reads 16 and 17 mV. On 498d22a M1's VDS moved 30.3 to 37.2 mV at code 0 with 104 uA,
        since VCAS held while M2's gate-source voltage fell with the code. bias_gen now feeds a part
        of the VCAS replica's current from the trimmed leg (MQ4).
    * - R15

@@ -590,9 +590,9 @@ tt load 549.0, m2_drain 0.0, vouts 1.8:
 | 2.728 | -11.42 | -12.66 | -4.46 | -17.47 |
 <!-- cascode:end -->
 
-- The stage's IIP3 rises toward code 0 at every corner, and its peak lies at or below the sweep's lowest current (0.885 to 0.996 mA). The -30 and -40 dBm sweeps agree on code 0, and the IM3 slope there is 2.81 to 3.03.
-- The calculator puts the null at 1.24 to 1.96 mA, 40 to 97 % above the swept peak. Its IIP3 against current is a broad plateau (doc/sweet_spot.png), so the null's place is loosely set.
-- The sweep's own check passes, and every point is in the peaks. M1's mean VDS stays within 14.3 mV of code 4 (ff_hot, code 0 at 104 uA) and RFOUT within 21.4 mV (tt, code 0 at 96 uA), against 30 mV.
+- The stage's IIP3 rises toward code 0 at every corner. At -40 dBm its peak lies at code 0 at ss_cold and ss_hot (0.952 and 0.963 mA) and at or below the sweep's lowest current at tt and ff_hot (0.921 and 0.991 mA). The -30 and -40 dBm sweeps agree on code 0, and the IM3 slope there is 2.87 to 3.07.
+- The calculator puts the null at 1.24 to 1.94 mA, 31 to 96 % above the swept peak. Its IIP3 against current is a broad plateau (doc/sweet_spot.png), so the null's place is loosely set.
+- The sweep's own check passes, and every point is in the peaks. M1's mean VDS stays within 16 mV of code 4 (ss_cold, code 0 at 96 uA) and RFOUT within 17 mV (tt, code 0 at 104 uA), against 30 mV, by the three-decimal table of build/sweep/points.md.
 - The first run, on 498d22a (113 min wall with JOBS=4), failed that check. M1's VDS moved 30.3 to 37.2 mV from code 4 at code 0 with 104 uA at every corner, and at code 1 with 104 uA at ss_hot. Its peaks and the calculator's nulls were the same as above within 0.1 %, since the lowest point of each sweep, code 0 at 96 uA, was in both. The fix is in bias_gen (design failures above).
 
 ### From the SiGe sweet spot to the MOS device
