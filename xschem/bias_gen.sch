@@ -9,7 +9,7 @@ RR: 1.9 kohm at IREF, about 0.2 V, so the cascodes sit just above the saturation
 MN0, MC0: 16 units of 4 fingers of 2 um, L=2 for matching, carry IREF of 100 uA} 0 -1160 0 0 0.2 0.2 {}
 T {TRIMMED LEGS
 Unit of 4 fingers of 2 um at 6.25 uA. The base leg of 10 units and legs of 1, 2 and 4 units give 10 + code units,
-7 % steps about code 4, which sets M1 to 1.31 mA at tt, where NF at ss_hot is 5.0 dB.
+7 % steps about code 4, which sets M1 to 1.31 mA at tt, where NF at ss_hot is 5.17 dB (5.46 dB on the core's rc extraction).
 Code 7 (1.57 mA at ss_hot) bounds the step, M2 keeping about 40 mV above its VDSAT at the two-tone trough at ss_hot on the schematic.
 Multi-finger devices are used from 4 fingers up, where the models scale with the finger count.
 MS1, MS2, MS4: trim switches in the drains, as wide as their legs} 0 -900 0 0 0.2 0.2 {}
@@ -21,8 +21,8 @@ T {FIXED LEG AND GENERATORS
 MNF, MCF: 8 units, 50 uA into the diode MQ0 (32 fingers of 2 um, L=1)
 MQ1: 12 fingers, 18.8 uA from the fixed leg beside MQ4, so VCAS follows M2's VGS over the codes
 MCR on RCR: 4 fingers of M2's 5 um at 24 uA, RCR 30.8 um so M1 keeps about 0.3 V of VDS and M2 takes the rest
-MNV, MCV: 4 units, 25 uA into MQ5, a diode of 64 fingers of 2 um at L=2 for MQ2 alone
-MQ2: 128 fingers of 2 um at L=2, 50 uA at a VDSAT of 0.07 to 0.1 V, since VFGR sits within 0.2 V of VDD at 1.62 V
+MNV, MCV: 4 units, 25 uA into MQ5, a diode of 128 fingers of 2 um at L=2 for MQ2 alone
+MQ2: 256 fingers of 2 um at L=2, 50 uA at a VDSAT of 0.07 to 0.1 V, since VFGR sits within 0.2 V of VDD at 1.62 V
 MFR on RFR: 4 fingers of M5's 5 um at 50 uA, RFR 20.7 um
 RFV: 273 um from VDD to NFR, 7 % of NFR from VDD and a smaller share of RFOUT from RFR's corner spread, so RFOUT stays
 0.46 to 0.51 V over the corners with MQ2 at least 85 mV above VDSAT at 1.62 V. RFOUT moves 11 to 16 mV for 100 mV of VDD

@@ -200,15 +200,15 @@ From `make sweep` on 1b08f79, cg_stage extracted.
 ### Frequency response
 
 <!-- curves:begin -->
-From `make curves` on a6ee590, cg_stage extracted, code 4, IREF 100 uA.
-S11 and gain in dB from the ac bench, NF in dB from the noise bench, at 863, 915 and 928 MHz.
+From `make curves` on 7da1d2b, cg_stage extracted.
+Code 4, IREF 100 uA. S11 and gain in dB from the ac bench, NF in dB from the noise bench, at 863, 915 and 928 MHz.
 
 | Corner | S11 863 | S11 915 | S11 928 | Gain 863 | Gain 915 | Gain 928 | NF 863 | NF 915 | NF 928 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -18.9 | -18.9 | -18.8 | 16.04 | 15.72 | 15.64 | 4.09 | 4.12 | 4.13 |
-| ss_cold | -14.2 | -14.2 | -14.2 | 16.72 | 16.38 | 16.30 | 3.12 | 3.15 | 3.16 |
-| ss_hot | -23.1 | -23.1 | -23.1 | 15.79 | 15.43 | 15.34 | 5.00 | 5.05 | 5.06 |
-| ff_hot | -29.6 | -28.8 | -28.6 | 15.25 | 14.99 | 14.92 | 4.91 | 4.94 | 4.94 |
+| tt | -18.9 | -18.8 | -18.8 | 15.26 | 14.90 | 14.81 | 4.19 | 4.23 | 4.24 |
+| ss_cold | -14.0 | -14.0 | -14.0 | 15.89 | 15.51 | 15.42 | 3.21 | 3.24 | 3.25 |
+| ss_hot | -22.6 | -22.6 | -22.5 | 14.89 | 14.49 | 14.39 | 5.11 | 5.17 | 5.19 |
+| ff_hot | -29.8 | -28.9 | -28.7 | 14.55 | 14.24 | 14.16 | 5.03 | 5.06 | 5.07 |
 
 ![S11, gain and NF over the band at the four corners](frequency_response.png)
 <!-- curves:end -->
@@ -218,52 +218,53 @@ S11 and gain in dB from the ac bench, NF in dB from the noise bench, at 863, 915
 We read IIP3 at -30, -40 and -50 dBm per tone to set the specification's -30 dBm figure against the small-signal one. Two more levels, -60 and -70 dBm, show the bench's own floor, since the device's IM3 lies far under what the bench reads there.
 
 <!-- slope:begin -->
-From `make slope` on 5d67667, tt, code 4, cg_stage extracted, 910 and 915 MHz.
+From `make slope` on ac0074f, cg_stage extracted, with uncommitted edits to documents and schematic notes only.
+tt, code 4, 910 and 915 MHz.
 Each level ran with the window starting at 300, 700, 1100 ns. We use the later of the first two starts whose stage and macro IIP3 agree within 0.2 dB.
 
 | Level per tone (dBm) | Window | Stage IIP3 (dBm) | Macro IIP3 (dBm) | Stage IM3 (dBc) | Macro IM3 (dBc) | Used |
 |---|---|---|---|---|---|---|
-| -30.0 | 300 to 500 ns | 1.81 | 0.04 | -63.6 | -60.1 |  |
-| -30.0 | 700 to 900 ns | 1.80 | 0.01 | -63.6 | -60.0 | yes |
-| -30.0 | 1100 to 1300 ns | 1.80 | 0.01 | -63.6 | -60.0 |  |
-| -40.0 | 300 to 500 ns | 1.61 | -0.14 | -83.2 | -79.7 |  |
-| -40.0 | 700 to 900 ns | 1.62 | -0.18 | -83.2 | -79.6 | yes |
-| -40.0 | 1100 to 1300 ns | 1.62 | -0.18 | -83.2 | -79.6 |  |
-| -50.0 | 300 to 500 ns | -0.18 | -4.14 | -99.6 | -91.7 |  |
-| -50.0 | 700 to 900 ns | -0.18 | -3.96 | -99.6 | -92.1 | yes |
-| -50.0 | 1100 to 1300 ns | -0.18 | -3.95 | -99.6 | -92.1 |  |
+| -30.0 | 300 to 500 ns | 1.85 | -1.16 | -63.7 | -57.7 |  |
+| -30.0 | 700 to 900 ns | 1.86 | -1.18 | -63.7 | -57.6 | yes |
+| -30.0 | 1100 to 1300 ns | 1.86 | -1.18 | -63.7 | -57.6 |  |
+| -40.0 | 300 to 500 ns | 1.61 | -1.24 | -83.2 | -77.5 |  |
+| -40.0 | 700 to 900 ns | 1.62 | -1.28 | -83.2 | -77.4 | yes |
+| -40.0 | 1100 to 1300 ns | 1.62 | -1.29 | -83.2 | -77.4 |  |
+| -50.0 | 300 to 500 ns | 0.70 | -3.47 | -101.4 | -93.1 |  |
+| -50.0 | 700 to 900 ns | 0.70 | -3.36 | -101.4 | -93.3 | yes |
+| -50.0 | 1100 to 1300 ns | 0.70 | -3.36 | -101.4 | -93.3 |  |
 
 | Between (dBm per tone) | Stage slope (dB/dB) | Macro slope (dB/dB) | Lower level reads |
 |---|---|---|---|
-| -40.0 to -30.0 | 2.96 | 2.96 | third order |
-| -50.0 to -40.0 | 2.64 | 2.24 | the floor |
+| -40.0 to -30.0 | 2.95 | 2.98 | third order |
+| -50.0 to -40.0 | 2.82 | 2.58 | the floor |
 
 The floor levels ran once each, at the window below.
 
 | Level per tone (dBm) | Window | Stage IM3 (dBc) | Macro IM3 (dBc) | Third order from -40.0 dBm, stage and macro (dBc) | Stage IIP3 read (dBm) | Macro IIP3 read (dBm) |
 |---|---|---|---|---|---|---|
-| -60.0 | 700 to 900 ns | -114.1 | -102.7 | -123.2 and -119.6 | -2.96 | -8.66 |
-| -70.0 | 700 to 900 ns | -126.7 | -112.9 | -143.2 and -139.6 | -6.63 | -13.56 |
+| -60.0 | 700 to 900 ns | -115.2 | -103.8 | -123.2 and -117.4 | -2.42 | -8.09 |
+| -70.0 | 700 to 900 ns | -121.0 | -112.7 | -143.2 and -137.4 | -9.51 | -13.63 |
 
 - Every level is settled from the start given here, since its stage and macro IIP3 move by less than 0.2 dB to the next start (-30 dBm from 300 ns, -40 dBm from 300 ns, -50 dBm from 300 ns).
-- The bench's floor is what it reads at -60 and -70 dBm per tone, where the third-order IM3 lies at least 6 dB lower. It falls with a slope of 2.27 at OUTS and 2.02 at RFOUT, where a third-order product falls with 3, so it is the simulator's and not the device's.
-- -50 dBm reads the floor. Its IM3 slope to the level above is 2.64 at OUTS and 2.24 at RFOUT, and the floor's line gives -101.4 and -92.5 dBc there against readings of -99.6 and -92.1 dBc. Its IIP3 readings (-0.18 and -3.96 dBm) are not the device's.
-- -40 dBm keeps a slope of 3 within 0.1 to -30 dBm, so its IIP3 is the small-signal figure, 1.62 dBm at OUTS and -0.18 dBm at RFOUT. The -30 dBm figure (1.80 and 0.01 dBm) lies 0.18 dB above it at OUTS and 0.19 dB above it at RFOUT.
+- The bench's floor is what it reads at -60 and -70 dBm per tone, where the third-order IM3 lies at least 6 dB lower. It falls with a slope of 1.58 at OUTS and 1.89 at RFOUT, where a third-order product falls with 3, so it is the simulator's and not the device's.
+- -50 dBm reads the floor. Its IM3 slope to the level above is 2.82 at OUTS and 2.58 at RFOUT, and the floor's line gives -109.3 and -94.9 dBc there against readings of -101.4 and -93.3 dBc. Its IIP3 readings (0.70 and -3.36 dBm) are not the device's.
+- -40 dBm keeps a slope of 3 within 0.1 to -30 dBm, so its IIP3 is the small-signal figure, 1.62 dBm at OUTS and -1.28 dBm at RFOUT. The -30 dBm figure (1.86 and -1.18 dBm) lies 0.24 dB above it at OUTS and 0.10 dB above it at RFOUT.
 - The same measurement on the source voltage reads at most -177 dBc, so the resampling and the window add nothing at these levels.
 <!-- slope:end -->
 
 ### Compression, from the model
 
 <!-- compression:begin -->
-From `make compression` on 8cf30a0, code 4, IREF 100 uA. Each corner fits the Verilog-A model to its transistors (cg_stage extracted) as the model bench does, then runs one 915 MHz tone on the model from -45 dBm in 1 dB steps until the gain has fallen more than 1 dB, and three steps past.
+From `make compression` on ac0074f, cg_stage extracted, with uncommitted edits to documents and schematic notes only. Code 4, IREF 100 uA. Each corner fits the Verilog-A model to its transistors as the model bench does, then runs one 915 MHz tone on the model from -45 dBm in 1 dB steps until the gain has fallen more than 1 dB, and three steps past.
 Gain in dB from the available port voltage to RFOUT over 300 to 500 ns. P1dB is the input level, interpolated, where the gain is 1 dB under its value at -45 dBm. The rise is the gain at the last level less the least gain of the run. Off the harmonics is the RMS of RFOUT off the harmonics of 915 MHz, less its mean and drift, over the tone, at the worst level. A level over 0.1 gives no periodic response and fails the corner. The model bench's own P1dB, against its gain at -30 dBm, and its IIP3 error against the transistors are beside it.
 
 | Corner | Gain at -45 dBm | Gain at -30 dBm | Gain at -20 dBm | Gain at -10 dBm | P1dB (dBm) | Rise after the least gain (dB) | Most off the harmonics | Model bench P1dB (dBm) | Model IIP3 error (dB) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15.66 | 15.65 | 15.60 | 13.79 | -11.57 | 0.00 | 0.00 | -11.56 | 0.04 | done |
-| ss_cold | 16.34 | 16.34 | 16.29 | 12.90 | -13.75 | 0.00 | 0.00 | -13.74 | 0.17 | done |
-| ss_hot | 15.41 | 15.40 | 15.32 |  | -14.34 | 0.00 | 0.00 | -14.32 | 0.38 | done |
-| ff_hot | 14.90 | 14.89 | 14.82 | 12.86 | -11.86 | 0.00 | 0.00 | -11.84 | 0.02 | done |
+| tt | 14.84 | 14.83 | 14.75 | 12.68 | -12.03 | 0.00 | 0.00 | -12.00 | 0.03 | done |
+| ss_cold | 15.47 | 15.46 | 15.40 | 12.05 | -13.73 | 0.00 | 0.00 | -13.71 | 0.47 | done |
+| ss_hot | 14.49 | 14.48 | 14.38 |  | -14.24 | 0.00 | 0.00 | -14.22 | 0.39 | done |
+| ff_hot | 14.17 | 14.15 | 14.02 | 11.96 | -12.25 | 0.00 | 0.00 | -12.20 | 0.01 | done |
 
 ![Gain against input level on the model, P1dB marked](compression.png)
 <!-- compression:end -->
@@ -271,25 +272,25 @@ Gain in dB from the available port voltage to RFOUT over 300 to 500 ns. P1dB is 
 ### Output spectrum, from the model
 
 <!-- spectrum:begin -->
-From `make spectrum` on 5f4cbc6, code 4, IREF 100 uA, 910 and 915 MHz at -30 dBm per tone. Each corner fits the Verilog-A model to its transistors (cg_stage extracted) as the model bench does.
+From `make spectrum` on ac0074f, cg_stage extracted, with uncommitted edits to documents and schematic notes only. Code 4, IREF 100 uA, 910 and 915 MHz at -30 dBm per tone. Each corner fits the Verilog-A model to its transistors as the model bench does.
 The model runs a window of 2000 ns from 1000 ns (500 kHz resolution), the transistors' own twotone deck a window of 200 ns from 300 ns (5 MHz resolution), both at RFOUT. Products are in dBc against the mean of the two tones. The floor is what the same measurement reads on the source voltage, which holds no distortion. The settling column is the model's product in the first 200 ns of its window less the same in the last 200 ns.
 
 tt:
 
 | Product | Frequency (MHz) | Model, 2 us (dBc) | Transistors, 200 ns (dBc) | Floor, 2 us (dBc) | Floor, 200 ns (dBc) | Model settling (dB) |
 |---|---|---|---|---|---|---|
-| tone | 910 | 60.73 mV | 61.15 mV |  |  | 0.00 |
-| tone | 915 | 60.53 mV | 60.95 mV |  |  | -0.00 |
-| IM3 | 905 | -59.5 | -60.1 | -167.9 | -188.1 | 0.00 |
-| IM3 | 920 | -60.4 | -60.5 | -167.8 | -188.0 | 0.00 |
-| IM5 | 900 | -88.2 | -85.1 | -173.1 | -197.3 | -0.00 |
-| IM5 | 925 | -87.7 | -93.6 | -172.9 | -197.1 | -0.01 |
-| difference | 5 | -20.1 | -21.0 | -248.4 | -252.9 | 0.00 |
-| second harmonic | 1820 | -44.2 | -47.8 | -208.1 | -253.8 | -0.00 |
-| sum | 1825 | -38.3 | -41.6 | -208.1 | -255.0 | -0.00 |
-| second harmonic | 1830 | -44.1 | -47.6 | -208.1 | -259.6 | -0.00 |
+| tone | 910 | 55.23 mV | 55.59 mV |  |  | 0.00 |
+| tone | 915 | 55.03 mV | 55.38 mV |  |  | -0.00 |
+| IM3 | 905 | -57.7 | -57.7 | -167.9 | -188.1 | 0.00 |
+| IM3 | 920 | -58.3 | -58.1 | -167.8 | -188.0 | 0.00 |
+| IM5 | 900 | -88.5 | -85.3 | -173.1 | -197.3 | -0.00 |
+| IM5 | 925 | -87.9 | -94.3 | -172.9 | -197.1 | -0.00 |
+| difference | 5 | -19.6 | -20.2 | -249.5 | -252.9 | 0.00 |
+| second harmonic | 1820 | -42.6 | -46.0 | -208.1 | -253.8 | -0.00 |
+| sum | 1825 | -36.6 | -39.9 | -208.1 | -255.0 | -0.00 |
+| second harmonic | 1830 | -42.6 | -46.0 | -208.2 | -259.6 | -0.00 |
 
-The largest bin of the model's window off the 5 MHz grid is -110.6 dBc.
+The largest bin of the model's window off the 5 MHz grid is -113.7 dBc.
 <!-- spectrum:end -->
 
 ## Layout
