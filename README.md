@@ -112,6 +112,7 @@ make test     # the tests: unit tests, then the same sign-off (CI runs this)
 | `make clean` | | removes build |
 
 - The record targets (sweep to spectrum) call `signoff sim signoff/plait.toml` for their runs and then one report module of plait/, which reads the runs and rewrites its blocks between their `<!-- NAME:begin -->` and `<!-- NAME:end -->` lines. A run that gave no data fails the target, and a corner that fails is still written as failed before the target fails.
+- On 1b08f79 `make sweep` took 28 min 54 s with `JOBS=8` (its report step was rerun after 89dd0cd, which leaves the low-gain runs that rows add out of the records), `make curves mos` took under 3 min and `make slope compression spectrum` 7 min 54 s, both with `JOBS=8` on the same circuit.
 - `CORNERS=`, `CODES=` and `IREFS=` narrow a record, `JOBS=` sets its parallel runs, `DATASHEET=`, `NOTES=` and `PICTURES=` send its blocks and plots to copies, and `SIM_OPTIONS=--schematic` runs every block from its schematic where a drawn block is not ready. Each block names the target, the commit and whether cg_stage ran extracted.
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone of 25a0e71 with an empty HOME and the locked files beside it, it took 12 min 45 s wall on 8 cores, and signoff/cg_stage.toml, signoff/crossings.toml and signoff/plait.toml ended SIGNOFF PASS with the lock check passed, signoff/crossings_rc.toml SIGNOFF OPEN. The rows of signoff/plait.toml took 4 min 7 s of it and its five faults 6 min 50 s. The previous release's CI took 49 min 40 s, most of it in transients on the core's finger-by-finger extraction, which the merged netlist removes.
