@@ -19,13 +19,7 @@ etrim0 trim0 0 vdd 0 {trim_code-2*floor(trim_code/2)}
 ven en 0 pwl(0 {vdd} {time_off} {vdd} {time_off+1n} 0 {time_on} 0 {time_on+1n} {vdd})
 vgain gain 0 pwl(0 {vdd} {time_low} {vdd} {time_low+1n} 0 {time_high} 0 {time_high+1n} {vdd})
 
-* BENCH CURRENT
-* A pfet mirror on its own supply gives IREF a compliance, so the pin rises to that supply once the macro opens its path.
-vbench bench 0 {vdd}
-ireference mirror 0 {iref}
-xreference mirror mirror bench bench sky130_fd_pr__pfet_01v8 l=2 w=40 nf=8
-xsource pin mirror bench bench sky130_fd_pr__pfet_01v8 l=2 w=40 nf=8
-vpin pin iref 0
+.include bench_current.inc
 
 * PORT
 vtone src 0 dc 0 sin(0 20m 915e6)

@@ -12,13 +12,7 @@ etrim0 trim0 0 vdd 0 {trim_code-2*floor(trim_code/2)}
 ven en 0 0
 egain gain 0 vdd 0 1
 
-* BENCH CURRENT
-* A pfet mirror on its own supply gives IREF a compliance, so the pin rises to that supply once the macro opens its path.
-vbench bench 0 {vdd}
-ireference mirror 0 {iref}
-xreference mirror mirror bench bench sky130_fd_pr__pfet_01v8 l=2 w=40 nf=8
-xsource pin mirror bench bench sky130_fd_pr__pfet_01v8 l=2 w=40 nf=8
-vpin pin iref 0
+.include bench_current.inc
 
 * COIL, MACRO, MIXER PORT AND PORT
 xcoil rfin 0 input_coil
