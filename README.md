@@ -25,7 +25,7 @@ PLAIT is a common-gate low-noise amplifier hard macro on SKY130 for an 863 to 92
 
 ## Results
 
-Figures at code 4 and 100 uA from the whole CI run (`.ci/run` on a clean clone of 25a0e71 with an empty HOME, and again on 91b4df6 with the same figures), in which signoff/plait.toml, signoff/cg_stage.toml and signoff/crossings.toml ended SIGNOFF PASS and signoff/crossings_rc.toml SIGNOFF OPEN on its pending NF row. cg_stage (M1 to M4, RL, the gain-step load and switch, and the bias filter of VG) is drawn. The macro's rows run on its capacitance extraction with parallel fingers merged, and signoff/cg_stage.toml judges it on its rc extraction. bias_gen, the follower and the bench loads are simulated from their schematic netlists with estimated wire loads between the blocks. The command's table words every row of signoff/plait.toml "met on the schematic" even so, while its notes name bias_gen, the follower and the bench loads as the blocks with no layout extracted.
+Figures at code 4 and 100 uA from the whole CI run (`.ci/run` on a clean clone of 25a0e71 with an empty HOME, and again on 91b4df6 and a3759f1 with the same figures), in which signoff/plait.toml, signoff/cg_stage.toml and signoff/crossings.toml ended SIGNOFF PASS and signoff/crossings_rc.toml SIGNOFF OPEN on its pending NF row. cg_stage (M1 to M4, RL, the gain-step load and switch, and the bias filter of VG) is drawn. The macro's rows run on its capacitance extraction with parallel fingers merged, and signoff/cg_stage.toml judges it on its rc extraction. bias_gen, the follower and the bench loads are simulated from their schematic netlists with estimated wire loads between the blocks. The command's table words every row of signoff/plait.toml "met on the schematic" even so, while its notes name bias_gen, the follower and the bench loads as the blocks with no layout extracted.
 
 ### Full gain (EN and GAIN high)
 
@@ -115,7 +115,7 @@ make test     # the tests: unit tests, then the same sign-off (CI runs this)
 - On 1b08f79 `make sweep` took 28 min 54 s with `JOBS=8` (its report step was rerun after 89dd0cd, which leaves the low-gain runs that rows add out of the records), `make curves mos` took under 3 min and `make slope compression spectrum` 7 min 54 s, both with `JOBS=8` on the same circuit.
 - `CORNERS=`, `CODES=` and `IREFS=` narrow a record, `JOBS=` sets its parallel runs, `DATASHEET=`, `NOTES=` and `PICTURES=` send its blocks and plots to copies, and `SIM_OPTIONS=--schematic` runs every block from its schematic where a drawn block is not ready. Each block names the target, the commit and whether cg_stage ran extracted.
 
-CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone of 91b4df6 with an empty HOME and the locked files beside it, it took 11 min 48 s wall on 8 cores. signoff/cg_stage.toml, signoff/crossings.toml and signoff/plait.toml ended SIGNOFF PASS with the lock check passed, and signoff/crossings_rc.toml SIGNOFF OPEN on its pending row. The rows of signoff/plait.toml took 3 min 50 s of it and its five faults 6 min 24 s. The run on 25a0e71 took 12 min 45 s. The previous release's CI took 49 min 40 s, most of it in transients on the core's finger-by-finger extraction, which the merged netlist removes.
+CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone of a3759f1 with an empty HOME and the locked files beside it, it took 11 min 41 s wall on 8 cores. signoff/cg_stage.toml, signoff/crossings.toml and signoff/plait.toml ended SIGNOFF PASS with the lock check passed, and signoff/crossings_rc.toml SIGNOFF OPEN on its pending row. The runs on 25a0e71 and 91b4df6 took 12 min 45 s and 11 min 48 s, with the same figures. The previous release's CI took 49 min 40 s, most of it in transients on the core's finger-by-finger extraction, which the merged netlist removes.
 
 ## Tools
 

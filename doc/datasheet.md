@@ -69,7 +69,7 @@ EN and GAIN are static CMOS levels on VDD, like the trim pins, with no logic beh
 
 ## Results
 
-Figures at code 4 and 100 uA from the whole CI run on a clean clone of 25a0e71 (signoff/plait.toml and signoff/cg_stage.toml ended SIGNOFF PASS), repeated with the same figures on 91b4df6. The core is drawn: the macro's rows run on its capacitance extraction with parallel fingers merged, and the rows marked rc on its rc extraction, which holds the wire resistance. bias_gen and the follower are simulated from their schematics with estimated wire loads between the blocks. Gain runs from the available port voltage to RFOUT. The two tones are 910 and 915 MHz at -30 dBm each.
+Figures at code 4 and 100 uA from the whole CI run on a clean clone of 25a0e71 (signoff/plait.toml and signoff/cg_stage.toml ended SIGNOFF PASS), repeated with the same figures on 91b4df6 and a3759f1. The core is drawn: the macro's rows run on its capacitance extraction with parallel fingers merged, and the rows marked rc on its rc extraction, which holds the wire resistance. bias_gen and the follower are simulated from their schematics with estimated wire loads between the blocks. Gain runs from the available port voltage to RFOUT. The two tones are 910 and 915 MHz at -30 dBm each.
 
 ### Full gain (EN and GAIN high)
 
