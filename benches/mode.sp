@@ -36,9 +36,17 @@ set wr_singlescale
 set wr_vecnames
 * Steps of 40 ps read the gain about 0.1 dB under 20 ps and every settling time the same, in half the time.
 tran 40p 2540n 0 40p
-linearize v(src) v(rfout) v(en) v(gain) i(vdd) i(vpin)
+* GATE TERMINALS
+* The signal path's devices and bias_gen's devices on its outputs, for their gate-source and gate-drain voltages.
+linearize v(src) v(rfout) v(en) v(gain) i(vdd) i(vpin) v(vdd) v(rfin) v(xlna.outs) v(xlna.irep) v(xlna.vcas) v(xlna.vbf)
++ v(xlna.xstage.vg) v(xlna.xstage.d1) v(xlna.xstage.n34) v(xlna.xstage.sw) v(xlna.xfollower.fg)
++ v(xlna.xbias.pt) v(xlna.xbias.enb) v(xlna.xbias.pf) v(xlna.xbias.pv) v(xlna.xbias.vcasr) v(xlna.xbias.ncr)
++ v(xlna.xbias.vfgr) v(xlna.xbias.nfr) v(xlna.vfg) v(xlna.xbias.vbfr)
 let i_vdd = i(vdd)
 let i_iref = i(vpin)
-wrdata mode.dat v(src) v(rfout) v(en) v(gain) i_vdd i_iref
+wrdata mode.dat v(src) v(rfout) v(en) v(gain) i_vdd i_iref v(vdd) v(rfin) v(xlna.outs) v(xlna.irep) v(xlna.vcas) v(xlna.vbf)
++ v(xlna.xstage.vg) v(xlna.xstage.d1) v(xlna.xstage.n34) v(xlna.xstage.sw) v(xlna.xfollower.fg)
++ v(xlna.xbias.pt) v(xlna.xbias.enb) v(xlna.xbias.pf) v(xlna.xbias.pv) v(xlna.xbias.vcasr) v(xlna.xbias.ncr)
++ v(xlna.xbias.vfgr) v(xlna.xbias.nfr) v(xlna.vfg) v(xlna.xbias.vbfr)
 .endc
 .end

@@ -17,6 +17,37 @@ OFF_READ_WINDOW = 100e-9
 EDGE_GUARD = 2e-9  # the pins have 1 ns edges
 GAIN_STEP_MIN_DB = 3.0
 MODE_COLUMNS = ("time", "v(src)", "v(rfout)", "v(en)", "v(gain)", "i_vdd", "i_iref")
+GATE_READ_V = 0.01
+# Gate, source and drain of the signal path's devices and of bias_gen's devices on its outputs and their replicas,
+# by the mode deck's node names. None is VSS, the bench's ground.
+GATE_DEVICES = {
+    "stage": {
+        "m1": ("xlna.xstage.vg", "rfin", "xlna.xstage.d1"),
+        "m2": ("xlna.vcas", "xlna.xstage.d1", "xlna.outs"),
+        "m3": ("xlna.irep", None, "xlna.xstage.n34"),
+        "m4": ("xlna.vcas", "xlna.xstage.n34", "xlna.irep"),
+        "ms": ("gain", "vdd", "xlna.xstage.sw"),
+    },
+    "follower": {
+        "m5": ("xlna.xfollower.fg", "rfout", "vdd"),
+        "m6": ("xlna.vbf", None, "rfout"),
+    },
+    "bias": {
+        "mp1": ("xlna.xbias.pt", "vdd", "xlna.irep"),
+        "mdr": ("xlna.xbias.enb", None, "xlna.irep"),
+        "mdc": ("xlna.xbias.enb", None, "xlna.vcas"),
+        "mdf": ("xlna.xbias.enb", None, "xlna.vfg"),
+        "mdb": ("xlna.xbias.enb", None, "xlna.vbf"),
+        "mq1": ("xlna.xbias.pf", "vdd", "xlna.xbias.vcasr"),
+        "mq4": ("xlna.xbias.pt", "vdd", "xlna.xbias.vcasr"),
+        "mcr": ("xlna.xbias.vcasr", "xlna.xbias.ncr", "xlna.xbias.vcasr"),
+        "mq2": ("xlna.xbias.pv", "vdd", "xlna.xbias.vfgr"),
+        "mfr": ("xlna.xbias.vfgr", "xlna.xbias.nfr", "xlna.xbias.vfgr"),
+        "mq3": ("xlna.xbias.pf", "vdd", "xlna.xbias.vbfr"),
+        "mbr": ("xlna.xbias.vbfr", None, "xlna.xbias.vbfr"),
+    },
+}
+GATE_COLUMNS = tuple(dict.fromkeys(f"v({node})" for block in GATE_DEVICES.values() for terminals in block.values() for node in terminals if node))
 
 
 # SUPPLY CURRENT
@@ -31,6 +62,27 @@ def sleep_figures(current_vdd, current_iref):
     vdd = -1e6 * float(np.mean(np.asarray(current_vdd, dtype=float)))
     iref = 1e6 * float(np.mean(np.asarray(current_iref, dtype=float)))
     return {"sleep_ua": abs(vdd) + abs(iref), "sleep_vdd_ua": vdd, "sleep_iref_ua": iref}
+
+
+# GATE VOLTAGES
+def read_to_step(value):
+    return round(value / GATE_READ_V) * GATE_READ_V
+
+
+def gate_figures(columns):
+    """Largest gate-source or gate-drain voltage of each block's devices, and of the signal path's, read to 10 mV."""
+    supply = np.asarray(columns["v(vdd)"], dtype=float)
+    voltage = {None: np.zeros_like(supply)}
+    voltage.update((name[2:-1], np.asarray(values, dtype=float)) for name, values in columns.items())
+    figures = {}
+    for block, devices in GATE_DEVICES.items():
+        figures[f"gate_{block}_v"] = max(
+            float(np.max(np.abs(voltage[gate] - voltage[terminal])))
+            for gate, *terminals in devices.values()
+            for terminal in terminals
+        )
+    figures["gate_signal_v"] = max(figures["gate_stage_v"], figures["gate_follower_v"])
+    return {name: read_to_step(value) for name, value in figures.items()}
 
 
 # EDGES
@@ -159,8 +211,9 @@ def mode_figures(time, source, output, enable, gain, current_vdd, current_iref):
 
 
 def _mode(directory):
-    columns = read_columns(directory / "mode.dat", MODE_COLUMNS)
-    yield from mode_figures(*columns)
+    columns = read_columns(directory / "mode.dat", MODE_COLUMNS + GATE_COLUMNS)
+    yield from gate_figures(dict(zip(GATE_COLUMNS, columns[len(MODE_COLUMNS):]))).items()
+    yield from mode_figures(*columns[: len(MODE_COLUMNS)])
 
 
 def _sleep(directory):

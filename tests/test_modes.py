@@ -156,7 +156,91 @@ def test_mode_still_drawing_current_fails():
 def test_mode_file_missing_or_garbled_fails(tmp_path):
     with pytest.raises(MeasureError):
         list(modes._mode(tmp_path))
-    header = " ".join(modes.MODE_COLUMNS)
-    (tmp_path / "mode.dat").write_text(header + "\n0 0 0 1.8 1.8 0 nan\n1e-9 0 0 1.8 1.8 0 0\n")
+    names = list(dict.fromkeys(modes.MODE_COLUMNS + modes.GATE_COLUMNS))
+    row = " ".join(["1.0"] * len(names))
+    (tmp_path / "mode.dat").write_text(" ".join(names) + "\n" + row.replace("1.0", "nan", 1) + "\n" + row + "\n")
     with pytest.raises(MeasureError):
         list(modes._mode(tmp_path))
+    short = [name for name in names if name != "v(xlna.xfollower.fg)"]
+    (tmp_path / "mode.dat").write_text(" ".join(short) + "\n" + " ".join(["1.0"] * len(short)) + "\n" + " ".join(["1.0"] * len(short)) + "\n")
+    with pytest.raises(MeasureError):
+        list(modes._mode(tmp_path))
+
+
+# GATE VOLTAGES
+def gate_columns(size=200):
+    """Working levels at 1.8 V."""
+    levels = {
+        "vdd": VDD, "rfin": 0.0, "rfout": 0.5, "gain": VDD, "en": VDD, "xlna.outs": 1.1, "xlna.irep": 0.75,
+        "xlna.vcas": 1.2, "xlna.vbf": 0.7, "xlna.vfg": 1.1, "xlna.xstage.vg": 0.75, "xlna.xstage.d1": 0.35,
+        "xlna.xstage.n34": 0.3, "xlna.xstage.sw": 1.4, "xlna.xfollower.fg": 1.1, "xlna.xbias.pt": 1.0,
+        "xlna.xbias.enb": 0.0, "xlna.xbias.pf": 1.0, "xlna.xbias.pv": 1.2, "xlna.xbias.vcasr": 1.2,
+        "xlna.xbias.ncr": 0.5, "xlna.xbias.vfgr": 1.1, "xlna.xbias.nfr": 0.5, "xlna.xbias.nfs": 0.0,
+        "xlna.xbias.vbfr": 0.7,
+    }
+    columns = {f"v({node})": np.full(size, level) for node, level in levels.items()}
+    return {name: columns[name] for name in modes.GATE_COLUMNS}
+
+
+def test_gate_columns_cover_every_terminal():
+    assert "v(xlna.xfollower.fg)" in modes.GATE_COLUMNS and "v(vdd)" in modes.GATE_COLUMNS
+    assert not any(name == "v(None)" for name in modes.GATE_COLUMNS)
+
+
+def test_gate_voltages_known_answer():
+    columns = gate_columns()
+    figures = modes.gate_figures(columns)
+    # M4's gate against its source and M5's against its drain
+    assert figures["gate_stage_v"] == pytest.approx(0.9)
+    assert figures["gate_follower_v"] == pytest.approx(0.7)
+    assert figures["gate_signal_v"] == pytest.approx(0.9)
+    columns["v(xlna.xfollower.fg)"][120] = -0.72
+    figures = modes.gate_figures(columns)
+    # M5's gate 0.72 V below VSS with its drain at VDD
+    assert figures["gate_follower_v"] == pytest.approx(2.52)
+    assert figures["gate_signal_v"] == pytest.approx(2.52)
+    assert figures["gate_stage_v"] == pytest.approx(0.9)
+
+
+def test_gate_voltages_read_the_source_side_too():
+    columns = gate_columns()
+    columns["v(rfout)"][30] = 1.7
+    columns["v(xlna.xfollower.fg)"][30] = -0.1
+    assert modes.gate_figures(columns)["gate_follower_v"] == pytest.approx(1.9)
+
+
+def test_gate_voltages_take_the_worst_in_either_order():
+    for first, second in ((2.3, 2.1), (2.1, 2.3)):
+        columns = gate_columns()
+        columns["v(xlna.xfollower.fg)"][50] = VDD - first
+        columns["v(xlna.xstage.sw)"][150] = VDD - second
+        figures = modes.gate_figures(columns)
+        assert figures["gate_follower_v"] == pytest.approx(first)
+        assert figures["gate_stage_v"] == pytest.approx(second)
+        assert figures["gate_signal_v"] == pytest.approx(max(first, second))
+
+
+def test_gate_voltages_keep_the_bias_out_of_the_signal_path():
+    columns = gate_columns()
+    columns["v(xlna.xbias.pt)"][10] = VDD + 0.3
+    columns["v(xlna.xbias.vcasr)"][10] = 0.0
+    figures = modes.gate_figures(columns)
+    assert figures["gate_bias_v"] == pytest.approx(VDD + 0.3)
+    assert figures["gate_signal_v"] == pytest.approx(0.9)
+
+
+def test_gate_voltages_are_read_to_ten_millivolts():
+    columns = {name: values * 1.98 / VDD for name, values in gate_columns().items()}
+    # a gate at VSS with its drain at VDD reads the supply
+    columns["v(xlna.vcas)"][:] = 2e-6
+    columns["v(xlna.outs)"][:] = 1.98 + 3e-3
+    assert modes.gate_figures(columns)["gate_stage_v"] == pytest.approx(1.98)
+    columns["v(xlna.outs)"][:] = 1.98 + 6e-3
+    assert modes.gate_figures(columns)["gate_stage_v"] == pytest.approx(1.99)
+
+
+def test_gate_voltages_need_every_terminal():
+    columns = gate_columns()
+    del columns["v(xlna.xfollower.fg)"]
+    with pytest.raises(KeyError):
+        modes.gate_figures(columns)
