@@ -41,12 +41,12 @@ tran 40p 2540n 0 40p
 linearize v(src) v(rfout) v(en) v(gain) i(vdd) i(vpin) v(vdd) v(rfin) v(xlna.outs) v(xlna.irep) v(xlna.vcas) v(xlna.vbf)
 + v(xlna.xstage.vg) v(xlna.xstage.d1) v(xlna.xstage.n34) v(xlna.xstage.sw) v(xlna.xfollower.fg)
 + v(xlna.xbias.pt) v(xlna.xbias.enb) v(xlna.xbias.pf) v(xlna.xbias.pv) v(xlna.xbias.vcasr) v(xlna.xbias.ncr)
-+ v(xlna.xbias.vfgr) v(xlna.xbias.nfr) v(xlna.vfg) v(xlna.xbias.vbfr)
++ v(xlna.xbias.vfgr) v(xlna.xbias.nfr) v(xlna.xbias.nfs) v(xlna.xbias.vbfr)
 let i_vdd = i(vdd)
 let i_iref = i(vpin)
 wrdata mode.dat v(src) v(rfout) v(en) v(gain) i_vdd i_iref v(vdd) v(rfin) v(xlna.outs) v(xlna.irep) v(xlna.vcas) v(xlna.vbf)
 + v(xlna.xstage.vg) v(xlna.xstage.d1) v(xlna.xstage.n34) v(xlna.xstage.sw) v(xlna.xfollower.fg)
 + v(xlna.xbias.pt) v(xlna.xbias.enb) v(xlna.xbias.pf) v(xlna.xbias.pv) v(xlna.xbias.vcasr) v(xlna.xbias.ncr)
-+ v(xlna.xbias.vfgr) v(xlna.xbias.nfr) v(xlna.vfg) v(xlna.xbias.vbfr)
++ v(xlna.xbias.vfgr) v(xlna.xbias.nfr) v(xlna.xbias.nfs) v(xlna.xbias.vbfr)
 .endc
 .end

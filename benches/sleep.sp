@@ -25,9 +25,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1n 200n 100n
-linearize i(vdd) i(vpin)
+linearize i(vdd) i(vpin) v(rfout)
 let i_vdd = i(vdd)
 let i_iref = i(vpin)
-wrdata sleep.dat i_vdd i_iref
+wrdata sleep.dat i_vdd i_iref v(rfout)
 .endc
 .end

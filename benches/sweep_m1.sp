@@ -11,7 +11,7 @@ iref vdd iref {iref}
 * The top level is spelled out so that OUTS is a node of the deck and can be held.
 xstage vdd 0 rfin irep vcas outs gain cg_stage
 xbias vdd 0 iref trim2 trim1 trim0 en irep vcas vfg vbf bias_gen
-xfollower vdd 0 outs rfout vfg vbf follower
+xfollower vdd 0 outs rfout vfg vbf vdd follower
 xport rfout vdd 0 mixer_port
 
 * SOURCE OF M1

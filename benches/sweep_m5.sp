@@ -12,7 +12,7 @@ iref vdd iref {iref}
 vfollower follower_supply 0 {vdd}
 xstage vdd 0 rfin irep vcas outs gain cg_stage
 xbias vdd 0 iref trim2 trim1 trim0 en irep vcas vfg vbf bias_gen
-xfollower follower_supply 0 outs rfout gate vbf follower
+xfollower follower_supply 0 outs rfout gate vbf follower_supply follower
 xport rfout vdd 0 mixer_port
 xcoil rfin 0 input_coil
 

@@ -31,18 +31,19 @@ GATE_DEVICES = {
     "follower": {
         "m5": ("xlna.xfollower.fg", "rfout", "vdd"),
         "m6": ("xlna.vbf", None, "rfout"),
+        "mec": ("en", "xlna.outs", "xlna.xfollower.fg"),
     },
     "bias": {
         "mp1": ("xlna.xbias.pt", "vdd", "xlna.irep"),
         "mdr": ("xlna.xbias.enb", None, "xlna.irep"),
         "mdc": ("xlna.xbias.enb", None, "xlna.vcas"),
-        "mdf": ("xlna.xbias.enb", None, "xlna.vfg"),
         "mdb": ("xlna.xbias.enb", None, "xlna.vbf"),
         "mq1": ("xlna.xbias.pf", "vdd", "xlna.xbias.vcasr"),
         "mq4": ("xlna.xbias.pt", "vdd", "xlna.xbias.vcasr"),
         "mcr": ("xlna.xbias.vcasr", "xlna.xbias.ncr", "xlna.xbias.vcasr"),
         "mq2": ("xlna.xbias.pv", "vdd", "xlna.xbias.vfgr"),
         "mfr": ("xlna.xbias.vfgr", "xlna.xbias.nfr", "xlna.xbias.vfgr"),
+        "mef": ("en", None, "xlna.xbias.nfs"),
         "mq3": ("xlna.xbias.pf", "vdd", "xlna.xbias.vbfr"),
         "mbr": ("xlna.xbias.vbfr", None, "xlna.xbias.vbfr"),
     },
@@ -58,10 +59,11 @@ def supply_current_ua(current_vdd, current_iref):
     return 1e6 * (np.abs(vdd) + np.abs(iref))
 
 
-def sleep_figures(current_vdd, current_iref):
+def sleep_figures(current_vdd, current_iref, rfout):
     vdd = -1e6 * float(np.mean(np.asarray(current_vdd, dtype=float)))
     iref = 1e6 * float(np.mean(np.asarray(current_iref, dtype=float)))
-    return {"sleep_ua": abs(vdd) + abs(iref), "sleep_vdd_ua": vdd, "sleep_iref_ua": iref}
+    level = float(np.mean(np.asarray(rfout, dtype=float)))
+    return {"sleep_ua": abs(vdd) + abs(iref), "sleep_vdd_ua": vdd, "sleep_iref_ua": iref, "rfout_sleep_v": level}
 
 
 # GATE VOLTAGES
@@ -217,7 +219,7 @@ def _mode(directory):
 
 
 def _sleep(directory):
-    columns = read_columns(directory / "sleep.dat", ("i_vdd", "i_iref"))
+    columns = read_columns(directory / "sleep.dat", ("i_vdd", "i_iref", "v(rfout)"))
     yield from sleep_figures(*columns).items()
 
 

@@ -39,24 +39,25 @@ def sequence(gain_low_db=GAIN_LOW_DB, turnon_delay=100e-9, off_tau=20e-9):
 
 # SLEEP
 def test_sleep_adds_both_currents():
-    figures = modes.sleep_figures([-0.2e-6, -0.4e-6], [0.5e-6, 0.7e-6])
+    figures = modes.sleep_figures([-0.2e-6, -0.4e-6], [0.5e-6, 0.7e-6], [1.5, 1.6])
     assert figures["sleep_ua"] == pytest.approx(0.9)
     assert figures["sleep_vdd_ua"] == pytest.approx(0.3)
     assert figures["sleep_iref_ua"] == pytest.approx(0.6)
+    assert figures["rfout_sleep_v"] == pytest.approx(1.55)
 
 
 def test_sleep_counts_a_current_taken_back_by_its_size():
-    assert modes.sleep_figures([0.3e-6], [0.6e-6])["sleep_ua"] == pytest.approx(0.9)
-    assert modes.sleep_figures([-0.3e-6], [-0.6e-6])["sleep_ua"] == pytest.approx(0.9)
+    assert modes.sleep_figures([0.3e-6], [0.6e-6], [1.5])["sleep_ua"] == pytest.approx(0.9)
+    assert modes.sleep_figures([-0.3e-6], [-0.6e-6], [1.5])["sleep_ua"] == pytest.approx(0.9)
 
 
 def test_sleep_file_missing_or_garbled_fails(tmp_path):
     with pytest.raises(MeasureError):
         list(modes._sleep(tmp_path))
-    (tmp_path / "sleep.dat").write_text("time i_vdd i_iref\n0 1e-9 oops\n1e-9 1e-9 1e-9\n")
+    (tmp_path / "sleep.dat").write_text("time i_vdd i_iref v(rfout)\n0 1e-9 oops 1.5\n1e-9 1e-9 1e-9 1.5\n")
     with pytest.raises(MeasureError):
         list(modes._sleep(tmp_path))
-    (tmp_path / "sleep.dat").write_text("time i_vdd\n0 1e-9\n1e-9 1e-9\n")
+    (tmp_path / "sleep.dat").write_text("time i_vdd i_iref\n0 1e-9 1e-9\n1e-9 1e-9 1e-9\n")
     with pytest.raises(MeasureError):
         list(modes._sleep(tmp_path))
 

@@ -36,7 +36,11 @@ L=0.5 keeps its leakage in power-down under 10 nA at ff_hot, and the pin sits at
 With EN low it opens, so no bench current flows, and the pin rises to what its source allows
 MEN: holds NB at VSS, so every nfet leg stops
 MUT, MUF, MUV: pull PT, PF and PV to VDD, so every pfet mirror stops
-MDR, MDC, MDF, MDB: pull IREP, VCAS, VFG and VBF to VSS, so M1, M2, M5 and M6 have their gates at VSS. RFOUT floats
+MDR, MDB: pull IREP and VBF to VSS, so M1, M3 and M6 have their gates at VSS
+MDC: pulls VCAS to VSS, 0.42 um wide at L=2 so that VCAS falls over about 100 ns. M2 then lets go after M1, and OUTS rises
+slowly enough for the follower's MEC to keep FG with it, so FG stays under VDD at 1.98 V when EN falls
+VFG has no switch. The follower's MEC takes FG to VDD with OUTS, and VFG follows through RFG
+MEF: opens RFR, which would draw 29 uA at tt from FG through RFG, RFF and MFR. 4 fingers of 5 um, 2 to 3.5 mV across it when on
 MER: opens RFV, which would draw 11 uA through RFR in power-down
 The other switches are minimum length and 1 or 2 um wide, since each only charges a gate or a filter MIM within 1 us,
 and none is in the signal path} 0 -1500 0 0 0.2 0.2 {}
@@ -181,7 +185,7 @@ C {lab_pin.sym} 1770 -270 0 1 {name=l105 lab=NFR}
 C {lab_pin.sym} 1770 -300 0 1 {name=l106 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1750 -180 0 0 {name=RFR W=0.69 L=20.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1750 -210 0 1 {name=l107 lab=NFR}
-C {lab_pin.sym} 1750 -150 0 1 {name=l108 lab=VSS}
+C {lab_pin.sym} 1750 -150 0 1 {name=l108 lab=NFS}
 C {lab_pin.sym} 1730 -180 0 0 {name=l109 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=MBR L=1 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 1 {name=l110 lab=VBFR}
@@ -267,18 +271,18 @@ C {lab_pin.sym} 2720 -1030 0 1 {name=l333 lab=IREP}
 C {lab_pin.sym} 2680 -1000 0 0 {name=l334 lab=ENB}
 C {lab_pin.sym} 2720 -970 0 1 {name=l335 lab=VSS}
 C {lab_pin.sym} 2720 -1000 0 1 {name=l336 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -1000 0 0 {name=MDC L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -1000 0 0 {name=MDC L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2920 -1030 0 1 {name=l337 lab=VCAS}
 C {lab_pin.sym} 2880 -1000 0 0 {name=l338 lab=ENB}
 C {lab_pin.sym} 2920 -970 0 1 {name=l339 lab=VSS}
 C {lab_pin.sym} 2920 -1000 0 1 {name=l340 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -800 0 0 {name=MDF L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 -830 0 1 {name=l341 lab=VFG}
-C {lab_pin.sym} 2680 -800 0 0 {name=l342 lab=ENB}
-C {lab_pin.sym} 2720 -770 0 1 {name=l343 lab=VSS}
-C {lab_pin.sym} 2720 -800 0 1 {name=l344 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 -800 0 0 {name=MDB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2920 -830 0 1 {name=l345 lab=VBF}
 C {lab_pin.sym} 2880 -800 0 0 {name=l346 lab=ENB}
 C {lab_pin.sym} 2920 -770 0 1 {name=l347 lab=VSS}
 C {lab_pin.sym} 2920 -800 0 1 {name=l348 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1750 -60 0 0 {name=MEF L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1770 -90 0 1 {name=l349 lab=NFS}
+C {lab_pin.sym} 1730 -60 0 0 {name=l350 lab=EN}
+C {lab_pin.sym} 1770 -30 0 1 {name=l351 lab=VSS}
+C {lab_pin.sym} 1770 -60 0 1 {name=l352 lab=VSS}
