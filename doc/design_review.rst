@@ -6,7 +6,8 @@ plan, hunting ordinary operation, limits and mode changes, and the budgets by ha
 below names the case that failed, its severity, the fix we took or the reason there is none, and the
 test or run that covers it here. R1 to R8 came from the first reading of the plan, R9 and R10 from a
 second reading with no simulation, R11 to R16 from the revised plan after the first cut, R17 to R23
-from the landed macro, and R24 to R32 from the plan for the two modes and the whole macro drawn.
+from the landed macro, R24 to R32 from the plan for the two modes and the whole macro drawn, and
+R35 from a reading of the landed modes.
 R26 to R28 and R32 stay open until the whole macro is drawn.
 
 .. list-table::
@@ -303,3 +304,9 @@ R26 to R28 and R32 stay open until the whole macro is drawn.
      - RL and the second load are drawn on the right edge of the core, which will face the
        follower. The strap itself waits for the whole macro.
      - open, for the drawn macro: the top's OUTS strap length in the design notes.
+   * - R35
+     - Wake-up drove M5's gate to -1.05 V, 3.03 V against its drain at ff_cold_high_rc, since Cc
+       held the whole supply in power-down.
+     - serious
+     - MEC shorts Cc while EN is low.
+     - the gate_voltage rows at every corner and crossing.

@@ -20,7 +20,7 @@ PLAIT is a common-gate low-noise amplifier hard macro on SKY130 for an 863 to 92
 | RFOUT | output | follower output, 0.46 to 0.51 V DC over the corners when on, into the mixer's RF port |
 | IREF | input | bench current, 100 uA into the pin |
 | TRIM2, TRIM1, TRIM0 | input | static trim of the M1 current, 0.97 mA at code 0 plus 0.087 mA a code at tt, code 4 (100) is the mid code |
-| EN | input | high runs the macro, low powers it down with no bias current and RFOUT floating |
+| EN | input | high runs the macro, low powers it down with no bias current and RFOUT lifted toward VDD by M5 |
 | GAIN | input | high gives full gain, low 6 dB less with the input match kept |
 
 ## Results
@@ -80,6 +80,8 @@ signoff/pending holds what is not met, and CI prints it before every run. As it 
 | gain_switch_off_cost | the gain-step switch costs 0.40 to 0.50 dB of full gain against a budget of 0.4 dB |
 | core_rc_nf_gap | target: NF on rc is 0.34 dB above c at ss_hot, against 0.15 dB |
 | python_third_less | target: the Python that stood before the modes is 22 % smaller, against a third |
+| gate_voltage_bias (plait, crossings) | bias_gen's pfet mirrors read up to 2.00 V from gate to drain at wake-up at ff_hot, and 1.99 V at ff, 1.98 V, -40 C, high R and C. No attempt yet |
+| wakeup_code_7 | design run: at code 7 at ff, 1.98 V, -40 C, high R and C M5 reads 1.99 V from gate to drain at wake-up. No attempt yet |
 
 The datasheet (doc/datasheet.md) holds the pins, the operating conditions, the modes, the results per mode and corner, the trim, the curves and the layout. The design notes (doc/design_notes.md) hold how each figure was reached, the sweet spot against the Volterra calculator and the step from the SiGe sweet spot to the MOS device, and the design review (doc/design_review.rst) every finding with the test or run that covers it.
 
@@ -133,7 +135,7 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clea
 | spice | plait_lna, the hand-written top level with the estimated wire loads |
 | layout | cg_stage.tcl, the Magic script of the drawn core, the script of its picture, net_resistance.py (wire resistance from the rc extraction, `make wires`) and extract_c.toml (the capacitance-only extraction that the merged netlist comes from) |
 | model | the Verilog-A model: plait_cg (input stage and cascode), plait_follower (M5 and its sink), and the macro that joins them |
-| benches | ngspice decks: function, ac, ac_low (gain step), noise, twotone, stability, idle, mode (EN and GAIN under a tone), sleep, supply (RFOUT against VDD), the model bench's decks (sweep_stage, sweep_m5, model_ac, port_ac, compression and the model_ decks), and for design runs operating, sweep_m1 (source sweep of M1), trim_pins and twotone_cascode (M1 and M2 alone) |
+| benches | ngspice decks: function, ac, ac_low (gain step), noise, twotone, stability, idle, mode (EN and GAIN under a tone, with the devices' gate voltages), sleep, supply (RFOUT against VDD), the model bench's decks (sweep_stage, sweep_m5, model_ac, port_ac, compression and the model_ decks), and for design runs operating, sweep_m1 (source sweep of M1), trim_pins and twotone_cascode (M1 and M2 alone) |
 | plait | the measurements of the benches (measure.py, modes.py for the mode and sleep benches), the finger merge of the extracted core (fingers.py), the hooks of sweep_m1 and twotone_cascode (sweetspot.py), the model bench (model.py) and its long runs (longruns.py), the Volterra calculator (volterra.py), the reader of run folders (runs.py) and the writer of document blocks (datasheet.py), and one report module for each record target (trim.py, curves.py, slope.py, mos_points.py, cascode.py, with source_sweep.py for the fits of M1's source sweep) |
 | signoff | the configurations (plait, cg_stage, crossings on the capacitance extraction and crossings_rc on the core's rc extraction, which share crossings.corners.toml), the locked limits and the pending list |
 | tests | unit tests of the measurements and the calculator, their input cases (tests/cases), and the planted faults (tests/faults) |

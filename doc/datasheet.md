@@ -11,7 +11,7 @@ The core (M1 to M4, the load, the gain-step load and switch, and the bias filter
 | VDD | supply | 1.62 to 1.98 V | supply of every block |
 | VSS | supply | 0 V | ground and substrate |
 | RFIN | input | DC near VSS (1.28 mV at tt) | source of M1, returned to VSS by the input coil, which carries M1's DC current |
-| RFOUT | output | DC 0.46 to 0.51 V over the corners when on | follower output, DC coupled into the mixer's RF port. Left floating when EN is low, with M5 and M6 off |
+| RFOUT | output | DC 0.46 to 0.51 V over the corners when on, 0.25 to 0.38 V under VDD when EN is low | follower output, DC coupled into the mixer's RF port. With EN low M5 lifts it and M6 is off |
 | IREF | input | 1.15 V at tt with 100 uA | bench current, 100 uA into the pin. No current flows when EN is low |
 | TRIM2, TRIM1, TRIM0 | input | static CMOS, VSS or VDD (low below 0.43 V, high above 0.89 V at tt) | trim code of M1's current, TRIM2 the most significant bit |
 | EN | input | static CMOS, VSS or VDD | high runs the macro. Low powers it down with no bias current |
@@ -60,9 +60,10 @@ EN and GAIN are static CMOS levels on VDD, like the trim pins, with no logic beh
 |---|---|---|
 | high | high | on, full gain (the specification's mode) |
 | high | low | on, gain 6 dB lower for strong signals, input match kept |
-| low | either | powered down: no bias current, no current into IREF, RFOUT floating with M5 and M6 off |
+| low | either | powered down: no bias current, no current into IREF, RFOUT 0.25 to 0.38 V under VDD |
 
-- Power-down opens the IREF path inside the macro, stops every mirror leg and pulls the gates of M1, M2, M5 and M6 to VSS. OUTS sits at VDD through the load. RFOUT is left to the mixer's own state.
+- Power-down opens the IREF path inside the macro, stops every mirror leg, pulls the gates of M1, M2 and M6 to VSS and shorts the follower's coupling capacitor. OUTS sits at VDD through the load and M5's gate with it, so M5 lifts RFOUT to 1.24 to 1.73 V at the four corners (sleep bench). A mixer port with a DC path from RFOUT would draw current through M5 while EN is low.
+- Over power-down, wake-up and both GAIN changes no device of cg_stage or the follower sees more than 1.98 V from its gate to its source or drain (the gate_voltage row at code 4, every corner and crossing). Two cases stay open in signoff/pending: bias_gen's pfet mirrors read up to 2.00 V at wake-up at ff_hot, and at code 7 at ff, 1.98 V, -40 C, high R and C M5 reads 1.99 V (design run). The mode bench powers down for 400 ns. With 900 ns the signal path read within 2.5 mV of it and bias_gen 5 mV higher (`signoff sim signoff/plait.toml mode --at time_on=940n --at time_low=1640n --at time_high=2040n` at the four corners on c7d1f8c). Shorter power-downs were not run.
 - With IREF open, an ideal current source into the pin has nowhere to go. Feed IREF from a source with compliance to VDD (a pfet mirror output, or the source clamped to VDD by a diode). The pin then rises toward VDD while EN is low.
 - GAIN low joins a second load to OUTS through a pfet switch. The input match is set by M1 and does not move.
 - A GAIN change steps OUTS, which the coupling capacitor carries to the follower's gate, so the gain needs a settling time after each change (below).

@@ -720,38 +720,55 @@ Every row still holds on the schematic, but the lower RFOUT costs the macro 1.9 
 
 ### Power-down on EN
 
-With EN low the inverter MIP and MIN raises ENB. MEI, a pfet in its own well on the IREF pin, opens the IREF path ahead of RR, so the bench current stops and the pin rises to its source's compliance. MEN holds NB at VSS, MUT, MUF and MUV pull the pfet mirror gates to VDD, MDR, MDC, MDF and MDB pull IREP, VCAS, VFG and VBF to VSS, and MER opens RFV. VG then falls through the gate filter, so M1, M2, M5 and M6 have their gates at VSS. In normal operation MEI carries the 100 uA with its gate at VSS and puts the pin at 1.05 to 1.27 V (ff_hot to ss_cold), which leaves 0.35 V to an on-chip source at 1.62 V.
+With EN low the inverter MIP and MIN raises ENB. MEI, a pfet in its own well on the IREF pin, opens the IREF path ahead of RR, so the bench current stops and the pin rises to its source's compliance. MEN holds NB at VSS, MUT, MUF and MUV pull the pfet mirror gates to VDD, MDR, MDC and MDB pull IREP, VCAS and VBF to VSS, and MER and MEF open RFV and RFR. VG then falls through the gate filter, so M1, M2 and M6 have their gates at VSS. In the follower MEC, a pfet on EN, shorts Cc, so the follower's gate FG follows OUTS to VDD, VFG follows FG through RFG, and M5 lifts RFOUT to 0.25 to 0.38 V under VDD with no DC path. In normal operation MEI carries the 100 uA with its gate at VSS and puts the pin at 1.05 to 1.27 V (ff_hot to ss_cold), which leaves 0.35 V to an on-chip source at 1.62 V.
 
-Sleep current, VDD and IREF together, from `signoff sim signoff/plait.toml sleep --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic -j 2` (benches/sleep.sp, EN low from the start, IREF from a pfet mirror on its own supply):
+Sleep current, VDD and IREF together, and RFOUT's level from `signoff sim signoff/plait.toml mode sleep --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 8` on c7d1f8c (benches/sleep.sp, EN low from the start, IREF from a pfet mirror on its own supply, cg_stage merged c extraction):
 
 | Corner | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Sleep current (uA) | 0.0007 | 0.00007 | 0.0024 | 0.097 | 1 at tt, 5 at every corner, target 0.1 at tt |
+| Sleep current (uA) | 0.00014 | 0.00004 | 0.0018 | 0.0050 | 1 at tt, 5 at every corner, target 0.1 at tt |
+| RFOUT with EN low (V) | 1.531 | 1.240 | 1.340 | 1.731 | |
 
-The switches add no noise in band. NF at tt reads 4.101 dB against 4.105 dB before and 4.988 against 4.993 dB at ss_hot (noise bench), and in the contributor list at tt (`python3 -m plait.contributors` on that run) every switch of bias_gen lies below 1e-4 of the added noise.
-
-For the datasheet: with EN low RFOUT is left floating, since M5 and M6 are both off. At turn-off OUTS rises to VDD through RL, Cc carries the step to the follower's gate, and M5 lifts RFOUT to about 1.0 V before it floats (mode bench at tt). The IREF pin rises to whatever its source allows, up to VDD.
+The switches add no noise in band. Before MEC and MEF, NF at tt read 4.101 dB against 4.105 dB without any switch and 4.988 against 4.993 dB at ss_hot (noise bench on d0e11eb), and in the contributor list at tt (`python3 -m plait.contributors` on that run) every switch of bias_gen lay below 1e-4 of the added noise. MEC's drain and source cost 0.03 dB of gain at tt and 0.002 dB of NF on the core's rc extraction at ss_hot (`signoff sim signoff/cg_stage.toml noise ac --corner ss_hot,tt` on c7d1f8c against the same on ff16eb5).
 
 ### Mode bench
 
 benches/mode.sp drives EN and GAIN itself and feeds IREF from the same pfet mirror. A 915 MHz tone at -30 dBm runs throughout. EN falls at 40 ns, rises at 440 ns, GAIN falls at 1340 ns and rises at 1940 ns, all with 1 ns edges, and the run stops at 2540 ns. plait/modes.py reads the gain in windows of 18 periods (19.7 ns) with each window's bias line taken off, the turn-off as the time to VDD plus IREF current under 10 uA, and every settling time at the end of the first window from which the gain stays within 0.5 dB of the segment's settled value. The settled value must agree over the last two windows within 0.1 dB, or the run fails. A figure is read up to its segment's length less two windows, so the bench reads turn-off up to 400 ns and turn-on up to 860 ns, and fails above that.
 
-Figures at code 4 from `signoff sim signoff/plait.toml mode --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic -j 2`, and at codes 0 and 7 at ss_cold from `signoff sim signoff/plait.toml mode --corner ss_cold --at trim_code=0,7 --samples 0 --schematic -j 2` (design runs, R29):
+The deck also writes the terminals of cg_stage's devices, the follower's and bias_gen's devices on its outputs and their replicas, and plait/modes.py prints each block's largest gate-source or gate-drain voltage over the whole run, read to 10 mV. The project rows gate_voltage (cg_stage and the follower) and gate_voltage_bias (bias_gen) hold them to 1.98 V at every corner and crossing. A device with its gate at one rail and a terminal at the other reads the supply, which at 1.98 V is the limit itself (M2 in power-down, MS with GAIN low).
+
+Figures at code 4 from the run above, and at codes 0 and 7 at ss_cold from `signoff sim signoff/plait.toml mode --corner ss_cold --at trim_code=0,7 --samples 0 -j 2` on c7d1f8c (design runs, R29):
 
 | Run | Turn-off (ns) | Current 300 to 400 ns after EN falls (uA) | Turn-on (ns) | Gain before, after (dB) |
 |---|---|---|---|---|
-| tt, code 4 | 184 | 1.38 | 511 | 15.96, 15.95 |
-| ss_cold, code 4 | 222 | 2.81 | 570 | 16.63, 16.59 |
-| ss_hot, code 4 | 235 | 3.51 | 570 | 15.71, 15.68 |
-| ff_hot, code 4 | 150 | 0.68 | 492 | 15.15, 15.14 |
-| ss_cold, code 0 | 213 | 2.56 | 630 | 15.75, 15.69 |
-| ss_cold, code 7 | 228 | 2.98 | 590 | 16.98, 16.95 |
+| tt, code 4 | 42 | 0.25 | 374 | 14.70, 14.70 |
+| ss_cold, code 4 | 31 | 0.21 | 452 | 15.26, 15.29 |
+| ss_hot, code 4 | 53 | 0.36 | 452 | 14.25, 14.25 |
+| ff_hot, code 4 | 56 | 0.26 | 334 | 14.09, 14.08 |
+| ss_cold, code 0 | 30 | 0.21 | 492 | 14.35, 14.33 |
+| ss_cold, code 7 | 31 | 0.21 | 511 | 15.63, 15.67 |
 | Limit | at most 1000 | | at most 1000 (tt), 2000 | |
 
-- The gain steps cannot be read yet. cg_stage has no gain switch, GAIN moves the gain by 0.000 dB, and the measurement fails the run at every corner, so the mode rows stand in signoff/pending until the core's switch lands. The EN figures above are those the measurement printed before it stopped.
-- Turn-off is set by M5. After the bias is gone M5 keeps charging the floating RFOUT through its subthreshold tail, which falls below 10 uA after 150 to 235 ns and to 0.1 uA after about 600 ns (a longer run at tt).
-- Turn-on runs through VCAS into the follower. At tt the bias starts about 30 ns after EN. VCAS reaches 95 % of its level after about 360 ns, and until then M4 conducts little, so MP1 drives IREP to 1.13 V, VG reaches 0.89 V against 0.73 V, OUTS dips to 0.35 V, and Cc carries the dip to M5's gate, which reaches -0.84 V. M5 stays off until its gate recovers through RFG while VFG charges CFF, and the gain enters its band 511 ns after EN (a plain ngspice rerun of the tt run folder with the inner nodes written). Code 0 at ss_cold is the slowest case, 630 ns, well inside both rows.
-- The mode bench takes 19 s at tt, the sleep and supply benches about 1 s each (`signoff sim` at tt, one core). Steps of 40 ps read the gain about 0.1 dB under steps of 20 ps and every settling time the same in half the time.
+Largest gate-source or gate-drain voltage (V) at code 4, before on ff16eb5 and now on c7d1f8c, from the same commands and `signoff sim signoff/crossings.toml mode --samples 0 -j 3`:
+
+| Run | cg_stage and follower, before | cg_stage and follower, now | M5 alone, now | bias_gen, before and now |
+|---|---|---|---|---|
+| tt | 2.60 | 1.80 | 1.60 | 1.81 |
+| ss_cold | 2.52 | 1.77 | 1.53 | 1.63 |
+| ss_hot | 2.30 | 1.66 | 1.28 | 1.63 |
+| ff_hot | 2.68 | 1.98 | 1.64 | 2.00 |
+| ss, 1.62 V, 85 C, low R and C | 2.20 | 1.62 | 1.29 | 1.63 |
+| ff, 1.62 V, 85 C, low R and C | 2.21 | 1.62 | 1.29 | 1.64 |
+| ff, 1.98 V, -40 C, high R and C | 3.03 | 1.98 | 1.89 | 1.99 |
+| Limit | at most 1.98 | at most 1.98 | | at most 1.98 |
+
+- Turn-off is set by the bias. VBF falls within a few ns and stops M6, VG falls through its filter and stops M1, and the supply current is under 10 uA 31 to 56 ns after EN falls. M5 then lifts RFOUT through its subthreshold tail, which draws 0.21 to 0.36 uA in the last 100 ns of the bench's power-down.
+- MDC is 0.42 um wide at L=2, so VCAS falls over about 100 ns and M2 lets go after M1. OUTS then rises slowly enough for MEC to keep FG with it, and FG stays under VDD at 1.98 V when EN falls. With MDC at 1 um and L=0.15 FG passed VDD by 80 mV at ff, 1.98 V, -40 C, high R and C.
+- Turn-on runs through VCAS into the follower. VCAS is the slowest bias node, so until M4 conducts MP1 drives IREP high, VG overshoots and I1 peaks above its final value. OUTS dips to 0.07 to 0.74 V at the four corners, and FG, which Cc holds at OUTS's level, follows to 0.09 to 0.34 V. M5 is off until FG recovers through RFG, and the gain enters its band 334 to 452 ns after EN.
+- In power-down Cc holds about 0 V, against -0.06 to 0.62 V when on (FG above OUTS at every corner but ff_hot).
+- bias_gen's figure does not move with the repair. At ff_hot the pfet mirror gates PT and PF rise up to 19 mV above VDD at wake-up while the cascode gates charge from IREF, since their pull-ups have let go and no leg conducts yet, so MP1, MQ1, MQ3 and MQ4 read up to 2.00 V against their drains. ENB overshoots VDD by 5 mV on EN's 1 ns edge. Both stay in signoff/pending.
+- At code 7 at ff, 1.98 V, -40 C, high R and C, M5 reads 1.99 V against its drain at wake-up (`signoff sim signoff/crossings.toml mode --corner ff_cold_high_rc --at trim_code=0,7 --samples 0 -j 2` on c7d1f8c, design run). VFG falls to its working level within about 100 ns of EN, and RFG takes FG 0.45 V under OUTS before I1 starts, and the larger dip of I1's overshoot at code 7 then takes FG 15 mV below VSS. Code 0 there, and codes 0 and 7 at ss_cold and ff_hot, read at most 1.98 V. The rows are at code 4, so this stands in signoff/pending as wakeup_code_7.
+- The mode bench takes about 20 s at tt, the sleep and supply benches about 1 s each (`signoff sim` at tt, one core). Steps of 40 ps read the gain about 0.1 dB under steps of 20 ps and every settling time the same in half the time.
 
 ### Planted fault
 
@@ -766,6 +783,11 @@ tests/faults/iref_switch_gate_to_vss.patch ties MEI's gate to VSS, so the IREF s
 | RFOUT shift 20 mV at ss_cold for 100 mV with RFV at 10 % (design run) | RFV's share and MQ2's rising current add | RFV at 7 %, MQ2 at L=2 with VDSAT 0.074 to 0.098 V |
 | Sleep current 0.72 uA at ff_hot, 0.62 uA of it into IREF (sleep bench on the working tree before ad70ef4) | subthreshold leakage of MEI at 20 um, L=0.15 with VSG of 0 | MEI 40 um at L=0.5, 0.007 nA into IREF and 0.097 uA in all |
 | Macro IIP3 1.9 dB lower at tt and 4.1 dB lower at ff_hot than before (table above) | RFOUT 0.46 to 0.51 V instead of 0.54 to 0.58 V lowers M6's VDS | not fixed. The rows hold. A higher RFOUT at tt and ff_hot needs a larger VDD share, which the supply row allows only if MQ2's current rises less with its VSD |
+| M5's gate 0.58 to 1.05 V below VSS at wake-up, 2.20 to 3.03 V against its drain at every corner and crossing (gate_voltage row, mode bench on ff16eb5) | in power-down OUTS rose to VDD while MDF held VFG, and through RFG the gate FG, at VSS, so Cc held the whole supply and carried OUTS's fall at wake-up to FG | MEC shorts Cc while EN is low, MEF opens RFR's leg and MDF is gone. M5 at 1.28 to 1.89 V (mode bench on c7d1f8c) |
+| FG 0.5 V above VDD at ss_hot when EN fell with a 1 um pull-up on VFG, and 0.13 V above at ff, 1.98 V, -40 C, high R and C with a 5 um pull-up on FG (design runs of the mode bench on the working tree before c7d1f8c) | OUTS rises as M1 and M2 let go faster than FG can follow through RFG, and a strong pull-up on FG drags OUTS up through Cc before the bias lets go | a switch across Cc (MEC) in place of a pull-up, and MDC weak so that OUTS rises after M1 lets go |
+| M2 at 1.99 V at 1.98 V with MEC at 5 um (the same design runs) | MEC's channel charge lifts OUTS 6 mV above VDD as it lets go on EN's 1 ns edge | MEC at 2 um, 2 mV above VDD |
+| bias_gen's devices at 2.00 V at ff_hot and 1.99 V at ff, 1.98 V, -40 C, high R and C at wake-up (gate_voltage_bias row) | PT and PF float up while the cascode gates charge, and ENB's inverter overshoots on EN's edge | not fixed, listed in signoff/pending |
+| M5 at 1.99 V at code 7 at ff, 1.98 V, -40 C, high R and C (design run above) | VFG settles before I1, and I1's overshoot at code 7 dips OUTS to 0.07 V | not fixed, listed in signoff/pending |
 
 ## Redrawn cg_stage
 
