@@ -25,48 +25,51 @@ PLAIT is a common-gate low-noise amplifier hard macro on SKY130 for an 863 to 92
 
 ## Results
 
-Figures at code 4 and 100 uA from the whole CI run (`.ci/run` on a clean clone of 25a0e71 with an empty HOME, and again on 91b4df6 and a3759f1 with the same figures), in which signoff/plait.toml, signoff/cg_stage.toml and signoff/crossings.toml ended SIGNOFF PASS and signoff/crossings_rc.toml SIGNOFF OPEN on its pending NF row. cg_stage (M1 to M4, RL, the gain-step load and switch, and the bias filter of VG) is drawn. The macro's rows run on its capacitance extraction with parallel fingers merged, and signoff/cg_stage.toml judges it on its rc extraction. bias_gen, the follower and the bench loads are simulated from their schematic netlists with estimated wire loads between the blocks. The command's table words every row of signoff/plait.toml "met on the schematic" even so, while its notes name bias_gen, the follower and the bench loads as the blocks with no layout extracted.
+Figures at code 4 and 100 uA from the whole CI run (`.ci/run` on a clean clone of 1bb94f4 with an empty HOME), in which signoff/cg_stage.toml ended SIGNOFF PASS and signoff/plait.toml, signoff/crossings.toml and signoff/crossings_rc.toml SIGNOFF OPEN on their pending rows (bias_gen's gate voltages and the rc NF at the slow hot crossing). cg_stage (M1 to M4, RL, the gain-step load and switch, and the bias filter of VG) is drawn. The macro's rows run on its capacitance extraction with parallel fingers merged, and signoff/cg_stage.toml judges it on its rc extraction. bias_gen, the follower and the bench loads are simulated from their schematic netlists with estimated wire loads between the blocks. The command's table words every row of signoff/plait.toml "met on the schematic" even so, while its notes name bias_gen, the follower and the bench loads as the blocks with no layout extracted.
 
 ### Full gain (EN and GAIN high)
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst-corner margin |
 |---|---|---|---|---|---|---|
-| Gain, available port voltage to RFOUT, 915 MHz (dB) | at least 10 | 14.90 | 15.51 | 14.49 | 14.24 | 4.24 (ff_hot) |
-| S11, worst over 863 to 928 MHz (dB) | at most -9 | -18.8 | -14.0 | -22.5 | -28.7 | 5.0 (ss_cold) |
-| S11 on the core's rc extraction (dB), cg_stage.toml | at most -9 | -20.1 | -15.1 | -24.6 | -33.4 | 6.1 (ss_cold) |
+| Gain, available port voltage to RFOUT, 915 MHz (dB) | at least 10 | 14.87 | 15.48 | 14.46 | 14.22 | 4.22 (ff_hot) |
+| S11, worst over 863 to 928 MHz (dB) | at most -9 | -18.8 | -14.0 | -22.5 | -28.6 | 5.0 (ss_cold) |
+| S11 on the core's rc extraction (dB), cg_stage.toml | at most -9 | -20.1 | -15.1 | -24.6 | -33.3 | 6.1 (ss_cold) |
 | NF at 915 MHz (dB) | at most 5.5 | 4.23 | 3.24 | 5.17 | 5.06 | 0.33 (ss_hot) |
 | NF on the core's rc extraction (dB), cg_stage.toml | at most 5.5 | 4.49 | 3.51 | 5.46 | 5.30 | 0.04 (ss_hot) |
-| IIP3, 910 and 915 MHz at -30 dBm (dBm) | at least -8 (tt), -11 | -1.16 | -1.87 | -2.74 | -3.46 | 6.84 (tt), 7.54 (ff_hot) |
-| IIP3 stretch, tt (dBm) | at least -3 | -1.16 | | | | 1.84 |
+| IIP3, 910 and 915 MHz at -30 dBm (dBm) | at least -8 (tt), -11 | -1.08 | -1.86 | -2.69 | -3.16 | 6.92 (tt), 7.84 (ff_hot) |
+| IIP3 stretch, tt (dBm) | at least -3 | -1.08 | | | | 1.92 |
 | Supply current with IREF (mA) | at most 8 | 6.78 | | | | 1.22 |
 | Stability factor mu, 0.1 to 10 GHz | at least 1 | 1.76 | 1.76 | 1.83 | 1.76 | 0.76 (ss_cold) |
-| Gain from power-up, transient (dB) | at least 10 | 14.92 | 15.61 | 14.57 | 14.23 | 4.23 (ff_hot) |
+| Gain from power-up, transient (dB) | at least 10 | 14.89 | 15.57 | 14.54 | 14.21 | 4.21 (ff_hot) |
 | Mismatch yield, 30 samples | at least 0.9 | | 1.0 | | | 0.1 (30 of 30) |
 | Spread of I1 over the 30 samples, stretch | at most 0.05 | | 0.045 | | | 0.005 |
-| Least VDS of M2 under two tones (V), project row | at least 0.25 | 0.64 | 0.37 | 0.32 | 0.90 | 0.07 (ss_hot) |
-| RFOUT shift for 100 mV more supply (mV), project row | at most 20 | 11.9 | 16.0 | 15.2 | 11.6 | 4.0 (ss_cold) |
-| Model IIP3 against the transistors' (dB) | at most 1.5 | 0.03 | 0.47 | 0.39 | 0.01 | 1.03 (ss_cold) |
+| Least VDS of M2 under two tones (V), project row | at least 0.25 | 0.64 | 0.37 | 0.32 | 0.91 | 0.07 (ss_hot) |
+| RFOUT shift for 100 mV more supply (mV), project row | at most 20 | 11.9 | 16.1 | 15.3 | 11.7 | 3.9 (ss_cold) |
+| Model IIP3 against the transistors' (dB) | at most 1.5 | 0.05 | 0.47 | 0.41 | 0.22 | 1.03 (ss_cold) |
 | P1dB from the model, stretch (dBm) | at least -18 | -12.0 | -13.7 | -14.2 | -12.2 | 3.8 (ss_hot) |
 
 ### Modes, project rows
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst-corner margin |
 |---|---|---|---|---|---|---|
-| Gain step, GAIN high against low, 915 MHz (dB) | 5 to 7 | 6.35 | 5.72 | 5.70 | 6.76 | 0.24 (ff_hot) |
+| Gain step, GAIN high against low, 915 MHz (dB) | 5 to 7 | 6.33 | 5.70 | 5.69 | 6.74 | 0.26 (ff_hot) |
 | S11 at GAIN low (dB) | at most -9 | -17.9 | -13.6 | -21.7 | -24.6 | 4.6 (ss_cold) |
-| IIP3 at GAIN low (dBm) | at least 3 (tt), 0 | 5.83 | 3.87 | 5.43 | 5.74 | 2.83 (tt), 3.87 (ss_cold) |
+| IIP3 at GAIN low (dBm) | at least 3 (tt), 0 | 5.88 | 3.83 | 5.44 | 5.84 | 2.88 (tt), 3.83 (ss_cold) |
 | NF at GAIN low (dB), stretch | at most 7 | 5.58 | 4.27 | 6.46 | 6.68 | 0.32 (ff_hot) |
-| Supply current with EN low, VDD and IREF (uA) | at most 1 (tt), 5 | 0.0007 | 0.0001 | 0.0024 | 0.097 | 4.90 (ff_hot) |
-| Turn-on, EN rising, to gain within 0.5 dB (ns) | at most 1000 (tt), 2000 | 492 | 570 | 570 | 472 | 508 (tt) |
-| Turn-off, EN falling, to supply under 10 uA (ns) | at most 1000 | 184 | 223 | 236 | 151 | 764 (ss_hot) |
+| Supply current with EN low, VDD and IREF (uA) | at most 1 (tt), 5 | 0.0001 | 0.00004 | 0.0018 | 0.0050 | 4.99 (ff_hot) |
+| Turn-on, EN rising, to gain within 0.5 dB (ns) | at most 1000 (tt), 2000 | 374 | 452 | 452 | 334 | 626 (tt) |
+| Turn-off, EN falling, to supply under 10 uA (ns) | at most 1000 | 42 | 31 | 53 | 56 | 944 (ff_hot) |
 | Settling after GAIN falls, gain within 0.5 dB (ns) | at most 1000 | 39 | 98 | 98 | 20 | 902 (ss_cold) |
 | Settling after GAIN rises, gain within 0.5 dB (ns) | at most 1000 | 98 | 98 | 177 | 138 | 823 (ss_hot) |
+| Gate to source or drain, cg_stage and follower, over the mode changes (V) | at most 1.98 | 1.80 | 1.77 | 1.66 | 1.98 | 0.00 (ff_hot) |
+| Gate to source or drain, bias_gen, over the mode changes (V) | at most 1.98 | 1.81 | 1.63 | 1.63 | 2.00 | misses by 0.02 (ff_hot), open |
 
-- The stage alone (IIP3 at OUTS) gives 1.85, 0.12, 0.02 and 1.86 dBm at tt, ss_cold, ss_hot and ff_hot (`signoff sim signoff/plait.toml ... --samples 0` on 9354ac6, the same circuit). The follower takes 2.0 to 5.3 dB off it. Against the previous release the macro's IIP3 fell by 1.2 dB at tt and 3.2 dB at ff_hot and rose by 0.4 to 0.8 dB at the slow corners, since the repaired follower bias sets RFOUT 0.03 to 0.1 V lower at tt and ff_hot, where M6 keeps less VDS (design notes, bias_gen).
-- At GAIN low the follower's share of the IM3, referred to RFIN, falls by the step, so the macro's IIP3 rises by 5.7 to 9.2 dB.
+- The stage alone (IIP3 at OUTS) gives 1.89, 0.16, 0.07 and 1.95 dBm at tt, ss_cold, ss_hot and ff_hot in the same run. The follower takes 2.0 to 5.1 dB off it, most at ff_hot, where M6 keeps the least VDS (design notes, bias_gen).
+- At GAIN low the follower's share of the IM3, referred to RFIN, falls by the step, so the macro's IIP3 rises by 5.7 to 9.0 dB.
 - The settling figures are read in 20 ns windows, so they come in steps of the window.
+- The gate voltages are read to 10 mV over power-down, wake-up and both GAIN changes, so a device with its gate at one rail and a terminal at the other reads the supply, 1.98 V at ff_hot. bias_gen's pfet mirror gates rise up to 19 mV above VDD at wake-up at ff_hot, which stays open (signoff/pending).
 - Code 4 sits above the third-order null of the input stage, not on it, for the noise figure at the hot corners. The null lies below code 0 at every corner (design notes and signoff/pending).
-- signoff/crossings.toml holds the crossings of the specification's ranges (slow and fast devices against low and high R and C, low supply) with the rows of S11, gain, NF and the transient gain on the capacitance extraction, worst NF 5.38 dB at ss, 1.62 V, 85 C, low R and C. signoff/crossings_rc.toml holds S11, gain and NF there on the core's rc extraction, where that NF reads 5.65 dB and misses (pending).
+- signoff/crossings.toml holds the crossings of the specification's ranges (slow and fast devices against low and high R and C, low supply) with the rows of S11, gain, NF and the transient gain on the capacitance extraction, worst NF 5.38 dB at ss, 1.62 V, 85 C, low R and C, and the gate voltage rows of the mode bench. signoff/crossings_rc.toml holds S11, gain and NF there on the core's rc extraction, where that NF reads 5.65 dB and misses (pending).
 - signoff/cg_stage.toml judges the drawn core alone on its rc extraction: zero DRC errors, an LVS match, the layout fault caught, and the S11 and NF rows at every corner.
 
 ## Open items
@@ -117,7 +120,7 @@ make test     # the tests: unit tests, then the same sign-off (CI runs this)
 - On 1b08f79 `make sweep` took 28 min 54 s with `JOBS=8` (its report step was rerun after 89dd0cd, which leaves the low-gain runs that rows add out of the records), `make curves mos` took under 3 min and `make slope compression spectrum` 7 min 54 s, both with `JOBS=8` on the same circuit.
 - `CORNERS=`, `CODES=` and `IREFS=` narrow a record, `JOBS=` sets its parallel runs, `DATASHEET=`, `NOTES=` and `PICTURES=` send its blocks and plots to copies, and `SIM_OPTIONS=--schematic` runs every block from its schematic where a drawn block is not ready. Each block names the target, the commit and whether cg_stage ran extracted.
 
-CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone of a3759f1 with an empty HOME and the locked files beside it, it took 11 min 41 s wall on 8 cores. signoff/cg_stage.toml, signoff/crossings.toml and signoff/plait.toml ended SIGNOFF PASS with the lock check passed, and signoff/crossings_rc.toml SIGNOFF OPEN on its pending row. The runs on 25a0e71 and 91b4df6 took 12 min 45 s and 11 min 48 s, with the same figures. The previous release's CI took 49 min 40 s, most of it in transients on the core's finger-by-finger extraction, which the merged netlist removes.
+CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone of 1bb94f4 with an empty HOME and the locked files beside it, it took 12 min 55 s wall on 8 cores, with 310 unit tests passed. signoff/cg_stage.toml ended SIGNOFF PASS, and signoff/plait.toml, signoff/crossings.toml and signoff/crossings_rc.toml SIGNOFF OPEN on their pending rows, with the lock check and the five faults of signoff/plait.toml passed. The mode bench runs at the crossings too, which adds about a minute against the runs on a3759f1 (11 min 41 s).
 
 ## Tools
 

@@ -70,29 +70,29 @@ EN and GAIN are static CMOS levels on VDD, like the trim pins, with no logic beh
 
 ## Results
 
-Figures at code 4 and 100 uA from the whole CI run on a clean clone of 25a0e71 (signoff/plait.toml and signoff/cg_stage.toml ended SIGNOFF PASS), repeated with the same figures on 91b4df6 and a3759f1. The core is drawn: the macro's rows run on its capacitance extraction with parallel fingers merged, and the rows marked rc on its rc extraction, which holds the wire resistance. bias_gen and the follower are simulated from their schematics with estimated wire loads between the blocks. Gain runs from the available port voltage to RFOUT. The two tones are 910 and 915 MHz at -30 dBm each.
+Figures at code 4 and 100 uA from the whole CI run on a clean clone of 1bb94f4 (signoff/cg_stage.toml ended SIGNOFF PASS, and signoff/plait.toml SIGNOFF OPEN on bias_gen's gate voltages, which are pending). The core is drawn: the macro's rows run on its capacitance extraction with parallel fingers merged, and the rows marked rc on its rc extraction, which holds the wire resistance. bias_gen and the follower are simulated from their schematics with estimated wire loads between the blocks. Gain runs from the available port voltage to RFOUT. The two tones are 910 and 915 MHz at -30 dBm each.
 
 ### Full gain (EN and GAIN high)
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst-corner margin |
 |---|---|---|---|---|---|---|
-| Gain at 915 MHz (dB) | at least 10 | 14.90 | 15.51 | 14.49 | 14.24 | 4.24 (ff_hot) |
-| S11, worst over 863 to 928 MHz (dB) | at most -9 | -18.8 | -14.0 | -22.5 | -28.7 | 5.0 (ss_cold) |
-| S11, rc (dB) | at most -9 | -20.1 | -15.1 | -24.6 | -33.4 | 6.1 (ss_cold) |
+| Gain at 915 MHz (dB) | at least 10 | 14.87 | 15.48 | 14.46 | 14.22 | 4.22 (ff_hot) |
+| S11, worst over 863 to 928 MHz (dB) | at most -9 | -18.8 | -14.0 | -22.5 | -28.6 | 5.0 (ss_cold) |
+| S11, rc (dB) | at most -9 | -20.1 | -15.1 | -24.6 | -33.3 | 6.1 (ss_cold) |
 | NF at 915 MHz (dB) | at most 5.5 | 4.23 | 3.24 | 5.17 | 5.06 | 0.33 (ss_hot) |
 | NF at 915 MHz, rc (dB) | at most 5.5 | 4.49 | 3.51 | 5.46 | 5.30 | 0.04 (ss_hot) |
-| IIP3, macro at RFOUT (dBm) | at least -8 (tt), -11 | -1.16 | -1.87 | -2.74 | -3.46 | 6.84 (tt), 7.54 (ff_hot) |
-| IIP3, stage at OUTS (dBm) | | 1.85 | 0.12 | 0.02 | 1.86 |  |
+| IIP3, macro at RFOUT (dBm) | at least -8 (tt), -11 | -1.08 | -1.86 | -2.69 | -3.16 | 6.92 (tt), 7.84 (ff_hot) |
+| IIP3, stage at OUTS (dBm) | | 1.89 | 0.16 | 0.07 | 1.95 |  |
 | Supply current, VDD and IREF (mA) | at most 8 | 6.78 | | | | 1.22 |
 | Stability factor mu, least over 0.1 to 10 GHz | at least 1 | 1.76 | 1.76 | 1.83 | 1.76 | 0.76 (ss_cold) |
-| Gain from power-up, transient (dB) | at least 10 | 14.92 | 15.61 | 14.57 | 14.23 | 4.23 (ff_hot) |
+| Gain from power-up, transient (dB) | at least 10 | 14.89 | 15.57 | 14.54 | 14.21 | 4.21 (ff_hot) |
 | Mismatch yield, 30 samples | at least 0.9 | | 1.0 | | | 0.1 (30 of 30) |
-| RFOUT, DC (V) | 0.45 to 0.6 | 0.49 | 0.51 | 0.51 | 0.46 | 0.01 (ff_hot) |
-| RFOUT shift for 100 mV more supply (mV) | at most 20 | 11.9 | 16.0 | 15.2 | 11.6 | 4.0 (ss_cold) |
+| RFOUT, DC (V) | 0.45 to 0.6 | 0.49 | 0.51 | 0.51 | 0.47 | 0.02 (ff_hot) |
+| RFOUT shift for 100 mV more supply (mV) | at most 20 | 11.9 | 16.1 | 15.3 | 11.7 | 3.9 (ss_cold) |
 | P1dB from the model, input-referred (dBm) | at least -18, stretch | -12.0 | -13.7 | -14.2 | -12.2 | 3.8 (ss_hot) |
 
 - The supply current is specified at tt only, and the mismatch yield at ss_cold only. The spread of I1 over the 30 samples is 0.045 (sigma over mean).
-- The stage's IIP3 and RFOUT's DC level come from `signoff sim signoff/plait.toml` of the same benches with `--samples 0` on 9354ac6, the same circuit.
+- The stage's IIP3 and RFOUT's DC level (its mean over the two-tone window) are printed by the two-tone bench of the same run.
 - NF on the rc extraction at ss_hot is the closest figure to its limit, 0.04 dB inside. The rc extraction lumps the gate poly of M1's fingers at about four times its noise resistance (design notes), so it reads high.
 - signoff/crossings.toml holds the crossings of the specification's ranges with the rows of S11, gain, NF and the transient gain. Its worst NF is 5.38 dB at ss, 1.62 V, 85 C with low R and C. On the core's rc extraction the same crossing reads 5.65 dB, which misses 5.5 dB (signoff/crossings_rc.toml, open).
 
@@ -102,20 +102,24 @@ The limits are the project's own rows in signoff/plait.toml, at code 4 and every
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Worst-corner margin |
 |---|---|---|---|---|---|---|
-| Gain step, GAIN high against low, 915 MHz (dB) | 5 to 7 | 6.35 | 5.72 | 5.70 | 6.76 | 0.24 (ff_hot) |
-| Gain at GAIN low, 915 MHz (dB) | | 8.55 | 9.79 | 8.79 | 7.48 |  |
+| Gain step, GAIN high against low, 915 MHz (dB) | 5 to 7 | 6.33 | 5.70 | 5.69 | 6.74 | 0.26 (ff_hot) |
+| Gain at GAIN low, 915 MHz (dB) | | 8.54 | 9.78 | 8.77 | 7.47 |  |
 | S11 at GAIN low, worst in band (dB) | at most -9 | -17.9 | -13.6 | -21.7 | -24.6 | 4.6 (ss_cold) |
-| IIP3 at GAIN low, macro (dBm) | at least 3 (tt), 0 | 5.83 | 3.87 | 5.43 | 5.74 | 2.83 (tt), 3.87 (ss_cold) |
+| IIP3 at GAIN low, macro (dBm) | at least 3 (tt), 0 | 5.88 | 3.83 | 5.44 | 5.84 | 2.88 (tt), 3.83 (ss_cold) |
 | NF at GAIN low (dB) | at most 7, stretch | 5.58 | 4.27 | 6.46 | 6.68 | 0.32 (ff_hot) |
-| Supply current with EN low, VDD and IREF (uA) | at most 1 (tt), 5 | 0.0007 | 0.0001 | 0.0024 | 0.097 | 4.90 (ff_hot) |
-| Turn-on, EN rising, to gain within 0.5 dB (ns) | at most 1000 (tt), 2000 | 492 | 570 | 570 | 472 | 508 (tt) |
-| Turn-off, EN falling, to supply under 10 uA (ns) | at most 1000 | 184 | 223 | 236 | 151 | 764 (ss_hot) |
+| Supply current with EN low, VDD and IREF (uA) | at most 1 (tt), 5 | 0.0001 | 0.00004 | 0.0018 | 0.0050 | 4.99 (ff_hot) |
+| RFOUT with EN low (V) | | 1.53 | 1.24 | 1.34 | 1.73 |  |
+| Turn-on, EN rising, to gain within 0.5 dB (ns) | at most 1000 (tt), 2000 | 374 | 452 | 452 | 334 | 626 (tt) |
+| Turn-off, EN falling, to supply under 10 uA (ns) | at most 1000 | 42 | 31 | 53 | 56 | 944 (ff_hot) |
 | Settling after GAIN falls, to gain within 0.5 dB (ns) | at most 1000 | 39 | 98 | 98 | 20 | 902 (ss_cold) |
 | Settling after GAIN rises, to gain within 0.5 dB (ns) | at most 1000 | 98 | 98 | 177 | 138 | 823 (ss_hot) |
+| Gate to source or drain, cg_stage and follower, over the mode changes (V) | at most 1.98 | 1.80 | 1.77 | 1.66 | 1.98 | 0.00 (ff_hot) |
+| Gate to source or drain, bias_gen, over the mode changes (V) | at most 1.98 | 1.81 | 1.63 | 1.63 | 2.00 | misses by 0.02 (ff_hot), open |
 
-- The gain at GAIN low comes from the ac_low bench of the same run.
-- The IIP3 at GAIN low lies 5.7 to 9.2 dB above full gain, since the follower's share of the IM3, referred to RFIN, falls by the step.
-- Turn-on at codes 0 and 7 at ss_cold reads 630 and 590 ns (design run of the mode bench, design notes).
+- The gain at GAIN low comes from the ac_low bench of the same run, and RFOUT with EN low from its sleep bench.
+- The IIP3 at GAIN low lies 5.7 to 9.0 dB above full gain, since the follower's share of the IM3, referred to RFIN, falls by the step.
+- Turn-on at codes 0 and 7 at ss_cold reads 492 and 511 ns (design run of the mode bench, design notes).
+- The gate voltages are read to 10 mV, so a device with its gate at one rail and a terminal at the other reads the supply (M2 in power-down, MS with GAIN low). bias_gen's pfet mirror gates rise up to 19 mV above VDD at wake-up at ff_hot, which stays open.
 - The switch of the gain step costs 0.40 to 0.50 dB of full gain and 0.02 to 0.03 dB of NF, against a budget of 0.4 dB (design notes, redrawn cg_stage).
 - Settling is read in 20 ns windows, so it comes in steps of the window.
 
@@ -125,11 +129,11 @@ The Verilog-A model (model/) is delivered with the parameter file that the model
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Model IIP3 against the transistors (dB) | at most 1.5 | 0.03 | 0.47 | 0.39 | 0.01 |
-| Model IIP3 (dBm) | | -1.13 | -2.35 | -3.13 | -3.46 |
-| Fitted clip of M1's AC current (mA) | | 1.84 | 1.56 | 1.30 | 1.72 |
+| Model IIP3 against the transistors (dB) | at most 1.5 | 0.05 | 0.47 | 0.41 | 0.22 |
+| Model IIP3 (dBm) | | -1.03 | -2.34 | -3.10 | -3.37 |
+| Fitted clip of M1's AC current (mA) | | 1.84 | 1.56 | 1.30 | 1.73 |
 
-- The model's IIP3 and clip come from the model bench of `signoff sim signoff/plait.toml ... model --samples 0` on 9354ac6, the same circuit as the CI run.
+- The model's IIP3 and clip come from the model bench of the same CI run.
 - Gain and NF of the model agree with the transistors within 0.1 dB. Its stage alone reads lower than the transistors' stage, so a user who takes OUTS from the model sees it pessimistic there.
 
 ## Trim
