@@ -25,7 +25,7 @@ MNV, MCV: 4 units, 25 uA into MQ5, a diode of 128 fingers of 2 um at L=2 for MQ2
 MQ2: 256 fingers of 2 um at L=2, 50 uA at a VDSAT of 0.07 to 0.1 V, since VFGR sits within 0.2 V of VDD at 1.62 V
 MFR on RFR: 4 fingers of M5's 5 um at 50 uA, RFR 20.7 um
 RFV: 273 um from VDD to NFR, 7 % of NFR from VDD and a smaller share of RFOUT from RFR's corner spread, so RFOUT stays
-0.46 to 0.51 V over the corners with MQ2 at least 85 mV above VDSAT at 1.62 V. RFOUT moves 11 to 16 mV for 100 mV of VDD
+0.47 to 0.51 V at the four corners and 0.39 to 0.60 V at the crossings, with MQ2 at least 85 mV above VDSAT at 1.62 V. RFOUT moves 11 to 16 mV for 100 mV of VDD
 MQ3 into MBR: 128 fingers of 2 um, 200 uA into 4 fingers of M6's 5 um at L=1, so M6 carries 4.8 mA
 RC FILTERS
 RFC, RFF, RFB: 5.2 kohm each, with the MIM at each gate the corners are about 8.5 MHz at VCAS and VBF and 17 MHz at VFG} 0 -280 0 0 0.2 0.2 {}

@@ -17,11 +17,11 @@ PLAIT is a common-gate low-noise amplifier hard macro on SKY130 for an 863 to 92
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground |
 | RFIN | input | source of M1, returned to VSS by the input coil |
-| RFOUT | output | follower output, 0.46 to 0.51 V DC over the corners when on, into the mixer's RF port |
-| IREF | input | bench current, 100 uA into the pin |
+| RFOUT | output | follower output, DC 0.47 to 0.51 V at the four corners and 0.39 to 0.60 V at the crossings of the supply, temperature and process ranges when on, into the mixer's RF port |
+| IREF | input | bench current, not less than 100 uA into the pin |
 | TRIM2, TRIM1, TRIM0 | input | static trim of the M1 current, 0.97 mA at code 0 plus 0.087 mA a code at tt, code 4 (100) is the mid code |
 | EN | input | high runs the macro, low powers it down with no bias current and RFOUT lifted toward VDD by M5 |
-| GAIN | input | high gives full gain, low 6 dB less with the input match kept |
+| GAIN | input | high gives full gain, low 5 to 7 dB less with the input match kept |
 
 ## Results
 

@@ -1,6 +1,6 @@
 # PLAIT datasheet
 
-PLAIT is a common-gate low-noise amplifier hard macro on SKY130 for an 863 to 928 MHz receiver. The 50 ohm port drives the source of an nfet_01v8 input device (M1) through an off-chip coil. A cascode (M2) and a res_high_po load set the gain, and a MIM-coupled source follower (M5, with the sink M6) drives the RF port of a passive mixer. A replica bias generator copies the bench current on IREF, with a 3-bit static trim, into the current density of M1. Two static pins switch the macro off (EN) and its gain down by 6 dB (GAIN).
+PLAIT is a common-gate low-noise amplifier hard macro on SKY130 for an 863 to 928 MHz receiver. The 50 ohm port drives the source of an nfet_01v8 input device (M1) through an off-chip coil. A cascode (M2) and a res_high_po load set the gain, and a MIM-coupled source follower (M5, with the sink M6) drives the RF port of a passive mixer. A replica bias generator copies the bench current on IREF, with a 3-bit static trim, into the current density of M1. Two static pins switch the macro off (EN) and its gain down by 5 to 7 dB (GAIN).
 
 The core (M1 to M4, the load, the gain-step load and switch, and the bias filter of M1's gate) is drawn, and the figures below come from its extraction. bias_gen and the follower are simulated from their schematics with the estimated wire loads between blocks. The design notes hold how each figure was reached.
 
@@ -11,13 +11,13 @@ The core (M1 to M4, the load, the gain-step load and switch, and the bias filter
 | VDD | supply | 1.62 to 1.98 V | supply of every block |
 | VSS | supply | 0 V | ground and substrate |
 | RFIN | input | DC near VSS (1.28 mV at tt) | source of M1, returned to VSS by the input coil, which carries M1's DC current |
-| RFOUT | output | DC 0.46 to 0.51 V over the corners when on, 0.25 to 0.38 V under VDD when EN is low | follower output, DC coupled into the mixer's RF port. With EN low M5 lifts it and M6 is off |
-| IREF | input | 1.15 V at tt with 100 uA | bench current, 100 uA into the pin. No current flows when EN is low |
+| RFOUT | output | DC 0.47 to 0.51 V at the four corners and 0.39 to 0.60 V at the crossings when on, 0.25 to 0.38 V under VDD when EN is low | follower output, DC coupled into the mixer's RF port. With EN low M5 lifts it and M6 is off |
+| IREF | input | 1.15 V at tt with 100 uA | bench current, not less than 100 uA into the pin. No current flows when EN is low |
 | TRIM2, TRIM1, TRIM0 | input | static CMOS, VSS or VDD (low below 0.43 V, high above 0.89 V at tt) | trim code of M1's current, TRIM2 the most significant bit |
 | EN | input | static CMOS, VSS or VDD | high runs the macro. Low powers it down with no bias current |
-| GAIN | input | static CMOS, VSS or VDD | high gives full gain. Low gives 6 dB less gain with the input match kept |
+| GAIN | input | static CMOS, VSS or VDD | high gives full gain. Low gives 5 to 7 dB less gain with the input match kept |
 
-The DC levels of RFIN and IREF at tt and the trim pin thresholds come from `signoff sim signoff/plait.toml trim_pins --corner tt --samples 0` on 1b08f79, which prints the operating point at code 4 (RFOUT at 0.488 V) and then sweeps one trim pin at a time. The RFOUT range over the corners comes from the results below. IREF sits higher than before the power-down was added, since the pin now reaches the reference diode through the pfet switch that opens it with EN low. It leaves 0.35 V of compliance at 1.62 V.
+The DC levels of RFIN and IREF at tt and the trim pin thresholds come from `signoff sim signoff/plait.toml trim_pins --corner tt --samples 0` on 1b08f79, which prints the operating point at code 4 (RFOUT at 0.488 V) and then sweeps one trim pin at a time. RFOUT's range comes from the same operating point on the schematic at the four corners and at the crossings of signoff/crossings.toml (`signoff sim signoff/plait.toml operating --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic` and `signoff sim signoff/crossings.toml operating --samples 0 --schematic` on a84468a): 0.466 to 0.514 V at the corners, 0.392 V at ss, 1.62 V, 85 C, low R and C, 0.421 V at ff, 1.62 V, 85 C, low R and C and 0.599 V at ff, 1.98 V, -40 C, high R and C. A mixer that takes its bias from RFOUT must accept the whole range. IREF sits higher than before the power-down was added, since the pin now reaches the reference diode through the pfet switch that opens it with EN low. It leaves 0.35 V of compliance at 1.62 V.
 
 ## Operating conditions
 
@@ -25,17 +25,18 @@ The DC levels of RFIN and IREF at tt and the trim pin thresholds come from `sign
 |---|---|
 | Supply VDD | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
-| Bench current into IREF | 100 uA |
+| Bench current into IREF | not less than 100 uA. NF at ss_hot on the rc extraction fails 5.5 dB with 98 uA |
 | Trim code | 4 (TRIM2 high, TRIM1 and TRIM0 low) |
 | EN, GAIN | high for every figure of the specification |
 | Source | 50 ohm port at RFIN |
 | Input coil, RFIN to VSS | 60 nH with 5174 ohm in parallel (a Q of 15 at 915 MHz) and 1 ohm of winding in series |
-| Coil's winding resistance | at most 3.9 ohm alone, or at most 2 ohm with up to 2.4 mV of ground offset |
-| Ground offset, coil's return against the macro's VSS | at most 3.7 mV either way alone, or at most 2.4 mV with a winding of up to 2 ohm |
+| Coil's winding resistance | 1 ohm for every figure of the specification. At most 3.9 ohm alone, or at most 2 ohm with up to 2.4 mV of ground offset, keeps I1 within a trim step, but NF on the rc extraction then fails 5.5 dB |
+| Ground offset, coil's return against the macro's VSS | none for every figure of the specification. At most 3.7 mV either way alone, or at most 2.4 mV with a winding of up to 2 ohm, keeps I1 within a trim step, but NF on the rc extraction then fails 5.5 dB |
 | Load at RFOUT | the mixer's RF port, an nfet_01v8 switch of about 100 ohm into 1 pF, with no DC path |
 
 - The coil resonates the capacitance at RFIN in the band and carries M1's DC current of about 1.3 mA to VSS. Its series resistance sets the DC level of RFIN.
 - The follower's bias was simulated only with the mixer port as its load, which draws no DC current from RFOUT.
+- Every figure takes exactly 100 uA into IREF, and less current raises NF. With 98 uA NF on the rc extraction reads 5.51 dB at ss_hot and 5.53 dB at ff, 1.62 V, 85 C, low R and C, and with 99 uA 5.49 and 5.51 dB (`signoff sim signoff/cg_stage.toml noise --corner ss_hot --at iref=98u,99u` and `signoff sim signoff/crossings_rc.toml noise --corner ff_hot_low_vdd --at iref=98u,99u` on a84468a).
 - The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
 
 ### Coil resistance and ground offset
@@ -51,6 +52,14 @@ M1's source returns through the coil to the board's ground, while its replica M3
 - Offset alone: 7 % / 1.9 % per mV allows 3.7 mV either way.
 - Both: 2.4 % per ohm over 1 ohm plus 1.9 % per mV must stay within 7 %. A winding of at most 2 ohm (2.4 %) leaves 4.6 %, so at most 2.4 mV of offset.
 - A design run at tt on the schematic reads the same slopes a little lower: 2.3 % for the 1 ohm winding against 1 mohm, and 1.7 % for each mV of offset (plain ngspice on copies of the idle run folder of `signoff sim signoff/plait.toml idle --corner tt --schematic --samples 0` on d6cafbc, the coil's RS edited and a source put in its ground return, I1 as the coil's and the port's current). We derive the limits from the reading's larger figures.
+- These limits hold I1, not the noise figure. NF on the core's rc extraction holds 5.5 dB at ss_hot by 0.04 dB with the 1 ohm winding and no offset, and fails at the limits. The table is `signoff sim signoff/cg_stage.toml noise --corner ss_hot` and `signoff sim signoff/crossings_rc.toml noise --corner ff_hot_low_vdd` on copies of a84468a with the coil's RS at 3.9 ohm, or with 3.7 mV between the bench's coil return and VSS (the return above VSS, which lowers I1). The combined limit of 2 ohm with 2.4 mV was not run.
+
+| NF on the rc extraction (dB) | ss_hot | ff, 1.62 V, 85 C, low R and C |
+|---|---|---|
+| 1 ohm, no offset (the CI run on 1bb94f4) | 5.46 | 5.49 |
+| 3.9 ohm, no offset | 5.59 | 5.60 |
+| 1 ohm, return 3.7 mV above VSS | 5.60 | 5.60 |
+| Limit | at most 5.5 | at most 5.5 |
 
 ## Modes
 
@@ -59,7 +68,7 @@ EN and GAIN are static CMOS levels on VDD, like the trim pins, with no logic beh
 | EN | GAIN | Mode |
 |---|---|---|
 | high | high | on, full gain (the specification's mode) |
-| high | low | on, gain 6 dB lower for strong signals, input match kept |
+| high | low | on, gain 5 to 7 dB lower for strong signals, input match kept |
 | low | either | powered down: no bias current, no current into IREF, RFOUT 0.25 to 0.38 V under VDD |
 
 - Power-down opens the IREF path inside the macro, stops every mirror leg, pulls the gates of M1, M2 and M6 to VSS and shorts the follower's coupling capacitor. OUTS sits at VDD through the load and M5's gate with it, so M5 lifts RFOUT to 1.24 to 1.73 V at the four corners (sleep bench). A mixer port with a DC path from RFOUT would draw current through M5 while EN is low.
@@ -117,6 +126,7 @@ The limits are the project's own rows in signoff/plait.toml, at code 4 and every
 | Gate to source or drain, bias_gen, over the mode changes (V) | at most 1.98 | 1.81 | 1.63 | 1.63 | 2.00 | misses by 0.02 (ff_hot), open |
 
 - The gain at GAIN low comes from the ac_low bench of the same run, and RFOUT with EN low from its sleep bench.
+- The step's figures come from the capacitance extraction. The rc extraction, which holds the switch's and the loads' wiring, reads a smaller step, most at the slow corners: 5.63, 5.09, 5.09 and 5.96 dB (the ac_low bench on a copy of signoff/cg_stage.toml on a84468a).
 - The IIP3 at GAIN low lies 5.7 to 9.0 dB above full gain, since the follower's share of the IM3, referred to RFIN, falls by the step.
 - Turn-on at codes 0 and 7 at ss_cold reads 492 and 511 ns (design run of the mode bench, design notes).
 - The gate voltages are read to 10 mV, so a device with its gate at one rail and a terminal at the other reads the supply (M2 in power-down, MS with GAIN low). bias_gen's pfet mirror gates rise up to 19 mV above VDD at wake-up at ff_hot, which stays open.
