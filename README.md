@@ -120,7 +120,7 @@ make test     # the tests: unit tests, then the same sign-off (CI runs this)
 - On 1b08f79 `make sweep` took 28 min 54 s with `JOBS=8` (its report step was rerun after 89dd0cd, which leaves the low-gain runs that rows add out of the records), `make curves mos` took under 3 min and `make slope compression spectrum` 7 min 54 s, both with `JOBS=8` on the same circuit.
 - `CORNERS=`, `CODES=` and `IREFS=` narrow a record, `JOBS=` sets its parallel runs, `DATASHEET=`, `NOTES=` and `PICTURES=` send its blocks and plots to copies, and `SIM_OPTIONS=--schematic` runs every block from its schematic where a drawn block is not ready. Each block names the target, the commit and whether cg_stage ran extracted.
 
-CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone of 1bb94f4 with an empty HOME and the locked files beside it, it took 12 min 55 s wall on 8 cores, with 310 unit tests passed. signoff/cg_stage.toml ended SIGNOFF PASS, and signoff/plait.toml, signoff/crossings.toml and signoff/crossings_rc.toml SIGNOFF OPEN on their pending rows, with the lock check and the five faults of signoff/plait.toml passed. The mode bench runs at the crossings too, which adds about a minute against the runs on a3759f1 (11 min 41 s).
+CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone of 1bb94f4 with an empty HOME and the locked files beside it, it took 12 min 55 s wall on 8 cores, with 310 unit tests passed. signoff/cg_stage.toml ended SIGNOFF PASS, and signoff/plait.toml, signoff/crossings.toml and signoff/crossings_rc.toml SIGNOFF OPEN on their pending rows, with the lock check and the five faults of signoff/plait.toml passed. The run on a90ff58, which changed documents only, took 12 min 9 s with the same figures and verdicts. The mode bench runs at the crossings too, which adds about a minute against the runs on a3759f1 (11 min 41 s).
 
 ## Tools
 
